@@ -1,0 +1,1 @@
+"""Floating-reference LDO for SKY130 and its layout primitives."""
