@@ -1,0 +1,76 @@
+Design review table
+===================
+
+The tables below are filled in as tests land, so a case that no test or run covers yet says so.
+
+Review of the plan
+------------------
+
+The plan was reviewed for failures in ordinary operation, at limits and mode changes, and in the budgets. Each row is a case that would have failed, with the change made to the plan. None of these cases is about the form of equation (3), so the worked example of ``python3 -m wadrel.sizing worked-example`` covers none of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 34 16
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - The lift is a positive loop of gain P = g_m·dV_SG/I_max, about 2.3 at 20 mA and 1.8 at 10 mA at every corner. Cancelled at the end points, the regulator has right-half-plane poles at 10 and 20 mA and limit-cycles, while every DC bench shows perfect cancellation.
+     - High. The regulator oscillates and the DC benches do not show it.
+     - The lift is low-pass filtered at 1 to 3 kHz, a factor of four below the main loop's UGF/(P - 1). The sizing code reports P(I) and the filter corner.
+     - None yet.
+   * - A Tian probe at VSNS leaves the lift loop closed. With P above 1 it reads 280 deg of margin for a loop that oscillates, and 62 deg for a filtered loop whose true margin is 75 deg.
+     - High. Sign-off would pass an unstable regulator.
+     - The probe is cut into the net from the gate driver to the pass and sense gates, so it breaks both loops. The phase is unwrapped from DC and the margin is reported in (-180, 180] deg. The VSNS probe is printed beside it.
+     - None yet.
+   * - The sense device copies the start-up inrush of 0.3 to 0.54 A into R_low. The target rises to 3.66 to 3.89 V and startup_peak fails even with an ideal amplifier.
+     - High. A binding row fails at every start-up with 10 uF.
+     - The current into R_low is clamped at 1.5 times its 20 mA value, and an output current limit of about 100 mA is taken from the sense path.
+     - None yet.
+   * - A PMOS-pair amplifier with a follower cannot reach the gate voltages needed. At no load the gate must reach 4.70 V at fast and cold, but the follower stops at 3.1 to 4.5 V, so VOUT rises toward VIN. Dropout at slow and hot needs the gate at 1.8 V or less.
+     - High. vout_high, iq and dropout fail.
+     - The driver is a second gain stage referenced to VIN, spanning 1.8 V or less to VIN - 0.5 V or more. The pass device is sized from the driver's real floor at slow and hot with 30 % margin.
+     - None yet.
+   * - The gate pole was placed from the no-load UGF, which is about 400 times lower than at 20 mA. A 3.6 kHz pole leaves 6 deg of margin at 20 mA and 1 uF.
+     - High. The regulator rings or oscillates at full load.
+     - Every non-dominant pole is placed at five times the UGF at 20 mA, 1 uF, fast and cold (about 360 kHz), which puts the gate pole above 1.9 MHz.
+     - None yet.
+   * - ngspice ignores tc1 and tc2 of ``res_xhigh_po`` because the PDK writes its body with a voltage-dependent value, so it reads 14.80 kOhm from -40 to 125 C. A lift made only of ``res_xhigh_po`` would pass sign-off and leave 10 mV in silicon at 125 C.
+     - High. Sign-off cannot see a load_reg failure.
+     - The lift's temperature behaviour is carried by triode NMOS, which ngspice does simulate, and the ``res_xhigh_po`` share of R_low is kept small. A second simulation writes the coefficients onto plain resistors, and the gap is stated in the datasheet.
+     - None yet.
+   * - The droop rises by about 1.5 times from 27 to 125 C, not 1.2, because the amplifier's gain at a fixed bias also falls. A lift sized for 1.2 leaves 6.7 mV at slow and hot before any other error term.
+     - Medium. load_reg fails at slow and hot, and the regulation bench shows it.
+     - The droop's temperature ratio is taken from a schematic run of the whole loop, and most of R_low is triode NMOS gated from VOUT.
+     - None yet.
+   * - Trim switches are large beside R_low. At C = 300 the LSB is 10.9 Ohm against 362 to 498 Ohm for one switch, so the bit weights become 3.1 and 8.4. Each ``res_xhigh_po`` element also adds 53 Ohm of head.
+     - Medium. Both weight rows fail, and the trim bench shows it.
+     - The sense current is divided to C of 1000 or more, so R_low is in the kilo-ohm range. Switches are scaled with their segments or the string is tapped, and the sizing code uses an LSB of dR/(1 + r).
+     - None yet.
+
+Second review of the plan
+-------------------------
+
+A second pass over the plan found three further cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 34 16
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R_low is open when VOUT is near 0 V, because its triode NMOS are gated from VOUT. REFGND can then run up toward VIN, and a lift filter on the reference side charges there. When the output is released the regulator starts toward a raised target.
+     - High. VOUT can overshoot 3.63 V when a shorted output is released.
+     - R_low must conduct at VOUT = 0 V without IBIAS, and the voltage of REFGND must be clamped. The check is a run that releases a shorted output at 1 uF and no load, in which VOUT must stay at or below 3.63 V.
+     - None yet.
+   * - The reference's own ground current flows into REFGND and through R_low, so it lifts VOUT. With R_low at 2 kOhm and 20 uA of ground current, VOUT moves by 2 kOhm × 20 uA × 2.75 = 110 mV, where 2.75 is the gain 1/beta from the reference to VOUT. No bench draws this current.
+     - High. The shift is larger than the 66 mV half-width of the VOUT window, and every bench of this release would miss it.
+     - A maximum ground current of the reference must be stated, and every bench must draw it from VIN into REFGND.
+     - None yet.
+   * - The study with the kit's temperature coefficients restored replaces only the ``res_xhigh_po`` of R_low and the divider. The other ``res_xhigh_po`` in the regulator, the loads of the gate driver and the error amplifier among them, stay flat with temperature and set the droop's temperature rise.
+     - Medium. The study would understate the temperature error, but it is a listed figure and not a sign-off row.
+     - The study must replace every ``res_xhigh_po`` in the regulator, including the loads of the gate driver and the error amplifier.
+     - None yet.

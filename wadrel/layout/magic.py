@@ -1,0 +1,160 @@
+"""Magic Tcl script writer and batch runner for sky130A."""
+
+import os
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise RuntimeError(f"no Magic start-up file at {path}")
+    return path
+
+
+def run_magic(script, workdir):
+    """Run a Tcl script in Magic batch mode and return its output; a nonzero exit raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    script_path = workdir / "run.tcl"
+    script_path.write_text(script)
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script_path.name)],
+        cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+    )
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise RuntimeError(f"magic exited with {result.returncode} on {script_path}:\n{output[-3000:]}")
+    return output
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def __post_init__(self):
+        if self.x2 <= self.x1 or self.y2 <= self.y1:
+            raise ValueError(f"empty rectangle {self}")
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) // 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) // 2
+
+    def moved(self, dx, dy):
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def grown(self, east, north=None, west=None, south=None):
+        north = east if north is None else north
+        west = east if west is None else west
+        south = north if south is None else south
+        return Rect(self.x1 - west, self.y1 - south, self.x2 + east, self.y2 + north)
+
+    def union(self, other):
+        return Rect(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+
+def centred(cx, cy, width, height):
+    return Rect(cx - width // 2, cy - height // 2, cx - width // 2 + width, cy - height // 2 + height)
+
+
+def read_mag(path):
+    """Rectangles of a .mag file by layer, in internal units."""
+    layers = {}
+    layer = None
+    for line in Path(path).read_text().splitlines():
+        heading = re.match(r"<< (\S+) >>", line)
+        if heading:
+            layer = heading.group(1)
+            continue
+        if line.startswith("rect ") and layer is not None:
+            x1, y1, x2, y2 = (int(v) for v in line.split()[1:5])
+            layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
+    return layers
+
+
+# Via recipes in internal units (5 nm): cut area, then the extra metal below and above as (e/w, n/s)
+VIAS = {
+    "via1": (52, "metal1", (10, 0), "metal2", (0, 10)),
+    "via2": (56, "metal2", (0, 10), "metal3", (10, 5)),
+}
+
+
+@dataclass
+class Script:
+    cell: str
+    lines: list = field(default_factory=list)
+    devices: int = 0
+
+    def __post_init__(self):
+        self.lines += ["snap internal", f"load {self.cell}", "box values 0 0 0 0"]
+
+    def paint(self, layer, rect):
+        self.lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
+        self.lines.append(f"paint {layer}")
+
+    def via(self, kind, cx, cy):
+        size, below, (bx, by), above, (ax, ay) = VIAS[kind]
+        cut = centred(cx, cy, size, size)
+        self.paint(below, cut.grown(bx, by))
+        self.paint(above, cut.grown(ax, ay))
+        self.paint(kind, cut)
+
+    def place_device(self, gencell, params, x, y):
+        """Place one gencell device with its origin at (x, y)."""
+        self.devices += 1
+        variable = f"device{self.devices}"
+        words = " ".join(f"{key} {value}" for key, value in params.items())
+        self.lines.append(f"set {variable} [magic::gencell_makecell {gencell} {words}]")
+        self.lines.append(f"load {self.cell}")
+        self.lines.append("box values 0 0 0 0")
+        self.lines.append(f"getcell ${variable} child 0 0 parent {x} {y}")
+        self.lines.append("select clear")
+
+    def port(self, name, layer, rect, index):
+        self.lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
+        self.lines.append(f"label {name} c {layer}")
+        self.lines.append(f"port make {index}")
+
+    def text(self, gds_path, save_mag=True):
+        out = list(self.lines)
+        out.append(f"select top cell")
+        if save_mag:
+            out.append(f"save {self.cell}")
+        out.append(f"gds write {gds_path}")
+        out.append("exit 0")
+        return "\n".join(out) + "\n"
+
+
+def probe_gencell(gencell, params, workdir=None):
+    """Draw one gencell alone and return its rectangles by layer, origin at the device centre."""
+    words = " ".join(f"{key} {value}" for key, value in params.items())
+    script = "\n".join([
+        f"set device [magic::gencell_makecell {gencell} {words}]",
+        "load $device",
+        "save probe",
+        "exit 0",
+    ]) + "\n"
+    with tempfile.TemporaryDirectory(dir=workdir) as folder:
+        run_magic(script, folder)
+        return read_mag(Path(folder) / "probe.mag")
