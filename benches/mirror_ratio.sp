@@ -8,7 +8,7 @@ Vg g 0 3
 Xdut g vin dp ds mirror_p150
 
 .control
-dc Vg 0 5.5 0.002
+dc Vg 2.5 4.6 0.01
 meas dc vgate when i(Vdp)=20m cross=last
 meas dc ipass find i(Vdp) when i(Vdp)=20m cross=last
 meas dc isense find i(Vds) when i(Vdp)=20m cross=last

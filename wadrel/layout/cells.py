@@ -5,15 +5,15 @@ from wadrel.layout import guard_ring, mirror
 CELLS = {
     "mirror_p100": (mirror.build, {
         "name": "mirror_p100", "device": "pfet_g5v0d10v5", "w": 5.0, "l": 0.5, "ratio": 100,
-        "dummies": 2, "columns": 11, "sense_row": 4, "sense_column": 5, "diode": False,
+        "dummies": 2, "columns": 11, "sense_row": 4, "sense_column": 5, "diode": False, "trunk": 6.0,
     }),
     "mirror_p150": (mirror.build, {
         "name": "mirror_p150", "device": "pfet_g5v0d10v5", "w": 5.0, "l": 0.5, "ratio": 150,
-        "dummies": 2, "columns": 12, "sense_row": 6, "sense_column": 6, "diode": False,
+        "dummies": 2, "columns": 12, "sense_row": 6, "sense_column": 6, "diode": False, "trunk": 8.0,
     }),
     "mirror_n8": (mirror.build, {
         "name": "mirror_n8", "device": "nfet_g5v0d10v5", "w": 2.0, "l": 1.0, "ratio": 8,
-        "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": True,
+        "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": True, "trunk": 1.0,
     }),
     "ring_n_vin": (lambda p, workdir=None: guard_ring.ring_cell(p), {
         "name": "ring_n_vin", "kind": "n", "net": "VIN", "width": 10.0, "height": 10.0,

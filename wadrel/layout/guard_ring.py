@@ -1,5 +1,7 @@
 """Guard ring: an n+ ring in n-well or a p+ ring, with contacts and metal1 all round."""
 
+import re
+
 from wadrel.layout import params as checks
 from wadrel.layout.magic import Rect, Script
 
@@ -71,9 +73,11 @@ def ring_cell(parameters):
     """A ring alone round an empty box: returns (Script, spice text)."""
     checks.no_extra(parameters, ["name", "kind", "net", "width", "height"])
     name = checks.require(parameters, "name")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise checks.ParameterError(f"name: must be a plain cell name, got {name!r}")
     kind = checks.choice(parameters, "kind", {"n", "p"})
     net = checks.require(parameters, "net")
-    if not isinstance(net, str) or not net.isidentifier():
+    if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
         raise checks.ParameterError(f"net: must be a plain net name, got {net!r}")
     least = (MIN_SIDE - 2 * CONTACT_HALF) * checks.GRID_UM
     width = checks.on_grid(parameters, "width", least)

@@ -114,8 +114,14 @@ class Script:
         self.lines.append(f"paint {layer}")
 
     def via(self, kind, cx, cy):
+        size = VIAS[kind][0]
+        self.via_area(kind, centred(cx, cy, size, size))
+
+    def via_area(self, kind, cut):
+        """A via over the area cut, which Magic fills with an array of cuts at the kit's pitch."""
         size, below, (bx, by), above, (ax, ay) = VIAS[kind]
-        cut = centred(cx, cy, size, size)
+        if cut.width < size or cut.height < size:
+            raise ValueError(f"{kind} area {cut} is under {size} units")
         self.paint(below, cut.grown(bx, by))
         self.paint(above, cut.grown(ax, ay))
         self.paint(kind, cut)

@@ -1,39 +1,36 @@
-"""Ratioed current mirror: a 1:N array of two-finger units with the sense unit inside and dummies at the row ends.
-
-Each unit is two fingers sharing a drain strip. Every row is one multi-finger
-device from Magic's generator; sources and dummy strips go to S, pass drains to
-DP and the sense drain to DS, on metal2 tracks over the strips and metal3 trunks
-beside the rows. The array sits in a guard ring of the device's well type that
-is tied to S, so for a PMOS array the ring is also the well tie.
-"""
+"""Ratioed current mirror: a 1:N array of two-finger units with the sense unit inside and dummies at the row ends."""
 
 import math
+import re
 
 from wadrel.layout import params as checks
 from wadrel.layout.devices import mos
-from wadrel.layout.guard_ring import draw_ring, ring_metal
-from wadrel.layout.magic import Rect, Script, centred, probe_gencell
+from wadrel.layout.guard_ring import TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
+from wadrel.layout.magic import Rect, Script, probe_gencell
 
-KNOWN = ["name", "device", "w", "l", "ratio", "dummies", "columns", "sense_row", "sense_column", "diode"]
+KNOWN = ["name", "device", "w", "l", "ratio", "dummies", "columns", "sense_row", "sense_column", "diode", "trunk"]
 
 # Internal units (5 nm)
-TRACK = 76          # metal2 track height, covers a via2's metal2
-TRACK_PITCH = 110
+TRACK = 76          # signal track height on metal2, covers a via2's metal2
+TRACK_GAP = 30
 BAR = 62            # gate bar height, covers a via1's cut
 ROW_GAP = 120
-TRUNK = 100         # metal3 trunk width
-TRUNK_PITCH = 200
-TRUNK_OFFSET = 150  # first trunk centre from the outer strip's metal
+TRUNK = 100         # signal trunk width on metal3
+TRUNK_GAP = 200
+STRIP_CLEAR = 100   # first trunk from the outer strip's metal1
 RING_MARGIN = 150   # ring centre line from the array's bounding box
-CUT1 = 52
 MIN_TRUNK = 300     # metal3 minimum area is 0.24 um2
+LEAST_STRIP = 3 * TRACK + 2 * TRACK_GAP
 
 
 def parse(parameters):
     checks.no_extra(parameters, KNOWN)
+    name = checks.require(parameters, "name")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise checks.ParameterError(f"name: must be a plain cell name, got {name!r}")
     device = mos(checks.require(parameters, "device"))
     values = {
-        "name": checks.require(parameters, "name"),
+        "name": name,
         "device": device,
         "w": checks.on_grid(parameters, "w", device.w_min),
         "l": checks.on_grid(parameters, "l", device.l_min),
@@ -43,12 +40,13 @@ def parse(parameters):
         "sense_row": checks.integer(parameters, "sense_row", 0),
         "sense_column": checks.integer(parameters, "sense_column", 0),
         "diode": checks.require(parameters, "diode"),
+        "trunk": checks.on_grid(parameters, "trunk", TRUNK * checks.GRID_UM),
     }
     if not isinstance(values["diode"], bool):
         raise checks.ParameterError(f"diode: must be true or false, got {values['diode']!r}")
-    if 3 * TRACK + 2 * (TRACK_PITCH - TRACK) > values["w"]:
-        least = (3 * TRACK + 2 * (TRACK_PITCH - TRACK)) * checks.GRID_UM
-        raise checks.ParameterError(f"w: {values['w'] * checks.GRID_UM} um is under the {least} um that three metal2 tracks need")
+    if values["w"] < LEAST_STRIP:
+        raise checks.ParameterError(
+            f"w: {checks.um(values['w'])} um is under the {checks.um(LEAST_STRIP)} um that three metal2 tracks need")
     return values
 
 
@@ -108,8 +106,38 @@ class RowShape:
         self.box = box
 
 
+def track_bands(strip_y1, top):
+    """Vertical extent of the S, DP and DS tracks over the strips, below top; S and DP share what DS leaves."""
+    power = (top - strip_y1 - TRACK - 2 * TRACK_GAP) // 4 * 2
+    if power < TRACK:
+        raise checks.ParameterError("w: the strips are too short for three metal2 tracks under the gate bar")
+    s = (strip_y1, strip_y1 + power)
+    dp = (s[1] + TRACK_GAP, s[1] + TRACK_GAP + power)
+    ds = (dp[1] + TRACK_GAP, dp[1] + TRACK_GAP + TRACK)
+    return {"S": s, "DP": dp, "DS": ds}
+
+
+def trunk_columns(left, right, power, diode):
+    """Horizontal extent of every metal3 trunk: S and G left of the rows, DP and DS right."""
+    g = (left - STRIP_CLEAR - TRUNK, left - STRIP_CLEAR)
+    s = (g[0] - TRUNK_GAP - power, g[0] - TRUNK_GAP)
+    dp = (right + STRIP_CLEAR, right + STRIP_CLEAR + power)
+    columns = {"G": g, "S": s, "DP": dp}
+    if not diode:
+        columns["DS"] = (dp[1] + TRUNK_GAP, dp[1] + TRUNK_GAP + TRUNK)
+    return columns
+
+
 def build(parameters, workdir=None):
-    """Return (Script, spice text) for one mirror."""
+    """Return (Script, spice text) for one mirror.
+
+    Each unit is two fingers sharing a drain strip, and every row is one
+    multi-finger device from Magic's generator. Sources and dummy strips go to
+    S, pass drains to DP and the sense drain to DS, on metal2 tracks over the
+    strips and metal3 trunks outside the guard ring. The ring is of the device's
+    well type and is tied to S where every S track crosses it, so for a PMOS
+    array the ring is also the well tie.
+    """
     p = parse(parameters)
     device = p["device"]
     plan = plan_rows(p["ratio"], p["columns"], p["sense_row"], p["sense_column"])
@@ -124,51 +152,48 @@ def build(parameters, workdir=None):
     pad_y1 = shape.pads[0].y1
     bar_y2 = max(shape.pads[0].y2, pad_y1 + BAR)
     pitch = max(shape.box.y2, bar_y2 + TRACK // 2) - shape.box.y1 + ROW_GAP
+    bar_cy = (pad_y1 + bar_y2) // 2
+    bands = track_bands(strip_y1, min(strip_y2, bar_cy - TRACK // 2 - TRACK_GAP))
 
-    track_y = {net: strip_y1 + TRACK // 2 + k * TRACK_PITCH for k, net in enumerate(["S", "DP", "DS"])}
-    left = shape.strips[0].x1
-    right = shape.strips[-1].x2
-    trunk_x = {
-        "G": left - TRUNK_OFFSET,
-        "S": left - TRUNK_OFFSET - TRUNK_PITCH,
-        "DP": right + TRUNK_OFFSET,
-        "DS": right + TRUNK_OFFSET + TRUNK_PITCH,
-    }
-    if p["diode"]:
-        del trunk_x["DS"]
+    # The ring hugs the rows, so that no diffusion is far from a tap, and the trunks lie outside it
+    rows_box = shape.box.union(shape.box.moved(0, (len(plan) - 1) * pitch))
+    rows_box = rows_box.union(Rect(rows_box.x1, rows_box.y1, rows_box.x2, (len(plan) - 1) * pitch + bar_y2))
+    ring_box = rows_box.grown(RING_MARGIN)
+    kind = "n" if device.polarity == "p" else "p"
+    ring_left, ring_right = ring_metal(ring_box)[2:]
+    outer = ring_box.grown(TAP_HALF + (WELL_ENCLOSURE if kind == "n" else 0))
+    trunks = trunk_columns(outer.x1, outer.x2, p["trunk"], p["diode"])
 
     script = Script(p["name"])
-    span = {net: [None, None] for net in trunk_x}
-    via2_at = []
+    span = {net: [] for net in trunks}
+    crossings = []
 
-    def reach(net, y):
-        low, high = span[net]
-        span[net] = [y if low is None else min(low, y), y if high is None else max(high, y)]
-        via2_at.append((trunk_x[net], y))
-        reach_y.append(y)
+    def track(net, x1, x2, y1, y2, trunk):
+        """A metal2 track from x1 to x2, tied by a via2 to the trunk it reaches."""
+        script.paint("metal2", Rect(x1, y1, x2, y2))
+        t1, t2 = trunks[trunk]
+        crossings.append(Rect(t1 + 10, y1 + 10, t2 - 10, y2 - 10))
+        span[trunk] += [y1, y2]
 
-    reach_y = []
     for r, (left_fill, roles, right_fill) in enumerate(plan):
         y0 = r * pitch
         script.place_device(device.gencell, gencell_params, 0, y0)
         strips = [s.moved(0, y0) for s in shape.strips]
         pads = [s.moved(0, y0) for s in shape.pads]
-        dummies_left = p["dummies"] + 2 * left_fill
-        dummies_right = p["dummies"] + 2 * right_fill
-        first = dummies_left
-        last = fingers - dummies_right
+        first = p["dummies"] + 2 * left_fill
+        last = fingers - p["dummies"] - 2 * right_fill
 
         # Dummy fingers: strips and gates joined on metal1 to S by a comb, never a solid block,
         # because metal1 wider than 3 um needs 0.28 um to the first active gate pad
         top = strips[0].y2
-        if dummies_left:
+        if first:
             script.paint("metal1", Rect(strips[0].x1, top - 30, strips[first].x2, top))
             script.paint("metal1", Rect(strips[0].x1, top - 30, pads[first - 1].x2, pads[first - 1].y2))
-        if dummies_right:
+        if last < fingers:
             script.paint("metal1", Rect(strips[last].x1, top - 30, strips[-1].x2, top))
             script.paint("metal1", Rect(pads[last].x1, top - 30, strips[-1].x2, pads[last].y2))
 
-        # Strips to their tracks
+        # Strips down to their tracks
         nets = []
         for j, strip in enumerate(strips):
             if j <= first or j >= last or (j - first) % 2 == 0:
@@ -176,57 +201,47 @@ def build(parameters, workdir=None):
             else:
                 net = "DS" if roles[(j - first - 1) // 2] == "sense" else "DP"
             nets.append(net)
-            script.via("via1", strip.cx, y0 + track_y[net])
+            low, high = bands[net]
+            script.via_area("via1", Rect(strip.cx - 26, y0 + low + 10, strip.cx + 26, y0 + high - 10))
 
-        # Tracks
-        has_sense = "DS" in nets
-        script.paint("metal2", Rect(trunk_x["S"] - TRUNK // 2, y0 + track_y["S"] - TRACK // 2, strips[-1].x2, y0 + track_y["S"] + TRACK // 2))
-        reach("S", y0 + track_y["S"])
-        dp_first = min(j for j, net in enumerate(nets) if net == "DP")
-        script.paint("metal2", Rect(strips[dp_first].x1, y0 + track_y["DP"] - TRACK // 2, trunk_x["DP"] + TRUNK // 2, y0 + track_y["DP"] + TRACK // 2))
-        reach("DP", y0 + track_y["DP"])
-        if has_sense:
-            sense_strip = strips[nets.index("DS")]
+        # Tracks out to the trunks
+        low, high = bands["S"]
+        track("S", trunks["S"][0], strips[-1].x2, y0 + low, y0 + high, "S")
+        script.via_area("via1", Rect(ring_left.cx - 26, y0 + low + 10, ring_left.cx + 26, y0 + high - 10))
+        low, high = bands["DP"]
+        dp_first = strips[nets.index("DP")]
+        track("DP", dp_first.x1, trunks["DP"][1], y0 + low, y0 + high, "DP")
+        if "DS" in nets:
+            sense = strips[nets.index("DS")]
+            low, high = bands["DS"]
             if p["diode"]:
-                script.paint("metal2", Rect(trunk_x["G"] - TRUNK // 2, y0 + track_y["DS"] - TRACK // 2, sense_strip.x2, y0 + track_y["DS"] + TRACK // 2))
-                reach("G", y0 + track_y["DS"])
+                track("DS", trunks["G"][0], sense.x2, y0 + low, y0 + high, "G")
             else:
-                script.paint("metal2", Rect(sense_strip.x1, y0 + track_y["DS"] - TRACK // 2, trunk_x["DS"] + TRUNK // 2, y0 + track_y["DS"] + TRACK // 2))
-                reach("DS", y0 + track_y["DS"])
+                track("DS", sense.x1, trunks["DS"][1], y0 + low, y0 + high, "DS")
 
         # Gate bar over the active pads, out to the G trunk
         bar = Rect(pads[first].x1, y0 + pad_y1, pads[last - 1].x2, y0 + bar_y2)
         script.paint("metal1", bar)
-        via_x = bar.x1 + CUT1 // 2 + 10
+        via_x = bar.x1 + 36
         script.via("via1", via_x, bar.cy)
-        script.paint("metal2", Rect(trunk_x["G"] - TRUNK // 2, bar.cy - TRACK // 2, via_x + CUT1 // 2, bar.cy + TRACK // 2))
-        reach("G", bar.cy)
+        track("G", trunks["G"][0], via_x + 26, bar.cy - TRACK // 2, bar.cy + TRACK // 2, "G")
 
-    # Ring round everything, tied to S at its top and bottom
-    array = shape.box.union(shape.box.moved(0, (len(plan) - 1) * pitch))
-    array = array.union(Rect(min(trunk_x.values()) - TRUNK, min(reach_y) - TRACK, max(trunk_x.values()) + TRUNK, max(reach_y) + TRACK))
-    ring_box = array.grown(RING_MARGIN)
-    kind = "n" if device.polarity == "p" else "p"
     draw_ring(script, kind, ring_box)
-    bottom, top = ring_metal(ring_box)[:2]
-    for y in (bottom.cy, top.cy):
-        script.via("via1", trunk_x["S"], y)
-        reach("S", y)
 
     # Trunks and their vias
-    for net, x in trunk_x.items():
-        low, high = span[net]
+    for net, (t1, t2) in trunks.items():
+        low, high = min(span[net]), max(span[net])
         middle = (low + high) // 2
-        half = max((high - low) // 2 + 40, MIN_TRUNK // 2)
-        script.paint("metal3", Rect(x - TRUNK // 2, middle - half, x + TRUNK // 2, middle + half))
-    for x, y in via2_at:
-        script.via("via2", x, y)
+        half = max((high - low) // 2, MIN_TRUNK // 2)
+        script.paint("metal3", Rect(t1, middle - half, t2, middle + half))
+    for cut in crossings:
+        script.via_area("via2", cut)
 
     ports = ["G", "S", "DP"] + ([] if p["diode"] else ["DS"])
     for index, net in enumerate(ports, start=1):
-        x = trunk_x[net]
-        low, high = span[net]
-        script.port(net, "metal3", centred(x, (low + high) // 2, TRUNK - 20, 80), index)
+        t1, t2 = trunks[net]
+        middle = (min(span[net]) + max(span[net])) // 2
+        script.port(net, "metal3", Rect(t1 + 10, middle - 40, t2 - 10, middle + 40), index)
 
     return script, spice(p, plan, ports, fingers)
 
@@ -243,7 +258,8 @@ def spice(p, plan, ports, fingers):
         f".subckt {p['name']} {' '.join(ports)}",
         f"Xpass DP G S S {device.model} w={w} l={l} m={2 * pass_units}",
         f"Xsense {sense_drain} G S S {device.model} w={w} l={l} m=2",
-        f"Xdummy S S S S {device.model} w={w} l={l} m={dummy_fingers}",
-        f".ends {p['name']}",
     ]
+    if dummy_fingers:
+        lines.append(f"Xdummy S S S S {device.model} w={w} l={l} m={dummy_fingers}")
+    lines.append(f".ends {p['name']}")
     return "\n".join(lines) + "\n"

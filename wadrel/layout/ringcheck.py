@@ -1,34 +1,5 @@
-"""Stand-in check for the guard-ring-alone cells, which the sign-off LVS refuses.
+"""Stand-in for LVS on the guard-ring-alone cells: one port, no device."""
 
-The sign-off LVS will not compare a cell whose schematic holds no device, so a
-ring alone (ring_n_vin, ring_p_gnd) is checked here instead: Magic reads the
-GDS, extracts the cell for LVS, and the extracted SPICE must hold the
-subcircuit CELL with exactly the one port NET and no device at all.
-
-Magic commands used, in batch mode with the sky130A start-up file:
-
-    gds read {FILE}
-    load {CELL}                  (after finding CELL in cellname list allcells)
-    select top cell
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off      (subcells are flattened into the cell)
-    ext2spice subcircuit top on  (the cell itself is written as a .subckt)
-    ext2spice cthresh infinite   (no parasitic capacitors are written)
-    ext2spice -o extracted.spice
-
-Which lines count as devices: inside the subcircuit, every element line, that
-is every line that is not blank, not a comment (*), not a continuation (+,
-joined to the line before) and not a dot command, counts as a device and fails
-the check, whatever its letter (X, M, R, C, D, Q, or any other). Because
-cthresh is infinite Magic writes no parasitic capacitor, so a C line is a real
-device (a MIM capacitor, say) and fails too. Port and cell names are compared
-exactly, case included, as Magic writes them from the GDS labels.
-
-Usage: python3 -m wadrel.layout.ringcheck GDS CELL NET
-prints one line, "ring CELL NET: pass" or "ring CELL NET: FAIL reason",
-and exits 0 on pass, 1 on fail.
-"""
 
 import argparse
 import re

@@ -1,0 +1,32 @@
+# Build every layout and netlist from source, sign it off, test it
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RINGS := ring_n_vin:VIN ring_p_gnd:GND
+
+.PHONY: all layout signoff rings test deps clean
+
+all: layout
+
+layout:
+	$(PYTHON) -m wadrel.layout --out build
+
+# Every configuration runs even when one fails; the target fails if any did
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory rings || status=1; exit $$status
+
+# Stand-in for LVS on the rings alone, which sign-off refuses (see signoff/pending)
+rings: layout
+	@status=0; for ring in $(RINGS); do \
+	  cell=$${ring%%:*}; net=$${ring##*:}; \
+	  $(PYTHON) -m wadrel.layout.ringcheck build/gds/$$cell.gds $$cell $$net || status=1; \
+	done; exit $$status
+
+deps:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
+
+test: deps
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

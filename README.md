@@ -1,0 +1,49 @@
+# wadrel
+
+A 5 V to 3.3 V linear regulator for SKY130 chips, with the floating-reference
+cancellation of load regulation of Dokania and Rincón-Mora ("Cancellation of
+load regulation in low drop-out regulators", Electronics Letters, 2002), and the
+Python library of layout primitives it is built from.
+
+This release holds the sizing of equation (3) and the first primitives: the
+ratioed current mirror (the pass array with its sense unit, and a bias mirror)
+and the guard ring. The regulator itself is not built yet; `signoff/pending`
+lists every part, row and study still open.
+
+## On a fresh machine
+
+    make signoff    # builds every layout and netlist into build/ and signs them off
+    make test       # runs the unit tests (installs pytest when it is missing)
+
+`.ci/run` does both, in the order CI runs them, and prints `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the sign-off: DRC, LVS, extraction and the specification rows. It is needed, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. |
+| Magic 8.3 | turns the generators' Tcl scripts into GDS, with the sky130A device generators |
+| ngspice, netgen | run under `signoff` |
+| sky130A in `$PDK_ROOT` | the process kit |
+| Python 3.9 or later, pytest | the generators, sizing code and tests |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `wadrel/sizing` | equation (3) and the full closed-loop form: `python3 -m wadrel.sizing worked-example` |
+| `wadrel/layout` | Magic Tcl writer, the mirror and guard-ring generators, the cell list: `python3 -m wadrel.layout` |
+| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
+| `signoff/` | configurations, the copied specification limits (`*.limits.toml`) and `pending` |
+| `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
+| `doc/` | sizing, primitives and the design review table |
+
+`make` writes everything it builds under `build/`, which is not committed.
+
+## Open items
+
+`signoff/pending` holds a row for every check, part and study that is not met
+yet. The guard rings alone (`ring_n_vin`, `ring_p_gnd`) hold no device, and the
+sign-off LVS refuses a cell whose schematic holds none, so their LVS stands on a
+`tool:` row and `make rings` checks instead that each extracts to its one port
+and no device.
