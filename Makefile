@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGS := ring_n_vin:VIN ring_p_gnd:GND
 
-.PHONY: all layout signoff rings test deps clean
+.PHONY: all layout signoff rings areas test deps clean
 
 all: layout
 
@@ -21,6 +21,10 @@ rings: layout
 	  cell=$${ring%%:*}; net=$${ring##*:}; \
 	  $(PYTHON) -m wadrel.layout.ringcheck build/gds/$$cell.gds $$cell $$net || status=1; \
 	done; exit $$status
+
+# Area table of doc/primitives.rst, after make signoff
+areas:
+	$(PYTHON) -m wadrel.layout.areas build/signoff/primitives/report.json doc/primitives.rst
 
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
