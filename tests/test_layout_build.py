@@ -39,3 +39,13 @@ def test_unknown_cell(tmp_path):
     assert result.returncode != 0
     assert "mirror_n9" in result.stderr
     assert not (tmp_path / "gds").exists()
+
+
+def test_rebuild_starts_from_nothing(tmp_path):
+    # Magic would load the .mag of the first build and paint the second over it
+    assert layout("--out", str(tmp_path), "ring_p_gnd").returncode == 0
+    first = (tmp_path / "layout" / "ring_p_gnd" / "ring_p_gnd.mag").read_text()
+    stale = tmp_path / "layout" / "ring_p_gnd" / "ring_p_gnd.mag"
+    stale.write_text(first.replace("<< end >>", "<< metal5 >>\nrect 0 0 2000 2000\n<< end >>"))
+    assert layout("--out", str(tmp_path), "ring_p_gnd").returncode == 0
+    assert "metal5" not in stale.read_text()

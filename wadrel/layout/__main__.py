@@ -1,6 +1,7 @@
 """Build the primitive cells: Magic Tcl, GDS and SPICE under build/."""
 
 import argparse
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,8 +12,11 @@ from wadrel.layout.magic import run_magic
 
 def build_cell(name, out):
     generate, parameters = CELLS[name]
+    # Magic loads a .mag left in its folder by an earlier build and paints over it
     folder = out / "layout" / name
-    folder.mkdir(parents=True, exist_ok=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     script, spice = generate(parameters, workdir=folder)
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)

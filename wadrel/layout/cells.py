@@ -1,6 +1,6 @@
 """The primitive cells the project builds, by name."""
 
-from wadrel.layout import guard_ring, mirror
+from wadrel.layout import guard_ring, mirror, pair
 
 CELLS = {
     "mirror_p100": (mirror.build, {
@@ -21,4 +21,13 @@ CELLS = {
     "ring_p_gnd": (lambda p, workdir=None: guard_ring.ring_cell(p), {
         "name": "ring_p_gnd", "kind": "p", "net": "GND", "width": 10.0, "height": 10.0,
     }),
+    "pair_p320": (pair.build, {
+        "name": "pair_p320", "device": "pfet_g5v0d10v5", "w": 10.0, "l": 1.0, "fingers": 32, "rows": 4,
+        "pattern": "abba", "dummies": 2, "ring": True,
+    }),
+    "pair_n8": (pair.build, {
+        "name": "pair_n8", "device": "nfet_g5v0d10v5", "w": 2.0, "l": 1.0, "fingers": 8, "rows": 2,
+        "pattern": "interdigitated", "dummies": 1, "ring": True,
+    }),
+    # end of cells
 }

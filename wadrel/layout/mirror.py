@@ -96,14 +96,32 @@ class RowShape:
             return box
 
         self.strips = [covering(r) for r in tall]
-        self.pads = [covering(r) for r in pads]
-        if len(self.pads) != len(self.strips) - 1:
-            raise RuntimeError(f"device probe found {len(self.strips)} strips and {len(self.pads)} gate pads")
+        middle = (self.strips[0].y1 + self.strips[0].y2) // 2
+        self.pads = [covering(r) for r in pads if r.cy > middle]
+        self.bottom_pads = [covering(r) for r in pads if r.cy < middle]
+        if len(self.pads) != len(self.strips) - 1 or len(self.bottom_pads) not in (0, len(self.pads)):
+            raise RuntimeError(f"device probe found {len(self.strips)} strips, {len(self.pads)} gate pads above "
+                               f"and {len(self.bottom_pads)} below")
         drawn = [r for name, rects in layers.items() if name != "checkpaint" for r in rects]
         box = drawn[0]
         for rect in drawn[1:]:
             box = box.union(rect)
         self.box = box
+
+
+def dummy_comb(script, strips, pads, first, last):
+    """Tie the dummy fingers left of first and from last on, strips and gates, to the S strips.
+
+    The tie is a metal1 comb along the tops of the strips, never a solid block,
+    because metal1 wider than 3 um needs 0.28 um to the first active gate pad.
+    """
+    top = strips[0].y2
+    if first:
+        script.paint("metal1", Rect(strips[0].x1, top - 30, strips[first].x2, top))
+        script.paint("metal1", Rect(strips[0].x1, top - 30, pads[first - 1].x2, pads[first - 1].y2))
+    if last < len(strips) - 1:
+        script.paint("metal1", Rect(strips[last].x1, top - 30, strips[-1].x2, top))
+        script.paint("metal1", Rect(pads[last].x1, top - 30, strips[-1].x2, pads[last].y2))
 
 
 def track_bands(strip_y1, top):
@@ -183,15 +201,7 @@ def build(parameters, workdir=None):
         first = p["dummies"] + 2 * left_fill
         last = fingers - p["dummies"] - 2 * right_fill
 
-        # Dummy fingers: strips and gates joined on metal1 to S by a comb, never a solid block,
-        # because metal1 wider than 3 um needs 0.28 um to the first active gate pad
-        top = strips[0].y2
-        if first:
-            script.paint("metal1", Rect(strips[0].x1, top - 30, strips[first].x2, top))
-            script.paint("metal1", Rect(strips[0].x1, top - 30, pads[first - 1].x2, pads[first - 1].y2))
-        if last < fingers:
-            script.paint("metal1", Rect(strips[last].x1, top - 30, strips[-1].x2, top))
-            script.paint("metal1", Rect(pads[last].x1, top - 30, strips[-1].x2, pads[last].y2))
+        dummy_comb(script, strips, pads, first, last)
 
         # Strips down to their tracks
         nets = []

@@ -1,0 +1,197 @@
+"""Common-centroid differential pair with dummies at the row ends and an optional guard ring."""
+
+import re
+
+from wadrel.layout import params as checks
+from wadrel.layout.devices import mos
+from wadrel.layout.guard_ring import TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
+from wadrel.layout.magic import Rect, Script, probe_gencell
+from wadrel.layout.mirror import ROW_GAP, RING_MARGIN, TRACK, TRACK_GAP, TRUNK, TRUNK_GAP, STRIP_CLEAR, MIN_TRUNK, RowShape, dummy_comb
+
+KNOWN = ["name", "device", "w", "l", "fingers", "rows", "pattern", "dummies", "ring"]
+PATTERNS = {"abba", "interdigitated"}
+LEAST_BANDS = 3 * TRACK + 2 * TRACK_GAP
+WIDE_METAL = 600
+
+
+def parse(parameters):
+    checks.no_extra(parameters, KNOWN)
+    name = checks.require(parameters, "name")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise checks.ParameterError(f"name: must be a plain cell name, got {name!r}")
+    device = mos(checks.require(parameters, "device"))
+    values = {
+        "name": name,
+        "device": device,
+        "w": checks.on_grid(parameters, "w", device.w_min),
+        "l": checks.on_grid(parameters, "l", device.l_min),
+        "fingers": checks.even(parameters, "fingers", 1),
+        "rows": checks.integer(parameters, "rows", 1),
+        "pattern": checks.choice(parameters, "pattern", PATTERNS),
+        "dummies": checks.integer(parameters, "dummies", 0),
+        "ring": checks.require(parameters, "ring"),
+    }
+    if not isinstance(values["ring"], bool):
+        raise checks.ParameterError(f"ring: must be true or false, got {values['ring']!r}")
+    if device.polarity == "p" and not values["ring"]:
+        raise checks.ParameterError("ring: a PMOS pair needs its n+ ring as the well tie")
+    if values["w"] < LEAST_BANDS:
+        raise checks.ParameterError(
+            f"w: {checks.um(values['w'])} um is under the {checks.um(LEAST_BANDS)} um that three metal2 tracks need")
+    units = values["fingers"] // 2
+    if units % values["rows"]:
+        raise checks.ParameterError(f"rows: {units} two-finger units a side do not split into {values['rows']} rows")
+    per_row = units // values["rows"]
+    if values["pattern"] == "abba" and per_row % 2:
+        raise checks.ParameterError(f"fingers: ABBA needs an even number of units a side in each row, got {per_row}")
+    if values["pattern"] == "interdigitated" and values["rows"] % 2:
+        raise checks.ParameterError(f"rows: an interdigitated pair needs an even number of rows, got {values['rows']}")
+    return values
+
+
+def plan_rows(pattern, rows, per_row):
+    """Side of every unit, row by row; alternate rows are mirrored so that both centroids coincide."""
+    if pattern == "abba":
+        base = ["A", "B", "B", "A"] * (per_row // 2)
+    else:
+        base = ["A", "B"] * per_row
+    swap = {"A": "B", "B": "A"}
+    return [base if r % 2 == 0 else [swap[side] for side in base] for r in range(rows)]
+
+
+def equal_bands(low, high):
+    """Three equal metal2 tracks for S, DA and DB between low and high."""
+    # Under 3 um, so that the wide-metal spacing rule never applies
+    height = min((high - low - 2 * TRACK_GAP) // 6 * 2, WIDE_METAL - 40)
+    if height < TRACK:
+        raise checks.ParameterError("w: the strips are too short for three metal2 tracks between the gate bars")
+    bands = {}
+    for k, net in enumerate(["S", "DA", "DB"]):
+        y1 = low + k * (height + TRACK_GAP)
+        bands[net] = (y1, y1 + height)
+    return bands
+
+
+def build(parameters, workdir=None):
+    """Return (Script, spice text) for one pair.
+
+    Each unit is two fingers sharing a drain strip, as in the mirror. The A
+    gates are joined on metal2 over their upper poly contacts and the B gates
+    over their lower ones, so the two gate nets never cross on metal1.
+    """
+    p = parse(parameters)
+    device = p["device"]
+    per_row = p["fingers"] // 2 // p["rows"]
+    sides = 2 * per_row
+    plan = plan_rows(p["pattern"], p["rows"], per_row)
+    fingers = 2 * p["dummies"] + 2 * sides
+    gencell_params = {
+        "w": checks.um(p["w"]), "l": checks.um(p["l"]), "nf": fingers, "m": 1,
+        "guard": 0, "topc": 1, "botc": 1,
+    }
+    shape = RowShape(probe_gencell(device.gencell, gencell_params, workdir))
+    top_cy = shape.pads[0].cy
+    bottom_cy = shape.bottom_pads[0].cy
+    bands = equal_bands(max(shape.strips[0].y1, bottom_cy + TRACK // 2 + TRACK_GAP),
+                        min(shape.strips[0].y2, top_cy - TRACK // 2 - TRACK_GAP))
+    low = min(shape.box.y1, bottom_cy - TRACK // 2)
+    high = max(shape.box.y2, top_cy + TRACK // 2)
+    pitch = high - low + ROW_GAP
+
+    rows_box = Rect(shape.box.x1, low, shape.box.x2, (p["rows"] - 1) * pitch + high)
+    kind = "n" if device.polarity == "p" else "p"
+    if p["ring"]:
+        ring_box = rows_box.grown(RING_MARGIN)
+        outer = ring_box.grown(TAP_HALF + (WELL_ENCLOSURE if kind == "n" else 0))
+    else:
+        outer = rows_box
+    ga = (outer.x1 - STRIP_CLEAR - TRUNK, outer.x1 - STRIP_CLEAR)
+    gb = (ga[0] - TRUNK_GAP - TRUNK, ga[0] - TRUNK_GAP)
+    s = (gb[0] - TRUNK_GAP - TRUNK, gb[0] - TRUNK_GAP)
+    da = (outer.x2 + STRIP_CLEAR, outer.x2 + STRIP_CLEAR + TRUNK)
+    db = (da[1] + TRUNK_GAP, da[1] + TRUNK_GAP + TRUNK)
+    trunks = {"GA": ga, "GB": gb, "S": s, "DA": da, "DB": db}
+
+    script = Script(p["name"])
+    span = {net: [] for net in trunks}
+    crossings = []
+
+    def track(x1, x2, y1, y2, trunk):
+        script.paint("metal2", Rect(x1, y1, x2, y2))
+        t1, t2 = trunks[trunk]
+        crossings.append(Rect(t1 + 10, y1 + 10, t2 - 10, y2 - 10))
+        span[trunk] += [y1, y2]
+
+    for r, roles in enumerate(plan):
+        y0 = r * pitch
+        script.place_device(device.gencell, gencell_params, 0, y0)
+        strips = [x.moved(0, y0) for x in shape.strips]
+        pads = [x.moved(0, y0) for x in shape.pads]
+        bottom_pads = [x.moved(0, y0) for x in shape.bottom_pads]
+        first = p["dummies"]
+        last = fingers - p["dummies"]
+        dummy_comb(script, strips, pads, first, last)
+
+        # Strips down to their tracks
+        nets = []
+        for j, strip in enumerate(strips):
+            if j <= first or j >= last or (j - first) % 2 == 0:
+                net = "S"
+            else:
+                net = "D" + roles[(j - first - 1) // 2]
+            nets.append(net)
+            y1, y2 = bands[net]
+            script.via_area("via1", Rect(strip.cx - 26, y0 + y1 + 10, strip.cx + 26, y0 + y2 - 10))
+
+        y1, y2 = bands["S"]
+        track(trunks["S"][0], strips[-1].x2, y0 + y1, y0 + y2, "S")
+        for net in ("DA", "DB"):
+            y1, y2 = bands[net]
+            track(strips[nets.index(net)].x1, trunks[net][1], y0 + y1, y0 + y2, net)
+
+        # Gates: A over the upper contacts, B over the lower ones
+        for side, row_pads, trunk in (("A", pads, "GA"), ("B", bottom_pads, "GB")):
+            xs = []
+            for unit, role in enumerate(roles):
+                if role == side:
+                    for finger in (first + 2 * unit, first + 2 * unit + 1):
+                        script.via("via1", row_pads[finger].cx, row_pads[finger].cy)
+                        xs.append(row_pads[finger].cx)
+            cy = row_pads[0].cy
+            track(trunks[trunk][0], max(xs) + 26, cy - TRACK // 2, cy + TRACK // 2, trunk)
+
+    ports = ["GA", "GB", "DA", "DB", "S"]
+    if p["ring"]:
+        draw_ring(script, kind, ring_box)
+        left_side = ring_metal(ring_box)[2]
+        script.port("B", "metal1", Rect(left_side.x1, left_side.cy - 40, left_side.x2, left_side.cy + 40), len(ports) + 1)
+
+    for net, (t1, t2) in trunks.items():
+        lowest, highest = min(span[net]), max(span[net])
+        middle = (lowest + highest) // 2
+        half = max((highest - lowest) // 2, MIN_TRUNK // 2)
+        script.paint("metal3", Rect(t1, middle - half, t2, middle + half))
+    for cut in crossings:
+        script.via_area("via2", cut)
+    for index, net in enumerate(ports, start=1):
+        t1, t2 = trunks[net]
+        middle = (min(span[net]) + max(span[net])) // 2
+        script.port(net, "metal3", Rect(t1 + 10, middle - 40, t2 - 10, middle + 40), index)
+
+    return script, spice(p, fingers)
+
+
+def spice(p, fingers):
+    device = p["device"]
+    w, l = checks.um(p["w"]), checks.um(p["l"])
+    dummies = p["rows"] * 2 * p["dummies"]
+    lines = [
+        f"* {p['name']}: {p['pattern']} {device.name} pair, generated by wadrel.layout.pair",
+        f".subckt {p['name']} GA GB DA DB S{' B' if p['ring'] else ''}",
+        f"XA DA GA S B {device.model} w={w} l={l} m={p['fingers']}",
+        f"XB DB GB S B {device.model} w={w} l={l} m={p['fingers']}",
+    ]
+    if dummies:
+        lines.append(f"Xdummy S S S B {device.model} w={w} l={l} m={dummies}")
+    lines.append(f".ends {p['name']}")
+    return "\n".join(lines) + "\n"
