@@ -1,39 +1,16 @@
 """The mirror_ratio bench, run in ngspice on behavioural stand-ins for mirror_p150."""
 
 import math
-import os
-import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
+from deckrun import run_deck
+
 FIGURES = ("ratio", "ratio_err_pct", "isense_ua", "vgate_v")
 
 
 def run_bench(tmp_path, fixture, **params):
-    deck = (ROOT / "benches" / "mirror_ratio.sp").read_text().replace("{vdd}", "5.0")
-    assert "{" not in deck, "bench has a placeholder other than {vdd}"
-
-    # fixture and its parameters go in just before .end
-    lines = [f".param {name}={value}" for name, value in params.items()]
-    lines.append((CASES / fixture).read_text())
-    deck, count = re.subn(r"^\.end\s*$", "\n".join(lines) + "\n.end", deck, flags=re.M | re.I)
-    assert count == 1, "bench has no single .end line"
-    (tmp_path / "bench.sp").write_text(deck)
-
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", output, flags=re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return result.returncode, figures, output
+    return run_deck(tmp_path, "mirror_ratio.sp", fixture, **params)
 
 
 def measured(tmp_path, sense_ratio, pass_gain=0.01):

@@ -1,0 +1,32 @@
+"""Run a bench deck in ngspice on a behavioural stand-in for its cell."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run_deck(tmp_path, deck_name, fixture, **params):
+    deck = (ROOT / "benches" / deck_name).read_text().replace("{vdd}", "5.0")
+    assert "{" not in deck, "bench has a placeholder other than {vdd}"
+
+    # fixture and its parameters go in just before .end
+    lines = [f".param {name}={value}" for name, value in params.items()]
+    lines.append((CASES / fixture).read_text())
+    deck, count = re.subn(r"^\.end\s*$", "\n".join(lines) + "\n.end", deck, flags=re.M | re.I)
+    assert count == 1, "bench has no single .end line"
+    (tmp_path / "bench.sp").write_text(deck)
+
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = result.stdout + result.stderr
+    figures = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", output, flags=re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
+    return result.returncode, figures, output
