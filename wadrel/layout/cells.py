@@ -1,6 +1,6 @@
 """The primitive cells the project builds, by name."""
 
-from wadrel.layout import guard_ring, mirror, pair
+from wadrel.layout import guard_ring, mim, mirror, pair
 
 CELLS = {
     "mirror_p100": (mirror.build, {
@@ -28,6 +28,12 @@ CELLS = {
     "pair_n8": (pair.build, {
         "name": "pair_n8", "device": "nfet_g5v0d10v5", "w": 2.0, "l": 1.0, "fingers": 8, "rows": 2,
         "pattern": "interdigitated", "dummies": 1, "ring": True,
+    }),
+    "mim_10p": (mim.build, {
+        "name": "mim_10p", "w": 14.0, "l": 14.0, "rows": 5, "columns": 5, "dummies": 1,
+    }),
+    "mim_1p": (mim.build, {
+        "name": "mim_1p", "w": 11.0, "l": 11.0, "rows": 2, "columns": 2, "dummies": 1,
     }),
     # end of cells
 }
