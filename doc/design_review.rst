@@ -39,7 +39,7 @@ The plan was reviewed for failures in ordinary operation, at limits and mode cha
    * - ngspice ignores tc1 and tc2 of ``res_xhigh_po`` because the PDK writes its body with a voltage-dependent value, so it reads 14.80 kOhm from -40 to 125 C. A lift made only of ``res_xhigh_po`` would pass sign-off and leave 10 mV in silicon at 125 C.
      - High. Sign-off cannot see a load_reg failure.
      - The lift's temperature behaviour is carried by triode NMOS, which ngspice does simulate, and the ``res_xhigh_po`` share of R_low is kept small. A second simulation writes the coefficients onto plain resistors, and the gap is stated in the datasheet.
-     - None yet.
+     - ``python3 -m wadrel.tc`` (``tests/test_xhigh_po_tc.py``) shows one unit flat within 0.01 % from -40 to 125 C with the model library that sign-off loads, against 21.6 % less at 125 C from the kit's own tc1 and tc2. It stands as a listed miss. The regulator-level runs are not built yet.
    * - The droop rises by about 1.5 times from 27 to 125 C, not 1.2, because the amplifier's gain at a fixed bias also falls. A lift sized for 1.2 leaves 6.7 mV at slow and hot before any other error term.
      - Medium. load_reg fails at slow and hot, and the regulation bench shows it.
      - The droop's temperature ratio is taken from a schematic run of the whole loop, and most of R_low is triode NMOS gated from VOUT.
@@ -52,7 +52,7 @@ The plan was reviewed for failures in ordinary operation, at limits and mode cha
 Second review of the plan
 -------------------------
 
-A second pass over the plan found three further cases.
+A second pass over the plan found three further cases. They belong to the regulator, which is not built yet, so no simulation could show them yet. Each is a rule for the regulator's schematic and benches, and until those exist the open row ``ldo:spec:*`` of ``signoff/pending`` holds them with every other regulator row.
 
 .. list-table::
    :header-rows: 1

@@ -94,6 +94,86 @@ trunk gave the middle row, where the sense unit sits, more gate drive than the
 rows at the ends. With 8 um trunks and 2.2 um tracks the error fell to about
 0.1 %. Mismatch was not simulated.
 
+Common-centroid pair
+--------------------
+
+The pair is built from the same two-finger units as the mirror, with the tail
+(S) on the shared source strips and the drains on DA and DB. In the ABBA pattern
+every row reads ABBA ABBA and the next row BAAB BAAB, so each row is symmetric
+on its own and the rows cancel a vertical gradient. In the interdigitated
+pattern the rows alternate ABAB and BABA, which is common-centroid only with an
+even number of rows, so the generator refuses an odd count. The A gates are
+joined on metal2 over their upper poly contacts and the B gates over their lower
+ones. Dummy fingers at both row ends are tied to S. The guard ring is optional
+and is tied to its own port B, the body. A PMOS pair must have its ring, because
+the ring is its well tie. An NMOS pair without a ring passes LVS but not DRC on
+its own (LU.2 in Magic's rules, with no p+ tap within 15 um), so it needs taps
+from the level above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Finger
+     - Fingers a side
+     - Rows, pattern
+     - W·L a side
+   * - ``pair_p320``
+     - ``pfet_g5v0d10v5``
+     - 10 um / 1 um
+     - 32
+     - 4, ABBA
+     - 320 um²
+   * - ``pair_n8``
+     - ``nfet_g5v0d10v5``
+     - 2 um / 1 um
+     - 8
+     - 2, interdigitated
+     - 16 um²
+
+Ports are GA, GB, DA, DB, S and B. ``pair_p320`` is the size the error
+amplifier is expected to need. Its input offset is measured on the extracted
+netlist by ``benches/pair_offset.sp`` at 20 uA of tail current with both drains
+at 1 V, over 20 mismatch samples at tt. In ``signoff run
+signoff/primitives.toml`` the samples read -1.3 to 2.4 mV with a sigma of
+0.875 mV, so the mean plus three sigma is 2.80 mV against the 3 mV that the
+architecture sets for the error amplifier's offset.
+
+MIM array
+---------
+
+The array is made of ``cap_mim_m3_1`` units in rows and columns, with a ring of
+dummy units round it. The bottom plates sit on one metal3 plate under the whole
+array (BOT). The top plates of the active units are joined on metal4 bars that
+run in the gaps between the rows (TOP). Each dummy has its top plate joined to
+its own bottom-plate contact, so both its plates are on BOT and LVS drops it as a
+shorted device. The subcircuit names the top plate first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Unit size
+     - Nominal at tt
+   * - ``mim_10p``
+     - 5 × 5 in a ring of one
+     - 14 um × 14 um
+     - 10.03 pF
+   * - ``mim_1p``
+     - 2 × 2 in a ring of one
+     - 11 um × 11 um
+     - 0.997 pF
+
+The nominal value is worked from the kit's model of ``cap_mim_m3_1`` at tt, with
+2.00 fF/um² over the area and 0.19 fF/um along the perimeter of each unit, after
+the 0.025 um shrink of both sides that the model applies. An ngspice AC run on
+the two subcircuits gives the same figures. The extracted netlist reads
+10.63 pF and 1.072 pF between TOP and BOT, about 6 % high. By an estimate from
+the layout most of the extra is metal4 over metal3 inside the capacitor area,
+which Magic's extraction rules do not treat as shielded by the plate. Note that the dummy ring roughly doubles the area of ``mim_10p``.
+
 Guard ring
 ----------
 
@@ -108,6 +188,18 @@ The sign-off LVS refuses a cell whose schematic holds no device, so for these
 two cells ``make rings`` extracts the GDS with Magic and checks that the cell
 has its one port and no device. That check stands on a ``tool:`` row of
 ``signoff/pending``.
+
+Resistor temperature coefficient
+--------------------------------
+
+Every simulation here, sign-off included, sees ``res_xhigh_po`` without its
+temperature coefficient. The combined model library that sign-off loads writes
+the resistor body with a voltage-dependent value and puts tc1 and tc2 on its
+model card, which ngspice ignores, so the resistor stays flat from -40 to 125 C
+where the kit's own coefficients (tc1 of -2.47e-3 per K at tt) ask for 21.6 %
+less at 125 C. The check ``python3 -m wadrel.tc`` shows this, and its kit case
+stands as a listed miss in ``tests/known_misses.txt``. The page "Temperature
+coefficient of res_xhigh_po" gives the figures of both model libraries.
 
 Area
 ----
