@@ -1,12 +1,12 @@
 """Ratioed current mirror: a 1:N array of two-finger units with the sense unit inside and dummies at the row ends."""
 
 import math
-import re
 
 from wadrel.layout import params as checks
 from wadrel.layout.devices import mos
 from wadrel.layout.guard_ring import TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
 from wadrel.layout.magic import Rect, Script, probe_gencell
+from wadrel.layout.routing import Trunks
 
 KNOWN = ["name", "device", "w", "l", "ratio", "dummies", "columns", "sense_row", "sense_column", "diode", "trunk"]
 
@@ -19,15 +19,12 @@ TRUNK = 100         # signal trunk width on metal3
 TRUNK_GAP = 200
 STRIP_CLEAR = 100   # first trunk from the outer strip's metal1
 RING_MARGIN = 150   # ring centre line from the array's bounding box
-MIN_TRUNK = 300     # metal3 minimum area is 0.24 um2
 LEAST_STRIP = 3 * TRACK + 2 * TRACK_GAP
 
 
 def parse(parameters):
     checks.no_extra(parameters, KNOWN)
-    name = checks.require(parameters, "name")
-    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
-        raise checks.ParameterError(f"name: must be a plain cell name, got {name!r}")
+    name = checks.cell_name(parameters)
     device = mos(checks.require(parameters, "device"))
     values = {
         "name": name,
@@ -39,11 +36,9 @@ def parse(parameters):
         "columns": checks.integer(parameters, "columns", 3),
         "sense_row": checks.integer(parameters, "sense_row", 0),
         "sense_column": checks.integer(parameters, "sense_column", 0),
-        "diode": checks.require(parameters, "diode"),
+        "diode": checks.flag(parameters, "diode"),
         "trunk": checks.on_grid(parameters, "trunk", TRUNK * checks.GRID_UM),
     }
-    if not isinstance(values["diode"], bool):
-        raise checks.ParameterError(f"diode: must be true or false, got {values['diode']!r}")
     if values["w"] < LEAST_STRIP:
         raise checks.ParameterError(
             f"w: {checks.um(values['w'])} um is under the {checks.um(LEAST_STRIP)} um that three metal2 tracks need")
@@ -183,15 +178,7 @@ def build(parameters, workdir=None):
     trunks = trunk_columns(outer.x1, outer.x2, p["trunk"], p["diode"])
 
     script = Script(p["name"])
-    span = {net: [] for net in trunks}
-    crossings = []
-
-    def track(net, x1, x2, y1, y2, trunk):
-        """A metal2 track from x1 to x2, tied by a via2 to the trunk it reaches."""
-        script.paint("metal2", Rect(x1, y1, x2, y2))
-        t1, t2 = trunks[trunk]
-        crossings.append(Rect(t1 + 10, y1 + 10, t2 - 10, y2 - 10))
-        span[trunk] += [y1, y2]
+    routes = Trunks(script, trunks)
 
     for r, (left_fill, roles, right_fill) in enumerate(plan):
         y0 = r * pitch
@@ -216,42 +203,31 @@ def build(parameters, workdir=None):
 
         # Tracks out to the trunks
         low, high = bands["S"]
-        track("S", trunks["S"][0], strips[-1].x2, y0 + low, y0 + high, "S")
+        routes.track(trunks["S"][0], strips[-1].x2, y0 + low, y0 + high, "S")
         script.via_area("via1", Rect(ring_left.cx - 26, y0 + low + 10, ring_left.cx + 26, y0 + high - 10))
         low, high = bands["DP"]
         dp_first = strips[nets.index("DP")]
-        track("DP", dp_first.x1, trunks["DP"][1], y0 + low, y0 + high, "DP")
+        routes.track(dp_first.x1, trunks["DP"][1], y0 + low, y0 + high, "DP")
         if "DS" in nets:
             sense = strips[nets.index("DS")]
             low, high = bands["DS"]
             if p["diode"]:
-                track("DS", trunks["G"][0], sense.x2, y0 + low, y0 + high, "G")
+                routes.track(trunks["G"][0], sense.x2, y0 + low, y0 + high, "G")
             else:
-                track("DS", sense.x1, trunks["DS"][1], y0 + low, y0 + high, "DS")
+                routes.track(sense.x1, trunks["DS"][1], y0 + low, y0 + high, "DS")
 
         # Gate bar over the active pads, out to the G trunk
         bar = Rect(pads[first].x1, y0 + pad_y1, pads[last - 1].x2, y0 + bar_y2)
         script.paint("metal1", bar)
         via_x = bar.x1 + 36
         script.via("via1", via_x, bar.cy)
-        track("G", trunks["G"][0], via_x + 26, bar.cy - TRACK // 2, bar.cy + TRACK // 2, "G")
+        routes.track(trunks["G"][0], via_x + 26, bar.cy - TRACK // 2, bar.cy + TRACK // 2, "G")
 
     draw_ring(script, kind, ring_box)
 
     # Trunks and their vias
-    for net, (t1, t2) in trunks.items():
-        low, high = min(span[net]), max(span[net])
-        middle = (low + high) // 2
-        half = max((high - low) // 2, MIN_TRUNK // 2)
-        script.paint("metal3", Rect(t1, middle - half, t2, middle + half))
-    for cut in crossings:
-        script.via_area("via2", cut)
-
     ports = ["G", "S", "DP"] + ([] if p["diode"] else ["DS"])
-    for index, net in enumerate(ports, start=1):
-        t1, t2 = trunks[net]
-        middle = (min(span[net]) + max(span[net])) // 2
-        script.port(net, "metal3", Rect(t1 + 10, middle - 40, t2 - 10, middle + 40), index)
+    routes.finish(ports)
 
     return script, spice(p, plan, ports, fingers)
 

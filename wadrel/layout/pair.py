@@ -1,12 +1,11 @@
 """Common-centroid differential pair with dummies at the row ends and an optional guard ring."""
 
-import re
-
 from wadrel.layout import params as checks
 from wadrel.layout.devices import mos
 from wadrel.layout.guard_ring import TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
 from wadrel.layout.magic import Rect, Script, probe_gencell
-from wadrel.layout.mirror import ROW_GAP, RING_MARGIN, TRACK, TRACK_GAP, TRUNK, TRUNK_GAP, STRIP_CLEAR, MIN_TRUNK, RowShape, dummy_comb
+from wadrel.layout.routing import Trunks
+from wadrel.layout.mirror import ROW_GAP, RING_MARGIN, TRACK, TRACK_GAP, TRUNK, TRUNK_GAP, STRIP_CLEAR, RowShape, dummy_comb
 
 KNOWN = ["name", "device", "w", "l", "fingers", "rows", "pattern", "dummies", "ring"]
 PATTERNS = {"abba", "interdigitated"}
@@ -16,9 +15,7 @@ WIDE_METAL = 600
 
 def parse(parameters):
     checks.no_extra(parameters, KNOWN)
-    name = checks.require(parameters, "name")
-    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
-        raise checks.ParameterError(f"name: must be a plain cell name, got {name!r}")
+    name = checks.cell_name(parameters)
     device = mos(checks.require(parameters, "device"))
     values = {
         "name": name,
@@ -29,10 +26,8 @@ def parse(parameters):
         "rows": checks.integer(parameters, "rows", 1),
         "pattern": checks.choice(parameters, "pattern", PATTERNS),
         "dummies": checks.integer(parameters, "dummies", 0),
-        "ring": checks.require(parameters, "ring"),
+        "ring": checks.flag(parameters, "ring"),
     }
-    if not isinstance(values["ring"], bool):
-        raise checks.ParameterError(f"ring: must be true or false, got {values['ring']!r}")
     if device.polarity == "p" and not values["ring"]:
         raise checks.ParameterError("ring: a PMOS pair needs its n+ ring as the well tie")
     if values["w"] < LEAST_BANDS:
@@ -113,14 +108,7 @@ def build(parameters, workdir=None):
     trunks = {"GA": ga, "GB": gb, "S": s, "DA": da, "DB": db}
 
     script = Script(p["name"])
-    span = {net: [] for net in trunks}
-    crossings = []
-
-    def track(x1, x2, y1, y2, trunk):
-        script.paint("metal2", Rect(x1, y1, x2, y2))
-        t1, t2 = trunks[trunk]
-        crossings.append(Rect(t1 + 10, y1 + 10, t2 - 10, y2 - 10))
-        span[trunk] += [y1, y2]
+    routes = Trunks(script, trunks)
 
     for r, roles in enumerate(plan):
         y0 = r * pitch
@@ -144,10 +132,10 @@ def build(parameters, workdir=None):
             script.via_area("via1", Rect(strip.cx - 26, y0 + y1 + 10, strip.cx + 26, y0 + y2 - 10))
 
         y1, y2 = bands["S"]
-        track(trunks["S"][0], strips[-1].x2, y0 + y1, y0 + y2, "S")
+        routes.track(trunks["S"][0], strips[-1].x2, y0 + y1, y0 + y2, "S")
         for net in ("DA", "DB"):
             y1, y2 = bands[net]
-            track(strips[nets.index(net)].x1, trunks[net][1], y0 + y1, y0 + y2, net)
+            routes.track(strips[nets.index(net)].x1, trunks[net][1], y0 + y1, y0 + y2, net)
 
         # Gates: A over the upper contacts, B over the lower ones
         for side, row_pads, trunk in (("A", pads, "GA"), ("B", bottom_pads, "GB")):
@@ -158,7 +146,7 @@ def build(parameters, workdir=None):
                         script.via("via1", row_pads[finger].cx, row_pads[finger].cy)
                         xs.append(row_pads[finger].cx)
             cy = row_pads[0].cy
-            track(trunks[trunk][0], max(xs) + 26, cy - TRACK // 2, cy + TRACK // 2, trunk)
+            routes.track(trunks[trunk][0], max(xs) + 26, cy - TRACK // 2, cy + TRACK // 2, trunk)
 
     ports = ["GA", "GB", "DA", "DB", "S"]
     if p["ring"]:
@@ -166,17 +154,7 @@ def build(parameters, workdir=None):
         left_side = ring_metal(ring_box)[2]
         script.port("B", "metal1", Rect(left_side.x1, left_side.cy - 40, left_side.x2, left_side.cy + 40), len(ports) + 1)
 
-    for net, (t1, t2) in trunks.items():
-        lowest, highest = min(span[net]), max(span[net])
-        middle = (lowest + highest) // 2
-        half = max((highest - lowest) // 2, MIN_TRUNK // 2)
-        script.paint("metal3", Rect(t1, middle - half, t2, middle + half))
-    for cut in crossings:
-        script.via_area("via2", cut)
-    for index, net in enumerate(ports, start=1):
-        t1, t2 = trunks[net]
-        middle = (min(span[net]) + max(span[net])) // 2
-        script.port(net, "metal3", Rect(t1 + 10, middle - 40, t2 - 10, middle + 40), index)
+    routes.finish(ports)
 
     return script, spice(p, fingers)
 

@@ -1,6 +1,7 @@
 """Checks on generator parameters, with messages that name the parameter."""
 
 import math
+import re
 
 # Magic's internal unit for sky130A with magscale 1 2
 GRID_UM = 0.005
@@ -68,3 +69,17 @@ def no_extra(params, known):
 def um(units):
     """Grid units as a um string for SPICE."""
     return f"{units * GRID_UM:.3f}".rstrip("0").rstrip(".")
+
+
+def cell_name(params, key="name"):
+    value = require(params, key)
+    if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", value):
+        raise ParameterError(f"{key}: must be a plain name, got {value!r}")
+    return value
+
+
+def flag(params, name):
+    value = require(params, name)
+    if not isinstance(value, bool):
+        raise ParameterError(f"{name}: must be true or false, got {value!r}")
+    return value
