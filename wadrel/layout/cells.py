@@ -1,6 +1,6 @@
 """The primitive cells the project builds, by name."""
 
-from wadrel.layout import guard_ring, mim, mirror, pair
+from wadrel.layout import guard_ring, mim, mirror, pair, rstring
 
 CELLS = {
     "mirror_p100": (mirror.build, {
@@ -34,6 +34,17 @@ CELLS = {
     }),
     "mim_1p": (mim.build, {
         "name": "mim_1p", "w": 11.0, "l": 11.0, "rows": 2, "columns": 2, "dummies": 1,
+    }),
+    "rlow_0p35": (rstring.build_trim, {
+        "name": "rlow_0p35", "w": 0.35, "l": 0.51, "base": 30, "bit0": 1, "dummies": 1,
+        "switch_w": 1.2, "switch_l": 0.5, "bit2_fingers": 1,
+    }),
+    "rlow_0p69": (rstring.build_trim, {
+        "name": "rlow_0p69", "w": 0.69, "l": 1.0, "base": 24, "bit0": 1, "dummies": 1,
+        "switch_w": 1.05, "switch_l": 1.0, "bit2_fingers": 2,
+    }),
+    "divider_11": (rstring.build_divider, {
+        "name": "divider_11", "w": 1.41, "l": 26.27, "units": 11, "tap": 4, "dummies": 1,
     }),
     # end of cells
 }
