@@ -200,8 +200,12 @@ of 5 V.
      -
      - TOP TAP BOT GND
 
-An ngspice run at tt and 27 C on the extracted netlists of the two R_low cells
-gave weights of 2.000 and 4.001 and LSBs within 0.3 % of the reported ones. The
+The testbench ``benches/rlow_trim.sp`` passes 1 uA through the extracted
+``rlow_0p35`` and reads the steps of codes 1, 2 and 4. In ``signoff run
+signoff/primitives.toml`` the weights were 2.000 and 4.001 at every corner
+(bit 2 at most 4.0014, at slow_hot), against the windows of 1.6 to 2.4 and 3.2
+to 4.8 that the specification sets for the regulator's trim, and the LSB read
+3.22 kOhm at tt. The
 divider carries 8.0 uA from 3.3 V. Note that the shortest unit the kit allows
 (l of 0.5 um) draws a body that Magic's rules refuse, so the generator asks for
 0.51 um or more. Note too that a few-kilo-ohm base and an LSB of 1 to 3 % cannot
