@@ -11,20 +11,11 @@ from wadrel.layout.cells import CELLS
 from wadrel.layout.magic import Rect
 from wadrel.layout.mim import BAR, WIDE_CLEAR, UnitShape, nominal_pf, parse, spice, unit_ff
 from wadrel.layout.params import ParameterError
+from paramcase import changed, refused
 
 ROOT = Path(__file__).resolve().parents[1]
 MIM_10P = CELLS["mim_10p"][1]
 MIM_1P = CELLS["mim_1p"][1]
-
-
-def changed(good, **changes):
-    bad = dict(good)
-    for key, value in changes.items():
-        if value is KeyError:
-            del bad[key]
-        else:
-            bad[key] = value
-    return bad
 
 
 def refused(parameters, name):

@@ -6,27 +6,11 @@ from wadrel.layout.cells import CELLS
 from wadrel.layout.guard_ring import ring_cell
 from wadrel.layout.mirror import parse, plan_rows
 from wadrel.layout.params import ParameterError
+from paramcase import changed, refused
 
 N8 = CELLS["mirror_n8"][1]
 P100 = CELLS["mirror_p100"][1]
 RING = CELLS["ring_n_vin"][1]
-
-
-def changed(good, **changes):
-    bad = dict(good)
-    for key, value in changes.items():
-        if value is KeyError:
-            del bad[key]
-        else:
-            bad[key] = value
-    return bad
-
-
-def refused(call, parameters, name):
-    with pytest.raises(ParameterError) as caught:
-        call(parameters)
-    assert str(caught.value).startswith(f"{name}:"), str(caught.value)
-    return str(caught.value)
 
 
 @pytest.mark.parametrize("good", [N8, P100], ids=["mirror_n8", "mirror_p100"])

@@ -13,29 +13,13 @@ from wadrel.layout.rstring import (
     bit_weights, divider_nominal, divider_plan, head_ohms, parse_divider, parse_trim, spice,
     switch_ohms, trim_nominal, trim_plan, unit_ohms, worst_weight,
 )
+from paramcase import changed, refused
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM = CELLS["rlow_0p35"][1]
 TRIM_FINGERS = CELLS["rlow_0p69"][1]
 DIVIDER = CELLS["divider_11"][1]
 SEGMENTS = [1000.0, 2000.0, 4000.0]
-
-
-def changed(good, **changes):
-    bad = dict(good)
-    for key, value in changes.items():
-        if value is KeyError:
-            del bad[key]
-        else:
-            bad[key] = value
-    return bad
-
-
-def refused(call, parameters, name):
-    with pytest.raises(ParameterError) as caught:
-        call(parameters)
-    assert str(caught.value).startswith(f"{name}:"), str(caught.value)
-    return str(caught.value)
 
 
 def unscaled(r):
