@@ -47,7 +47,7 @@ The plan was reviewed for failures in ordinary operation, at limits and mode cha
    * - Trim switches are large beside R_low. At C = 300 the LSB is 10.9 Ohm against 362 to 498 Ohm for one switch, so the bit weights become 3.1 and 8.4. Each ``res_xhigh_po`` element also adds 53 Ohm of head.
      - Medium. Both weight rows fail, and the trim bench shows it.
      - The sense current is divided to C of 1000 or more, so R_low is in the kilo-ohm range. Switches are scaled with their segments or the string is tapped, and the sizing code uses an LSB of dR/(1 + r).
-     - None yet.
+     - For the resistor string alone: ``tests/test_layout_rstring.py`` checks the LSB of dR/(1 + r) and the weights against hand values, and the testbench ``benches/rlow_trim.sp`` reads weights of 2.000 and 4.001 on the extracted ``rlow_0p35`` at three corners in ``signoff run signoff/primitives.toml``. The head of a ``res_xhigh_po`` unit in the kit's subcircuit is 233 to 588 Ohm, not 53 Ohm. The regulator's own trim bench is not built yet.
 
 Second review of the plan
 -------------------------

@@ -5,10 +5,11 @@ cancellation of load regulation of Dokania and Rincón-Mora ("Cancellation of
 load regulation in low drop-out regulators", Electronics Letters, 2002), and the
 Python library of layout primitives it is built from.
 
-This release holds the sizing of equation (3) and the first primitives: the
-ratioed current mirror (the pass array with its sense unit, and a bias mirror)
-and the guard ring. The regulator itself is not built yet; `signoff/pending`
-lists every part, row and study still open.
+This release holds the sizing of equation (3) and the five primitives: the
+ratioed current mirror (the pass array with its sense unit, and a bias mirror),
+the guard ring, the common-centroid pair, the trimmed resistor string with the
+divider, and the MIM array. The regulator itself is not built yet, and
+`signoff/pending` lists every part, row and study still open.
 
 ## On a fresh machine
 
@@ -32,11 +33,12 @@ lists every part, row and study still open.
 | Path | Contents |
 |---|---|
 | `wadrel/sizing` | equation (3) and the full closed-loop form: `python3 -m wadrel.sizing worked-example` |
-| `wadrel/layout` | Magic Tcl writer, the mirror and guard-ring generators, the cell list: `python3 -m wadrel.layout` |
+| `wadrel/layout` | Magic Tcl writer, the primitive generators and the cell list: `python3 -m wadrel.layout` |
+| `wadrel/tc.py` | the temperature check of `res_xhigh_po`: `python3 -m wadrel.tc` |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | configurations, the copied specification limits (`*.limits.toml`) and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
-| `doc/` | sizing, primitives and the design review table |
+| `doc/` | sizing, primitives, the resistor temperature check and the design review table |
 
 `make` writes everything it builds under `build/`, which is not committed.
 
