@@ -94,6 +94,13 @@ trunk gave the middle row, where the sense unit sits, more gate drive than the
 rows at the ends. With 8 um trunks and 2.2 um tracks the error fell to about
 0.1 %. Mismatch was not simulated.
 
+The bias mirror ``mirror_n8`` is measured by ``benches/bias_mirror.sp`` with
+10 uA into its diode and the output drain held at the diode's voltage. It reads
+a ratio of 8 within 1e-9 % at every corner, which shows the diode and the
+output are wired as drawn, and no more, because the extraction of this cell
+carries no wire resistance and mismatch was not simulated. The row holds it to
+the same 1 % as the sense ratio.
+
 Common-centroid pair
 --------------------
 
