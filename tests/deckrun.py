@@ -9,12 +9,17 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def run_deck(tmp_path, deck_name, fixture, **params):
-    deck = (ROOT / "benches" / deck_name).read_text().replace("{vdd}", "5.0")
-    assert "{" not in deck, "bench has a placeholder other than {vdd}"
+def run_deck(tmp_path, deck_name, fixture, vdd=5.0, temp=None, **params):
+    deck = (ROOT / "benches" / deck_name).read_text().replace("{vdd}", str(vdd))
+    netlist = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", deck)
+    own = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", netlist))
+    unknown = set(re.findall(r"\{(\w+)\}", netlist)) - own
+    assert "{" not in re.sub(r"\{\w+\}", "", netlist) and not unknown, "bench has a placeholder other than {vdd} and its own .param"
 
-    # fixture and its parameters go in just before .end
+    # fixture and its parameters go in just before .end, with the corner's temperature if given
     lines = [f".param {name}={value}" for name, value in params.items()]
+    if temp is not None:
+        lines.append(f".temp {temp}")
     lines.append((CASES / fixture).read_text())
     deck, count = re.subn(r"^\.end\s*$", "\n".join(lines) + "\n.end", deck, flags=re.M | re.I)
     assert count == 1, "bench has no single .end line"

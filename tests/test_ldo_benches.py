@@ -1,0 +1,142 @@
+"""The regulator's DC benches, run in ngspice on behavioural stand-ins for ldo."""
+
+import math
+import re
+
+import pytest
+
+from deckrun import run_deck
+
+# VOUT = gain * (1.2 V + I / 1000 * R_low) - droop * I, so R_low adds 2.75e-3 Ohm of lift per Ohm.
+# With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
+STANDIN = dict(iq="40u", gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, ron=10, vsg=1.5,
+               clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4)
+LIFT = 2.75e-3
+
+
+def run(tmp_path, deck, fixture="ldo_floating_reference.sp", vdd=5.0, temp=None, **changes):
+    return run_deck(tmp_path, f"{deck}.sp", fixture, vdd=vdd, temp=temp, **(STANDIN | changes))
+
+
+def measured(tmp_path, deck, names, **changes):
+    code, figures, output = run(tmp_path, deck, **changes)
+    assert code == 0, output
+    missing = [name for name in names if name not in figures]
+    assert not missing, f"no figure for {missing}\n{output}"
+    return figures
+
+
+def voided(output):
+    """Whether sign-off would drop the run: an ngspice error or a failed measure."""
+    return bool(re.search(r"(?im)^\s*(error|fatal)\b|failed!?\s*$|too (few|many) parameters", output))
+
+
+REGULATION = ("vout_min_v", "vout_max_v", "load_reg_pct", "bow_pct", "trim_code", "ignd_fl_ua", "temp_c")
+
+
+# Droops by code are 2.2 mV * |code - 5.2| ascending, and the same table reversed, best at 7 - 5
+@pytest.mark.parametrize("rlow, step, best", [(400, 40, 5), (680, -40, 2)])
+def test_search_picks_least_droop(tmp_path, rlow, step, best):
+    figures = measured(tmp_path, "regulation", REGULATION, rlow=rlow, step=step)
+    residual = 0.02 * (LIFT * 600 - 1.672)
+    assert figures["trim_code"] == best
+    assert figures["vout_max_v"] == pytest.approx(3.3, abs=1e-6)
+    assert figures["vout_min_v"] == pytest.approx(3.3 + residual, abs=1e-6)
+    assert figures["load_reg_pct"] == pytest.approx(-residual / 3.3 * 100, abs=1e-5)
+    assert figures["bow_pct"] == pytest.approx(-residual / 3.3 * 100, abs=1e-5)
+    # 40 uA of its own, 1 uA of IBIAS and 20 uA of sense current
+    assert figures["ignd_fl_ua"] == pytest.approx(61, abs=1e-3)
+    assert figures["temp_c"] == 27
+
+
+# The best code would be 7 at 125 C and 4 at 4.5 V, so code 5 shows the search ran at 27 C and 5.0 V
+@pytest.mark.parametrize("temp, vdd", [(125, 4.5), (-40, 5.5)])
+def test_search_at_27c_and_5v_then_sweep_at_corner(tmp_path, temp, vdd):
+    figures = measured(tmp_path, "regulation", REGULATION, temp=temp, vdd=vdd, droop_tc=0.002, droop_vc=0.1)
+    droop = 1.672 * (1 + 0.002 * (temp - 27)) * (1 + 0.1 * (vdd - 5))
+    residual = 0.02 * (LIFT * 600 - droop)
+    assert figures["trim_code"] == 5
+    assert figures["temp_c"] == temp
+    assert figures["load_reg_pct"] == pytest.approx(abs(residual) / 3.3 * 100, abs=1e-5)
+    assert figures["vout_min_v"] == pytest.approx(3.3 + min(residual, 0), abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(3.3 + max(residual, 0), abs=1e-6)
+
+
+# With 1 Ohm of lift, 0.1 V/sqrt(A) of droop and the sense clamped at 16 mA, VOUT has its least at 2.5 mA
+# (3.3 + 2.5 mV - 5 mV) and its most at 16 mA; no code has any effect, so code 0 wins the tie.
+# ngspice settles the square root only to its vntol of 1 uV, so the readings are checked to a few uV.
+def test_bow_inside_the_sweep(tmp_path):
+    figures = measured(tmp_path, "regulation", REGULATION, droop=0, droop_sqrt=0.1, clamp="16m",
+                       rlow=repr(1 / LIFT), step=0)
+    highest = 3.3 + 0.016 - 0.1 * math.sqrt(0.016)
+    end = 3.3 + 0.016 - 0.1 * math.sqrt(0.02)
+    assert figures["trim_code"] == 0
+    assert figures["vout_min_v"] == pytest.approx(3.2975, abs=5e-6)
+    assert figures["vout_max_v"] == pytest.approx(highest, abs=5e-6)
+    assert figures["load_reg_pct"] == pytest.approx((end - 3.3) / 3.3 * 100, abs=2e-4)
+    assert figures["bow_pct"] == pytest.approx((highest - 3.2975) / 3.3 * 100, abs=2e-4)
+    assert figures["ignd_fl_ua"] == pytest.approx(57, abs=1e-3)
+
+
+# Untrimmed stand-ins whose residual droop or whose level sits just either side of a limit
+@pytest.mark.parametrize("level, load_reg", [(3.3, 0.2001), (3.3, 0.1999), (3.2339, 0.0), (3.3661, 0.0)])
+def test_levels_near_the_limits(tmp_path, level, load_reg):
+    gain = level / 1.2
+    droop = gain / 1000 * 400 + load_reg / 100 * 3.3 / 0.02
+    figures = measured(tmp_path, "regulation", REGULATION, gain=repr(gain), droop=repr(droop), step=0)
+    assert figures["load_reg_pct"] == pytest.approx(load_reg, abs=2e-5)
+    assert figures["vout_min_v"] == pytest.approx(level - load_reg / 100 * 3.3, abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(level, abs=1e-6)
+
+
+# A step of s Ohm in R_low moves the 20 mA droop by 2.75e-3 * 0.02 * s; the droop is over-cancelled at 800 Ohm
+@pytest.mark.parametrize("lsb, weights, rlow, sign", [
+    (2.2, (2, 4), 400, 1),
+    (0.659, (2.5, 3.5), 400, 1),
+    (6.601, (1.599, 4.801), 800, 1),
+    (2.2, (2.401, 3.199), 800, -1),
+])
+def test_trim_steps(tmp_path, lsb, weights, rlow, sign):
+    step = sign * lsb / 1000 / (LIFT * 0.02)
+    figures = measured(tmp_path, "trim", ("lsb_mv", "bit1_weight", "bit2_weight"),
+                       rlow=rlow, step=repr(step), weight1=weights[0], weight2=weights[1])
+    assert figures["lsb_mv"] == pytest.approx(lsb, abs=1e-3)
+    assert figures["bit1_weight"] == pytest.approx(weights[0], abs=1e-3)
+    assert figures["bit2_weight"] == pytest.approx(weights[1], abs=1e-3)
+
+
+# The stand-in draws iq from VIN besides the 1 uA of IBIAS, and its gate sits 1.5 V below VIN
+@pytest.mark.parametrize("own, vdd", [("98.9u", 4.5), ("99.1u", 5.5)])
+def test_iq(tmp_path, own, vdd):
+    figures = measured(tmp_path, "iq", ("iq_ua", "vgate_v"), iq=own, vdd=vdd)
+    assert figures["iq_ua"] == pytest.approx(float(own[:-1]) + 1, abs=1e-4)
+    assert figures["vgate_v"] == pytest.approx(vdd - 1.5, abs=1e-6)
+
+
+# At code 4 a droop of 1.54 Ohm is cancelled, so VOUT is 3.3 V until VIN - 20 mA * ron reaches 3.267 V
+@pytest.mark.parametrize("dropout, vdd", [(299.9, 4.5), (300.1, 5.5), (120.0, 5.0)])
+def test_dropout(tmp_path, dropout, vdd):
+    figures = measured(tmp_path, "dropout", ("dropout_mv", "vgate_floor_v"),
+                       vdd=vdd, droop=LIFT * 560, ron=repr(dropout / 1000 / 0.02))
+    assert figures["dropout_mv"] == pytest.approx(dropout, abs=1e-3)
+    assert figures["vgate_floor_v"] == pytest.approx(3.267 + dropout / 1000 - 1.5, abs=1e-5)
+
+
+# A 2.88 V output with 1 Ohm of pass resistance is still regulating at VIN = 3.0 V
+def test_dropout_point_out_of_reach_gives_no_figure(tmp_path):
+    code, figures, output = run(tmp_path, "dropout", gain=2.4, ron=1)
+    assert "dropout_mv" not in figures, output
+    assert "vgate_floor_v" not in figures, output
+    assert "failed" in output, output
+
+
+@pytest.mark.parametrize("deck, names", [
+    ("regulation", REGULATION),
+    ("trim", ("lsb_mv", "bit1_weight", "bit2_weight")),
+    ("iq", ("iq_ua", "vgate_v")),
+    ("dropout", ("dropout_mv", "vgate_floor_v")),
+])
+def test_wrong_port_count_gives_no_figure(tmp_path, deck, names):
+    code, figures, output = run(tmp_path, deck, fixture="ldo_nine_ports.sp")
+    assert not set(names) & set(figures), output
+    assert voided(output), output
