@@ -19,7 +19,7 @@ The plan was reviewed for failures in ordinary operation, at limits and mode cha
    * - The lift is a positive loop of gain P = g_m·dV_SG/I_max, about 2.3 at 20 mA and 1.8 at 10 mA at every corner. Cancelled at the end points, the regulator has right-half-plane poles at 10 and 20 mA and limit-cycles, while every DC bench shows perfect cancellation.
      - High. The regulator oscillates and the DC benches do not show it.
      - The lift is low-pass filtered at 1 to 3 kHz, a factor of four below the main loop's UGF/(P - 1). The sizing code reports P(I) and the filter corner.
-     - None yet.
+     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both by hand. The regulator's loop bench is not built yet.
    * - A Tian probe at VSNS leaves the lift loop closed. With P above 1 it reads 280 deg of margin for a loop that oscillates, and 62 deg for a filtered loop whose true margin is 75 deg.
      - High. Sign-off would pass an unstable regulator.
      - The probe is cut into the net from the gate driver to the pass and sense gates, so it breaks both loops. The phase is unwrapped from DC and the margin is reported in (-180, 180] deg. The VSNS probe is printed beside it.
@@ -35,7 +35,7 @@ The plan was reviewed for failures in ordinary operation, at limits and mode cha
    * - The gate pole was placed from the no-load UGF, which is about 400 times lower than at 20 mA. A 3.6 kHz pole leaves 6 deg of margin at 20 mA and 1 uF.
      - High. The regulator rings or oscillates at full load.
      - Every non-dominant pole is placed at five times the UGF at 20 mA, 1 uF, fast and cold (about 360 kHz), which puts the gate pole above 1.9 MHz.
-     - None yet.
+     - ``python3 -m wadrel.sizing design`` takes the target at 20 mA, 1 uF, fast and cold (at least 2.10 MHz), and ``tests/test_sizing_design.py`` checks that the largest UGF sets it. The regulator's loop bench is not built yet.
    * - ngspice ignores tc1 and tc2 of ``res_xhigh_po`` because the PDK writes its body with a voltage-dependent value, so it reads 14.80 kOhm from -40 to 125 C. A lift made only of ``res_xhigh_po`` would pass sign-off and leave 10 mV in silicon at 125 C.
      - High. Sign-off cannot see a load_reg failure.
      - The lift's temperature behaviour is carried by triode NMOS, which ngspice does simulate, and the ``res_xhigh_po`` share of R_low is kept small. A second simulation writes the coefficients onto plain resistors, and the gap is stated in the datasheet.

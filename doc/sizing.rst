@@ -71,3 +71,201 @@ Why the design uses the full expression
 ---------------------------------------
 
 Our divider sets beta = 1.2/3.3 = 0.364, far from the letter's beta of one. The lift then reaches VOUT with a gain of A/(1 + A·beta), which tends to 1/beta = 2.75 at large A. Equation (3) leaves that gain out and asks for R_low = C·R_o/(1 + A·beta), which is A/(1 + A·beta) times the correct C·R_o/A. For our beta, equation (3) would size R_low 2.75 times too large in the large-gain limit, and 2.68 times too large at the example's A = 100 (100/(1 + 100·0.364) = 2.68). At our own loop gain (A·beta of about 28) the factor is about 2.66. The lift would then be well over twice the droop, far outside the trim range, which covers only the spread of R_low over corners and mismatch plus 30 %. The design therefore sizes R_low as C·R_o/A from the full expression.
+
+Design
+------
+
+The command ``python3 -m wadrel.sizing design`` sizes the regulator from two tables of kit figures and prints each figure as ``name = value``. The tables are committed beside the code, so the command and its unit tests need no simulator. They are made by::
+
+    PDK_ROOT=/opt/pdk python3 -m wadrel.sizing characterise
+
+which rewrites ``wadrel/sizing/pass_unit.csv`` and ``wadrel/sizing/rlow_parts.csv`` and says so in their first lines. It runs eleven single-thread ngspice runs, two at a time, on the models of ``libs.tech/combined/sky130.lib.spice`` (sections ``tt``, ``ss`` and ``ff``, their ``_mm`` mismatch sections, and ``hh`` and ``ll`` for the resistor corners). On this machine it took 27 to 36 s of wall time and about 53 s of processor time.
+
+Kit tables
+~~~~~~~~~~
+
+The pass table holds one pass unit, ``pfet_g5v0d10v5`` with W = 5 um, L = 0.5 um and m = 2, which is one two-finger unit of the mirror primitive. Its source and body sit at VIN and its drain at VIN less the drop. V_SG is swept in 1 mV steps, and the table keeps V_SG, g_m (the slope of the swept current, so the series resistance of the terminals is included) and the mismatch sigma of the current at 20 currents a decade from 10 nA to 1 mA. The sigma comes from 100 units of the ``_mm`` section at the same V_SG, with a fixed seed so that the table is the same on every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Process
+     - Temperature (C)
+     - VIN (V)
+     - Drain (V)
+     - Used for
+   * - ``tt``
+     - tt
+     - 27
+     - 5.0
+     - 3.3
+     - nominal R_low, loop and lift figures
+   * - ``slow_hot``
+     - ss
+     - 125
+     - 4.5
+     - 3.3
+     - loop and lift figures, the hot droop
+   * - ``fast_cold``
+     - ff
+     - -40
+     - 5.5
+     - 3.3
+     - loop and lift figures, the gate pole
+   * - ``slow_27``, ``fast_27``
+     - ss, ff
+     - 27
+     - 5.0
+     - 3.3
+     - the trim point of each process
+   * - ``dropout``
+     - ss
+     - 125
+     - 3.6
+     - 3.3
+     - the pass width
+
+The parts table holds the two materials of R_low at 27 C and at the temperatures the lift must track. A triode ``nfet_g5v0d10v5`` of W = 5 um and L = 1 um has its gate at 3.3 V (VOUT) and 10 mV across it. A ``res_xhigh_po_0p35`` unit of the trimmed string (l = 0.51 um) is read at the tt, hh and ll resistor corners.
+
+Printed figures
+~~~~~~~~~~~~~~~
+
+With the defaults and the committed tables, ``python3 -m wadrel.sizing design`` prints::
+
+    divider_ratio = 0.363636
+    divider_units = 11
+    divider_tap = 4
+    divider_unit_kohm = 37.4948
+    divider_ua = 8.00111
+    gate_floor_v = 1.8
+    dropout_vin_v = 3.6
+    dropout_vsd_v = 0.3
+    dropout_unit_ua = 136.299
+    pass_needed_ma = 26.0104
+    pass_units = 191
+    pass_width_um = 1910
+    loop_gain = 28
+    amp_gain = 77
+    loop_gain_slow_hot = 22.4
+    gm_imax_ms_tt = 76.8996
+    gate_travel_mv_tt = 653.929
+    droop_mv_tt = 23.3546
+    lift_gain_tt_1ma = 0.47652
+    lift_gain_tt_10ma = 1.9225
+    lift_gain_tt_20ma = 2.51435
+    gm_imax_ms_slow_hot = 60.9416
+    gate_travel_mv_slow_hot = 813.254
+    droop_mv_slow_hot = 36.306
+    lift_gain_slow_hot_1ma = 0.48366
+    lift_gain_slow_hot_10ma = 1.95695
+    lift_gain_slow_hot_20ma = 2.47805
+    gm_imax_ms_fast_cold = 94.4246
+    gate_travel_mv_fast_cold = 544.931
+    droop_mv_fast_cold = 19.4618
+    lift_gain_fast_cold_1ma = 0.464213
+    lift_gain_fast_cold_10ma = 1.92901
+    lift_gain_fast_cold_20ma = 2.57274
+    lift_filter_max_hz_tt = 5657.41
+    lift_filter_max_hz_slow_hot = 3674.79
+    lift_filter_max_hz_fast_cold = 6688.75
+    lift_filter_max_hz = 3674.79
+    lift_filter_load_ma = 20
+    lift_filter_least_mohm = 4.33099
+    ugf_max_khz = 420.788
+    gate_pole_load_ma = 20
+    gate_pole_min_mhz = 2.10394
+    sense_ratio = 1910
+    rlow_ohm = 811.042
+    droop_ratio_hot = 1.53203
+    triode_ratio_hot = 1.46385
+    temp_residual_triode_mv = 1.61577
+    rlow_triode_share = 0.91956
+    rlow_xhigh_po_share = 0.0804405
+    trim_corner_span_pct = 5.44427
+    mismatch_3sigma_pct = 9.62354
+    trim_range_pct = 32.0988
+    trim_segment_ohm = 40.9097
+    trim_lsb_ohm = 37.1906
+    trim_bit1_weight = 2
+    trim_bit2_weight = 4
+    rlow_base_ohm = 680.875
+    trim_lsb_mv = 1.07093
+    trim_string_share = 0.353086
+    iq_divider_ua = 8.00111
+    iq_sense_ua = 0.0460797
+    iq_ibias_ua = 1
+    iq_amp_tail_ua = 20
+    iq_driver_ua = 10
+    iq_equaliser_ua = 5
+    iq_bias_ua = 4
+    iq_clamp_limit_ua = 4
+    iq_total_ua = 52.0472
+    iq_headroom_ua = 47.9528
+
+The design choices are options with defaults from the architecture: ``--loop-gain`` (A·beta, 28), ``--imax`` (20 mA), ``--gate-floor`` (1.8 V), ``--margin`` (30 %, on the pass current and on the trim range) and ``--sense-divide`` (10). The other choices are named constants in ``wadrel/sizing/design.py``. The pass current is the load plus the divider current everywhere below.
+
+Divider
+~~~~~~~
+
+VREF/VOUT = 1.2/3.3 is exactly 4/11, so the divider is 11 equal units tapped 4 units from GND. The figures are worked from ``divider_11`` with the nominal unit of ``python3 -m wadrel.layout.rstring``. Its 37.49 kOhm units draw 8.0 uA from 3.3 V, which is also the least current of the pass device.
+
+Pass device
+~~~~~~~~~~~
+
+At dropout at slow and hot, VIN is 3.6 V, the drop is 300 mV and the gate sits at the driver's floor, so one unit sees V_SG = 3.6 - 1.8 = 1.8 V and carries 136 uA. With a margin of 30 % on 20 mA, 191 units are needed, 1.91 mm of width. Note that ``mirror_p150`` has 150 pass units, about 1.5 mm, which the architecture expected to be enough. At a floor of 1.8 V it falls short of the margin, so either the array grows or the driver must pull the gate lower.
+
+Droop and loop gain
+~~~~~~~~~~~~~~~~~~~
+
+A is taken here as the gain of the amplifier and driver from the error input to the gate, so A = 28/beta = 77. To carry the full load the gate must move by the travel dV_SG = V_SG(20 mA) - V_SG(0), and at DC the error input has to change by dV_SG/A to move it. The raw droop is therefore::
+
+    D = dV_SG/(A·beta)
+
+which is 23.4 mV at tt. This is the end-point form of the slope 1/(A·beta·g_m) of the architecture, with the secant dV_SG/I_max in place of 1/g_m. The amplifier's gain falls by a factor of 1.25 from 27 C to 125 C, so A·beta is 22.4 at slow and hot and the droop there is 36.3 mV. That factor is the architecture's estimate for a simple PMOS-pair stage at fixed bias. The same A·beta of 28 is used at fast and cold, because no gain figure for -40 C exists yet.
+
+Lift gain
+~~~~~~~~~
+
+With the end points cancelled, the lift loop has a gain of::
+
+    P(I) = g_m(I)·dV_SG/I_max
+
+which does not depend on A, C or the output capacitor. The kit gives 0.46 to 0.48 at 1 mA, 1.92 to 1.96 at 10 mA and 2.48 to 2.57 at 20 mA over the three corners.
+
+Lift filter and gate pole
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output capacitor is the dominant pole, so the main loop crosses unity at UGF = A·beta·g_m/(2·pi·C_out). The lift filter must sit a factor of four below UGF/(P - 1) at every load where P exceeds 1. We evaluate this every 0.5 mA up to 20 mA with 10 uF, the largest capacitor and so the lowest UGF. The most demanding point is 20 mA at slow and hot, which allows 3.67 kHz. With 10 pF of MIM that needs 4.33 MOhm or more. A load where P is 1 or less sets no limit.
+
+The gate pole must lie five times above the highest UGF. The UGF grows with g_m, so it is evaluated over the same loads and no load with 1 uF. The highest is 421 kHz at 20 mA at fast and cold, and the gate pole must be at 2.10 MHz or more. A unit test checks that this is taken at the largest UGF and not at no load.
+
+R_low and its mix
+~~~~~~~~~~~~~~~~~
+
+The sense ratio is C = 191 units times the divide-down of 10, 1910 overall. The full expression gives R_low = C·R_o/A, and with A from the error input to VOUT equal to A·g_m·R_o in the terms above, this is C/(A·g_m). For end-point cancellation we put the secant in place of 1/g_m::
+
+    R_low = C·dV_SG/(A·I_max)
+
+which is 811 Ohm at tt, taken as the value at mid code.
+
+Between the trim at 27 C and 5.0 V and the run at 125 C and 4.5 V, the droop at slow rises 1.53 times. The triode NMOS rises only 1.46 times, so even an R_low made wholly of triode NMOS leaves the hot droop 1.62 mV above its lift. ngspice sees ``res_xhigh_po`` flat with temperature, so each share of it lowers the lift's rise further. The code takes the largest ``res_xhigh_po`` share that keeps this change within the 2.5 mV temperature allowance of the error budget, which is 8 %. The rest, 92 %, is triode NMOS.
+
+Trim
+~~~~
+
+The trim must cover the spread of the required R_low, as a share of the built value, over the processes at the trim point (tt, ss and ff at 27 C) and the resistor corners (tt, hh and ll), which is 5.4 %. It must also cover three sigma of the sense unit's mismatch either way, 9.6 % from the ``tt`` case at 20 mA. The trim range is 1.3 times the sum, 32.1 % of R_low in 7 steps. Each closed switch of resistance r·dR removes dR/(1 + r) from the string, so with r = 0.1 for every bit the segment of bit 0 is 40.9 Ohm and the LSB is 37.2 Ohm. The bit weights come from ``wadrel.layout.rstring.bit_weights`` and are exactly 2 and 4. At VOUT the LSB is I_max/C·LSB/beta = 1.07 mV, inside the 2 mV that the error budget allows.
+
+Note that the seven switched segments make up 35 % of R_low. Built from ``res_xhigh_po`` as in ``rlow_0p35``, they would take far more than the 8 % share that the temperature term allows, and a ``res_xhigh_po`` unit is already 3.5 kOhm against a segment of 41 Ohm. At this C, the trim must therefore be switched triode NMOS, or C must rise so that R_low moves into the tens of kilo-ohms.
+
+Quiescent current
+~~~~~~~~~~~~~~~~~
+
+The quiescent budget is the sum of the branch currents at no load. The divider and the sense path (the sense unit's share of the divider current and its divided copy) are worked out. The others are allocations for blocks that are not yet designed: IBIAS itself (1 uA), the error amplifier's tail (20 uA, the current of the ``pair_p320`` offset bench), the gate driver (10 uA), the drain equaliser (5 uA), the bias mirrors (4 uA) and the clamp and current limit (4 uA). The total is 52.0 uA, which leaves 48.0 uA of the 100 uA limit.
+
+What the tables cannot give
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Several inputs are estimates until the blocks exist. The gate floor is the architecture's 1.8 V, not the floor of a driver. A·beta and its factor of 1.25 when hot are the architecture's figures, and the architecture asks for the droop's temperature ratio from a schematic run of the whole loop, so the mix above must be checked against one. The mismatch term covers the sense unit only, not the divide-down mirror or R_low's own segments. The lift's cold behaviour is not sized. Because ngspice ignores the temperature coefficient of ``res_xhigh_po`` (see the page "Temperature coefficient of res_xhigh_po"), the 8 % share would fall by about a fifth at 125 C in silicon, which sign-off cannot see.
+
+The unit tests in ``tests/test_sizing_design.py`` run the design on a made-up table of exponential devices, whose figures are worked by hand in the test, and check every kind of figure, the limits of the filter and the share, and that a missing or garbled row, column, table or option fails with a message that names it.

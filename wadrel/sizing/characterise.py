@@ -1,0 +1,202 @@
+"""Kit figures of one pass unit and of the parts of R_low, written to the committed tables."""
+
+import math
+import os
+import re
+import statistics
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+PASS_TABLE = HERE / "pass_unit.csv"
+PARTS_TABLE = HERE / "rlow_parts.csv"
+COMMAND = "python3 -m wadrel.sizing characterise"
+
+UNIT = "sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=2"
+UNIT_WIDTH = 10.0
+TRIODE = "sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1"
+XHIGH_PO = "sky130_fd_pr__res_xhigh_po_0p35 l=0.51"
+VOUT = 3.3
+TRIODE_DRAIN = 0.01
+SAMPLES = 100
+SEED = 1
+STEP = 0.001
+SAMPLE_STEP = 0.005
+PER_DECADE = 20
+CURRENTS = (1e-8, 1e-3)
+PARALLEL = 2
+
+PASS_COLUMNS = ["case", "process", "temp_c", "vin_v", "vsd_v", "id_a", "vsg_v", "gm_s", "sigma_pct"]
+PARTS_COLUMNS = ["part", "process", "temp_c", "ohms"]
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    process: str
+    temp: float
+    vin: float
+    vsd: float
+
+
+# Corners, the trim point of each process, and dropout at slow and hot
+CASES = [
+    Case("tt", "tt", 27, 5.0, 5.0 - VOUT),
+    Case("slow_hot", "ss", 125, 4.5, 4.5 - VOUT),
+    Case("fast_cold", "ff", -40, 5.5, 5.5 - VOUT),
+    Case("slow_27", "ss", 27, 5.0, 5.0 - VOUT),
+    Case("fast_27", "ff", 27, 5.0, 5.0 - VOUT),
+    Case("dropout", "ss", 125, 3.6, 0.3),
+]
+PROCESSES = list(dict.fromkeys(case.process for case in CASES))
+
+# Triode NMOS at each temperature that the lift must track, res_xhigh_po at its resistance corners
+TRIODE_POINTS = {"tt": [27], "ss": [27, 125], "ff": [27, -40]}
+XHIGH_PO_POINTS = {"tt": [27], "hh": [27], "ll": [27]}
+
+
+def library(pdk_root):
+    path = Path(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not path.is_file():
+        raise ValueError(f"no model library at {path}")
+    return path
+
+
+def pass_deck(lib, process, samples):
+    """One run of every case of a process, sweeping V_SG of samples units; more than one runs with mismatch."""
+    section = f"{process}_mm" if samples > 1 else process
+    step = SAMPLE_STEP if samples > 1 else STEP
+    lines = [f"pass unit sweep at {section}", f".lib {lib} {section}", f".option seed={SEED}",
+             "Vs s 0 5", "Vsg s g 0", "Vd d 0 3.3"]
+    for index in range(samples):
+        lines += [f"Vm{index} d{index} d 0", f"Xu{index} d{index} g s s {UNIT}"]
+    lines.append(".control")
+    probes = " ".join(f"i(Vm{index})" for index in range(samples))
+    for case in CASES:
+        if case.process == process:
+            lines += [f"option temp={case.temp}", f"alter Vs dc={case.vin}", f"alter Vd dc={case.vin - case.vsd}",
+                      f"dc Vsg 0 {case.vin} {step}", f"wrdata {case.name}.txt {probes}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parts_deck(lib, process):
+    """Triode NMOS with its gate at VOUT, and one res_xhigh_po unit, each with a small drive."""
+    lines = [f"R_low parts at {process}", f".lib {lib} {process}",
+             f"Vg gate 0 {VOUT}", f"Vt tdrain 0 {TRIODE_DRAIN}", f"Xt tdrain gate 0 0 {TRIODE}",
+             "Vr rtop 0 0.1", f"Xr rtop 0 0 {XHIGH_PO}", ".control"]
+    for part, points in (("triode", TRIODE_POINTS), ("xhigh_po", XHIGH_PO_POINTS)):
+        source = "Vt" if part == "triode" else "Vr"
+        drive = TRIODE_DRAIN if part == "triode" else 0.1
+        for temp in points.get(process, []):
+            name = f"{part}_{process}_{temp}".replace("-", "m")
+            lines += [f"option temp={temp}", "op", f"let {name} = -{drive} / i({source})", f"print {name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(deck, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+
+    # ngspice in batch mode can exit with 0 after an error in the deck, so the log counts too
+    if result.returncode != 0 or "error" in output.lower():
+        raise RuntimeError(f"ngspice run {name} failed with code {result.returncode}:\n{output[-2000:]}")
+    return output
+
+
+def sweep(path):
+    """V_SG and the current of each unit, from wrdata's pairs of columns."""
+    columns = list(zip(*(map(float, line.split()) for line in Path(path).read_text().splitlines() if line.strip())))
+    if not columns:
+        raise RuntimeError(f"{path} holds no sweep")
+    return list(columns[0]), [list(column) for column in columns[1::2]]
+
+
+def at(xs, ys, x):
+    """Linear interpolation of ys at x, xs ascending."""
+    for index in range(1, len(xs)):
+        if xs[index] >= x:
+            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+            return ys[index - 1] + share * (ys[index] - ys[index - 1])
+    raise ValueError(f"{x} lies outside the sweep")
+
+
+def rows(case, nominal, samples):
+    """Table rows of one case at log-spaced unit currents."""
+    vsg, (current,) = nominal
+    gm = [(current[j + 1] - current[j - 1]) / (vsg[j + 1] - vsg[j - 1]) for j in range(1, len(vsg) - 1)]
+    # Leakage makes the sweep ragged far below the table
+    first = next((j for j, value in enumerate(current) if value > CURRENTS[0] / 10), None)
+    if first is None:
+        raise RuntimeError(f"{case.name}: the sweep never reaches {CURRENTS[0] / 10:g} A")
+    vsg, current, gm = vsg[first + 1:-1], current[first + 1:-1], gm[first:]
+    if any(b <= a for a, b in zip(current, current[1:])):
+        raise RuntimeError(f"{case.name}: the current does not rise with V_SG")
+
+    sample_vsg, sample_currents = samples
+    low, high = (round(math.log10(limit) * PER_DECADE) for limit in CURRENTS)
+    table = []
+    for exponent in range(low, high + 1):
+        target = 10 ** (exponent / PER_DECADE)
+        if not current[0] <= target <= current[-1]:
+            continue
+        point = at(current, vsg, target)
+        spread = [at(sample_vsg, values, point) for values in sample_currents]
+        sigma = 100 * statistics.stdev(spread) / statistics.mean(spread)
+        table.append([case.name, case.process, case.temp, case.vin, round(case.vsd, 6),
+                      f"{target:.6g}", f"{point:.6f}", f"{at(current, gm, target):.6g}", f"{sigma:.4g}"])
+    return table
+
+
+def write(path, columns, table):
+    header = f"# generated by {COMMAND}; do not edit\n" + ",".join(columns) + "\n"
+    path.write_text(header + "".join(",".join(str(value) for value in row) + "\n" for row in table))
+
+
+def characterise(pdk_root, folder=None):
+    lib = library(pdk_root)
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(folder or scratch)
+        jobs = []
+        for process in PROCESSES:
+            for samples in (1, SAMPLES):
+                name = f"{process}_{'mm' if samples > 1 else 'nom'}"
+                jobs.append((pass_deck(lib, process, samples), folder / name, name))
+        for process in dict.fromkeys([*TRIODE_POINTS, *XHIGH_PO_POINTS]):
+            jobs.append((parts_deck(lib, process), folder / f"parts_{process}", f"parts_{process}"))
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            outputs = list(pool.map(lambda job: ngspice(*job), jobs))
+
+        # Pass unit
+        table = []
+        for case in CASES:
+            nominal = sweep(folder / f"{case.process}_nom" / f"{case.name}.txt")
+            samples = sweep(folder / f"{case.process}_mm" / f"{case.name}.txt")
+            table += rows(case, nominal, samples)
+
+        # Parts, from the printed lines of every run
+        printed = {}
+        for output in outputs:
+            printed.update(re.findall(r"^((?:triode|xhigh_po)_\w+) = (\S+)", output, flags=re.M))
+        parts = []
+        for part, points in (("triode", TRIODE_POINTS), ("xhigh_po", XHIGH_PO_POINTS)):
+            for process, temps in points.items():
+                for temp in temps:
+                    name = f"{part}_{process}_{temp}".replace("-", "m")
+                    if name not in printed:
+                        raise RuntimeError(f"ngspice printed no {name}")
+                    parts.append([part, process, temp, f"{float(printed[name]):.6g}"])
+
+    write(PASS_TABLE, PASS_COLUMNS, table)
+    write(PARTS_TABLE, PARTS_COLUMNS, parts)
+    return len(table), len(parts)
