@@ -11,6 +11,10 @@ CELLS = {
         "name": "mirror_p150", "device": "pfet_g5v0d10v5", "w": 5.0, "l": 0.5, "ratio": 150,
         "dummies": 2, "columns": 12, "sense_row": 6, "sense_column": 6, "diode": False, "trunk": 8.0,
     }),
+    "mirror_p191": (mirror.build, {
+        "name": "mirror_p191", "device": "pfet_g5v0d10v5", "w": 5.0, "l": 0.5, "ratio": 191,
+        "dummies": 2, "columns": 12, "sense_row": 8, "sense_column": 6, "diode": False, "trunk": 8.0,
+    }),
     "mirror_n8": (mirror.build, {
         "name": "mirror_n8", "device": "nfet_g5v0d10v5", "w": 2.0, "l": 1.0, "ratio": 8,
         "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": True, "trunk": 1.0,
