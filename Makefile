@@ -3,12 +3,19 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGS := ring_n_vin:VIN ring_p_gnd:GND
 
-.PHONY: all layout signoff rings areas test deps clean
+.PHONY: all layout schematic signoff rings areas test deps clean
 
-all: layout
+all: layout schematic
 
 layout:
 	$(PYTHON) -m wadrel.layout --out build
+
+# The regulator's schematic, netlisted by xschem and compared with the netlist it was drawn from.
+# After xschem/ldo.spice changes, redraw it with:
+#   python3 -m wadrel.schematic xschem/ldo.spice ldo xschem --cells build/spice/*.spice
+schematic: layout
+	@mkdir -p build/xschem
+	$(PYTHON) -m wadrel.schematic netlist xschem/ldo.sch build/xschem/ldo.spice --against xschem/ldo.spice
 
 # Every configuration runs even when one fails; the target fails if any did
 signoff: layout

@@ -1,0 +1,47 @@
+* Floating-reference LDO, first cut of the schematic netlist
+.subckt ldo VIN GND VOUT VSNS VREF REFGND IBIAS TRIM0 TRIM1 TRIM2
+* bias from IBIAS
+XB0 IBIAS IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1
+XB1 pb IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1
+XBP pb pb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1
+XB2 veq IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1
+* error amplifier
+XT tail pb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=20
+Xea fb VREF ea db tail VIN pair_p320
+XLA ea db GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4
+XLB db db GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4
+* driver into the diode unit that the pass array mirrors
+XD gate ea GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=2
+XDIO gate gate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=2
+* pass array with its sense unit
+Xpass gate VIN VOUT sd mirror_p191
+* sense drain equaliser: a cascode whose gate follows VOUT through a replica
+XPR veq veq VOUT VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2.4 m=1
+XEQ nd veq sd VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=2
+* divide-down by 40 into a PMOS mirror with the lift filter on its gate
+XND nd nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=40
+XNO pm nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1
+XPM1 pm pm VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
+XRF pm pmf GND sky130_fd_pr__res_xhigh_po_0p35 l=750
+XCF pmf VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=1
+XPM2 pc pmf VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
+* clamp: a current source in series at 1.5 times the 20 mA lift current
+XPC REFGND pb pc VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=4
+* R_low: triode NMOS gated from VOUT, binary segments shunted by switches
+XR0 REFGND VOUT s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.85 m=1
+XR1 s1 VOUT s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=4
+XS1 s1 t0n s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=27
+XR2 s2 VOUT s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=2
+XS2 s2 t1n s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=14
+XR3 s3 VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=1
+XS3 s3 t2n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=7
+* trim inverters: a high TRIM opens the switch and adds its segment
+XI0P t0n TRIM0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1
+XI0N t0n TRIM0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+XI1P t1n TRIM1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1
+XI1N t1n TRIM1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+XI2P t2n TRIM2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1
+XI2N t2n TRIM2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
+* divider
+Xdiv VSNS fb GND GND divider_11
+.ends ldo
