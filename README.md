@@ -8,8 +8,9 @@ Python library of layout primitives it is built from.
 This release holds the sizing of equation (3) and the five primitives: the
 ratioed current mirror (the pass array with its sense unit, and a bias mirror),
 the guard ring, the common-centroid pair, the trimmed resistor string with the
-divider, and the MIM array. The regulator itself is not built yet, and
-`signoff/pending` lists every part, row and study still open.
+divider, and the MIM array. The regulator has a first-cut schematic that
+sign-off does not judge yet, and `signoff/pending` lists every part, row and
+study still open.
 
 ## On a fresh machine
 
@@ -24,6 +25,7 @@ divider, and the MIM array. The regulator itself is not built yet, and
 |---|---|
 | `signoff` | the sign-off: DRC, LVS, extraction and the specification rows. It is needed, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. |
 | Magic 8.3 | turns the generators' Tcl scripts into GDS, with the sky130A device generators |
+| xschem | netlists the regulator's schematic |
 | ngspice, netgen | run under `signoff` |
 | sky130A in `$PDK_ROOT` | the process kit |
 | Python 3.9 or later, pytest | the generators, sizing code and tests |
@@ -32,10 +34,11 @@ divider, and the MIM array. The regulator itself is not built yet, and
 
 | Path | Contents |
 |---|---|
-| `wadrel/sizing` | equation (3) and the full closed-loop form: `python3 -m wadrel.sizing worked-example` |
+| `wadrel/sizing` | equation (3) and the full closed-loop form (`python3 -m wadrel.sizing worked-example`), and the regulator's sizing from kit tables (`python3 -m wadrel.sizing design`) |
 | `wadrel/layout` | Magic Tcl writer, the primitive generators and the cell list: `python3 -m wadrel.layout` |
 | `wadrel/tc.py` | the temperature check of `res_xhigh_po`: `python3 -m wadrel.tc` |
-| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
+| `xschem/` | the regulator's schematic (first cut), drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic` |
+| `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the regulator's DC benches |
 | `signoff/` | configurations, the copied specification limits (`*.limits.toml`) and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
 | `doc/` | sizing, primitives, the resistor temperature check and the design review table |
