@@ -35,3 +35,22 @@ current limit of about 100 mA is not drawn.
      - triode ``nfet_g5v0d10v5`` gated from VOUT, a base and segments of 1, 2 and 4 steps, each shunted by a switch driven through an inverter from its TRIM pin, so that a high TRIM adds its steps
    * - Divider
      - ``divider_11`` from VSNS, tapped at 4 of 11
+
+Rules the first cut does not meet yet
+-------------------------------------
+
+Three cases of the second review of the plan bear on this circuit, and the
+first cut does not handle any of them yet.
+
+* R_low is made of triode NMOS gated from VOUT, so it is open while VOUT is
+  near 0 V and REFGND can rise toward VIN. R_low must conduct at VOUT = 0 V
+  without IBIAS, REFGND's voltage must be clamped as well as its current, and a
+  run that releases a shorted output at 1 uF and no load must hold VOUT at or
+  below 3.63 V.
+* The DC benches return no ground current from the reference into REFGND. A
+  maximum reference ground current must be stated, every bench must draw it
+  from VIN into REFGND, and R_low, C and the sense mirrors must be sized so that
+  the output and regulation rows hold from zero to that current.
+* The study with the kit's temperature coefficients restored must replace every
+  ``res_xhigh_po`` of the regulator, the filter resistor included, and not only
+  those of R_low and the divider.
