@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from wadrel.layout import params as checks
 from wadrel.layout.params import ParameterError
 
 
@@ -31,3 +32,15 @@ def mos(name):
     if name not in MOS:
         raise ParameterError(f"device: unknown device {name!r}, expected one of {', '.join(sorted(MOS))}")
     return MOS[name]
+
+
+def unit_transistor(parameters):
+    """Name, device, W and L of a generator built from one kit transistor, W and L in grid units."""
+    name = checks.cell_name(parameters)
+    device = mos(checks.require(parameters, "device"))
+    return {
+        "name": name,
+        "device": device,
+        "w": checks.on_grid(parameters, "w", device.w_min),
+        "l": checks.on_grid(parameters, "l", device.l_min),
+    }

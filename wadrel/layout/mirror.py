@@ -3,7 +3,7 @@
 import math
 
 from wadrel.layout import params as checks
-from wadrel.layout.devices import mos
+from wadrel.layout.devices import unit_transistor
 from wadrel.layout.guard_ring import TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
 from wadrel.layout.magic import Rect, Script, probe_gencell
 from wadrel.layout.routing import Trunks
@@ -24,13 +24,9 @@ LEAST_STRIP = 3 * TRACK + 2 * TRACK_GAP
 
 def parse(parameters):
     checks.no_extra(parameters, KNOWN)
-    name = checks.cell_name(parameters)
-    device = mos(checks.require(parameters, "device"))
-    values = {
-        "name": name,
-        "device": device,
-        "w": checks.on_grid(parameters, "w", device.w_min),
-        "l": checks.on_grid(parameters, "l", device.l_min),
+    values = unit_transistor(parameters)
+    device = values["device"]
+    values.update({
         "ratio": checks.integer(parameters, "ratio", 1),
         "dummies": checks.integer(parameters, "dummies", 0),
         "columns": checks.integer(parameters, "columns", 3),
@@ -38,7 +34,7 @@ def parse(parameters):
         "sense_column": checks.integer(parameters, "sense_column", 0),
         "diode": checks.flag(parameters, "diode"),
         "trunk": checks.on_grid(parameters, "trunk", TRUNK * checks.GRID_UM),
-    }
+    })
     if values["w"] < LEAST_STRIP:
         raise checks.ParameterError(
             f"w: {checks.um(values['w'])} um is under the {checks.um(LEAST_STRIP)} um that three metal2 tracks need")

@@ -1,7 +1,7 @@
 """Common-centroid differential pair with dummies at the row ends and an optional guard ring."""
 
 from wadrel.layout import params as checks
-from wadrel.layout.devices import mos
+from wadrel.layout.devices import unit_transistor
 from wadrel.layout.guard_ring import TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
 from wadrel.layout.magic import Rect, Script, probe_gencell
 from wadrel.layout.routing import Trunks
@@ -15,19 +15,15 @@ WIDE_METAL = 600
 
 def parse(parameters):
     checks.no_extra(parameters, KNOWN)
-    name = checks.cell_name(parameters)
-    device = mos(checks.require(parameters, "device"))
-    values = {
-        "name": name,
-        "device": device,
-        "w": checks.on_grid(parameters, "w", device.w_min),
-        "l": checks.on_grid(parameters, "l", device.l_min),
+    values = unit_transistor(parameters)
+    device = values["device"]
+    values.update({
         "fingers": checks.even(parameters, "fingers", 1),
         "rows": checks.integer(parameters, "rows", 1),
         "pattern": checks.choice(parameters, "pattern", PATTERNS),
         "dummies": checks.integer(parameters, "dummies", 0),
         "ring": checks.flag(parameters, "ring"),
-    }
+    })
     if device.polarity == "p" and not values["ring"]:
         raise checks.ParameterError("ring: a PMOS pair needs its n+ ring as the well tie")
     if values["w"] < LEAST_BANDS:
