@@ -1,8 +1,12 @@
 ldo dropout at 20 mA, VIN swept down from the corner's supply to 3.0 V
+* VIN is swept as a ramp in a transient, from the operating point at the corner's supply, at
+* 15 to 25 V/s. In dropout VOUT falls with VIN, and 1 uF gives 15 to 25 uA back to the load, so the
+* pass device carries 0.1 % less than 20 mA. A dc sweep of VIN fails to converge in ngspice's HSPICE
+* compatibility mode at the slow and hot corner.
 * Each TRIM pin follows VIN or GND through an E source, and the code is held at 4, mid range.
 .param ibias=1u
 
-Vsupply vin 0 {vdd}
+Vsupply vin 0 pwl(0 {vdd} 1m {vdd} 101m 3.0)
 Ibias vin ibias {ibias}
 Vref vref refgnd 1.2
 Etrim0 trim0 0 vin 0 0
@@ -11,19 +15,24 @@ Etrim2 trim2 0 vin 0 1
 Cout vout esr 1u
 Resr esr 0 5m
 Iload vout 0 20m
+* Newton's method starts from the output's target and REFGND at ground; without it, its first steps at a mismatch
+* sample can take the divider to voltages where the kit resistor's expression overflows.
+.nodeset v(vout)=3.3 v(refgnd)=0
 Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 
 .control
-let reading = @vsupply[dc]
-set corner_supply = "$&reading"
-dc Vsupply $corner_supply 3.0 -5m
+* Every operating point is found by a 50 ms transient in 50 us steps, without Newton's method from
+* the start, gmin stepping or source stepping: at some mismatch samples those take the divider to
+* voltages where the kit resistor's expression overflows, and ngspice reports an error.
+optran 0 0 0 50u 50m 0
+tran 50u 101m 0 100u
 
 * the point where VOUT first falls 1 % below its value at the corner's VIN
 * A measure keeps about 7 digits, so the headroom is measured whole rather than as VIN less VOUT.
 let vout_fallen = 0.99 * v(vout)[0]
 let headroom = v(vin) - v(vout)
-meas dc headroom_drop find headroom when v(vout)=vout_fallen fall=1
-meas dc gate_drop find v(xdut.gate) when v(vout)=vout_fallen fall=1
+meas tran headroom_drop find headroom when v(vout)=vout_fallen fall=1
+meas tran gate_drop find v(xdut.gate) when v(vout)=vout_fallen fall=1
 let dropout_mv = headroom_drop * 1000
 let vgate_floor_v = gate_drop
 print dropout_mv

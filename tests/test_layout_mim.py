@@ -73,7 +73,7 @@ def test_spice_top_plate_first_and_dummies_left_out():
     text = spice(parse(dict(MIM_10P)))
     assert ".subckt mim_10p TOP BOT\n" in text
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert devices == ["XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=25"]
+    assert devices == ["XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=25 m=25"]
     assert text.rstrip().endswith(".ends mim_10p")
 
 

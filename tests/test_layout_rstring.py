@@ -276,7 +276,7 @@ def test_trim_spice_rlow_0p69():
     assert len(units) == 31 and units[0][0] == "BOT" and units[-1][1] == "TOP"
     assert all(a[1] == b[0] for a, b in zip(units, units[1:]))
     assert len(re.findall(r"^XD\d+ GND GND GND sky130_fd_pr__res_xhigh_po_0p69 l=1$", text, re.M)) == 2
-    fingers = re.findall(r"^XS(\d) \S+ TRIM(\d) \S+ GND sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1 m=(\d+)$", text, re.M)
+    fingers = re.findall(r"^XS(\d) \S+ TRIM(\d) \S+ GND sky130_fd_pr__nfet_g5v0d10v5 w=1.05 l=1 mult=(\d+) m=\3$", text, re.M)
     assert fingers == [("0", "0", "8"), ("1", "1", "4"), ("2", "2", "2")]
     # m= only on kit devices
     assert all("sky130_fd_pr__" in line for line in text.splitlines() if "m=" in line)

@@ -12,6 +12,20 @@ from deckrun import run_deck
 STANDIN = dict(iq="40u", gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, ron=10, vsg=1.5,
                clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4)
 LIFT = 2.75e-3
+# The stand-in's lift passes a 20 us filter, which lags the load ramp of 1 mA per ms by 20 uA of load.
+LAG = 20e-6
+
+
+def lowest(level, net, lift):
+    """Least VOUT over the ramp to 20 mA of a stand-in with net Ohm of lift less droop and lift Ohm of lift.
+
+    VOUT = level + net * I - lift * LAG * (1 - exp(-I / LAG)), whose least is at no load, at 20 mA, or where
+    its slope net - lift * exp(-I / LAG) is zero.
+    """
+    def vout(load):
+        return level + net * load - lift * LAG * (1 - math.exp(-load / LAG))
+    inside = [-LAG * math.log(net / lift)] if 0 < net < lift else []
+    return min(vout(load) for load in [0, 0.02, *inside])
 
 
 def run(tmp_path, deck, fixture="ldo_floating_reference.sp", vdd=5.0, temp=None, **changes):
@@ -41,11 +55,12 @@ def test_search_picks_least_droop(tmp_path, rlow, step, best):
     residual = 0.02 * (LIFT * 600 - 1.672)
     assert figures["trim_code"] == best
     assert figures["vout_max_v"] == pytest.approx(3.3, abs=1e-6)
-    assert figures["vout_min_v"] == pytest.approx(3.3 + residual, abs=1e-6)
+    assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * 600), abs=1e-6)
     assert figures["load_reg_pct"] == pytest.approx(-residual / 3.3 * 100, abs=1e-5)
-    assert figures["bow_pct"] == pytest.approx(-residual / 3.3 * 100, abs=1e-5)
-    # 40 uA of its own, 1 uA of IBIAS and 20 uA of sense current
-    assert figures["ignd_fl_ua"] == pytest.approx(61, abs=1e-3)
+    assert figures["bow_pct"] == pytest.approx((3.3 - lowest(3.3, residual / 0.02, LIFT * 600)) / 3.3 * 100, abs=1e-5)
+    # 40 uA of its own, 1 uA of IBIAS and 20 uA of sense current; the transient leaves 1 uF still
+    # carrying some 60 nA at the end of the hold
+    assert figures["ignd_fl_ua"] == pytest.approx(61, abs=0.1)
     assert figures["temp_c"] == 27
 
 
@@ -57,25 +72,37 @@ def test_search_at_27c_and_5v_then_sweep_at_corner(tmp_path, temp, vdd):
     residual = 0.02 * (LIFT * 600 - droop)
     assert figures["trim_code"] == 5
     assert figures["temp_c"] == temp
-    assert figures["load_reg_pct"] == pytest.approx(abs(residual) / 3.3 * 100, abs=1e-5)
-    assert figures["vout_min_v"] == pytest.approx(3.3 + min(residual, 0), abs=1e-6)
-    assert figures["vout_max_v"] == pytest.approx(3.3 + max(residual, 0), abs=1e-6)
+    assert figures["load_reg_pct"] == pytest.approx(abs(residual) / 3.3 * 100, abs=1e-4)
+    assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * 600), abs=2e-6)
+    assert figures["vout_max_v"] == pytest.approx(3.3 + max(residual, 0), abs=2e-6)
 
 
-# With 1 Ohm of lift, 0.1 V/sqrt(A) of droop and the sense clamped at 16 mA, VOUT has its least at 2.5 mA
-# (3.3 + 2.5 mV - 5 mV) and its most at 16 mA; no code has any effect, so code 0 wins the tie.
-# ngspice settles the square root only to its vntol of 1 uV, so the readings are checked to a few uV.
+# With 1 Ohm of lift, 0.1 V/sqrt(A) of droop and the sense clamped at 16 mA, VOUT has its least near 2.5 mA
+# and its most at 16 mA; no code has any effect, so code 0 wins the tie.
+# The stand-in's square root is sqrt(hypot(I, 10 uA)) - sqrt(10 uA), and its least is found by bisection.
 def test_bow_inside_the_sweep(tmp_path):
     figures = measured(tmp_path, "regulation", REGULATION, droop=0, droop_sqrt=0.1, clamp="16m",
                        rlow=repr(1 / LIFT), step=0)
-    highest = 3.3 + 0.016 - 0.1 * math.sqrt(0.016)
-    end = 3.3 + 0.016 - 0.1 * math.sqrt(0.02)
+    def root(load):
+        return math.sqrt(math.hypot(load, 1e-5)) - math.sqrt(1e-5)
+
+    def slope(load):
+        return 1 - 0.1 * 0.5 * load * (load * load + 1e-10) ** -0.75
+
+    low, high = 1e-3, 5e-3
+    for _ in range(60):
+        low, high = (low, (low + high) / 2) if slope((low + high) / 2) > 0 else ((low + high) / 2, high)
+    least = 3.3 + low - 0.1 * root(low)
+    highest = 3.3 + 0.016 - 0.1 * root(0.016 + LAG)
+    end = 3.3 + 0.016 - 0.1 * root(0.02)
     assert figures["trim_code"] == 0
-    assert figures["vout_min_v"] == pytest.approx(3.2975, abs=5e-6)
-    assert figures["vout_max_v"] == pytest.approx(highest, abs=5e-6)
+    assert figures["vout_min_v"] == pytest.approx(least - LAG, abs=5e-6)
+    # Past the clamp VOUT falls by 0.4 Ohm, and the transient's steps of up to 50 us (50 uA of load)
+    # may step over its peak, so the most is read up to 20 uV low.
+    assert figures["vout_max_v"] == pytest.approx(highest - 1e-5, abs=1e-5)
     assert figures["load_reg_pct"] == pytest.approx((end - 3.3) / 3.3 * 100, abs=2e-4)
-    assert figures["bow_pct"] == pytest.approx((highest - 3.2975) / 3.3 * 100, abs=2e-4)
-    assert figures["ignd_fl_ua"] == pytest.approx(57, abs=1e-3)
+    assert figures["bow_pct"] == pytest.approx((highest - 1e-5 - least + LAG) / 3.3 * 100, abs=5e-4)
+    assert figures["ignd_fl_ua"] == pytest.approx(57, abs=0.1)
 
 
 # Untrimmed stand-ins whose residual droop or whose level sits just either side of a limit
@@ -85,7 +112,8 @@ def test_levels_near_the_limits(tmp_path, level, load_reg):
     droop = gain / 1000 * 400 + load_reg / 100 * 3.3 / 0.02
     figures = measured(tmp_path, "regulation", REGULATION, gain=repr(gain), droop=repr(droop), step=0)
     assert figures["load_reg_pct"] == pytest.approx(load_reg, abs=2e-5)
-    assert figures["vout_min_v"] == pytest.approx(level - load_reg / 100 * 3.3, abs=1e-6)
+    net = -load_reg / 100 * 3.3 / 0.02
+    assert figures["vout_min_v"] == pytest.approx(lowest(level, net, gain / 1000 * 400), abs=1e-6)
     assert figures["vout_max_v"] == pytest.approx(level, abs=1e-6)
 
 
@@ -113,13 +141,17 @@ def test_iq(tmp_path, own, vdd):
     assert figures["vgate_v"] == pytest.approx(vdd - 1.5, abs=1e-6)
 
 
-# At code 4 a droop of 1.54 Ohm is cancelled, so VOUT is 3.3 V until VIN - 20 mA * ron reaches 3.267 V
+# At code 4 a droop of 1.54 Ohm is cancelled, so VOUT is 3.3 V until VIN - 20 mA * ron reaches 3.267 V.
+# VIN falls from vdd to 3.0 V in 100 ms, and in dropout VOUT follows it, so 1 uF draws
+# (vdd - 3) * 10 uA back into the load, and the pass device carries that much less than 20 mA.
 @pytest.mark.parametrize("dropout, vdd", [(299.9, 4.5), (300.1, 5.5), (120.0, 5.0)])
 def test_dropout(tmp_path, dropout, vdd):
+    ron = dropout / 1000 / 0.02
     figures = measured(tmp_path, "dropout", ("dropout_mv", "vgate_floor_v"),
-                       vdd=vdd, droop=LIFT * 560, ron=repr(dropout / 1000 / 0.02))
-    assert figures["dropout_mv"] == pytest.approx(dropout, abs=1e-3)
-    assert figures["vgate_floor_v"] == pytest.approx(3.267 + dropout / 1000 - 1.5, abs=1e-5)
+                       vdd=vdd, droop=LIFT * 560, ron=repr(ron))
+    ramp = dropout - ron * (vdd - 3) * 10e-6 * 1000
+    assert figures["dropout_mv"] == pytest.approx(ramp, abs=2e-3)
+    assert figures["vgate_floor_v"] == pytest.approx(3.267 + ramp / 1000 - 1.5, abs=1e-5)
 
 
 # A 2.88 V output with 1 Ohm of pass resistance is still regulating at VIN = 3.0 V

@@ -8,11 +8,17 @@ Rbias IBIAS GND 20k
 Bquiet VIN GND I = {iq}
 
 * pass element, or VIN less ron * I in dropout
+* The square-root droop is rounded off within about 10 uA of no load, so that its slope is smooth and finite there.
 Vpass VIN pass 0
-Bpass pass VOUT V = V(pass, GND) - min({gain} * V(VREF, GND) - ({droop} * (1 + {droop_tc} * (temper - 27)) * (1 + {droop_vc} * (V(VIN, GND) - 5)) * I(Vpass) + {droop_sqrt} * (sqrt(I(Vpass) + 1e-12) - 1e-6)), V(pass, GND) - {ron} * I(Vpass))
+Bpass pass VOUT V = V(pass, GND) - min({gain} * V(VREF, GND) - ({droop} * (1 + {droop_tc} * (temper - 27)) * (1 + {droop_vc} * (V(VIN, GND) - 5)) * I(Vpass) + {droop_sqrt} * (sqrt(sqrt(I(Vpass) * I(Vpass) + 1e-10)) - sqrt(1e-5))), V(pass, GND) - {ron} * I(Vpass))
 Bgate gate GND V = V(VIN, GND) - {vsg}
 
 * sense copy, clamped, into R_low with its trim
-Bsense VIN REFGND I = min(I(Vpass), {clamp}) / 1000
+* The copy passes a 20 us filter, as the lift does in the regulator: unfiltered, an over-cancelled
+* stand-in lifts VOUT by its own capacitor current and runs away in a transient.
+Bcopy copy GND V = I(Vpass)
+Rcopy copy copyf 20k
+Ccopy copyf GND 1n
+Bsense VIN REFGND I = min(V(copyf, GND), {clamp}) / 1000
 Blow REFGND GND I = V(REFGND, GND) / ({rlow} + {step} * ({weight0} * V(TRIM0, GND) + {weight1} * V(TRIM1, GND) + {weight2} * V(TRIM2, GND)) / V(VIN, GND))
 .ends ldo

@@ -226,7 +226,7 @@ def spice(p, nets, switches, ports, title):
         lines.append(f"XD{index + 1} GND GND GND {model} l={length}")
     for bit, low, high, fingers in switches:
         lines.append(f"XS{bit} {nets[high]} TRIM{bit} {nets[low]} GND {SWITCH.model} "
-                     f"w={checks.um(p['switch_w'])} l={checks.um(p['switch_l'])} m={fingers}")
+                     f"w={checks.um(p['switch_w'])} l={checks.um(p['switch_l'])} mult={fingers} m={fingers}")
     lines.append(f".ends {p['name']}")
     return "\n".join(lines) + "\n"
 
