@@ -5,10 +5,13 @@ ldo dropout at 20 mA, VIN swept down from the corner's supply to 3.0 V
 * compatibility mode at the slow and hot corner.
 * Each TRIM pin follows VIN or GND through an E source, and the code is held at 4, mid range.
 .param ibias=1u
+* the most ground current that the reference may return into REFGND
+.param iref_max=1u
 
 Vsupply vin 0 pwl(0 {vdd} 1m {vdd} 101m 3.0)
 Ibias vin ibias {ibias}
 Vref vref refgnd 1.2
+Iref vin refgnd {iref_max}
 Etrim0 trim0 0 vin 0 0
 Etrim1 trim1 0 vin 0 0
 Etrim2 trim2 0 vin 0 1

@@ -4,10 +4,15 @@ ldo regulation over 0 to 20 mA, with the trim code chosen at 27 C and 5.0 V
 * and held for 300 us at 20 mA: Newton's method fails in a dc sweep of the regulator at most steps
 * in ngspice's HSPICE compatibility mode, and its fall-back steps land on false solutions.
 .param ibias=1u
+* The reference may return up to 1 uA of its own ground current into REFGND. It is drawn from VIN in the
+* trim search, and the corner's sweep is run without it and with it.
+.param iref_max=1u
+.csparam iref_max={iref_max}
 
 Vsupply vin 0 {vdd}
 Ibias vin ibias {ibias}
 Vref vref refgnd 1.2
+Iref vin refgnd {iref_max}
 Etrim0 trim0 0 vin 0 0
 Etrim1 trim1 0 vin 0 0
 Etrim2 trim2 0 vin 0 0
@@ -57,22 +62,37 @@ foreach bit2 0 1
   end
 end
 
-* load sweep at the corner with the chosen code
+* load sweep at the corner with the chosen code, without and with the reference's ground current
 alter Etrim2 gain=$best2
 alter Etrim1 gain=$best1
 alter Etrim0 gain=$best0
 option temp=$corner_temp
 alter Vsupply dc=$corner_supply
+alter Iref dc=0
 tran 20u 20.3m 0 50u
+set without = $curplot
+alter Iref dc=$&iref_max
+tran 20u 20.3m 0 50u
+set with = $curplot
 
-let last = length(v(vout)) - 1
-let vout_min_v = vecmin(v(vout))
-let vout_max_v = vecmax(v(vout))
-let load_reg_pct = abs(v(vout)[last] - v(vout)[0]) / 3.3 * 100
-let bow_pct = (vout_max_v - vout_min_v) / 3.3 * 100
+* each figure is the worse of the two sweeps; min(a, b) is (a + b - |a - b|) / 2
+let last = length({$without}.v(vout)) - 1
+let low_without = vecmin({$without}.v(vout))
+let low_with = vecmin({$with}.v(vout))
+let high_without = vecmax({$without}.v(vout))
+let high_with = vecmax({$with}.v(vout))
+let reg_without = abs({$without}.v(vout)[last] - {$without}.v(vout)[0]) / 3.3 * 100
+let reg_with = abs({$with}.v(vout)[length({$with}.v(vout)) - 1] - {$with}.v(vout)[0]) / 3.3 * 100
+let bow_without = (high_without - low_without) / 3.3 * 100
+let bow_with = (high_with - low_with) / 3.3 * 100
+let vout_min_v = (low_without + low_with - abs(low_without - low_with)) / 2
+let vout_max_v = (high_without + high_with + abs(high_without - high_with)) / 2
+let load_reg_pct = (reg_without + reg_with + abs(reg_without - reg_with)) / 2
+let bow_pct = (bow_without + bow_with + abs(bow_without - bow_with)) / 2
 let trim_code = 4 * $best2 + 2 * $best1 + $best0
-let ignd_fl_ua = (-i(Vsupply)[last] - 20m) * 1e6
-let temp_c = v(temperature)[0]
+* the regulator's own ground current, without the reference's
+let ignd_fl_ua = (-{$without}.i(Vsupply)[last] - 20m) * 1e6
+let temp_c = {$without}.v(temperature)[0]
 print vout_min_v
 print vout_max_v
 print load_reg_pct

@@ -3,10 +3,13 @@ ldo trim steps, the 20 mA droop at codes 0, 1, 2 and 4
 * As in the regulation bench, the load is a ramp of 1 mA per ms in a transient from the operating
 * point at no load, held for 300 us at 20 mA, and each droop is read at the two ends.
 .param ibias=1u
+* the most ground current that the reference may return into REFGND
+.param iref_max=1u
 
 Vsupply vin 0 {vdd}
 Ibias vin ibias {ibias}
 Vref vref refgnd 1.2
+Iref vin refgnd {iref_max}
 Etrim0 trim0 0 vin 0 0
 Etrim1 trim1 0 vin 0 0
 Etrim2 trim2 0 vin 0 0

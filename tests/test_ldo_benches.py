@@ -9,9 +9,12 @@ from deckrun import run_deck
 
 # VOUT = gain * (1.2 V + I / 1000 * R_low) - droop * I, so R_low adds 2.75e-3 Ohm of lift per Ohm.
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
-STANDIN = dict(iq="40u", gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, ron=10, vsg=1.5,
-               clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4)
+STANDIN = dict(iq="40u", gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
+               refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4)
 LIFT = 2.75e-3
+# The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
+# gain * 1 uA * R_low.
+IREF = 1e-6
 # The stand-in's lift passes a 20 us filter, which lags the load ramp of 1 mA per ms by 20 uA of load.
 LAG = 20e-6
 
@@ -54,7 +57,7 @@ def test_search_picks_least_droop(tmp_path, rlow, step, best):
     figures = measured(tmp_path, "regulation", REGULATION, rlow=rlow, step=step)
     residual = 0.02 * (LIFT * 600 - 1.672)
     assert figures["trim_code"] == best
-    assert figures["vout_max_v"] == pytest.approx(3.3, abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(3.3 + 2.75 * IREF * 600, abs=1e-6)
     assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * 600), abs=1e-6)
     assert figures["load_reg_pct"] == pytest.approx(-residual / 3.3 * 100, abs=1e-5)
     assert figures["bow_pct"] == pytest.approx((3.3 - lowest(3.3, residual / 0.02, LIFT * 600)) / 3.3 * 100, abs=1e-5)
@@ -74,7 +77,7 @@ def test_search_at_27c_and_5v_then_sweep_at_corner(tmp_path, temp, vdd):
     assert figures["temp_c"] == temp
     assert figures["load_reg_pct"] == pytest.approx(abs(residual) / 3.3 * 100, abs=1e-4)
     assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * 600), abs=2e-6)
-    assert figures["vout_max_v"] == pytest.approx(3.3 + max(residual, 0), abs=2e-6)
+    assert figures["vout_max_v"] == pytest.approx(3.3 + max(residual, 0) + 2.75 * IREF * 600, abs=2e-6)
 
 
 # With 1 Ohm of lift, 0.1 V/sqrt(A) of droop and the sense clamped at 16 mA, VOUT has its least near 2.5 mA
@@ -99,7 +102,7 @@ def test_bow_inside_the_sweep(tmp_path):
     assert figures["vout_min_v"] == pytest.approx(least - LAG, abs=5e-6)
     # Past the clamp VOUT falls by 0.4 Ohm, and the transient's steps of up to 50 us (50 uA of load)
     # may step over its peak, so the most is read up to 20 uV low.
-    assert figures["vout_max_v"] == pytest.approx(highest - 1e-5, abs=1e-5)
+    assert figures["vout_max_v"] == pytest.approx(highest - 1e-5 + 2.75 * IREF / LIFT, abs=1e-5)
     assert figures["load_reg_pct"] == pytest.approx((end - 3.3) / 3.3 * 100, abs=2e-4)
     assert figures["bow_pct"] == pytest.approx((highest - 1e-5 - least + LAG) / 3.3 * 100, abs=5e-4)
     assert figures["ignd_fl_ua"] == pytest.approx(57, abs=0.1)
@@ -114,7 +117,7 @@ def test_levels_near_the_limits(tmp_path, level, load_reg):
     assert figures["load_reg_pct"] == pytest.approx(load_reg, abs=2e-5)
     net = -load_reg / 100 * 3.3 / 0.02
     assert figures["vout_min_v"] == pytest.approx(lowest(level, net, gain / 1000 * 400), abs=1e-6)
-    assert figures["vout_max_v"] == pytest.approx(level, abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(level + gain * IREF * 400, abs=1e-6)
 
 
 # A step of s Ohm in R_low moves the 20 mA droop by 2.75e-3 * 0.02 * s; the droop is over-cancelled at 800 Ohm
@@ -133,15 +136,16 @@ def test_trim_steps(tmp_path, lsb, weights, rlow, sign):
     assert figures["bit2_weight"] == pytest.approx(weights[1], abs=1e-3)
 
 
-# The stand-in draws iq from VIN besides the 1 uA of IBIAS, and its gate sits 1.5 V below VIN
+# The stand-in draws iq from VIN besides the 1 uA of IBIAS and the 1 uA of the reference, and its gate sits 1.5 V below VIN
 @pytest.mark.parametrize("own, vdd", [("98.9u", 4.5), ("99.1u", 5.5)])
 def test_iq(tmp_path, own, vdd):
     figures = measured(tmp_path, "iq", ("iq_ua", "vgate_v"), iq=own, vdd=vdd)
-    assert figures["iq_ua"] == pytest.approx(float(own[:-1]) + 1, abs=1e-4)
+    assert figures["iq_ua"] == pytest.approx(float(own[:-1]) + 2, abs=1e-4)
     assert figures["vgate_v"] == pytest.approx(vdd - 1.5, abs=1e-6)
 
 
-# At code 4 a droop of 1.54 Ohm is cancelled, so VOUT is 3.3 V until VIN - 20 mA * ron reaches 3.267 V.
+# At code 4 a droop of 1.54 Ohm is cancelled, so VOUT is 3.3 V, and 1.54 mV more with the reference's current,
+# until VIN - 20 mA * ron reaches 1 % below that.
 # VIN falls from vdd to 3.0 V in 100 ms, and in dropout VOUT follows it, so 1 uF draws
 # (vdd - 3) * 10 uA back into the load, and the pass device carries that much less than 20 mA.
 @pytest.mark.parametrize("dropout, vdd", [(299.9, 4.5), (300.1, 5.5), (120.0, 5.0)])
@@ -151,7 +155,7 @@ def test_dropout(tmp_path, dropout, vdd):
                        vdd=vdd, droop=LIFT * 560, ron=repr(ron))
     ramp = dropout - ron * (vdd - 3) * 10e-6 * 1000
     assert figures["dropout_mv"] == pytest.approx(ramp, abs=2e-3)
-    assert figures["vgate_floor_v"] == pytest.approx(3.267 + ramp / 1000 - 1.5, abs=1e-5)
+    assert figures["vgate_floor_v"] == pytest.approx(0.99 * (3.3 + 2.75 * IREF * 560) + ramp / 1000 - 1.5, abs=1e-5)
 
 
 # A 2.88 V output with 1 Ohm of pass resistance is still regulating at VIN = 3.0 V
@@ -162,11 +166,46 @@ def test_dropout_point_out_of_reach_gives_no_figure(tmp_path):
     assert "failed" in output, output
 
 
+# Without the lift (clamp 0) only the reference's current moves REFGND, by 600 uV at code 5. With
+# refgnd_gain of 1 it raises VOUT, so the most comes from the sweep with it and the least from the
+# sweep without; with -1 it lowers VOUT and the two swap. droop_ref of +-500 Ohm/V changes the droop
+# of the sweep with the current by +-0.3 Ohm, so the larger load_reg and bow come from either sweep.
+@pytest.mark.parametrize("sign, droop_ref", [(1, 500), (-1, -500), (1, -500), (-1, 500)])
+def test_worse_of_the_two_sweeps(tmp_path, sign, droop_ref):
+    figures = measured(tmp_path, "regulation", REGULATION, clamp=0, droop=0.5, refgnd_gain=sign,
+                       droop_ref=droop_ref, step=0, rlow=600)
+    shift = sign * 2.75 * IREF * 600
+    droops = [0.5, 0.5 + droop_ref * IREF * 600]
+    ends = [3.3 - 0.02 * droops[0], 3.3 + shift - 0.02 * droops[1]]
+    assert figures["vout_max_v"] == pytest.approx(max(3.3, 3.3 + shift), abs=1e-6)
+    assert figures["vout_min_v"] == pytest.approx(min(ends), abs=1e-6)
+    assert figures["load_reg_pct"] == pytest.approx(max(droops) * 0.02 / 3.3 * 100, abs=1e-5)
+    assert figures["bow_pct"] == pytest.approx(max(droops) * 0.02 / 3.3 * 100, abs=1e-5)
+
+
+RELEASE = ("short_ma", "refgnd_short_mv", "release_peak_v", "vout_end_v", "refgnd_unbiased_mv")
+
+
+# A target that jumps by bump at release and decays with 1 ms has its most just after the release; one
+# that rises by bump with 1 ms has it at the end, 4 ms. R_low is 2 * rlow with IBIAS on and rlow without.
+@pytest.mark.parametrize("bump, rising", [(0.3301, 0), (0.3299, 0), (0.3301, 1), (0.05, 1)])
+def test_release(tmp_path, bump, rising):
+    figures = measured(tmp_path, "release", RELEASE, fixture="ldo_release_step.sp", bump=bump, rising=rising,
+                       rlow=5000)
+    settled = math.exp(-(4e-3 - 1.001e-3) / 1e-3)
+    end = 3.3 + bump * (1 - settled if rising else settled)
+    assert figures["release_peak_v"] == pytest.approx(end if rising else 3.3 + bump, abs=bump * 1e-3)
+    assert figures["vout_end_v"] == pytest.approx(end, abs=bump * 1e-3)
+    assert figures["short_ma"] == pytest.approx(3.3 / 0.1 * 1000, rel=1e-4)
+    assert figures["refgnd_short_mv"] == pytest.approx(2 * 5000 * IREF * 1000, rel=1e-4)
+    assert figures["refgnd_unbiased_mv"] == pytest.approx(5000 * IREF * 1000, rel=1e-4)
+
 @pytest.mark.parametrize("deck, names", [
     ("regulation", REGULATION),
     ("trim", ("lsb_mv", "bit1_weight", "bit2_weight")),
     ("iq", ("iq_ua", "vgate_v")),
     ("dropout", ("dropout_mv", "vgate_floor_v")),
+    ("release", RELEASE),
 ])
 def test_wrong_port_count_gives_no_figure(tmp_path, deck, names):
     code, figures, output = run(tmp_path, deck, fixture="ldo_nine_ports.sp")

@@ -1,4 +1,4 @@
-* Floating-reference LDO, first cut of the schematic netlist
+* Floating-reference LDO, schematic netlist
 .subckt ldo VIN GND VOUT VSNS VREF REFGND IBIAS TRIM0 TRIM1 TRIM2
 * bias from IBIAS
 XB0 IBIAS IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1
@@ -13,6 +13,11 @@ XLB db db GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4
 * driver into the diode unit that the pass array mirrors
 XD gate ea GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=2
 XDIO gate gate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=2
+* current limit: above about 100 mA the divided sense copy outruns 13 uA from the bias line, and lim
+* falls and pulls the gate toward VIN
+XNL lim nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1
+XPL lim pb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=13
+XLIM gate lim VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=4
 * pass array with its sense unit
 Xpass gate VIN VOUT sd mirror_p191
 * sense drain equaliser: a cascode whose gate follows VOUT through a replica
@@ -23,18 +28,21 @@ XND nd nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=40
 XNO pm nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1
 XPM1 pm pm VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
 XRF pm pmf GND sky130_fd_pr__res_xhigh_po_0p35 l=750
-XCF pmf VIN sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=1
+Xcf pmf VIN mim_10p
 XPM2 pc pmf VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
 * clamp: a current source in series at 1.5 times the 20 mA lift current
 XPC REFGND pb pc VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=4
 * R_low: triode NMOS gated from VOUT, binary segments shunted by switches
-XR0 REFGND VOUT s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.85 m=1
-XR1 s1 VOUT s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=4
+XR0 REFGND VOUT s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=0.85 m=1
+XR1 s1 VOUT s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 m=4
 XS1 s1 t0n s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=27
-XR2 s2 VOUT s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=2
+XR2 s2 VOUT s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 m=2
 XS2 s2 t1n s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=14
-XR3 s3 VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=1
+XR3 s3 VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 m=1
 XS3 s3 t2n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=7
+* R_low's return while VOUT is low: a long NMOS gated from VIN, about 20 times R_low, so that REFGND
+* stays below (clamp + reference current) times 70 kOhm, about 0.35 V, with VOUT shorted and without IBIAS
+XRP REFGND VIN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=20 m=1
 * trim inverters: a high TRIM opens the switch and adds its segment
 XI0P t0n TRIM0 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1
 XI0N t0n TRIM0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
