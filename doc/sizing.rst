@@ -175,8 +175,8 @@ With the defaults and the committed tables, ``python3 -m wadrel.sizing design`` 
     ugf_max_khz = 420.788
     gate_pole_load_ma = 20
     gate_pole_min_mhz = 2.10394
-    sense_ratio = 1910
-    rlow_ohm = 811.042
+    sense_ratio = 7640
+    rlow_ohm = 3244.17
     droop_ratio_hot = 1.53203
     triode_ratio_hot = 1.46385
     temp_residual_triode_mv = 1.61577
@@ -185,25 +185,25 @@ With the defaults and the committed tables, ``python3 -m wadrel.sizing design`` 
     trim_corner_span_pct = 5.44427
     mismatch_3sigma_pct = 9.62354
     trim_range_pct = 32.0988
-    trim_segment_ohm = 40.9097
-    trim_lsb_ohm = 37.1906
+    trim_segment_ohm = 163.639
+    trim_lsb_ohm = 148.763
     trim_bit1_weight = 2
     trim_bit2_weight = 4
-    rlow_base_ohm = 680.875
+    rlow_base_ohm = 2723.5
     trim_lsb_mv = 1.07093
     trim_string_share = 0.353086
     iq_divider_ua = 8.00111
-    iq_sense_ua = 0.0460797
+    iq_sense_ua = 0.0429379
     iq_ibias_ua = 1
     iq_amp_tail_ua = 20
     iq_driver_ua = 10
     iq_equaliser_ua = 5
     iq_bias_ua = 4
     iq_clamp_limit_ua = 4
-    iq_total_ua = 52.0472
-    iq_headroom_ua = 47.9528
+    iq_total_ua = 52.044
+    iq_headroom_ua = 47.956
 
-The design choices are options with defaults from the architecture: ``--loop-gain`` (A·beta, 28), ``--imax`` (20 mA), ``--gate-floor`` (1.8 V), ``--margin`` (30 %, on the pass current and on the trim range) and ``--sense-divide`` (10). The other choices are named constants in ``wadrel/sizing/design.py``. The pass current is the load plus the divider current everywhere below.
+The design choices are options with defaults from the architecture: ``--loop-gain`` (A·beta, 28), ``--imax`` (20 mA), ``--gate-floor`` (1.8 V), ``--margin`` (30 %, on the pass current and on the trim range) and ``--sense-divide`` (40, the divide-down of the schematic). The other choices are named constants in ``wadrel/sizing/design.py``. The pass current is the load plus the divider current everywhere below.
 
 Divider
 ~~~~~~~
@@ -243,20 +243,20 @@ The gate pole must lie five times above the highest UGF. The UGF grows with g_m,
 R_low and its mix
 ~~~~~~~~~~~~~~~~~
 
-The sense ratio is C = 191 units times the divide-down of 10, 1910 overall. The full expression gives R_low = C·R_o/A, and with A from the error input to VOUT equal to A·g_m·R_o in the terms above, this is C/(A·g_m). For end-point cancellation we put the secant in place of 1/g_m::
+The sense ratio is C = 191 units times the divide-down of 40, 7640 overall. The full expression gives R_low = C·R_o/A, and with A from the error input to VOUT equal to A·g_m·R_o in the terms above, this is C/(A·g_m). For end-point cancellation we put the secant in place of 1/g_m::
 
     R_low = C·dV_SG/(A·I_max)
 
-which is 811 Ohm at tt, taken as the value at mid code.
+which is 3.24 kOhm at tt, taken as the value at mid code.
 
 Between the trim at 27 C and 5.0 V and the run at 125 C and 4.5 V, the droop at slow rises 1.53 times. The triode NMOS rises only 1.46 times, so even an R_low made wholly of triode NMOS leaves the hot droop 1.62 mV above its lift. ngspice sees ``res_xhigh_po`` flat with temperature, so each share of it lowers the lift's rise further. The code takes the largest ``res_xhigh_po`` share that keeps this change within the 2.5 mV temperature allowance of the error budget, which is 8 %. The rest, 92 %, is triode NMOS.
 
 Trim
 ~~~~
 
-The trim must cover the spread of the required R_low, as a share of the built value, over the processes at the trim point (tt, ss and ff at 27 C) and the resistor corners (tt, hh and ll), which is 5.4 %. It must also cover three sigma of the sense unit's mismatch either way, 9.6 % from the ``tt`` case at 20 mA. The trim range is 1.3 times the sum, 32.1 % of R_low in 7 steps. Each closed switch of resistance r·dR removes dR/(1 + r) from the string, so with r = 0.1 for every bit the segment of bit 0 is 40.9 Ohm and the LSB is 37.2 Ohm. The bit weights come from ``wadrel.layout.rstring.bit_weights`` and are exactly 2 and 4. At VOUT the LSB is I_max/C·LSB/beta = 1.07 mV, inside the 2 mV that the error budget allows.
+The trim must cover the spread of the required R_low, as a share of the built value, over the processes at the trim point (tt, ss and ff at 27 C) and the resistor corners (tt, hh and ll), which is 5.4 %. It must also cover three sigma of the sense unit's mismatch either way, 9.6 % from the ``tt`` case at 20 mA. The trim range is 1.3 times the sum, 32.1 % of R_low in 7 steps. Each closed switch of resistance r·dR removes dR/(1 + r) from the string, so with r = 0.1 for every bit the segment of bit 0 is 164 Ohm and the LSB is 149 Ohm. The bit weights come from ``wadrel.layout.rstring.bit_weights`` and are exactly 2 and 4. At VOUT the LSB is I_max/C·LSB/beta = 1.07 mV, inside the 2 mV that the error budget allows.
 
-Note that the seven switched segments make up 35 % of R_low. Built from ``res_xhigh_po`` as in ``rlow_0p35``, they would take far more than the 8 % share that the temperature term allows, and a ``res_xhigh_po`` unit is already 3.5 kOhm against a segment of 41 Ohm. At this C, the trim must therefore be switched triode NMOS, or C must rise so that R_low moves into the tens of kilo-ohms.
+Note that the seven switched segments make up 35 % of R_low. Built from ``res_xhigh_po`` as in ``rlow_0p35``, they would take far more than the 8 % share that the temperature term allows, and a ``res_xhigh_po`` unit is already 3.5 kOhm against a segment of 164 Ohm. At this C, the trim must therefore be switched triode NMOS, or C must rise so that R_low moves into the tens of kilo-ohms.
 
 Quiescent current
 ~~~~~~~~~~~~~~~~~

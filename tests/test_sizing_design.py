@@ -105,9 +105,9 @@ def test_design_matches_hand_calculation(figures):
     assert figures["gate_pole_min_mhz"] == pytest.approx(5 * 1.11454, rel=1e-4)
     assert figures["gate_pole_load_ma"] == 20
 
-    # R_low = C·travel/(A·I_max) with C = 261·10
-    assert figures["sense_ratio"] == 2610
-    assert figures["rlow_ohm"] == pytest.approx(2610 * 0.1 * log_span / (77 * 20e-3), rel=1e-4)
+    # R_low = C·travel/(A·I_max) with C = 261·40
+    assert figures["sense_ratio"] == 10440
+    assert figures["rlow_ohm"] == pytest.approx(10440 * 0.1 * log_span / (77 * 20e-3), rel=1e-4)
 
     # Hot droop s·L/22.4 against the trimmed 0.11·L/28; the NMOS rises 1.5 times and overshoots by
     # 4.19 mV, so res_xhigh_po is added until the change is +2.5 mV: (2.5 + 4.19)/15.37 = 0.435
@@ -119,11 +119,11 @@ def test_design_matches_hand_calculation(figures):
 
     # Mismatch 3·2 %; LSB at VOUT = I_max/C·LSB/beta
     assert figures["mismatch_3sigma_pct"] == pytest.approx(6)
-    lsb_mv = 20e-3 / 2610 * figures["trim_lsb_ohm"] * 11 / 4 * 1e3
+    lsb_mv = 20e-3 / 10440 * figures["trim_lsb_ohm"] * 11 / 4 * 1e3
     assert figures["trim_lsb_mv"] == pytest.approx(lsb_mv, rel=1e-5)
 
     # Quiescent: divider, sense copy and 44 uA of allocations
-    assert figures["iq_total_ua"] == pytest.approx(8.0011 + 8.0011 / 261 * 1.1 + 44, rel=1e-4)
+    assert figures["iq_total_ua"] == pytest.approx(8.0011 + 8.0011 / 261 * 1.025 + 44, rel=1e-4)
     assert figures["iq_headroom_ua"] == pytest.approx(100 - figures["iq_total_ua"])
 
 

@@ -41,7 +41,7 @@ class Choices:
     imax: float = 20e-3
     gate_floor: float = 1.8
     margin: float = 0.3
-    sense_divide: int = 10
+    sense_divide: int = 40
 
 
 def read(path, columns, text_columns):
