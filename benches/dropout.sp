@@ -28,9 +28,10 @@ Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 * the start, gmin stepping or source stepping: at some mismatch samples those take the divider to
 * voltages where the kit resistor's expression overflows, and ngspice reports an error.
 optran 0 0 0 50u 50m 0
-tran 50u 101m 0 100u
+tran 50u 101m 1m 100u
 
-* the point where VOUT first falls 1 % below its value at the corner's VIN
+* the point where VOUT first falls 1 % below its value at the corner's VIN, read after VIN has
+* been held there for 1 ms
 * A measure keeps about 7 digits, so the headroom is measured whole rather than as VIN less VOUT.
 let vout_fallen = 0.99 * v(vout)[0]
 let headroom = v(vin) - v(vout)

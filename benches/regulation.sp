@@ -1,8 +1,9 @@
 ldo regulation over 0 to 20 mA, with the trim code chosen at 27 C and 5.0 V
 * Each TRIM pin is an E source of gain 0 or 1 on VIN, so that alter sets the code.
-* The load is swept as a ramp of 1 mA per ms in a transient, from the operating point at no load,
-* and held for 300 us at 20 mA: Newton's method fails in a dc sweep of the regulator at most steps
-* in ngspice's HSPICE compatibility mode, and its fall-back steps land on false solutions.
+* The load is swept as a ramp of 1 mA per ms in a transient and held for 300 us at 20 mA: Newton's
+* method fails in a dc sweep of the regulator at most steps in ngspice's HSPICE compatibility mode,
+* and its fall-back steps land on false solutions. The ramp starts after 2 ms at no load, which are
+* not saved, because VOUT moves by up to 0.2 mV from the operating point before it settles.
 .param ibias=1u
 * The reference may return up to 1 uA of its own ground current into REFGND. It is drawn from VIN in the
 * trim search, and the corner's sweep is run without it and with it.
@@ -18,7 +19,7 @@ Etrim1 trim1 0 vin 0 0
 Etrim2 trim2 0 vin 0 0
 Cout vout esr 1u
 Resr esr 0 5m
-Iload vout 0 pwl(0 0 20m 20m 20.3m 20m)
+Iload vout 0 pwl(0 0 2m 0 22m 20m 22.3m 20m)
 Btemp temperature 0 V = temper
 * Newton's method starts from the output's target and REFGND at ground; without it, its first steps at a mismatch
 * sample can take the divider to voltages where the kit resistor's expression overflows.
@@ -48,7 +49,7 @@ foreach bit2 0 1
     alter Etrim1 gain=$bit1
     foreach bit0 0 1
       alter Etrim0 gain=$bit0
-      tran 20u 20.3m 0 50u
+      tran 20u 22.3m 2m 50u
       let last = length(v(vout)) - 1
       let droop = abs(v(vout)[last] - v(vout)[0])
       set rounded = "$&droop"
@@ -69,10 +70,10 @@ alter Etrim0 gain=$best0
 option temp=$corner_temp
 alter Vsupply dc=$corner_supply
 alter Iref dc=0
-tran 20u 20.3m 0 50u
+tran 20u 22.3m 2m 50u
 set without = $curplot
 alter Iref dc=$&iref_max
-tran 20u 20.3m 0 50u
+tran 20u 22.3m 2m 50u
 set with = $curplot
 
 * each figure is the worse of the two sweeps; min(a, b) is (a + b - |a - b|) / 2

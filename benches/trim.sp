@@ -1,7 +1,7 @@
 ldo trim steps, the 20 mA droop at codes 0, 1, 2 and 4
 * Each TRIM pin is an E source of gain 0 or 1 on VIN, so that alter sets the code.
-* As in the regulation bench, the load is a ramp of 1 mA per ms in a transient from the operating
-* point at no load, held for 300 us at 20 mA, and each droop is read at the two ends.
+* As in the regulation bench, the load is a ramp of 1 mA per ms in a transient, after 2 ms at no load
+* that are not saved, held for 300 us at 20 mA, and each droop is read at the two ends.
 .param ibias=1u
 * the most ground current that the reference may return into REFGND
 .param iref_max=1u
@@ -15,7 +15,7 @@ Etrim1 trim1 0 vin 0 0
 Etrim2 trim2 0 vin 0 0
 Cout vout esr 1u
 Resr esr 0 5m
-Iload vout 0 pwl(0 0 20m 20m 20.3m 20m)
+Iload vout 0 pwl(0 0 2m 0 22m 20m 22.3m 20m)
 * Newton's method starts from the output's target and REFGND at ground; without it, its first steps at a mismatch
 * sample can take the divider to voltages where the kit resistor's expression overflows.
 .nodeset v(vout)=3.3 v(refgnd)=0
@@ -27,21 +27,21 @@ Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 * voltages where the kit resistor's expression overflows, and ngspice reports an error.
 optran 0 0 0 50u 50m 0
 * Every tran makes a new plot, whose name is kept to read its droop at the end
-tran 20u 20.3m 0 50u
+tran 20u 22.3m 2m 50u
 set code0 = $curplot
 
 alter Etrim0 gain=1
-tran 20u 20.3m 0 50u
+tran 20u 22.3m 2m 50u
 set code1 = $curplot
 
 alter Etrim0 gain=0
 alter Etrim1 gain=1
-tran 20u 20.3m 0 50u
+tran 20u 22.3m 2m 50u
 set code2 = $curplot
 
 alter Etrim1 gain=0
 alter Etrim2 gain=1
-tran 20u 20.3m 0 50u
+tran 20u 22.3m 2m 50u
 set code4 = $curplot
 
 let droop0 = {$code0}.v(vout)[0] - {$code0}.v(vout)[length({$code0}.v(vout)) - 1]

@@ -103,7 +103,9 @@ def test_bow_inside_the_sweep(tmp_path):
     # Past the clamp VOUT falls by 0.4 Ohm, and the transient's steps of up to 50 us (50 uA of load)
     # may step over its peak, so the most is read up to 20 uV low.
     assert figures["vout_max_v"] == pytest.approx(highest - 1e-5 + 2.75 * IREF / LIFT, abs=1e-5)
-    assert figures["load_reg_pct"] == pytest.approx((end - 3.3) / 3.3 * 100, abs=2e-4)
+    # With the reference's current the stand-in's lift loop, barely damped at no load, still moves VOUT by
+    # some 7 uV when the ramp starts, so that sweep reads up to 2e-4 % more.
+    assert figures["load_reg_pct"] == pytest.approx((end - 3.3) / 3.3 * 100, abs=5e-4)
     assert figures["bow_pct"] == pytest.approx((highest - 1e-5 - least + LAG) / 3.3 * 100, abs=5e-4)
     assert figures["ignd_fl_ua"] == pytest.approx(57, abs=0.1)
 
