@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGS := ring_n_vin:VIN ring_p_gnd:GND
 
-.PHONY: all layout schematic signoff rings areas test deps clean
+.PHONY: all layout schematic signoff rings areas study-droop test deps clean
 
 all: layout schematic
 
@@ -18,7 +18,7 @@ schematic: layout
 	$(PYTHON) -m wadrel.schematic netlist xschem/ldo.sch build/xschem/ldo.spice --against xschem/ldo.spice
 
 # Every configuration runs even when one fails; the target fails if any did
-signoff: layout
+signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory rings || status=1; exit $$status
 
@@ -32,6 +32,11 @@ rings: layout
 # Area table of doc/primitives.rst, after make signoff
 areas:
 	$(PYTHON) -m wadrel.layout.areas build/signoff/primitives/report.json doc/primitives.rst
+
+# Droop tracking study on the schematic netlist, outside CI and make test. It refreshes
+# doc/droop_tracking.csv and the generated tables of doc/droop_tracking.rst.
+study-droop: schematic
+	$(PYTHON) -m wadrel.study.droop
 
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest

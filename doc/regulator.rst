@@ -1,56 +1,301 @@
 Regulator schematic
 ===================
 
-The regulator's schematic is drawn in xschem as ``xschem/ldo.sch``. It is
-generated from the hand-written netlist ``xschem/ldo.spice`` by
-``python3 -m wadrel.schematic``, and ``make`` netlists it with xschem into
+The regulator is a low-gain loop whose droop under load is cancelled by
+lifting its own reference. The error amplifier compares VSNS, divided by
+11/4, with VREF, and a second stage drives the gate of the pass array from
+VIN. One unit of the pass array is a sense device, and its current, divided
+down by 40, flows into R_low between REFGND and GND. As the load rises, REFGND
+rises with it, and the output follows at 11/4 times that. R_low is trimmed once
+at 27 C and 5.0 V so that the lift cancels the droop at 0 and 20 mA.
+
+The schematic is drawn in xschem as ``xschem/ldo.sch``. It is generated from
+the hand-written netlist ``xschem/ldo.spice`` by ``python3 -m
+wadrel.schematic``, and ``make`` netlists it with xschem into
 ``build/xschem/ldo.spice`` and checks that the result matches the source
 element by element. Every device is a kit device or an instance of a generated
-primitive, and no ideal element is allowed in either file.
+primitive (``mirror_p191``, ``pair_p320``, ``divider_11`` and ``mim_10p``), and
+neither file holds an ideal element. The regulator has no layout yet.
 
-This is a first cut of the circuit. It has not been judged by sign-off yet,
-because the project has no configuration for the regulator so far, and the
-current limit of about 100 mA is not drawn.
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VIN
+     - supply, 4.5 to 5.5 V
+   * - GND
+     - ground and substrate
+   * - VOUT
+     - regulated 3.3 V, drain of the pass array
+   * - VSNS
+     - output sense, joined to VOUT at the load
+   * - VREF
+     - reference, 1.200 V above REFGND
+   * - REFGND
+     - top of R_low. The reference returns its ground current here, at most 1 uA.
+   * - IBIAS
+     - 1 uA sunk to GND inside the block
+   * - TRIM0 to TRIM2
+     - static trim code, low at GND and high at VIN. A code of k adds k steps to R_low.
+
+The reference's ground current flows through R_low, so it lifts VOUT by
+11/4 times its product with R_low, about 9 mV per uA at tt. We hold it to 1 uA,
+and every bench draws that current from VIN into REFGND. A reference that
+returns more must take the rest to GND.
+
+Blocks
+------
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - First cut
+     - Schematic
    * - Bias
-     - 1 uA from IBIAS into an NMOS diode, mirrored into a PMOS bias line and a 1 uA sink for the equaliser
+     - 1 uA from IBIAS into an NMOS diode, mirrored into a PMOS bias line ``pb`` and a 1 uA sink for the equaliser
    * - Error amplifier
-     - ``pair_p320`` with VSNS's divider tap on GA and VREF on GB, 20 uA of tail current and an NMOS mirror load
+     - ``pair_p320`` with the divider tap on GA and VREF on GB, 20 uA of tail current and an NMOS mirror load
    * - Gate driver
-     - an NMOS that sinks from one diode-connected pass unit, so the pass array mirrors the driver current 191 times
+     - an NMOS common source that sinks from one diode-connected pass unit referenced to VIN, so the pass array mirrors the driver current
    * - Pass and sense
-     - ``mirror_p191``, sense drain on DS
+     - ``mirror_p191``, 191 pass units and one sense unit, sense drain on DS
    * - Drain equaliser
      - a PMOS cascode on the sense drain whose gate follows VOUT through a replica biased at 1 uA
    * - Divide-down and lift filter
-     - an NMOS mirror of 40 to 1, then a PMOS mirror with 750 um of ``res_xhigh_po_0p35`` and a 500 um² MIM on its gate
+     - an NMOS mirror of 40 to 1, then a PMOS mirror whose gate is filtered by 750 um of ``res_xhigh_po_0p35`` (about 5 MOhm) and ``mim_10p``
    * - Clamp
-     - a PMOS current source of about 4 uA in series with the lift current
+     - a PMOS current source of 4 uA from ``pb`` in series with the lift current, 1.5 times its 20 mA value
    * - R_low and trim
-     - triode ``nfet_g5v0d10v5`` gated from VOUT, a base and segments of 1, 2 and 4 steps, each shunted by a switch driven through an inverter from its TRIM pin, so that a high TRIM adds its steps
+     - triode ``nfet_g5v0d10v5`` gated from VOUT, a base and segments of 1, 2 and 4 steps, each shunted by a switch driven through an inverter from its TRIM pin
+   * - Return path of R_low
+     - a long ``nfet_g5v0d10v5`` (W = 0.8 um, L = 20 um, about 70 kOhm) from REFGND to GND, gated from VIN
+   * - Current limit
+     - a second 1/40 copy of the sense current against 13 uA from ``pb``. Above about 100 mA the copy wins, and a PMOS pulls the gate toward VIN.
    * - Divider
      - ``divider_11`` from VSNS, tapped at 4 of 11
 
-Rules the first cut does not meet yet
--------------------------------------
+Note that ``python3 -m wadrel.sizing design`` works with 1.91 mm of pass
+width and the divide-down of 40, as drawn. It sizes R_low at 3.24 kOhm at mid
+code. In the schematic the regulation bench picks code 3 at tt and slow_hot
+and code 4 at fast_cold, and codes 2 to 5 over the mismatch samples, so the
+trim is centred.
 
-Three cases of the second review of the plan bear on this circuit, and the
-first cut does not handle any of them yet.
+The return path keeps R_low conducting when VOUT is near 0 V, where the
+triode NMOS are off, and it needs no IBIAS. With the output shorted it holds
+REFGND at the clamp's 4 uA and the reference's 1 uA times its own resistance.
+The release bench reads REFGND at 71 mV at tt without IBIAS, when only the
+reference's 1 uA flows, so the path is about 71 kOhm, some 20 times R_low.
+It therefore has little weight in the lift, and its change with VIN little
+effect on it.
 
-* R_low is made of triode NMOS gated from VOUT, so it is open while VOUT is
-  near 0 V and REFGND can rise toward VIN. R_low must conduct at VOUT = 0 V
-  without IBIAS, REFGND's voltage must be clamped as well as its current, and a
-  run that releases a shorted output at 1 uF and no load must hold VOUT at or
-  below 3.63 V.
-* The DC benches return no ground current from the reference into REFGND. A
-  maximum reference ground current must be stated, every bench must draw it
-  from VIN into REFGND, and R_low, C and the sense mirrors must be sized so that
-  the output and regulation rows hold from zero to that current.
-* The study with the kit's temperature coefficients restored must replace every
-  ``res_xhigh_po`` of the regulator, the filter resistor included, and not only
-  those of R_low and the divider.
+Testbenches
+-----------
+
+The benches are plain ngspice decks in ``benches/``, fed from ``{vdd}``. Each
+runs in one thread, as ``signoff`` runs it. Every operating point is found by
+``optran``, a 50 ms transient, and not by Newton's method from the start,
+because at some mismatch samples the gmin and source steps take the divider to
+voltages where the kit resistor's expression overflows. A dc sweep of the
+regulator fails to converge in ngspice's HSPICE compatibility mode, which
+``signoff`` sets, so every sweep is a slow ramp in a transient. The load ramp
+starts after 2 ms at no load, in which VOUT settles from the operating point
+by up to 0.2 mV. The droop tracking study checks the ramp's speed against a
+load step to 1 mA held for 5 ms, where the loop is slowest, and the two agree
+within 2.2 uV at -40, 27 and 125 C (``make study-droop`` on commit 10dd29d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method
+     - Prints
+     - One run at tt
+   * - ``regulation``
+     - Reads the corner temperature from a ``temper`` source. At 27 C and 5.0 V it ramps the load 0 to 20 mA for each of the 8 codes and keeps the code with the least end-point droop. It then ramps the load at the corner, without and with the reference's 1 uA, and reports the worse of the two.
+     - vout_min_v, vout_max_v, load_reg_pct, bow_pct, trim_code, ignd_fl_ua
+     - 10.8 s
+   * - ``trim``
+     - the 20 mA end-point droop at codes 0, 1, 2 and 4
+     - lsb_mv, bit1_weight, bit2_weight
+     - 4.2 s
+   * - ``iq``
+     - current into VIN at no load, IBIAS and the reference's 1 uA included
+     - iq_ua, vgate_v
+     - 1.2 s
+   * - ``dropout``
+     - VIN ramped down from ``{vdd}`` to 3.0 V in 100 ms at 20 mA
+     - dropout_mv, vgate_floor_v
+     - 1.4 s
+   * - ``release``
+     - VOUT held at ground by a 0.1 Ohm switch until 1 ms, then released at no load with 1 uF and code 7. An operating point with the short and without IBIAS follows.
+     - release_peak_v, vout_end_v, short_ma, refgnd_short_mv, refgnd_unbiased_mv
+     - 3.8 s
+
+The run times are those of ``ngspice -b`` on the decks that ``signoff sim``
+wrote at tt, five at once on this machine. ``signoff run signoff/ldo.toml``
+runs every bench at the three corners and the mismatch rows over 20 samples at
+tt, 4.5 V and 5.5 V, in 1 min 23 s on 8 cores.
+
+The ``release`` bench and its row ``release_peak`` (at most 3.63 V) belong to
+the project's own configuration. The limit is the specification's start-up
+peak.
+
+The search, the worse of two sweeps and every least and greatest value are
+tested in ``tests/test_ldo_benches.py`` on behavioural stand-ins whose
+figures are worked by hand. The cases include a best code near either end, the
+two sweeps in both orders, levels just past each limit, and a cell with the
+wrong number of ports, which must give no figure.
+
+Results on the schematic
+------------------------
+
+The figures below come from ``signoff run signoff/ldo.toml`` on commit
+10dd29d, which judges
+every row on the schematic because the regulator has no layout. It ends in
+SIGNOFF OPEN. Every row that it ran was met on the schematic except the
+stretch row load_bow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - vout_low
+     - at least 3.234 V
+     - 3.3005 V
+     - fast_cold, 4.5 V
+   * - vout_high
+     - at most 3.366 V
+     - 3.3248 V
+     - slow_hot, 5.5 V
+   * - vout_low_mismatch
+     - at least 3.234 V
+     - 3.2851 V
+     - tt, 4.5 V, sample 6
+   * - vout_high_mismatch
+     - at most 3.366 V
+     - 3.3314 V
+     - tt, 5.5 V, sample 18
+   * - load_reg
+     - at most 0.2 %
+     - 0.1450 %
+     - slow_hot, 4.5 V
+   * - load_reg_mismatch
+     - at most 0.2 %
+     - 0.0555 %
+     - tt, 5.5 V, sample 10
+   * - trim_lsb
+     - 0.66 to 6.6 mV
+     - 0.769 mV (1.50 mV at slow_hot)
+     - fast_cold
+   * - trim_bit1_weight
+     - 1.6 to 2.4
+     - 1.995
+     - fast_cold
+   * - trim_bit2_weight
+     - 3.2 to 4.8
+     - 3.957
+     - fast_cold
+   * - dropout
+     - at most 300 mV
+     - 245 mV, gate at 1.83 V
+     - slow_hot
+   * - iq
+     - at most 100 uA
+     - 34.4 uA
+     - fast_cold, 5.5 V
+   * - release_peak
+     - at most 3.63 V
+     - 3.375 V
+     - fast_cold
+   * - load_bow (stretch)
+     - at most 0.2 %
+     - 0.2257 %, missed
+     - slow_hot, 5.5 V
+
+``signoff run`` takes the mismatch samples at tt only. We also ran the
+mismatch rows at the other two corners with ``signoff sim signoff/ldo.toml
+regulation --corner slow_hot --schematic`` (and ``--corner fast_cold``). The
+worst, on the same commit, were load_reg_mismatch of 0.183 % and vout_high_mismatch of 3.3391 V at
+slow_hot, and vout_low_mismatch of 3.2844 V at fast_cold, all met.
+
+In the release bench of the same run, with the output shorted, the current limit holds the pass current at 101 mA
+(slow_hot), 121 mA (tt) and 153 mA (fast_cold), and REFGND sits at 419, 246
+and 162 mV. Without IBIAS it sits at 126, 71 and 45 mV.
+
+The ground current at 20 mA is 239 to 256 uA over the corners. It is mostly
+the driver current that the pass array mirrors, and the specification sets
+no limit on it.
+
+Load regulation
+---------------
+
+Load regulation is the row this project exists for. With the code chosen at
+27 C and 5.0 V, the error budget of the architecture splits as follows on the
+schematic (figures from ``signoff run`` and the two ``signoff sim`` runs
+above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Allowance
+     - On the schematic
+   * - Trim quantisation
+     - 1.0 mV
+     - 0.39 mV at tt and 5.0 V, with an LSB of 1.02 mV
+   * - Temperature
+     - 2.5 mV
+     - 3.0 mV at slow_hot and 5.0 V, 0.8 mV at fast_cold and 5.0 V
+   * - Input voltage
+     - 1.0 mV
+     - 1.2 mV at tt and 4.5 V, over the trimmed residual
+   * - Mismatch, worst of 20 samples
+     - 1.5 mV
+     - 1.3 mV at slow_hot and 4.5 V
+   * - Total
+     - 6.6 mV
+     - 6.0 mV at slow_hot, 4.5 V, sample 18
+
+The temperature term is over its allowance by 0.5 mV and the input-voltage
+term by 0.2 mV. The trim and mismatch terms are below theirs, so the row is met
+with 0.6 mV to spare. The droop rises with temperature faster than the
+triode NMOS of R_low, as the sizing predicted. The page "Droop tracking" gives
+the ratios from the whole loop at tt. The droop rises 1.67 times from 27 C to
+125 C and the lift 1.41 times (``make study-droop`` on commit 10dd29d).
+
+The bow is the stretch row that is missed. The droop follows the pass
+device's V_SG, which bends with load, while the lift is linear in the load, so
+the sweep dips between its end points. At slow_hot the raw droop is largest
+and the dip reaches 7.4 mV against 6.6 mV.
+
+Cases of the second review
+--------------------------
+
+* R_low was open at VOUT = 0 V. The first cut of the schematic, run in the
+  ``release`` bench at tt, held REFGND at 5.05 V during the short and 5.5 V
+  without IBIAS. The output did not overshoot on release (3.372 V), because the
+  lift filter sits on the VIN side of the divide-down mirror and R_low turns
+  on as VOUT rises. The return path gated from VIN now bounds REFGND, and the
+  current limit bounds the short-circuit current, which was 322 mA.
+* The reference's ground current is now stated (at most 1 uA) and drawn by
+  every bench. The regulation bench sweeps with and without it.
+* The regulator holds two kinds of ``res_xhigh_po``, the lift filter's
+  resistor and the divider. The amplifier's load is an NMOS mirror and the
+  driver's load is a diode-connected PMOS, so neither sets the loop gain
+  through a resistor. The restored-coefficient study replaces every
+  ``res_xhigh_po`` of the regulator.
+
+Not run yet
+-----------
+
+No loop, start-up, PSRR, load-step or line-step bench exists, so stability is
+not shown. The lift filter's corner is about 3.2 kHz with ``mim_10p``, below
+the 3.67 kHz that the sizing allows, but the loop has not been probed. The
+regulator has no layout, so nothing is extracted, and no planted fault is run.

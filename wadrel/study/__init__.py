@@ -1,0 +1,1 @@
+"""Studies of the regulator that run outside CI."""

@@ -8,9 +8,10 @@ Python library of layout primitives it is built from.
 This release holds the sizing of equation (3) and the five primitives: the
 ratioed current mirror (the pass array with its sense unit, and a bias mirror),
 the guard ring, the common-centroid pair, the trimmed resistor string with the
-divider, and the MIM array. The regulator has a first-cut schematic that
-sign-off does not judge yet, and `signoff/pending` lists every part, row and
-study still open.
+divider, and the MIM array. The regulator exists as a schematic, and
+`signoff run signoff/ldo.toml` judges its DC rows on that schematic at the
+three corners and over mismatch, with the testbenches in `benches/`. It has no
+layout yet. `signoff/pending` lists every part, row and study still open.
 
 ## On a fresh machine
 
@@ -37,11 +38,12 @@ study still open.
 | `wadrel/sizing` | equation (3) and the full closed-loop form (`python3 -m wadrel.sizing worked-example`), and the regulator's sizing from kit tables (`python3 -m wadrel.sizing design`) |
 | `wadrel/layout` | Magic Tcl writer, the primitive generators and the cell list: `python3 -m wadrel.layout` |
 | `wadrel/tc.py` | the temperature check of `res_xhigh_po`: `python3 -m wadrel.tc` |
-| `xschem/` | the regulator's schematic (first cut), drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic` |
-| `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the regulator's DC benches |
+| `xschem/` | the regulator's schematic, drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic` |
+| `wadrel/study` | the droop tracking study outside CI: `make study-droop` |
+| `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the regulator's benches (regulation, trim, iq, dropout and release) |
 | `signoff/` | configurations, the copied specification limits (`*.limits.toml`) and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
-| `doc/` | sizing, primitives, the resistor temperature check and the design review table |
+| `doc/` | sizing, primitives, the regulator, the droop tracking study, the resistor temperature check and the design review table |
 
 `make` writes everything it builds under `build/`, which is not committed.
 
@@ -52,3 +54,9 @@ yet. The guard rings alone (`ring_n_vin`, `ring_p_gnd`) hold no device, and the
 sign-off LVS refuses a cell whose schematic holds none, so their LVS stands on a
 `tool:` row and `make rings` checks instead that each extracts to its one port
 and no device.
+
+A stretch row that is missed cannot stand on the list, because `signoff`
+reports stretch rows only as notes and refuses a pending row with nothing
+failing under it. The one missed today, `load_bow`, is printed in every run of
+`signoff run signoff/ldo.toml` with its figure, and the page "Regulator schematic"
+(section "Load regulation") gives its cause.
