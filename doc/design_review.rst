@@ -6,7 +6,7 @@ The tables below are filled in as tests land, so a case that no test or run cove
 Review of the plan
 ------------------
 
-The plan was reviewed for failures in ordinary operation, at limits and mode changes, and in the budgets. Each row is a case that would have failed, with the change made to the plan. None of these cases is about the form of equation (3), so the worked example of ``python3 -m wadrel.sizing worked-example`` covers none of them.
+The design review of the plan looked for failures in ordinary operation, at limits and mode changes, and in the budgets; its eight findings are kept here. Each row is a case that would have failed, with the change made to the plan. None of these cases is about the form of equation (3), so the worked example of ``python3 -m wadrel.sizing worked-example`` covers none of them.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The plan was reviewed for failures in ordinary operation, at limits and mode cha
    * - The lift is a positive loop of gain P = g_m·dV_SG/I_max, about 2.3 at 20 mA and 1.8 at 10 mA at every corner. Cancelled at the end points, the regulator has right-half-plane poles at 10 and 20 mA and limit-cycles, while every DC bench shows perfect cancellation.
      - High. The regulator oscillates and the DC benches do not show it.
      - The lift is low-pass filtered at 1 to 3 kHz, a factor of four below the main loop's UGF/(P - 1). The sizing code reports P(I) and the filter corner.
-     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both by hand. The regulator's loop bench is not built yet.
+     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both against closed-form calculations. The regulator's loop bench is not built yet.
    * - A Tian probe at VSNS leaves the lift loop closed. With P above 1 it reads 280 deg of margin for a loop that oscillates, and 62 deg for a filtered loop whose true margin is 75 deg.
      - High. Sign-off would pass an unstable regulator.
      - The probe is cut into the net from the gate driver to the pass and sense gates, so it breaks both loops. The phase is unwrapped from DC and the margin is reported in (-180, 180] deg. The VSNS probe is printed beside it.

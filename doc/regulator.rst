@@ -146,7 +146,7 @@ peak.
 
 The search, the worse of two sweeps and every least and greatest value are
 tested in ``tests/test_ldo_benches.py`` on behavioural stand-ins whose
-figures are worked by hand. The cases include a best code near either end, the
+expected figures follow from closed forms in the test. The cases include a best code near either end, the
 two sweeps in both orders, levels just past each limit, and a cell with the
 wrong number of ports, which must give no figure.
 

@@ -268,4 +268,4 @@ What the tables cannot give
 
 Several inputs are estimates until the blocks exist. The gate floor is the architecture's 1.8 V, not the floor of a driver. A·beta and its factor of 1.25 when hot are the architecture's figures, and the architecture asks for the droop's temperature ratio from a schematic run of the whole loop, so the mix above must be checked against one. The mismatch term covers the sense unit only, not the divide-down mirror or R_low's own segments. The lift's cold behaviour is not sized. Because ngspice ignores the temperature coefficient of ``res_xhigh_po`` (see the page "Temperature coefficient of res_xhigh_po"), the 8 % share would fall by about a fifth at 125 C in silicon, which sign-off cannot see.
 
-The unit tests in ``tests/test_sizing_design.py`` run the design on a made-up table of exponential devices, whose figures are worked by hand in the test, and check every kind of figure, the limits of the filter and the share, and that a missing or garbled row, column, table or option fails with a message that names it.
+The unit tests in ``tests/test_sizing_design.py`` run the design on a made-up table of exponential devices, whose expected figures the test computes in closed form, and check every kind of figure, the limits of the filter and the share, and that a missing or garbled row, column, table or option fails with a message that names it.

@@ -11,7 +11,7 @@ def figures(tmp_path, ron0, ron1, ron2):
     return values
 
 
-# A segment dR shunted by ron steps by dR^2 / (dR + ron); worked by hand for each case
+# A segment dR shunted by ron steps by dR^2 / (dR + ron); the expected steps below follow from it
 @pytest.mark.parametrize("ron, lsb, bit1, bit2", [
     ((100, 200, 400), 0.909091, 2.0, 4.0),
     ((100, 100, 100), 0.909091, 2.095238, 4.292683),
