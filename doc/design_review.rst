@@ -72,5 +72,5 @@ A second pass over the plan found three further cases, which reach the regulator
      - Every regulator bench draws 1 uA from VIN into REFGND, and the regulation bench sweeps the load with it and without it and reports the worse. vout_high_mismatch reads 3.339 V at worst (slow_hot, 5.5 V).
    * - The study with the kit's temperature coefficients restored replaces only the ``res_xhigh_po`` of R_low and the divider. The other ``res_xhigh_po`` in the regulator, the loads of the gate driver and the error amplifier among them, stay flat with temperature and set the droop's temperature rise.
      - Medium. The study would understate the temperature error, but it is a listed figure and not a sign-off row.
-     - The study replaces every ``res_xhigh_po`` that the netlist holds and fails on a netlist with none. The driver's load is a diode-connected PMOS and the amplifier's an NMOS mirror, so the regulator holds only the lift filter's resistor and the divider.
+     - The study replaces every ``res_xhigh_po`` that the netlist holds and fails on a netlist with none. The driver's load is a diode-connected PMOS and the amplifier's an NMOS mirror, so the only ``res_xhigh_po`` in the regulator are those of R_low, the divider and the lift filter's resistor.
      - ``make study-droop`` (page "Droop tracking"), with its unit tests in ``tests/test_study_droop.py``.
