@@ -11,6 +11,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from wadrel import ngspice
+
 DECK = Path(__file__).resolve().parents[1] / "benches" / "xhigh_po_tc.sp"
 FIGURES = {"r_m40_ohm": -40.0, "r_27_ohm": 27.0, "r_125_ohm": 125.0}
 
@@ -189,14 +191,9 @@ def simulate(library, pdk_root, folder):
     folder = Path(folder)
     (folder / DECK.name).write_text(deck)
 
-    # Sign-off starts ngspice in the same compatibility mode
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True,
-                            timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    (folder / "xhigh_po_tc.log").write_text(output)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice stopped with code {result.returncode}:\n{output[-2000:]}")
+    output, code = ngspice.run(folder, DECK.name, 600, "xhigh_po_tc.log")
+    if code != 0:
+        raise RuntimeError(f"ngspice stopped with code {code}:\n{output[-2000:]}")
     return figures(output)
 
 

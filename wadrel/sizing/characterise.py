@@ -1,14 +1,14 @@
 """Kit figures of one pass unit and of the parts of R_low, written to the committed tables."""
 
 import math
-import os
 import re
 import statistics
-import subprocess
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from wadrel import ngspice
 
 HERE = Path(__file__).resolve().parent
 PASS_TABLE = HERE / "pass_unit.csv"
@@ -98,19 +98,15 @@ def parts_deck(lib, process):
     return "\n".join(lines) + "\n"
 
 
-def ngspice(deck, folder, name):
+def simulate(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
+    output, code = ngspice.run(folder, f"{name}.sp", 600, f"{name}.log", ngspice.INIT + "set numdgt=10\n")
 
     # ngspice in batch mode can exit with 0 after an error in the deck, so the log counts too
-    if result.returncode != 0 or "error" in output.lower():
-        raise RuntimeError(f"ngspice run {name} failed with code {result.returncode}:\n{output[-2000:]}")
+    if code != 0 or "error" in output.lower():
+        raise RuntimeError(f"ngspice run {name} failed with code {code}:\n{output[-2000:]}")
     return output
 
 
@@ -175,7 +171,7 @@ def characterise(pdk_root, folder=None):
         for process in dict.fromkeys([*TRIODE_POINTS, *XHIGH_PO_POINTS]):
             jobs.append((parts_deck(lib, process), folder / f"parts_{process}", f"parts_{process}"))
         with ThreadPoolExecutor(PARALLEL) as pool:
-            outputs = list(pool.map(lambda job: ngspice(*job), jobs))
+            outputs = list(pool.map(lambda job: simulate(*job), jobs))
 
         # Pass unit
         table = []

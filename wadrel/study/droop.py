@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from wadrel import tc
+from wadrel import ngspice, tc
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "xschem" / "ldo.spice"
@@ -61,7 +61,7 @@ TRIM_CODES = (0, 1, 2, 4)
 IREF = 1e-6
 WAVES = ("v(vout)", "v(vin)", "v(xdut.gate)", "v(refgnd)")
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\nset numdgt=10\n"
+SPICEINIT = ngspice.INIT + "set norefvalue\nset numdgt=10\n"
 VOIDING = re.compile(r"error|fatal|timestep too small|aborted|no such command|unable to open|undefined parameter"
                      r"|too (few|many) parameters|is not a valid|could not find|can't find", re.I)
 
@@ -357,22 +357,17 @@ def simulate(folder, run, deck, files=None):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
 
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=HANG, env=environment)
+        output, code = ngspice.run(folder, "deck.sp", HANG, "run.log", SPICEINIT)
     except FileNotFoundError:
         raise StudyError(f"{run}: ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise StudyError(f"{run}: ngspice ran past {HANG} s and was stopped") from None
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
     try:
-        verdict(output, result.returncode, run)
+        verdict(output, code, run)
     except StudyError as error:
         raise StudyError(f"{error}; see {folder / 'run.log'}") from None
     return output
