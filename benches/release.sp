@@ -23,7 +23,7 @@ Vhold hold 0 pwl(0 1 1m 1 1.001m 0)
 Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 
 .control
-* As in the DC benches, the operating point comes from a transient without Newton's method from the start
+* operating point by a transient, for the reason given in the page "Regulator schematic" (Testbenches)
 optran 0 0 0 50u 50m 0
 tran 0.5u 4m 0 1u
 

@@ -16,15 +16,11 @@ Etrim2 trim2 0 vin 0 0
 Cout vout esr 1u
 Resr esr 0 5m
 Iload vout 0 pwl(0 0 2m 0 22m 20m 22.3m 20m)
-* Newton's method starts from the output's target and REFGND at ground; without it, its first steps at a mismatch
-* sample can take the divider to voltages where the kit resistor's expression overflows.
 .nodeset v(vout)=3.3 v(refgnd)=0
 Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 
 .control
-* Every operating point is found by a 50 ms transient in 50 us steps, without Newton's method from
-* the start, gmin stepping or source stepping: at some mismatch samples those take the divider to
-* voltages where the kit resistor's expression overflows, and ngspice reports an error.
+* operating point by a transient, for the reason given in the page "Regulator schematic" (Testbenches)
 optran 0 0 0 50u 50m 0
 * Every tran makes a new plot, whose name is kept to read its droop at the end
 tran 20u 22.3m 2m 50u

@@ -38,7 +38,7 @@ The design review of the plan looked for failures in ordinary operation, at limi
      - ``python3 -m wadrel.sizing design`` takes the target at 20 mA, 1 uF, fast and cold (at least 2.10 MHz), and ``tests/test_sizing_design.py`` checks that the largest UGF sets it. The regulator's loop bench is not built yet.
    * - ngspice ignores tc1 and tc2 of ``res_xhigh_po`` because the PDK writes its body with a voltage-dependent value, so it reads 14.80 kOhm from -40 to 125 C. A lift made only of ``res_xhigh_po`` would pass sign-off and leave 10 mV in silicon at 125 C.
      - High. Sign-off cannot see a load_reg failure.
-     - The lift's temperature behaviour is carried by triode NMOS, which ngspice does simulate, and the ``res_xhigh_po`` share of R_low is kept small. A second simulation writes the coefficients onto plain resistors, and the gap is stated in the datasheet.
+     - The lift's temperature behaviour is carried by triode NMOS, which ngspice does simulate, and R_low holds no ``res_xhigh_po``. A second simulation writes the coefficients onto plain resistors, and the gap is stated in the datasheet.
      - ``python3 -m wadrel.tc`` (``tests/test_xhigh_po_tc.py``) shows one unit flat within 0.01 % from -40 to 125 C with the model library that sign-off loads, against 21.6 % less at 125 C from the kit's own tc1 and tc2. It stands as a listed miss. The droop tracking study (``make study-droop``, page "Droop tracking") reruns the regulation and trim benches at slow_hot and fast_cold with every ``res_xhigh_po`` of the regulator written as a plain resistor with the kit's coefficients, and compares them with the kit's netlist.
    * - The droop rises by about 1.5 times from 27 to 125 C, not 1.2, because the amplifier's gain at a fixed bias also falls. A lift sized for 1.2 leaves 6.7 mV at slow and hot before any other error term.
      - Medium. load_reg fails at slow and hot, and the regulation bench shows it.
@@ -72,5 +72,5 @@ A second pass over the plan found three further cases, which reach the regulator
      - Every regulator bench draws 1 uA from VIN into REFGND, and the regulation bench sweeps the load with it and without it and reports the worse. vout_high_mismatch reads 3.339 V at worst (slow_hot, 5.5 V).
    * - The study with the kit's temperature coefficients restored replaces only the ``res_xhigh_po`` of R_low and the divider. The other ``res_xhigh_po`` in the regulator, the loads of the gate driver and the error amplifier among them, stay flat with temperature and set the droop's temperature rise.
      - Medium. The study would understate the temperature error, but it is a listed figure and not a sign-off row.
-     - The study replaces every ``res_xhigh_po`` that the netlist holds and fails on a netlist with none. The driver's load is a diode-connected PMOS and the amplifier's an NMOS mirror, so the only ``res_xhigh_po`` in the regulator are those of R_low, the divider and the lift filter's resistor.
+     - The study replaces every ``res_xhigh_po`` that the netlist holds and fails on a netlist with none. The driver's load is a diode-connected PMOS and the amplifier's an NMOS mirror, so the only ``res_xhigh_po`` in the regulator are those of the divider and the lift filter's resistor. R_low is triode NMOS alone.
      - ``make study-droop`` (page "Droop tracking"), with its unit tests in ``tests/test_study_droop.py``.

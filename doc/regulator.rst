@@ -97,9 +97,12 @@ Testbenches
 
 The benches are plain ngspice decks in ``benches/``, fed from ``{vdd}``. Each
 runs in one thread, as ``signoff`` runs it. Every operating point is found by
-``optran``, a 50 ms transient, and not by Newton's method from the start,
-because at some mismatch samples the gmin and source steps take the divider to
-voltages where the kit resistor's expression overflows. A dc sweep of the
+``optran``, a 50 ms transient in 50 us steps, and not by Newton's method from
+the start, because at some mismatch samples the gmin and source steps take the
+divider to voltages where the kit resistor's expression overflows and ngspice
+stops with an error. Where Newton's method does run, it starts from nodesets of
+3.3 V on VOUT and 0 V on REFGND for the same reason. Each deck says this in one
+line and leaves the reason to this page. A dc sweep of the
 regulator fails to converge in ngspice's HSPICE compatibility mode, which
 ``signoff`` sets, so every sweep is a slow ramp in a transient. The load ramp
 starts after 2 ms at no load, in which VOUT settles from the operating point
@@ -140,15 +143,24 @@ wrote at tt, five at once on this machine. ``signoff run signoff/ldo.toml``
 runs every bench at the three corners and the mismatch rows over 20 samples at
 tt, 4.5 V and 5.5 V, in 1 min 23 s on 8 cores.
 
-The ``release`` bench and its row ``release_peak`` (at most 3.63 V) belong to
-the project's own configuration. The limit is the specification's start-up
-peak.
+The ``release`` bench and its rows belong to the project's own
+configuration. ``release_peak`` (at most 3.63 V) takes the specification's
+start-up peak. ``release_vout_end`` (at least 3.234 V) takes its vout_low and
+judges the output 3 ms after the release, so that a regulator which stays off
+after a short cannot pass on the peak alone. With no load the output falls
+back from its peak only at the divider's 8 uA into 1 uF, about 8 mV per ms,
+so no upper bound is set at that time.
 
 The search, the worse of two sweeps and every least and greatest value are
 tested in ``tests/test_ldo_benches.py`` on behavioural stand-ins whose
-expected figures follow from closed forms in the test. The cases include a best code near either end, the
-two sweeps in both orders, levels just past each limit, and a cell with the
-wrong number of ports, which must give no figure.
+expected figures follow from closed forms in the test. The trim search is
+given tables whose best code is 0, 2, 5 and 7, each both ascending and
+descending in R_low. The output levels, load regulation, bow, iq and dropout
+each have one case just inside and one just past their limit, and the trim
+steps cases just past each end of their ranges. The two sweeps are given in
+both orders. A stand-in that stays off after its output is shorted must fail
+the release floor, and a cell with the wrong number of ports must give no
+figure.
 
 Results on the schematic
 ------------------------
@@ -157,7 +169,9 @@ The figures below come from ``signoff run signoff/ldo.toml`` on commit
 10dd29d, which judges
 every row on the schematic because the regulator has no layout. It ends in
 SIGNOFF OPEN. Every row that it ran was met on the schematic except the
-stretch row load_bow.
+stretch row load_bow. The row release_vout_end was added afterwards, and its
+figure comes from the same command run on the commit that added it, with the
+circuit unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +228,10 @@ stretch row load_bow.
      - at most 3.63 V
      - 3.375 V
      - fast_cold
+   * - release_vout_end
+     - at least 3.234 V
+     - 3.3447 V
+     - fast_cold
    * - load_bow (stretch)
      - at most 0.2 %
      - 0.2257 %, missed
@@ -229,9 +247,13 @@ In the release bench of the same run, with the output shorted, the current limit
 (slow_hot), 121 mA (tt) and 153 mA (fast_cold), and REFGND sits at 419, 246
 and 162 mV. Without IBIAS it sits at 126, 71 and 45 mV.
 
-The ground current at 20 mA is 239 to 256 uA over the corners. It is mostly
-the driver current that the pass array mirrors, and the specification sets
-no limit on it.
+The ground current at 20 mA is 239 to 256 uA over the corners, and the
+specification sets no limit on it. About half of it is the driver current and
+half the sense current. At 20 mA the driver sinks 20 mA/191 = 104.7 uA from
+its diode unit, and the sense unit sends as much again through the equaliser
+into the divide-down mirror. Of the 245.5 uA that the regulation bench reads at
+tt, that leaves about 36 uA for the bias, the amplifier's tail and the
+divider.
 
 Load regulation
 ---------------

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from deckrun import run_deck
+from deckrun import ROOT, run_deck
 
 # VOUT = gain * (1.2 V + I / 1000 * R_low) - droop * I, so R_low adds 2.75e-3 Ohm of lift per Ohm.
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
@@ -51,16 +51,22 @@ def voided(output):
 REGULATION = ("vout_min_v", "vout_max_v", "load_reg_pct", "bow_pct", "trim_code", "ignd_fl_ua", "temp_c")
 
 
-# Droops by code are 2.2 mV * |code - 5.2| ascending, and the same table reversed, best at 7 - 5
-@pytest.mark.parametrize("rlow, step, best", [(400, 40, 5), (680, -40, 2)])
+# The droop of 1.672 Ohm cancels at R_low = 608 Ohm. Each table of R_low by code, ascending or descending,
+# comes nearest to 608 Ohm at the best code (600 Ohm at codes 5 and 2, 610 Ohm at codes 7 and 0).
+@pytest.mark.parametrize("rlow, step, best", [(400, 40, 5), (680, -40, 2), (330, 40, 7), (890, -40, 7),
+                                              (610, 40, 0), (610, -40, 0)])
 def test_search_picks_least_droop(tmp_path, rlow, step, best):
     figures = measured(tmp_path, "regulation", REGULATION, rlow=rlow, step=step)
-    residual = 0.02 * (LIFT * 600 - 1.672)
+    chosen = rlow + step * best
+    residual = 0.02 * (LIFT * chosen - 1.672)
     assert figures["trim_code"] == best
-    assert figures["vout_max_v"] == pytest.approx(3.3 + 2.75 * IREF * 600, abs=1e-6)
-    assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * 600), abs=1e-6)
-    assert figures["load_reg_pct"] == pytest.approx(-residual / 3.3 * 100, abs=1e-5)
-    assert figures["bow_pct"] == pytest.approx((3.3 - lowest(3.3, residual / 0.02, LIFT * 600)) / 3.3 * 100, abs=1e-5)
+    assert figures["vout_max_v"] == pytest.approx(3.3 + max(residual, 0) + 2.75 * IREF * chosen, abs=1e-6)
+    assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * chosen), abs=1e-6)
+    assert figures["load_reg_pct"] == pytest.approx(abs(residual) / 3.3 * 100, abs=1e-5)
+    # The bow is the difference of two readings, each good to 1 uV
+    highest = 3.3 + max(residual, 0)
+    assert figures["bow_pct"] == pytest.approx((highest - lowest(3.3, residual / 0.02, LIFT * chosen)) / 3.3 * 100,
+                                               abs=2e-6 / 3.3 * 100)
     # 40 uA of its own, 1 uA of IBIAS and 20 uA of sense current; the transient leaves 1 uF still
     # carrying some 60 nA at the end of the hold
     assert figures["ignd_fl_ua"] == pytest.approx(61, abs=0.1)
@@ -122,6 +128,18 @@ def test_levels_near_the_limits(tmp_path, level, load_reg):
     assert figures["vout_max_v"] == pytest.approx(level + gain * IREF * 400, abs=1e-6)
 
 
+# Untrimmed stand-ins whose bow sits just either side of 0.2 %. The lift's 20 us lag deepens the dip at 20 mA
+# by lift * LAG, so the residual droop is set that much below the bow.
+@pytest.mark.parametrize("bow", [0.2001, 0.1999])
+def test_bow_near_the_limit(tmp_path, bow):
+    gain = 2.75
+    lift = gain / 1000 * 400
+    residual = bow / 100 * 3.3 - lift * LAG
+    figures = measured(tmp_path, "regulation", REGULATION, droop=repr(lift + residual / 0.02), step=0)
+    assert figures["bow_pct"] == pytest.approx(bow, abs=2e-5)
+    assert figures["load_reg_pct"] == pytest.approx(residual / 3.3 * 100, abs=2e-5)
+
+
 # A step of s Ohm in R_low moves the 20 mA droop by 2.75e-3 * 0.02 * s; the droop is over-cancelled at 800 Ohm
 @pytest.mark.parametrize("lsb, weights, rlow, sign", [
     (2.2, (2, 4), 400, 1),
@@ -138,8 +156,9 @@ def test_trim_steps(tmp_path, lsb, weights, rlow, sign):
     assert figures["bit2_weight"] == pytest.approx(weights[1], abs=1e-3)
 
 
-# The stand-in draws iq from VIN besides the 1 uA of IBIAS and the 1 uA of the reference, and its gate sits 1.5 V below VIN
-@pytest.mark.parametrize("own, vdd", [("98.9u", 4.5), ("99.1u", 5.5)])
+# The stand-in draws iq from VIN besides the 1 uA of IBIAS and the 1 uA of the reference, and its gate sits 1.5 V below VIN,
+# so the bench reads 99.9 and 100.1 uA, either side of the 100 uA limit
+@pytest.mark.parametrize("own, vdd", [("97.9u", 4.5), ("98.1u", 5.5)])
 def test_iq(tmp_path, own, vdd):
     figures = measured(tmp_path, "iq", ("iq_ua", "vgate_v"), iq=own, vdd=vdd)
     assert figures["iq_ua"] == pytest.approx(float(own[:-1]) + 2, abs=1e-4)
@@ -150,12 +169,14 @@ def test_iq(tmp_path, own, vdd):
 # until VIN - 20 mA * ron reaches 1 % below that.
 # VIN falls from vdd to 3.0 V in 100 ms, and in dropout VOUT follows it, so 1 uF draws
 # (vdd - 3) * 10 uA back into the load, and the pass device carries that much less than 20 mA.
-@pytest.mark.parametrize("dropout, vdd", [(299.9, 4.5), (300.1, 5.5), (120.0, 5.0)])
-def test_dropout(tmp_path, dropout, vdd):
+# The cases are the figures that the bench reads, either side of the 300 mV limit, and ron is solved for each.
+@pytest.mark.parametrize("ramp, vdd", [(299.9, 4.5), (300.1, 5.5), (120.0, 5.0)])
+def test_dropout(tmp_path, ramp, vdd):
+    dropout = ramp / (1 - (vdd - 3) * 10e-6 / 0.02)
     ron = dropout / 1000 / 0.02
     figures = measured(tmp_path, "dropout", ("dropout_mv", "vgate_floor_v"),
                        vdd=vdd, droop=LIFT * 560, ron=repr(ron))
-    ramp = dropout - ron * (vdd - 3) * 10e-6 * 1000
+    assert dropout - ron * (vdd - 3) * 10e-6 * 1000 == pytest.approx(ramp, abs=1e-9)
     assert figures["dropout_mv"] == pytest.approx(ramp, abs=2e-3)
     assert figures["vgate_floor_v"] == pytest.approx(0.99 * (3.3 + 2.75 * IREF * 560) + ramp / 1000 - 1.5, abs=1e-5)
 
@@ -201,6 +222,25 @@ def test_release(tmp_path, bump, rising):
     assert figures["short_ma"] == pytest.approx(3.3 / 0.1 * 1000, rel=1e-4)
     assert figures["refgnd_short_mv"] == pytest.approx(2 * 5000 * IREF * 1000, rel=1e-4)
     assert figures["refgnd_unbiased_mv"] == pytest.approx(5000 * IREF * 1000, rel=1e-4)
+
+# vout_low of the specification, the floor of the project's row release_vout_end
+VOUT_LOW = 3.234
+
+
+def test_release_floor_row_is_vout_low():
+    config = (ROOT / "signoff" / "ldo.toml").read_text()
+    rows = re.findall(r'(?ms)^\[\[spec\]\]\s*\nname = "(\w+)"\s*\nfigure = "([\w.]+)"\s*\nmin = ([\d.]+)', config)
+    assert ("release_vout_end", "release.vout_end_v", str(VOUT_LOW)) in rows
+
+
+# A regulator that stays off after the short: the peak row passes and the floor row must not
+def test_release_latched_off_fails_the_floor(tmp_path):
+    figures = measured(tmp_path, "release", RELEASE, fixture="ldo_latched_off.sp", rlow=5000)
+    assert figures["release_peak_v"] < 3.63
+    assert figures["vout_end_v"] == pytest.approx(0, abs=1e-6)
+    assert figures["vout_end_v"] < VOUT_LOW
+    assert figures["short_ma"] == pytest.approx(0, abs=1e-6)
+
 
 @pytest.mark.parametrize("deck, names", [
     ("regulation", REGULATION),
