@@ -1,11 +1,13 @@
-"""Build two cells with Magic into a scratch folder and check what comes out."""
+"""Build cells with Magic into a scratch folder and check what comes out."""
 
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from wadrel.layout import mirror, pair
 from wadrel.layout.cells import CELLS
+from wadrel.layout.params import GRID_UM
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -32,6 +34,19 @@ def test_build_mirror_n8_and_ring_p_gnd(tmp_path):
     assert m["sense"] == 2
     assert m["dummy"] == rows * fingers - 2 * (p["ratio"] + 1)
     assert sum(m.values()) == rows * fingers
+
+
+def test_build_at_least_width(tmp_path):
+    generators = {"mirror_n8_least": mirror, "mirror_p8_least": mirror, "pair_n8_least": pair, "pair_p8_least": pair}
+    result = layout("--out", str(tmp_path), *generators)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name, generator in generators.items():
+        p = CELLS[name][1]
+        assert round(p["w"] / GRID_UM) == generator.LEAST_WIDTH[p["device"]], name
+        gds = tmp_path / "gds" / f"{name}.gds"
+        assert gds.is_file() and gds.stat().st_size > 0, name
+        spice = (tmp_path / "spice" / f"{name}.spice").read_text()
+        assert f" w={p['w']:g} l=" in spice, name
 
 
 def test_unknown_cell(tmp_path):

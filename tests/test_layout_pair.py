@@ -2,7 +2,7 @@ import pytest
 
 from wadrel.layout import pair
 from wadrel.layout.cells import CELLS
-from wadrel.layout.params import ParameterError
+from wadrel.layout.params import GRID_UM, ParameterError
 
 GOOD = CELLS["pair_p320"][1]
 SMALL = CELLS["pair_n8"][1]
@@ -43,9 +43,27 @@ def test_pattern_needs():
         pair.parse(changed(rows=3))
     with pytest.raises(ParameterError, match="^rows:"):
         pair.parse(changed(SMALL, rows=1))
-    with pytest.raises(ParameterError, match="^ring:"):
+
+
+def test_every_pair_in_its_ring():
+    with pytest.raises(ParameterError, match="^ring: a PMOS pair .* well tie"):
         pair.parse(changed(ring=False))
-    assert pair.parse(changed(SMALL, ring=False))
+    with pytest.raises(ParameterError, match="^ring: an NMOS pair .* substrate tap.*LU.2"):
+        pair.parse(changed(SMALL, ring=False))
+    assert pair.parse(changed(SMALL, ring=True))["ring"]
+
+
+@pytest.mark.parametrize("name", ["pair_n8_least", "pair_p8_least"])
+def test_least_width(name):
+    least = CELLS[name][1]
+    device = least["device"]
+    assert round(least["w"] / GRID_UM) == pair.LEAST_WIDTH[device]
+    assert pair.parse(dict(least))["w"] == pair.LEAST_WIDTH[device]
+    under = round(least["w"] - GRID_UM, 3)
+    with pytest.raises(ParameterError) as error:
+        pair.parse(changed(least, w=under))
+    assert str(error.value) == (f"w: {under:g} um is under the least width of {least['w']:g} um for a {device} pair, "
+                                "which leaves room for three metal2 tracks between the gate contacts")
 
 
 @pytest.mark.parametrize("pattern, rows, per_row", [("abba", 4, 4), ("abba", 1, 2), ("interdigitated", 2, 2),

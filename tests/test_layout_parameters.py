@@ -4,8 +4,8 @@ import pytest
 
 from wadrel.layout.cells import CELLS
 from wadrel.layout.guard_ring import ring_cell
-from wadrel.layout.mirror import parse, plan_rows
-from wadrel.layout.params import ParameterError
+from wadrel.layout.mirror import LEAST_WIDTH, parse, plan_rows
+from wadrel.layout.params import GRID_UM, ParameterError
 from paramcase import changed, refused
 
 N8 = CELLS["mirror_n8"][1]
@@ -28,6 +28,18 @@ def test_mirror_width_kit_minimum():
     # 0.42 passes the kit minimum, then fails the generator's own track rule
     tracks = refused(parse, changed(P100, w=0.42), "w")
     assert "three metal2 tracks" in tracks and tracks != under
+
+
+@pytest.mark.parametrize("name", ["mirror_n8_least", "mirror_p8_least"])
+def test_mirror_least_width(name):
+    least = CELLS[name][1]
+    device = least["device"]
+    assert round(least["w"] / GRID_UM) == LEAST_WIDTH[device]
+    assert parse(dict(least))["w"] == LEAST_WIDTH[device]
+    under = round(least["w"] - GRID_UM, 3)
+    message = refused(parse, changed(least, w=under), "w")
+    assert message == (f"w: {under:g} um is under the least width of {least['w']:g} um for a {device} mirror, "
+                       "which leaves room for three metal2 tracks under the gate bar")
 
 
 def test_mirror_length_kit_minimum():

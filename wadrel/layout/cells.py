@@ -19,6 +19,14 @@ CELLS = {
         "name": "mirror_n8", "device": "nfet_g5v0d10v5", "w": 2.0, "l": 1.0, "ratio": 8,
         "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": True, "trunk": 1.0,
     }),
+    "mirror_n8_least": (mirror.build, {
+        "name": "mirror_n8_least", "device": "nfet_g5v0d10v5", "w": 1.465, "l": 0.5, "ratio": 8,
+        "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": True, "trunk": 1.0,
+    }),
+    "mirror_p8_least": (mirror.build, {
+        "name": "mirror_p8_least", "device": "pfet_g5v0d10v5", "w": 1.435, "l": 0.5, "ratio": 8,
+        "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": True, "trunk": 1.0,
+    }),
     "ring_n_vin": (lambda p, workdir=None: guard_ring.ring_cell(p), {
         "name": "ring_n_vin", "kind": "n", "net": "VIN", "width": 10.0, "height": 10.0,
     }),
@@ -31,6 +39,14 @@ CELLS = {
     }),
     "pair_n8": (pair.build, {
         "name": "pair_n8", "device": "nfet_g5v0d10v5", "w": 2.0, "l": 1.0, "fingers": 8, "rows": 2,
+        "pattern": "interdigitated", "dummies": 1, "ring": True,
+    }),
+    "pair_n8_least": (pair.build, {
+        "name": "pair_n8_least", "device": "nfet_g5v0d10v5", "w": 1.565, "l": 0.5, "fingers": 8, "rows": 2,
+        "pattern": "interdigitated", "dummies": 1, "ring": True,
+    }),
+    "pair_p8_least": (pair.build, {
+        "name": "pair_p8_least", "device": "pfet_g5v0d10v5", "w": 1.475, "l": 0.5, "fingers": 8, "rows": 2,
         "pattern": "interdigitated", "dummies": 1, "ring": True,
     }),
     "mim_10p": (mim.build, {

@@ -19,7 +19,12 @@ TRUNK = 100         # signal trunk width on metal3
 TRUNK_GAP = 200
 STRIP_CLEAR = 100   # first trunk from the outer strip's metal1
 RING_MARGIN = 150   # ring centre line from the array's bounding box
-LEAST_STRIP = 3 * TRACK + 2 * TRACK_GAP
+
+# Least w in grid units, found by building 1:8 mirrors at l of 0.5 um and 4 um on the
+# 5 nm grid. The NMOS gate bar sits closer to the strips and takes some of their length
+# from the tracks. Magic's device generator draws a w of an odd number of grid units
+# 5 nm wider, so each value is one unit under the drawn width the tracks need.
+LEAST_WIDTH = {"nfet_g5v0d10v5": 293, "pfet_g5v0d10v5": 287}
 
 
 def parse(parameters):
@@ -35,9 +40,11 @@ def parse(parameters):
         "diode": checks.flag(parameters, "diode"),
         "trunk": checks.on_grid(parameters, "trunk", TRUNK * checks.GRID_UM),
     })
-    if values["w"] < LEAST_STRIP:
+    least = LEAST_WIDTH[device.name]
+    if values["w"] < least:
         raise checks.ParameterError(
-            f"w: {checks.um(values['w'])} um is under the {checks.um(LEAST_STRIP)} um that three metal2 tracks need")
+            f"w: {checks.um(values['w'])} um is under the least width of {checks.um(least)} um for a "
+            f"{device.name} mirror, which leaves room for three metal2 tracks under the gate bar")
     return values
 
 
