@@ -22,7 +22,8 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory rings || status=1; exit $$status
 
-# Stand-in for LVS on the rings alone, which sign-off refuses (see signoff/pending)
+# Stand-in for signoff's analog LVS, which fails the rings alone: one port, no device
+# and one connected piece of tap, contacts and metal (see signoff/pending)
 rings: layout
 	@status=0; for ring in $(RINGS); do \
 	  cell=$${ring%%:*}; net=$${ring##*:}; \
@@ -40,6 +41,7 @@ study-droop: schematic
 
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q klayout
 
 test: deps
 	$(PYTHON) -m pytest -q

@@ -272,10 +272,14 @@ cuts at the kit's pitch. An n+ ring sits in n-well that encloses the tap by
 0.33 um. ``ring_n_vin`` (port VIN) and ``ring_p_gnd`` (port GND) are rings alone
 round an empty 10 um × 10 um box.
 
-The sign-off LVS refuses a cell whose schematic holds no device, so for these
-two cells ``make rings`` extracts the GDS with Magic and checks that the cell
-has its one port and no device. That check stands on a ``tool:`` row of
-``signoff/pending``.
+Signoff's analog LVS fails every cell whose schematic holds no device, so for
+these two cells ``make rings`` extracts the GDS with Magic and checks that the
+cell has its one port and no device. It then erases the wells, selects the net
+from the port and deletes it, and fails the ring if any paint is left, because
+the ring is then in more than one piece. Wells do not count as a
+join, since Magic connects every tap to its well and a ring cut in two would
+otherwise pass through the n-well or the p-well. That check stands on a
+``tool:`` row of ``signoff/pending``.
 
 Resistor temperature coefficient
 --------------------------------

@@ -1,4 +1,4 @@
-"""Stand-in for LVS on the guard-ring-alone cells: one port, no device."""
+"""Stand-in for LVS on the guard-ring-alone cells: one port, no device, one piece."""
 
 
 import argparse
@@ -13,7 +13,15 @@ from wadrel.layout.magic import magicrc, run_magic
 NAME = re.compile(r"[A-Za-z0-9_.$<>\[\]:/-]+")
 NO_CELL = "RINGCHECK-NO-CELL"
 SCRIPT_ERROR = "RINGCHECK-ERROR"
+JOINED = "RINGCHECK-JOINED"
+LEFT = "RINGCHECK-LEFT"
 EXTRACTED = "extracted.spice"
+FLAT = "ringcheck_flat"
+
+# Erased before the port's net is traced. Magic connects every tap to its well,
+# which would join the two halves of a cut ring through the n-well or the p-well.
+WELLS = "nwell,pwell,dnwell,isosub"
+MAGIC_TYPE = re.compile(r"[A-Za-z0-9_]+")
 
 
 class RingCheckError(Exception):
@@ -105,11 +113,40 @@ def _braced(value, what):
     return "{" + value + "}"
 
 
-def extract(gds, cell, workdir):
-    """Extract cell from gds with Magic in workdir; return the SPICE text."""
+def check_pieces(output, net):
+    """Raise RingCheckError unless Magic's JOINED and LEFT lines show the port's net holding all the paint.
+
+    JOINED lists the paint types of the net selected from the port, LEFT those
+    still there once that net is deleted.
+    """
+    found = {JOINED: [], LEFT: []}
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] in found:
+            found[words[0]].append(words[1:])
+    for marker, lines in found.items():
+        if len(lines) != 1:
+            raise RingCheckError(f"magic printed {len(lines)} {marker} lines, expected one")
+        for word in lines[0]:
+            if not MAGIC_TYPE.fullmatch(word):
+                raise RingCheckError(f"cannot read magic's {marker} line: {word!r} is not a layer")
+    joined, left = found[JOINED][0], found[LEFT][0]
+    if not joined:
+        raise RingCheckError(f"port {net} sits on no paint")
+    if left:
+        raise RingCheckError(f"the ring is in more than one piece: paint on {' '.join(left)} is not connected to "
+                             f"port {net} (joins through a well or the substrate do not count)")
+
+
+def extract(gds, cell, net, workdir):
+    """Extract cell from gds with Magic in workdir and trace the port's net.
+
+    Returns the SPICE text and Magic's output, which holds the JOINED and LEFT lines.
+    """
     script = "\n".join([
         "crashbackups stop",
         "drc off",
+        "snap internal",
         "if {[catch {",
         f"    gds read {_braced(str(gds), 'GDS path')}",
         f"    if {{[lsearch -exact [cellname list allcells] {_braced(cell, 'cell')}] < 0}} {{",
@@ -123,6 +160,32 @@ def extract(gds, cell, workdir):
         "        ext2spice subcircuit top on",
         "        ext2spice cthresh infinite",
         f"        ext2spice -o {EXTRACTED}",
+        "",
+        "        # flat copy without wells",
+        f"        if {{[lsearch -exact [cellname list allcells] {FLAT}] >= 0}} {{",
+        f"            error \"the GDS already holds a cell {FLAT}\"",
+        "        }",
+        f"        flatten {FLAT}",
+        f"        load {FLAT}",
+        "        select top cell",
+        "        set whole [box values]",
+        f"        erase {WELLS}",
+        "",
+        "        # port's net, then what is left",
+        f"        findlabel {_braced(net, 'net')}",
+        "        select area",
+        "        set layer {}",
+        "        foreach label [lindex [what -list] 1] {",
+        f"            if {{[lindex $label 0] eq {_braced(net, 'net')}}} {{ set layer [lindex $label 1] }}",
+        "        }",
+        "        select clear",
+        "        if {$layer ne {}} { select net $layer }",
+        f"        puts \"{JOINED} [lindex [what -list] 0]\"",
+        "        delete",
+        "        box values {*}$whole",
+        "        select area",
+        f"        puts \"{LEFT} [lindex [what -list] 0]\"",
+        "        select clear",
         "    }",
         "} problem]} {",
         f"    puts \"{SCRIPT_ERROR} $problem\"",
@@ -141,11 +204,11 @@ def extract(gds, cell, workdir):
     spice = Path(workdir) / EXTRACTED
     if not spice.is_file():
         raise RingCheckError(f"magic wrote no extracted netlist for {cell}")
-    return spice.read_text(errors="replace")
+    return spice.read_text(errors="replace"), output
 
 
 def check(gds, cell, net, workdir=None):
-    """Raise RingCheckError unless cell in gds extracts to one port net and no device.
+    """Raise RingCheckError unless cell in gds extracts to one port net and no device, in one piece.
 
     Magic runs in a fresh temporary folder under workdir, by default the GDS's folder.
     """
@@ -162,13 +225,14 @@ def check(gds, cell, net, workdir=None):
     magicrc()  # a missing PDK is reported before any folder is made
     parent = Path(workdir) if workdir is not None else gds.parent
     with tempfile.TemporaryDirectory(prefix=".ringcheck-", dir=parent) as folder:
-        text = extract(gds, cell, folder)
+        text, output = extract(gds, cell, net, folder)
     check_netlist(text, cell, net)
+    check_pieces(output, net)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wadrel.layout.ringcheck",
-                                     description="Check that a guard-ring-alone cell extracts to one port and no device.")
+                                     description="Check that a guard-ring-alone cell extracts to one port and no device, in one piece.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("cell", help="cell to check")
     parser.add_argument("net", help="the ring's one port")

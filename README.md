@@ -16,7 +16,7 @@ layout yet. `signoff/pending` lists every part, row and study still open.
 ## On a fresh machine
 
     make signoff    # builds every layout and netlist into build/ and signs them off
-    make test       # runs the unit tests (installs pytest when it is missing)
+    make test       # runs the unit tests (installs pytest and klayout when they are missing)
 
 `.ci/run` does both, in the order CI runs them, and prints `signoff/pending`.
 
@@ -30,6 +30,7 @@ layout yet. `signoff/pending` lists every part, row and study still open.
 | ngspice, netgen | run under `signoff` |
 | sky130A in `$PDK_ROOT` | the process kit |
 | Python 3.9 or later, pytest | the generators, sizing code and tests |
+| KLayout's Python module (`klayout`) | cuts a built guard ring in two for the tests of `make rings` |
 
 ## Layout of the repository
 
@@ -50,10 +51,16 @@ layout yet. `signoff/pending` lists every part, row and study still open.
 ## Open items
 
 `signoff/pending` holds a row for every check, part and study that is not met
-yet. The guard rings alone (`ring_n_vin`, `ring_p_gnd`) hold no device, and the
-sign-off LVS refuses a cell whose schematic holds none, so their LVS stands on a
-`tool:` row and `make rings` checks instead that each extracts to its one port
-and no device.
+yet. The guard rings alone (`ring_n_vin`, `ring_p_gnd`) hold no device, and
+signoff's analog LVS fails every cell whose schematic holds none, so their LVS
+stands on a `tool:` row and `make rings` stands in for it. Magic extracts each
+ring, which must give its one port and no device. The wells are then erased,
+the net is selected from the port and deleted, and any paint still left means
+that the ring is in more than one piece, which fails. The wells are left out
+because Magic joins every tap to its well, so a ring cut in two would still
+read as one piece through the n-well or the p-well. The tests cut two 1 um
+slots through each built ring with `tests/cut_ring.py` and check that the cut
+ring fails.
 
 A stretch row that is missed cannot stand on the list, because `signoff`
 reports stretch rows only as notes and refuses a pending row with nothing
