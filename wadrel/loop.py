@@ -1,0 +1,273 @@
+"""Loop bench of the regulator: a Newton operating point, then double-injection probes at three cuts.
+
+Signoff runs it once for each corner, sample and combination of the phase-margin row, with the
+kit header and the netlist of the cells in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. It cuts the net
+from the gate driver to the pass array's gates, which breaks the main loop and the lift loop
+together, and prints the worse margin of trim codes 0 and 7. The cut at VSNS, which leaves the
+lift loop closed, and the lift loop's own gain are printed beside it and judged by no row.
+"""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from wadrel import margin, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "loop.sp"
+CELL = "ldo"
+CODES = (0, 7)
+SWEEP = "ac dec 20 10m 1g"
+TIMEOUT = 600
+
+# The AC runs need a DC solution. Gmin and source stepping end in one, but ngspice's last fallback,
+# a transient, does not, so a log that mentions it fails the run.
+FALLBACKS = re.compile(r"transient op", re.I)
+# Vout window of the specification: a DC solution outside it is not the regulating one
+VOUT_WINDOW = (3.234, 3.366)
+VOIDING = re.compile(r"^\s*(error|fatal)\b|failed\s*$|no such vector|singular matrix|could not find", re.I | re.M)
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cut:
+    """A probe on net NET of CELL; the instances listed move to the forward net NET_cut."""
+    name: str
+    net: str
+    instances: tuple
+
+    @property
+    def forward(self):
+        return f"{self.net}_cut"
+
+
+# Pass array with its sense unit on the forward side; the driver, its diode unit and the current
+# limit stay on the return side. The lift filter's output PMOS XPM2 is cut at its gate.
+GATE = Cut("gate", "gate", ("Xpass",))
+LIFT = Cut("lift", "pmf", ("XPM2",))
+
+
+def cut_netlist(text, cuts, cell=CELL):
+    """TEXT with each cut's instances moved to their own net inside CELL, and both probe sources added.
+
+    Fails when the cell, an instance or the net on an instance is missing, so that a renamed
+    schematic cannot leave a loop closed without a word.
+    """
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise LoopError(f"the netlist holds {len(starts)} definitions of subcircuit {cell}, expected one")
+    start = starts[0]
+    end = next((k for k in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise LoopError(f"subcircuit {cell} is never closed")
+    if any(lines[k].lstrip().startswith("+") for k in range(start + 1, end)):
+        raise LoopError(f"subcircuit {cell} has continuation lines, which the cut does not follow")
+
+    probes = []
+    for cut in cuts:
+        for instance in cut.instances:
+            found = [k for k in range(start + 1, end) if lines[k].split()[:1] == [instance]]
+            if len(found) != 1:
+                raise LoopError(f"{cut.name} cut: {len(found)} instances {instance} in {cell}, expected one")
+            words = lines[found[0]].split()
+            nodes = [k for k, word in enumerate(words[1:], 1) if word == cut.net]
+            if not nodes:
+                raise LoopError(f"{cut.name} cut: instance {instance} is not on net {cut.net}")
+            for k in nodes:
+                words[k] = cut.forward
+            lines[found[0]] = " ".join(words)
+        probes += [f"Vprobe_{cut.name} {cut.forward} {cut.net} 0 ac 0", f"Iprobe_{cut.name} 0 {cut.net} 0 ac 0"]
+    lines[end:end] = probes
+    return "\n".join(lines) + "\n"
+
+
+def bench_text(header, netlist, code, deck=DECK):
+    """The bench deck with the corner's header, the cut netlist and the trim code; .end is left to the caller."""
+    text = Path(deck).read_text()
+    body = re.sub(r"(?im)^\.end\s*$", "", text).rstrip("\n")
+    title, rest = body.split("\n", 1)
+    bits = "\n".join(f".param bit{k}={(code >> k) & 1}" for k in range(3))
+    return f"{title}\n.include {header}\n.include {netlist}\n{bits}\n{rest}\n"
+
+
+def probe_vectors(cut):
+    """Return-side voltage, forward-side voltage and probe current of a cut, as ngspice names them."""
+    if cut == "vsns":
+        return "v(vout)", "v(vsns)", "i(vprobe_vsns)"
+    return f"v(xdut.{cut.net})", f"v(xdut.{cut.forward})", f"i(v.xdut.vprobe_{cut.name})"
+
+
+def source(cut, kind):
+    return f"@{kind}probe_vsns[acmag]" if cut == "vsns" else f"@{kind}.xdut.{kind}probe_{cut.name}[acmag]"
+
+
+CUTS = {"gate": GATE, "vsns": "vsns", "lift": LIFT}
+
+
+def settle_control():
+    """The benches' transient operating point, every node printed."""
+    return ".control\noptran 0 0 0 50u 50m 0\nop\nprint all\n.endc\n.end\n"
+
+
+def node_voltages(output):
+    """Node voltages that a 'print all' of an operating point printed; branch currents are left out."""
+    found = {}
+    for name, value in re.findall(r"^\s*([^\s=#]+)\s*=\s*(\S+)\s*$", output, re.M):
+        if name.startswith(("@", "temper")) or name.endswith("#branch"):
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise LoopError(f"the settled operating point prints {name} = {value}, which is not a number") from None
+    if "vout" not in found or not any(name.startswith("xdut.") for name in found):
+        raise LoopError("the settled operating point printed no voltage of vout and the regulator's nodes")
+    return found
+
+
+def probe_control(nodes):
+    """Nodesets from the settled point, a Newton operating point, and two AC runs for each cut."""
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items())]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "let newton_vout_v = v(vout)", "let newton_ivin_a = -i(vsupply)",
+              "print newton_vout_v newton_ivin_a"]
+    for name, cut in CUTS.items():
+        ret, forward, current = probe_vectors(cut)
+        lines += [f"alter {source(cut, 'v')} = 1", SWEEP, f"wrdata {name}_v.dat {ret} {forward}",
+                  f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", SWEEP,
+                  f"wrdata {name}_i.dat {current}", f"alter {source(cut, 'i')} = 0"]
+    return "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def checked(output, code, run):
+    """Fail on a failed run, an ngspice error or any fallback from Newton's method."""
+    if code != 0:
+        raise LoopError(f"{run}: ngspice exited with {code}")
+    bad = VOIDING.search(output)
+    if bad:
+        raise LoopError(f"{run}: ngspice says {bad.group(0).strip()!r}")
+    return output
+
+
+def newton_checked(output, run):
+    fallback = FALLBACKS.search(output)
+    if fallback:
+        raise LoopError(f"{run}: no DC solution from the settled nodesets, only a transient "
+                        f"(the log mentions {fallback.group(0)!r})")
+    return output
+
+
+def figure(output, name, run):
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.M)
+    if len(values) != 1:
+        raise LoopError(f"{run}: {len(values)} values of {name} in the log, expected one")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise LoopError(f"{run}: {name} = {values[0]} is not a number") from None
+
+
+def return_ratio(folder, name):
+    cut = CUTS[name]
+    ret, forward, current = probe_vectors(cut)
+    frequencies, voltages = margin.read_ac(Path(folder) / f"{name}_v.dat", [ret, forward])
+    current_frequencies, currents = margin.read_ac(Path(folder) / f"{name}_i.dat", [current])
+    if current_frequencies != frequencies:
+        raise LoopError(f"the two runs of the {name} cut have different frequencies")
+    return frequencies, margin.return_ratio(voltages[ret], voltages[forward], currents[current])
+
+
+@dataclass
+class CodeResult:
+    code: int
+    gate: object
+    vsns: object
+    lift_db: float
+    shift_vout_v: float
+    shift_ivin_a: float
+
+
+def measure(folder, header, netlist, code, deck=DECK):
+    """Settle, find the Newton point, probe; returns a CodeResult for one trim code."""
+    folder = Path(folder) / f"code{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = bench_text(header, netlist, code, deck)
+
+    (folder / "settle.sp").write_text(bench + settle_control())
+    output = checked(*ngspice.run(folder, "settle.sp", TIMEOUT, "settle.log"), f"code {code} settle")
+    nodes = node_voltages(output)
+    settled_ivin = -figure(output, "vsupply#branch", f"code {code} settle")
+
+    (folder / "probe.sp").write_text(bench + probe_control(nodes))
+    output = checked(*ngspice.run(folder, "probe.sp", TIMEOUT, "probe.log"), f"code {code} probe")
+    newton_checked(output, f"code {code} probe")
+    vout = figure(output, "newton_vout_v", f"code {code}")
+    if not VOUT_WINDOW[0] <= vout <= VOUT_WINDOW[1]:
+        raise LoopError(f"code {code}: the DC solution has VOUT at {vout:.4f} V, outside {VOUT_WINDOW[0]} to "
+                        f"{VOUT_WINDOW[1]} V, so it is not the regulating one")
+    ivin = figure(output, "newton_ivin_a", f"code {code}")
+
+    frequencies, gate = return_ratio(folder, "gate")
+    gate_margins = margin.margins(frequencies, gate)
+    try:
+        frequencies, vsns = return_ratio(folder, "vsns")
+        vsns_margins = margin.margins(frequencies, vsns)
+    except margin.MarginError as error:
+        vsns_margins = error
+    frequencies, lift = return_ratio(folder, "lift")
+    lift_db = max(margin.db(value) for value in lift)
+    return CodeResult(code, gate_margins, vsns_margins, lift_db, vout - nodes["vout"], ivin - settled_ivin)
+
+
+def report(results):
+    """The figures of the worse code, as name = value lines, and the other cuts beside them."""
+    worst = min(results, key=lambda result: result.gate.pm_deg)
+    least_gain = min(results, key=lambda result: result.gate.gm_db)
+    lines = [f"pm_deg = {worst.gate.pm_deg:.6g}", f"ugf_hz = {worst.gate.ugf_hz:.6g}",
+             f"gm_db = {least_gain.gate.gm_db:.6g}", f"pm_code = {worst.code}",
+             f"lift_gain_db = {max(result.lift_db for result in results):.6g}"]
+    for result in results:
+        lines.append(f"pm_code{result.code}_deg = {result.gate.pm_deg:.6g}")
+        if isinstance(result.vsns, Exception):
+            lines.append(f"* code {result.code}: the VSNS cut gives no margin: {result.vsns}")
+        else:
+            lines += [f"pm_vsns_code{result.code}_deg = {result.vsns.pm_deg:.6g}",
+                      f"ugf_vsns_code{result.code}_hz = {result.vsns.ugf_hz:.6g}"]
+        lines += [f"settle_vout_shift_code{result.code}_uv = {1e6 * result.shift_vout_v:.6g}",
+                  f"settle_ivin_shift_code{result.code}_ua = {1e6 * result.shift_ivin_a:.6g}"]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wadrel.loop", description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="kit header (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist of the cells (default $SIGNOFF_NETLIST)")
+    args = parser.parse_args(argv)
+    try:
+        for name in ("folder", "header", "netlist"):
+            if not getattr(args, name):
+                raise LoopError(f"no {name}: give --{name} or run under signoff")
+        folder = Path(args.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = Path(args.netlist)
+        if not netlist.is_file() or not Path(args.header).is_file():
+            raise LoopError(f"missing header {args.header} or netlist {netlist}")
+        cut = folder / "cut.spice"
+        cut.write_text(cut_netlist(netlist.read_text(), [GATE, LIFT]))
+        results = [measure(folder, Path(args.header).resolve(), cut.resolve(), code) for code in CODES]
+    except (LoopError, margin.MarginError, OSError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(results)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
