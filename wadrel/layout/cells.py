@@ -50,5 +50,32 @@ CELLS = {
     "divider_11": (rstring.build_divider, {
         "name": "divider_11", "w": 1.41, "l": 26.27, "units": 11, "tap": 4, "dummies": 1,
     }),
+    # Each side of the width from which the tracks of an uncapped mirror were wider than 3 um
+    "mirror_n8_w6p72": (mirror.build, {
+        "name": "mirror_n8_w6p72", "device": "nfet_g5v0d10v5", "w": 6.72, "l": 1.0, "ratio": 8,
+        "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": True, "trunk": 1.0,
+    }),
+    "mirror_n8_w6p73": (mirror.build, {
+        "name": "mirror_n8_w6p73", "device": "nfet_g5v0d10v5", "w": 6.73, "l": 1.0, "ratio": 8,
+        "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": True, "trunk": 1.0,
+    }),
+    "mirror_p8_w6p7": (mirror.build, {
+        "name": "mirror_p8_w6p7", "device": "pfet_g5v0d10v5", "w": 6.7, "l": 1.0, "ratio": 8,
+        "dummies": 1, "columns": 3, "sense_row": 1, "sense_column": 1, "diode": False, "trunk": 1.0,
+    }),
+    # Just past the array width from which the ring alone leaves diffusion 15 um from a tap
+    "mirror_p59_l0p705": (mirror.build, {
+        "name": "mirror_p59_l0p705", "device": "pfet_g5v0d10v5", "w": 5.0, "l": 0.705, "ratio": 59,
+        "dummies": 2, "columns": 12, "sense_row": 2, "sense_column": 6, "diode": False, "trunk": 2.0,
+    }),
+    "mirror_n59_l0p72": (mirror.build, {
+        "name": "mirror_n59_l0p72", "device": "nfet_g5v0d10v5", "w": 5.0, "l": 0.72, "ratio": 59,
+        "dummies": 2, "columns": 12, "sense_row": 2, "sense_column": 6, "diode": False, "trunk": 2.0,
+    }),
+    # The review's case: 12 columns of 5.75 um / 1.65 um, eight rows
+    "mirror_p95_l1p65": (mirror.build, {
+        "name": "mirror_p95_l1p65", "device": "pfet_g5v0d10v5", "w": 5.75, "l": 1.65, "ratio": 95,
+        "dummies": 2, "columns": 12, "sense_row": 4, "sense_column": 6, "diode": False, "trunk": 2.0,
+    }),
     # end of cells
 }

@@ -1,10 +1,12 @@
 """Ratioed current mirror: a 1:N array of two-finger units with the sense unit inside and dummies at the row ends."""
 
 import math
+from dataclasses import dataclass
 
 from wadrel.layout import params as checks
 from wadrel.layout.devices import unit_transistor
-from wadrel.layout.guard_ring import TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
+from wadrel.layout.guard_ring import (CONTACT_HALF, CORNER_PULL, LAYERS, METAL_HALF, TAP_HALF, WELL_ENCLOSURE,
+                                      draw_ring, ring_metal)
 from wadrel.layout.magic import Rect, Script, probe_gencell
 from wadrel.layout.routing import Trunks
 
@@ -99,6 +101,26 @@ class RowShape:
             box = box.union(rect)
         self.box = box
 
+        # Lowest and highest y of each layer that a tap row beside the device must clear
+        self.extents = {}
+        for name, rects in layers.items():
+            kind = layer_class(name)
+            if kind:
+                low = min(r.y1 for r in rects)
+                high = max(r.y2 for r in rects)
+                if kind in self.extents:
+                    low, high = min(low, self.extents[kind][0]), max(high, self.extents[kind][1])
+                self.extents[kind] = (low, high)
+
+
+def layer_class(name):
+    """The class of a Magic layer of a device for the tap rules, or None for a layer they leave alone."""
+    if name in ("poly", "polycont", "locali", "metal1"):
+        return name
+    if "diff" in name or name.endswith("mos"):
+        return "diffusion"
+    return None
+
 
 def dummy_comb(script, strips, pads, first, last):
     """Tie the dummy fingers left of first and from last on, strips and gates, to the S strips.
@@ -115,9 +137,19 @@ def dummy_comb(script, strips, pads, first, last):
         script.paint("metal1", Rect(pads[last].x1, top - 30, strips[-1].x2, pads[last].y2))
 
 
+# Metal2 wider than 3 um needs 0.28 um to other metal2 (met2.3b in Magic's rules, m2.3ab in the KLayout deck),
+# and the tracks keep TRACK_GAP, so S and DP stop at 2.8 um, as the pair's tracks do
+WIDE_METAL = 600
+TRACK_CAP = WIDE_METAL - 40
+
+
 def track_bands(strip_y1, top):
-    """Vertical extent of the S, DP and DS tracks over the strips, below top; S and DP share what DS leaves."""
-    power = (top - strip_y1 - TRACK - 2 * TRACK_GAP) // 4 * 2
+    """Vertical extent of the S, DP and DS tracks over the strips, below top.
+
+    S and DP share what DS leaves, up to TRACK_CAP each; the strip above DS
+    is left bare when they reach it.
+    """
+    power = min((top - strip_y1 - TRACK - 2 * TRACK_GAP) // 4 * 2, TRACK_CAP)
     if power < TRACK:
         raise checks.ParameterError("w: the strips are too short for three metal2 tracks under the gate bar")
     s = (strip_y1, strip_y1 + power)
@@ -137,17 +169,98 @@ def trunk_columns(left, right, power, diode):
     return columns
 
 
-def build(parameters, workdir=None):
-    """Return (Script, spice text) for one mirror.
+# Inner tap rows. Magic's full rules (LU.2, LU.3) ask that every diffusion be under 15 um from the centre
+# of a tap contact of the other type. A tap row is a bar of the ring's section across the array, between
+# two rows, and it clears each layer of the rows by the kit's spacing to that layer.
+LATCHUP_REACH = 3000
+TAP_TO_DIFF = {"n": 54, "p": 74}    # P-diffusion to n+ tap 0.27 um (diff/tap.3), N-diffusion to p+ tap 0.37 um (diff/tap.15b)
+TAP_TO_POLY = 11                    # 0.055 um (poly.5)
+TAP_TO_POLYCONT = {"n": 38, "p": 47}  # poly contact to diffusion 0.19 um (licon.14), to P-diffusion 0.235 um (licon.9 + psdm.5a)
+LI_SPACE = 34                       # 0.17 um (li.3)
+M1_SPACE = 28                       # 0.14 um (met1.2)
 
-    Each unit is two fingers sharing a drain strip, and every row is one
-    multi-finger device from Magic's generator. Sources and dummy strips go to
-    S, pass drains to DP and the sense drain to DS, on metal2 tracks over the
-    strips and metal3 trunks outside the guard ring. The ring is of the device's
-    well type and is tied to S where every S track crosses it, so for a PMOS
-    array the ring is also the well tie.
+
+def tap_clearance(extents, kind, bar_y2):
+    """(above, below): how far a tap row's centre line must lie above a row's origin, and below the next row's.
+
+    extents holds the lowest and highest y of each class of layer in a row;
+    the gate bar reaches bar_y2 on metal1 above them.
     """
-    p = parse(parameters)
+    rules = {
+        "diffusion": (TAP_TO_DIFF[kind], TAP_HALF),
+        "poly": (TAP_TO_POLY, TAP_HALF),
+        "polycont": (TAP_TO_POLYCONT[kind], TAP_HALF),
+        "locali": (LI_SPACE, CONTACT_HALF),
+        "metal1": (M1_SPACE, METAL_HALF),
+    }
+    extent = dict(extents)
+    low, high = extent.get("metal1", (bar_y2, bar_y2))
+    extent["metal1"] = (low, max(high, bar_y2))
+    above = max(extent[layer][1] + space + half for layer, (space, half) in rules.items() if layer in extent)
+    below = max(space + half - extent[layer][0] for layer, (space, half) in rules.items() if layer in extent)
+    return above, below
+
+
+def beyond_reach(spans, lines, reach=LATCHUP_REACH):
+    """The parts of the (low, high) spans that lie reach or more from every one of lines, in order."""
+    out = []
+    for low, high in spans:
+        pieces = [(low, high)]
+        for line in lines:
+            kept = []
+            for a, b in pieces:
+                if b <= line - reach or a >= line + reach:
+                    kept.append((a, b))
+                    continue
+                if a <= line - reach:
+                    kept.append((a, line - reach))
+                if b >= line + reach:
+                    kept.append((line + reach, b))
+            pieces = kept
+        out += pieces
+    return out
+
+
+def needs_taps(span, rows, ring_low, ring_high):
+    """Whether diffusion would lie LATCHUP_REACH or more from the ring alone.
+
+    span is the distance between the centre lines of the ring's left and right
+    sides, and rows are the (low, high) y of each row's diffusion. A row has
+    diffusion at its middle, which is span / 2 from both sides, so only an
+    array at least twice the reach wide can need taps, and then only where
+    its rows lie that far from the ring's bottom and top too.
+    """
+    if span < 2 * LATCHUP_REACH:
+        return False
+    return bool(beyond_reach(rows, [ring_low, ring_high]))
+
+
+@dataclass
+class Layout:
+    """Where everything of one mirror goes, before it is drawn."""
+    gencell_params: dict
+    fingers: int
+    plan: list
+    shape: RowShape
+    pad_y1: int
+    bar_y2: int
+    room: int           # height of the strips under the gate bar that the tracks share
+    bands: dict
+    pitch: int
+    origins: list
+    ring_box: Rect
+    taps: list          # centre lines of the inner tap rows, one in every gap between rows, or none
+
+
+def layout(p, workdir=None):
+    """The layout of one mirror from parsed parameters: a probe of the device, then rows, tracks, taps and ring.
+
+    When the ring alone would leave diffusion 15 um or more from a tap, a tap
+    row goes into every gap between rows, so that every row has the same
+    surroundings; it fits in the rows' own pitch at the kit's sizes, and the
+    pitch grows only where it would not. Parameters whose rows are too tall for
+    taps above and below to reach their middle are refused.
+    """
     device = p["device"]
     plan = plan_rows(p["ratio"], p["columns"], p["sense_row"], p["sense_column"])
     fingers = 2 * p["dummies"] + 2 * p["columns"]
@@ -162,12 +275,72 @@ def build(parameters, workdir=None):
     bar_y2 = max(shape.pads[0].y2, pad_y1 + BAR)
     pitch = max(shape.box.y2, bar_y2 + TRACK // 2) - shape.box.y1 + ROW_GAP
     bar_cy = (pad_y1 + bar_y2) // 2
-    bands = track_bands(strip_y1, min(strip_y2, bar_cy - TRACK // 2 - TRACK_GAP))
+    track_top = min(strip_y2, bar_cy - TRACK // 2 - TRACK_GAP)
+    bands = track_bands(strip_y1, track_top)
+    kind = "n" if device.polarity == "p" else "p"
+    diffusion = shape.extents["diffusion"]
 
-    # The ring hugs the rows, so that no diffusion is far from a tap, and the trunks lie outside it
-    rows_box = shape.box.union(shape.box.moved(0, (len(plan) - 1) * pitch))
-    rows_box = rows_box.union(Rect(rows_box.x1, rows_box.y1, rows_box.x2, (len(plan) - 1) * pitch + bar_y2))
-    ring_box = rows_box.grown(RING_MARGIN)
+    def ring_round(origins):
+        # The ring hugs the rows, so that no diffusion is far from a tap, and the trunks lie outside it
+        rows_box = shape.box.union(shape.box.moved(0, origins[-1]))
+        rows_box = rows_box.union(Rect(rows_box.x1, rows_box.y1, rows_box.x2, origins[-1] + bar_y2))
+        return rows_box.grown(RING_MARGIN)
+
+    origins = [r * pitch for r in range(len(plan))]
+    ring_box = ring_round(origins)
+    rows = [(y + diffusion[0], y + diffusion[1]) for y in origins]
+    taps = []
+    if needs_taps(ring_box.width, rows, ring_box.y1, ring_box.y2):
+        above, below = tap_clearance(shape.extents, kind, bar_y2)
+        pitch = max(pitch, above + below)
+        tap_at = above + (pitch - above - below) // 2
+        origins = [r * pitch for r in range(len(plan))]
+        ring_box = ring_round(origins)
+        taps = [y + tap_at for y in origins[:-1]]
+        rows = [(y + diffusion[0], y + diffusion[1]) for y in origins]
+        if beyond_reach(rows, [ring_box.y1, ring_box.y2] + taps):
+            raise checks.ParameterError(
+                f"w: rows of {checks.um(p['w'])} um are too tall for the tap rows above and below them to come "
+                f"within {checks.um(LATCHUP_REACH)} um of all their diffusion, which the kit's latch-up rules "
+                f"(LU.2, LU.3) ask of an array {checks.um(ring_box.width)} um wide; make w or the columns smaller")
+    return Layout(gencell_params, fingers, plan, shape, pad_y1, bar_y2, track_top - strip_y1, bands, pitch,
+                  origins, ring_box, taps)
+
+
+def draw_tap_row(script, kind, x1, x2, y):
+    """A bar of the ring's section at height y, from the ring's left side (centre line x1) to its right (x2).
+
+    Tap, local interconnect and metal1 start at the edge of the sides' contacts,
+    over the sides' own tap and metal1, so the bar is joined to the ring; its
+    contacts stop CORNER_PULL short of the sides' centre lines, as the ring's
+    do at its corners.
+    """
+    tap, contact = LAYERS[kind]
+    script.paint(tap, Rect(x1 + CONTACT_HALF, y - TAP_HALF, x2 - CONTACT_HALF, y + TAP_HALF))
+    script.paint("locali", Rect(x1 + CONTACT_HALF, y - CONTACT_HALF, x2 - CONTACT_HALF, y + CONTACT_HALF))
+    cuts = Rect(x1 + CORNER_PULL, y - CONTACT_HALF, x2 - CORNER_PULL, y + CONTACT_HALF)
+    script.paint(contact, cuts)
+    script.paint("viali", cuts)
+    script.paint("metal1", Rect(x1 + CONTACT_HALF, y - METAL_HALF, x2 - CONTACT_HALF, y + METAL_HALF))
+
+
+def build(parameters, workdir=None):
+    """Return (Script, spice text) for one mirror.
+
+    Each unit is two fingers sharing a drain strip, and every row is one
+    multi-finger device from Magic's generator. Sources and dummy strips go to
+    S, pass drains to DP and the sense drain to DS, on metal2 tracks over the
+    strips and metal3 trunks outside the guard ring. The ring is of the device's
+    well type and is tied to S where every S track crosses it, so for a PMOS
+    array the ring is also the well tie. Tap rows, where an array needs them,
+    are joined to the ring and so to S.
+    """
+    p = parse(parameters)
+    device = p["device"]
+    g = layout(p, workdir)
+    plan, fingers, shape, bands = g.plan, g.fingers, g.shape, g.bands
+    gencell_params, pad_y1, bar_y2, ring_box = g.gencell_params, g.pad_y1, g.bar_y2, g.ring_box
+
     kind = "n" if device.polarity == "p" else "p"
     ring_left, ring_right = ring_metal(ring_box)[2:]
     outer = ring_box.grown(TAP_HALF + (WELL_ENCLOSURE if kind == "n" else 0))
@@ -177,7 +350,7 @@ def build(parameters, workdir=None):
     routes = Trunks(script, trunks)
 
     for r, (left_fill, roles, right_fill) in enumerate(plan):
-        y0 = r * pitch
+        y0 = g.origins[r]
         script.place_device(device.gencell, gencell_params, 0, y0)
         strips = [s.moved(0, y0) for s in shape.strips]
         pads = [s.moved(0, y0) for s in shape.pads]
@@ -220,6 +393,8 @@ def build(parameters, workdir=None):
         routes.track(trunks["G"][0], via_x + 26, bar.cy - TRACK // 2, bar.cy + TRACK // 2, "G")
 
     draw_ring(script, kind, ring_box)
+    for y in g.taps:
+        draw_tap_row(script, kind, ring_box.x1, ring_box.x2, y)
 
     # Trunks and their vias
     ports = ["G", "S", "DP"] + ([] if p["diode"] else ["DS"])
