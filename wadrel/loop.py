@@ -8,6 +8,7 @@ lift loop closed, and the lift loop's own gain are printed beside it and judged 
 """
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -20,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "loop.sp"
 CELL = "ldo"
 CODES = (0, 7)
-SWEEP = "ac dec 20 10m 1g"
+SWEEP = "ac dec 20 10m 100meg"
 TIMEOUT = 600
 
 # The AC runs need a DC solution. Gmin and source stepping end in one, but ngspice's last fallback,
@@ -138,9 +139,10 @@ def probe_control(nodes):
               "print newton_vout_v newton_ivin_a"]
     for name, cut in CUTS.items():
         ret, forward, current = probe_vectors(cut)
-        lines += [f"alter {source(cut, 'v')} = 1", SWEEP, f"wrdata {name}_v.dat {ret} {forward}",
+        vectors = f"{ret} {forward} {current}"
+        lines += [f"alter {source(cut, 'v')} = 1", SWEEP, f"wrdata {name}_v.dat {vectors}",
                   f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", SWEEP,
-                  f"wrdata {name}_i.dat {current}", f"alter {source(cut, 'i')} = 0"]
+                  f"wrdata {name}_i.dat {vectors}", f"alter {source(cut, 'i')} = 0"]
     return "\n".join(lines) + "\n.endc\n.end\n"
 
 
@@ -172,14 +174,24 @@ def figure(output, name, run):
         raise LoopError(f"{run}: {name} = {values[0]} is not a number") from None
 
 
+# Far below 0 dB the probe's figures carry little: a feed-through notch near -140 dB turns the phase by
+# 150 deg between two points. Each loop gain is cut after the last point at or above this floor, so
+# every point dropped lies below it, and a gain margin found nowhere before the cut is at least the floor.
+FLOOR_DB = -80.0
+
+
+def above_floor(frequencies, ratios, floor_db=FLOOR_DB):
+    """The points up to the last one whose gain is at or above floor_db; the rest all lie below it."""
+    kept = [k for k, value in enumerate(ratios) if value != 0 and 20 * math.log10(abs(value)) >= floor_db]
+    if not kept:
+        raise LoopError(f"the loop gain is below {floor_db:g} dB at every frequency")
+    last = kept[-1] + 1
+    return frequencies[:last], ratios[:last]
+
+
 def return_ratio(folder, name):
-    cut = CUTS[name]
-    ret, forward, current = probe_vectors(cut)
-    frequencies, voltages = margin.read_ac(Path(folder) / f"{name}_v.dat", [ret, forward])
-    current_frequencies, currents = margin.read_ac(Path(folder) / f"{name}_i.dat", [current])
-    if current_frequencies != frequencies:
-        raise LoopError(f"the two runs of the {name} cut have different frequencies")
-    return frequencies, margin.return_ratio(voltages[ret], voltages[forward], currents[current])
+    ret, forward, current = probe_vectors(CUTS[name])
+    return margin.loop_gain(Path(folder) / f"{name}_v.dat", Path(folder) / f"{name}_i.dat", ret, forward, current)
 
 
 @dataclass
@@ -213,14 +225,14 @@ def measure(folder, header, netlist, code, deck=DECK):
     ivin = figure(output, "newton_ivin_a", f"code {code}")
 
     frequencies, gate = return_ratio(folder, "gate")
-    gate_margins = margin.margins(frequencies, gate)
+    gate_margins = margin.margins(*above_floor(frequencies, gate))
     try:
         frequencies, vsns = return_ratio(folder, "vsns")
-        vsns_margins = margin.margins(frequencies, vsns)
-    except margin.MarginError as error:
+        vsns_margins = margin.margins(*above_floor(frequencies, vsns))
+    except ValueError as error:
         vsns_margins = error
     frequencies, lift = return_ratio(folder, "lift")
-    lift_db = max(margin.db(value) for value in lift)
+    lift_db = max(20 * math.log10(abs(value)) for value in lift)
     return CodeResult(code, gate_margins, vsns_margins, lift_db, vout - nodes["vout"], ivin - settled_ivin)
 
 
@@ -229,7 +241,8 @@ def report(results):
     worst = min(results, key=lambda result: result.gate.pm_deg)
     least_gain = min(results, key=lambda result: result.gate.gm_db)
     lines = [f"pm_deg = {worst.gate.pm_deg:.6g}", f"ugf_hz = {worst.gate.ugf_hz:.6g}",
-             f"gm_db = {least_gain.gate.gm_db:.6g}", f"pm_code = {worst.code}",
+             f"gm_db = {least_gain.gate.gm_db:.6g}", f"gm_lower_bound = {int(least_gain.gate.gm_lower_bound)}",
+             f"pm_code = {worst.code}",
              f"lift_gain_db = {max(result.lift_db for result in results):.6g}"]
     for result in results:
         lines.append(f"pm_code{result.code}_deg = {result.gate.pm_deg:.6g}")
@@ -262,7 +275,7 @@ def main(argv=None):
         cut = folder / "cut.spice"
         cut.write_text(cut_netlist(netlist.read_text(), [GATE, LIFT]))
         results = [measure(folder, Path(args.header).resolve(), cut.resolve(), code) for code in CODES]
-    except (LoopError, margin.MarginError, OSError) as error:
+    except (LoopError, ValueError, OSError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(results)))

@@ -50,6 +50,8 @@ XI1P t1n TRIM1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1
 XI1N t1n TRIM1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
 XI2P t2n TRIM2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1
 XI2N t2n TRIM2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1
-* divider
+* divider, with a feed-forward capacitor across its upper section that cancels the pole of the
+* pair's Miller-multiplied input capacitance at fb; its bottom plate is on the low-impedance side
 Xdiv VSNS fb GND GND divider_11
+Xff fb VSNS mim_5p
 .ends ldo
