@@ -16,6 +16,7 @@ from paramcase import changed, refused
 ROOT = Path(__file__).resolve().parents[1]
 MIM_10P = CELLS["mim_10p"][1]
 MIM_1P = CELLS["mim_1p"][1]
+MIM_5P = CELLS["mim_5p"][1]
 
 
 def refused(parameters, name):
@@ -25,7 +26,7 @@ def refused(parameters, name):
     return str(caught.value)
 
 
-@pytest.mark.parametrize("good", [MIM_10P, MIM_1P], ids=["mim_10p", "mim_1p"])
+@pytest.mark.parametrize("good", [MIM_10P, MIM_5P, MIM_1P], ids=["mim_10p", "mim_5p", "mim_1p"])
 def test_good_parameters_parse(good):
     p = parse(dict(good))
     assert (p["rows"], p["columns"], p["dummies"]) == (good["rows"], good["columns"], good["dummies"])
@@ -84,10 +85,26 @@ def test_unit_value_from_the_model():
     assert unit_ff(2, 30) == pytest.approx(unit_ff(30, 2))
 
 
+def test_unit_value_at_the_corners():
+    # ll: 1.778 fF/um2 and 0.03 fF/um, sides 0.0455 um wider; hh: 2.231 fF/um2 and 0.35 fF/um, 0.0455 um narrower
+    assert unit_ff(14, 14, "ll") == pytest.approx(1.778 * 14.0205 ** 2 + 0.03 * 4 * 14.0205)
+    assert unit_ff(14, 14, "hh") == pytest.approx(2.231 * 13.9295 ** 2 + 0.35 * 4 * 13.9295)
+    assert unit_ff(14, 14, "tt") == unit_ff(14, 14)
+    assert unit_ff(14, 14, "ll") < unit_ff(14, 14) < unit_ff(14, 14, "hh")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="corner"):
+        unit_ff(14, 14, "zz")
+
+
 def test_nominal_values_of_the_cells():
     assert nominal_pf(MIM_10P) == pytest.approx(10.031, abs=0.001)
+    assert nominal_pf(MIM_5P) == pytest.approx(5.028, abs=0.001)
     assert nominal_pf(MIM_1P) == pytest.approx(0.997, abs=0.001)
     assert nominal_pf(changed(MIM_10P, dummies=3)) == nominal_pf(MIM_10P)
+    assert nominal_pf(MIM_5P, "ll") == pytest.approx(4.335, abs=0.001)
+    assert nominal_pf(MIM_5P, "hh") == pytest.approx(5.725, abs=0.001)
 
 
 # Rectangles of one 14 um x 14 um unit as Magic's generator draws it, origin at the unit's centre

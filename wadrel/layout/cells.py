@@ -52,6 +52,9 @@ CELLS = {
     "mim_10p": (mim.build, {
         "name": "mim_10p", "w": 14.0, "l": 14.0, "rows": 5, "columns": 5, "dummies": 1,
     }),
+    "mim_5p": (mim.build, {
+        "name": "mim_5p", "w": 7.0, "l": 7.0, "rows": 7, "columns": 7, "dummies": 1,
+    }),
     "mim_1p": (mim.build, {
         "name": "mim_1p", "w": 11.0, "l": 11.0, "rows": 2, "columns": 2, "dummies": 1,
     }),

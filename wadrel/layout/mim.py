@@ -19,6 +19,10 @@ AREA_FF_UM2 = 2.00
 FRINGE_FF_UM = 0.19
 BIAS_UM = -0.025
 
+# Area and fringe capacitance and the metal3 tolerance added to both sides, by corner of the kit's ngspice
+# library (sections tt, ll and hh)
+CORNERS = {"tt": (AREA_FF_UM2, FRINGE_FF_UM, 0.0), "ll": (1.778, 0.03, 0.0455), "hh": (2.231, 0.35, -0.0455)}
+
 # Internal units (5 nm)
 BAR = 120           # metal4 bar of the top plates in every row gap above an active row
 WIDE_CLEAR = 80     # metal4 next to a plate wider than 3 um (met4.5a, met4.5b)
@@ -45,21 +49,24 @@ def parse(parameters):
     return values
 
 
-def unit_ff(w_um, l_um):
-    """Typical capacitance of one unit in fF, as the kit's model computes it."""
-    w = w_um + BIAS_UM
-    l = l_um + BIAS_UM
-    return AREA_FF_UM2 * w * l + FRINGE_FF_UM * 2 * (w + l)
+def unit_ff(w_um, l_um, corner="tt"):
+    """Capacitance of one unit in fF at a corner, as the kit's model computes it."""
+    if corner not in CORNERS:
+        raise ValueError(f"corner: no MIM corner {corner!r}, only {', '.join(CORNERS)}")
+    area, fringe, tolerance = CORNERS[corner]
+    w = w_um + BIAS_UM + tolerance
+    l = l_um + BIAS_UM + tolerance
+    return area * w * l + fringe * 2 * (w + l)
 
 
-def nominal_pf(parameters):
-    """Typical capacitance of the active units in pF."""
-    return _total_pf(parse(parameters))
+def nominal_pf(parameters, corner="tt"):
+    """Capacitance of the active units in pF, typical unless a corner is named."""
+    return _total_pf(parse(parameters), corner)
 
 
-def _total_pf(p):
+def _total_pf(p, corner="tt"):
     units = p["rows"] * p["columns"]
-    return units * unit_ff(p["w"] * checks.GRID_UM, p["l"] * checks.GRID_UM) / 1000
+    return units * unit_ff(p["w"] * checks.GRID_UM, p["l"] * checks.GRID_UM, corner) / 1000
 
 
 def _union(rects):
