@@ -75,11 +75,11 @@ Our divider sets beta = 1.2/3.3 = 0.364, far from the letter's beta of one. The 
 Design
 ------
 
-The command ``python3 -m wadrel.sizing design`` sizes the regulator from two tables of kit figures and prints each figure as ``name = value``. The tables are committed beside the code, so the command and its unit tests need no simulator. They are made by::
+The command ``python3 -m wadrel.sizing design`` sizes the regulator from three tables of kit figures and prints each figure as ``name = value``. The tables are committed beside the code, so the command and its unit tests need no simulator. They are made by::
 
     PDK_ROOT=/opt/pdk python3 -m wadrel.sizing characterise
 
-which rewrites ``wadrel/sizing/pass_unit.csv`` and ``wadrel/sizing/rlow_parts.csv`` and says so in their first lines. It runs eleven single-thread ngspice runs, two at a time, on the models of ``libs.tech/combined/sky130.lib.spice`` (sections ``tt``, ``ss`` and ``ff``, their ``_mm`` mismatch sections, and ``hh`` and ``ll`` for the resistor corners). On this machine it took 27 to 36 s of wall time and about 53 s of processor time.
+which rewrites ``wadrel/sizing/pass_unit.csv``, ``wadrel/sizing/rlow_parts.csv`` and ``wadrel/sizing/amp_stage.csv`` and says so in their first lines. It runs fourteen single-thread ngspice runs, two at a time, on the models of ``libs.tech/combined/sky130.lib.spice`` (sections ``tt``, ``ss`` and ``ff``, their ``_mm`` mismatch sections, and ``hh`` and ``ll`` for the resistor corners). On this machine it took 39 s of wall time and 74 s of processor time, and the pass and parts tables came out unchanged when the first stage was added.
 
 Kit tables
 ~~~~~~~~~~
@@ -128,6 +128,8 @@ The pass table holds one pass unit, ``pfet_g5v0d10v5`` with W = 5 um, L = 0.5 um
 
 The parts table holds the two materials of R_low at 27 C and at the temperatures the lift must track. A triode ``nfet_g5v0d10v5`` of W = 5 um and L = 1 um has its gate at 3.3 V (VOUT) and 10 mV across it. A ``res_xhigh_po_0p35`` unit of the trimmed string (l = 0.51 um) is read at the tt, hh and ll resistor corners.
 
+The stage table holds the error amplifier's first stage as drawn in the schematic, at the ``tt``, ``slow_hot`` and ``fast_cold`` cases. The GA half of ``pair_p320`` (``pfet_g5v0d10v5``, W = 10 um, L = 1 um, 32 fingers) has its gate at VREF = 1.2 V, its body at VIN and 10 uA fed into its source, which is half the tail current. One side of the NMOS mirror load (``nfet_g5v0d10v5``, W = 2 um, L = 2 um, m = 4) carries the same current. The amplifier output ea is stepped from 0.30 to 2.20 V in 20 mV steps on both drains. At each step an AC run at 100 kHz gives g_m, the g_ds of the half and of the load, and Cgg, Cgd and Cgs of the half from its terminal currents. Each of three copies of the half is driven on one terminal (gate, drain or source), and the source is held at AC ground by a large capacitor. The same ea drives the gate of the driver (``nfet_g5v0d10v5``, W = 2 um, L = 1 um, m = 2), which sinks from one diode-connected pass unit, and the table keeps the driver's current.
+
 Printed figures
 ~~~~~~~~~~~~~~~
 
@@ -175,6 +177,35 @@ With the defaults and the committed tables, ``python3 -m wadrel.sizing design`` 
     ugf_max_khz = 420.788
     gate_pole_load_ma = 20
     gate_pole_min_mhz = 2.10394
+    fb_ea_v_tt = 1.50395
+    fb_stage_gain_tt = 163.21
+    fb_cgs_ff_tt = 288.909
+    fb_cgd_ff_tt = 69.0804
+    fb_cin_pf_tt = 11.7061
+    fb_pole_khz_tt = 142.453
+    fb_ea_v_slow_hot = 1.62256
+    fb_stage_gain_slow_hot = 123.58
+    fb_cgs_ff_slow_hot = 301.274
+    fb_cgd_ff_slow_hot = 66.4552
+    fb_cin_pf_slow_hot = 8.65317
+    fb_pole_khz_slow_hot = 192.712
+    fb_ea_v_fast_cold = 1.41189
+    fb_stage_gain_fast_cold = 187.907
+    fb_cgs_ff_fast_cold = 275.791
+    fb_cgd_ff_fast_cold = 71.9646
+    fb_cin_pf_fast_cold = 13.9439
+    fb_pole_khz_fast_cold = 119.591
+    fb_rth_kohm = 95.4413
+    fb_pole_load_ma = 20
+    fb_pole_khz = 119.591
+    fb_lag_deg = 74.1344
+    cff_least_pf = 7.96794
+    cff_pf = 5.02751
+    cff_low_pf = 4.3353
+    cff_high_pf = 5.72464
+    cff_zero_khz = 120.614
+    cff_pole_khz = 87.8991
+    cff_lag_deg = 4.19541
     sense_ratio = 7640
     rlow_ohm = 3244.17
     droop_ratio_hot = 1.53203
@@ -238,7 +269,84 @@ Lift filter and gate pole
 
 The output capacitor is the dominant pole, so the main loop crosses unity at UGF = A·beta·g_m/(2·pi·C_out). The lift filter must sit a factor of four below UGF/(P - 1) at every load where P exceeds 1. We evaluate this every 0.5 mA up to 20 mA with 10 uF, the largest capacitor and so the lowest UGF. The most demanding point is 20 mA at slow and hot, which allows 3.67 kHz. With 10 pF of MIM that needs 4.33 MOhm or more. A load where P is 1 or less sets no limit.
 
-The gate pole must lie five times above the highest UGF. The UGF grows with g_m, so it is evaluated over the same loads and no load with 1 uF. The highest is 421 kHz at 20 mA at fast and cold, and the gate pole must be at 2.10 MHz or more. A unit test checks that this is taken at the largest UGF and not at no load. Both figures are hand estimates that no simulation of ours has checked yet. A loop probe cut at the pass gate of the schematic (the design review of commit 333bd38) read a crossover of about 280 kHz at fast_cold, 20 mA and 1 uF, against the 421 kHz here, and it showed a pole at the divider tap that this sizing does not place.
+The gate pole must lie five times above the highest UGF. The UGF grows with g_m, so it is evaluated over the same loads and no load with 1 uF. The highest is 421 kHz at 20 mA at fast and cold, and the gate pole must be at 2.10 MHz or more. A unit test checks that this is taken at the largest UGF and not at no load. Both figures are hand estimates that no simulation of ours has checked yet. A loop probe cut at the pass gate of the schematic (the design review of commit 333bd38) read a crossover of about 280 kHz at fast_cold, 20 mA and 1 uF, against the 421 kHz here, and it showed a pole at the divider tap near 136 kHz at tt, which the next section places.
+
+Divider tap pole and feed-forward capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider tap fb drives the gate of the GA half of ``pair_p320``, and the drain of that half is the amplifier's output. Its gate-drain capacitance is therefore multiplied by the gain A1 of the first stage, and the tap sees::
+
+    C_in = C_gs + C_gb + C_gd·(1 + A1),    A1 = g_m/(g_ds,pair + g_ds,load)
+
+C_gb is the gate's capacitance to the n-well, which sits at VIN and so at AC ground. It is about 73 fF and is counted with the rest. C_in works against the Thevenin resistance of the divider, the 7 units above the tap in parallel with the 4 below, R_th = 28/11 units. With the nominal unit of the section "Divider" (2000 Ohm a square and one head, from the kit's base model of ``res_xhigh_po``) this is 95.4 kOhm.
+
+The sizing reads the stage table where the driver carries the current of a 20 mA load, (20 mA + I_div)/191 = 105 uA, because that load gives the highest UGF. This puts ea at 1.50 V at tt, 1.62 V at slow_hot and 1.41 V at fast_cold. The command prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A1
+     - C_gs (fF)
+     - C_gd (fF)
+     - C_in (pF)
+     - Tap pole without Cff (kHz)
+   * - tt
+     - 163
+     - 289
+     - 69.1
+     - 11.71
+     - 142.5
+   * - slow_hot
+     - 124
+     - 301
+     - 66.5
+     - 8.65
+     - 192.7
+   * - fast_cold
+     - 188
+     - 276
+     - 72.0
+     - 13.94
+     - 119.6
+
+A1 is 44 dB at tt, and C_gd·A1 makes up 96 % of C_in. The tap pole at tt is 142 kHz, 4.7 % above the 136 kHz that the probe implied. Most of the difference is the divider's resistance. An ngspice operating point of ``divider_11`` at tt and 27 C with 3.3 V across it reads 427.0 kOhm, 3.5 % above the 412.4 kOhm of eleven nominal units, and with that resistance the tap pole at tt would be 137.6 kHz. The lowest pole is 119.6 kHz at fast_cold, where A1 is largest. There the tap lags by 74 deg at the largest UGF of 421 kHz.
+
+A capacitor Cff from VSNS to fb, across the upper section, compensates the divider. Its ratio is the same at every frequency when Cff·R_top = C_in·R_bot, so the least Cff for a flat divider is C_in·4/7. At fast_cold this is 7.97 pF, and at tt 6.69 pF. A larger Cff gives a small lead. With a smaller Cff the divider keeps a zero at 1/(2·pi·R_top·Cff) below a pole at 1/(2·pi·R_th·(Cff + C_in)), and above both its ratio falls from 4/11 to Cff/(Cff + C_in).
+
+The feed-forward capacitor is ``mim_5p``, 5.03 pF typical, 4.34 pF in the kit's ``ll`` section and 5.72 pF in ``hh`` (see the page "Layout primitives", section "MIM array"). It lies under the flat value at tt and fast_cold. At fast_cold the divider then has its zero at 120.6 kHz and its pole at 87.9 kHz, and it lags by 4.2 deg at 421 kHz, against 74 deg without Cff. The lines of the command are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Meaning
+   * - ``fb_ea_v_CORNER``
+     - amplifier output where the driver carries the 20 mA load
+   * - ``fb_stage_gain_CORNER``
+     - A1, from the GA half and its load
+   * - ``fb_cgs_ff_CORNER``, ``fb_cgd_ff_CORNER``
+     - C_gs and C_gd of the GA half
+   * - ``fb_cin_pf_CORNER``
+     - C_in at the tap
+   * - ``fb_pole_khz_CORNER``
+     - tap pole without Cff, 1/(2·pi·R_th·C_in)
+   * - ``fb_rth_kohm``
+     - R_th of ``divider_11`` at its tap
+   * - ``fb_pole_load_ma``, ``fb_pole_khz``
+     - the load and the lowest tap pole over the corners, taken at the largest C_in
+   * - ``fb_lag_deg``
+     - phase lag of the divider without Cff at ``ugf_max_khz``
+   * - ``cff_least_pf``
+     - least Cff for a flat divider at the largest C_in
+   * - ``cff_pf``, ``cff_low_pf``, ``cff_high_pf``
+     - ``mim_5p`` typical and at the ``ll`` and ``hh`` sections
+   * - ``cff_zero_khz``, ``cff_pole_khz``
+     - zero and pole of the divider with the typical Cff at the largest C_in
+   * - ``cff_lag_deg``
+     - phase lag of that divider at ``ugf_max_khz``
+
+These are sizing figures from the kit tables. The probe's phase margin and crossover with Cff in the schematic are given on the page "Regulator schematic".
 
 R_low and its mix
 ~~~~~~~~~~~~~~~~~
@@ -268,4 +376,6 @@ What the tables cannot give
 
 Several inputs are estimates until the blocks exist. The gate floor is the architecture's 1.8 V, not the floor of a driver. A·beta and its factor of 1.25 when hot are the architecture's figures, and the architecture asks for the droop's temperature ratio from a schematic run of the whole loop, so the mix above must be checked against one. The mismatch term covers the sense unit only, not the divide-down mirror or R_low's own segments. The lift's cold behaviour is not sized. Because ngspice ignores the temperature coefficient of ``res_xhigh_po`` (see the page "Temperature coefficient of res_xhigh_po"), the 8 % share would fall by about a fifth at 125 C in silicon, which sign-off cannot see.
 
-The unit tests in ``tests/test_sizing_design.py`` run the design on a made-up table of exponential devices, whose expected figures the test computes in closed form, and check every kind of figure, the limits of the filter and the share, and that a missing or garbled row, column, table or option fails with a message that names it.
+The first stage is taken at its nominal 10 uA a side with fb at 1.2 V. Its tail is held at AC ground, although in the circuit it follows fb by about half, so C_gs counts in full. The driver current is the load over the 191 pass units, which ignores that the diode unit has less drop across it than the pass units. A1 peaks at a middle load, so the tap pole there lies slightly below its value at 20 mA, where the UGF is highest.
+
+The unit tests in ``tests/test_sizing_design.py`` run the design on a made-up table of exponential devices, whose expected figures the test computes in closed form, and check every kind of figure, the limits of the filter and the share, and that a missing or garbled row, column, table or option fails with a message that names it. The made-up first stage has a driver current exponential in ea and a load g_ds linear in ea, so the tap figures at 20 mA also follow in closed form. Further tests check R_th and the pole and zero against hand values, a Cff 0.1 % above and below the least value (the ratio at high frequency must then lie just above and just below 4/11), and that the tap pole is taken at the largest C_in with the corners given in both orders.

@@ -24,6 +24,31 @@ PARTS = [("triode", "tt", 27, 1000), ("triode", "ss", 27, 1100), ("triode", "ss"
 DROPOUT_AT = (1.8, 1e-4)
 OTHERS_AT = (1.0, 1e-6)
 
+# First stage: the driver carries 1 uA·exp((ea - 1)/0.1), and the load's g_ds grows linearly with ea, so
+# that both interpolations are exact. By case: g_m, g_ds of the pair, g_ds of the load per volt of ea, Cgg, Cgd
+STAGE = {"tt": (200e-6, 1e-6, 0.2e-6, 0.40e-12, 70e-15), "slow_hot": (150e-6, 1.1e-6, 0.2e-6, 0.42e-12, 66e-15),
+         "fast_cold": (250e-6, 0.9e-6, 0.2e-6, 0.38e-12, 72e-15)}
+STAGE_CONDITIONS = {"tt": ("tt", 27, 5.0), "slow_hot": ("ss", 125, 4.5), "fast_cold": ("ff", -40, 5.5)}
+
+
+def stage_rows():
+    rows = []
+    for case, (gm, gds_pair, gds_load, cgg, cgd) in STAGE.items():
+        process, temp, vin = STAGE_CONDITIONS[case]
+        for step in range(3, 23):
+            ea = step / 10
+            rows.append([case, process, temp, vin, ea, 1e-6 * math.exp((ea - 1) / 0.1), gm, gds_pair, gds_load * ea,
+                         cgg, cgd, 0.3e-12])
+    return rows
+
+
+def stage_by_hand(case, driver):
+    """A1 and Cin of the made-up first stage where the driver carries driver."""
+    gm, gds_pair, gds_load, cgg, cgd = STAGE[case]
+    ea = 1 + 0.1 * math.log(driver / 1e-6)
+    gain = gm / (gds_pair + gds_load * ea)
+    return gain, cgg + gain * cgd
+
 
 def pass_rows():
     rows = []
@@ -38,14 +63,22 @@ def pass_rows():
     return rows
 
 
-def write_tables(folder, rows=None, parts=PARTS, pass_header=None):
-    pass_path, parts_path = folder / "pass.csv", folder / "parts.csv"
+def write_tables(folder, rows=None, parts=PARTS, pass_header=None, stage=None):
+    pass_path, parts_path, stage_path = folder / "pass.csv", folder / "parts.csv", folder / "stage.csv"
     header = pass_header or ",".join(characterise.PASS_COLUMNS)
     lines = [header] + [",".join(map(str, row)) for row in (pass_rows() if rows is None else rows)]
     pass_path.write_text("# made up for the tests\n" + "\n".join(lines) + "\n")
     lines = [",".join(characterise.PARTS_COLUMNS)] + [",".join(map(str, row)) for row in parts]
     parts_path.write_text("\n".join(lines) + "\n")
-    return pass_path, parts_path
+    lines = [",".join(characterise.STAGE_COLUMNS)] + [",".join(map(str, row))
+                                                      for row in (stage_rows() if stage is None else stage)]
+    stage_path.write_text("# made up for the tests\n" + "\n".join(lines) + "\n")
+    return pass_path, parts_path, stage_path
+
+
+def table_args(paths):
+    pass_path, parts_path, stage_path = paths
+    return ["--pass-table", str(pass_path), "--parts-table", str(parts_path), "--stage-table", str(stage_path)]
 
 
 def run_design(*args):
@@ -65,8 +98,7 @@ def parse(stdout):
 
 @pytest.fixture
 def figures(tmp_path):
-    pass_path, parts_path = write_tables(tmp_path)
-    result = run_design("--pass-table", str(pass_path), "--parts-table", str(parts_path))
+    result = run_design(*table_args(write_tables(tmp_path)))
     assert result.returncode == 0, result.stderr
     return parse(result.stdout)
 
@@ -127,6 +159,47 @@ def test_design_matches_hand_calculation(figures):
     assert figures["iq_headroom_ua"] == pytest.approx(100 - figures["iq_total_ua"])
 
 
+def test_tap_pole_and_feedforward_by_hand(figures):
+    # Thevenin resistance of divider_11 at its tap, 4·7/11 units
+    unit = figures["divider_unit_kohm"] * 1e3
+    rth = unit * 28 / 11
+    assert figures["fb_rth_kohm"] == pytest.approx(95.4413, rel=1e-5)
+
+    # First stage where the driver carries (20 mA + I_div) over the 261 pass units
+    drive = (20e-3 + figures["divider_ua"] * 1e-6) / 261
+    cin = {}
+    for corner in STAGE:
+        gain, cin[corner] = stage_by_hand(corner, drive)
+        assert figures[f"fb_ea_v_{corner}"] == pytest.approx(1 + 0.1 * math.log(drive / 1e-6), rel=1e-5)
+        assert figures[f"fb_stage_gain_{corner}"] == pytest.approx(gain, rel=1e-5)
+        assert figures[f"fb_cin_pf_{corner}"] == pytest.approx(cin[corner] * 1e12, rel=1e-5)
+        assert figures[f"fb_pole_khz_{corner}"] == pytest.approx(1 / (2 * math.pi * rth * cin[corner]) / 1e3, rel=1e-5)
+
+    # fast_cold has the largest Cin, 0.38 + 72 fF·A1, so the lowest pole
+    worst = cin["fast_cold"]
+    assert worst == max(cin.values())
+    assert figures["fb_pole_khz"] == pytest.approx(1 / (2 * math.pi * rth * worst) / 1e3, rel=1e-5)
+    assert figures["fb_pole_load_ma"] == 20
+
+    # Flat at Cff = Cin·4/7; mim_5p is 49 units of 7 um, each side 0.025 um short
+    assert figures["cff_least_pf"] == pytest.approx(worst * 4 / 7 * 1e12, rel=1e-5)
+    cff = 49 * (2.00 * 6.975 ** 2 + 0.19 * 4 * 6.975) * 1e-15
+    assert figures["cff_pf"] == pytest.approx(cff * 1e12, rel=1e-5)
+    assert figures["cff_low_pf"] == pytest.approx(49 * (1.778 * 7.0205 ** 2 + 0.03 * 4 * 7.0205) / 1e3, rel=1e-5)
+    assert figures["cff_high_pf"] == pytest.approx(49 * (2.231 * 6.9295 ** 2 + 0.35 * 4 * 6.9295) / 1e3, rel=1e-5)
+    zero = 1 / (2 * math.pi * 7 * unit * cff)
+    pole = 1 / (2 * math.pi * rth * (cff + worst))
+    assert figures["cff_zero_khz"] == pytest.approx(zero / 1e3, rel=1e-5)
+    assert figures["cff_pole_khz"] == pytest.approx(pole / 1e3, rel=1e-5)
+
+    # Phase lag of the divider at the largest UGF, one pole without Cff and a pole and a zero with it
+    ugf = figures["ugf_max_khz"] * 1e3
+    assert figures["fb_lag_deg"] == pytest.approx(math.degrees(math.atan(ugf / (figures["fb_pole_khz"] * 1e3))),
+                                                   rel=1e-5)
+    assert figures["cff_lag_deg"] == pytest.approx(math.degrees(math.atan(ugf / pole) - math.atan(ugf / zero)),
+                                                    rel=1e-5)
+
+
 def test_trim_corner_span_by_hand(figures):
     # Wanted R_low over tt is the travel ratio 1, 1.1, 0.9; built is the mix of triode and xhigh_po
     share = figures["rlow_xhigh_po_share"]
@@ -174,6 +247,69 @@ def test_lift_gain_of_one_sets_no_filter():
     assert limit == pytest.approx(1e4 / 0.001 / 4) and load == 5e-3
 
 
+# Divider tap and feed-forward capacitor
+
+def test_tap_resistance_by_hand():
+    assert design.tap_resistance(37494.81, 11, 4) == pytest.approx(37494.81 * 28 / 11)
+    assert design.tap_resistance(1000, 2, 1) == pytest.approx(500)
+    assert design.tap_resistance(1000, 11, 7) == design.tap_resistance(1000, 11, 4)
+
+
+@pytest.mark.parametrize("tap", [0, 11, -1])
+def test_tap_outside_the_string_fails(tap):
+    with pytest.raises(ValueError, match="tap"):
+        design.tap_resistance(1000, 11, tap)
+
+
+def test_stage_and_pole_by_hand():
+    # A1 = 200 uS / 1.25 uS = 160, Cin = 0.4 pF + 160·70 fF = 11.6 pF; 100 kOhm and 10 pF give 159.155 kHz
+    assert design.stage_gain(200e-6, 1e-6, 0.25e-6) == pytest.approx(160)
+    assert design.input_capacitance(0.4e-12, 70e-15, 160) == pytest.approx(11.6e-12)
+    assert design.corner_frequency(100e3, 10e-12) == pytest.approx(159154.94)
+
+
+def test_divider_response_has_the_hand_zero_and_pole():
+    r_top, r_bot, cff, cin = 700e3, 400e3, 5e-12, 12e-12
+    zero = 1 / (2 * math.pi * r_top * cff)
+    pole = 1 / (2 * math.pi * (r_top * r_bot / (r_top + r_bot)) * (cff + cin))
+    assert zero == pytest.approx(45472.8, rel=1e-5) and pole == pytest.approx(36779.5, rel=1e-5)
+    for frequency in (0.0, 1e3, 4e4, 1e6, 1e9):
+        expected = r_bot / (r_top + r_bot) * (1 + 1j * frequency / zero) / (1 + 1j * frequency / pole)
+        assert design.divider_response(r_top, r_bot, cff, cin, frequency) == pytest.approx(expected)
+
+
+def test_least_feedforward_is_flat():
+    r_top, r_bot, cin = 7 * 37.5e3, 4 * 37.5e3, 12e-12
+    least = design.least_feedforward(cin, r_top, r_bot)
+    assert least == pytest.approx(12e-12 * 4 / 7)
+    for frequency in (0.0, 1e5, 1e7, 1e12):
+        assert abs(design.divider_response(r_top, r_bot, least, cin, frequency)) == pytest.approx(4 / 11)
+
+
+@pytest.mark.parametrize("scale, above", [(1.001, True), (0.999, False)])
+def test_least_feedforward_just_each_side_of_flat(scale, above):
+    # Just above the least Cff the divider passes a little more than 4/11 at high frequency, just below a little less
+    r_top, r_bot, cin = 7 * 37.5e3, 4 * 37.5e3, 12e-12
+    cff = scale * design.least_feedforward(cin, r_top, r_bot)
+    high = abs(design.divider_response(r_top, r_bot, cff, cin, 1e12))
+    assert high == pytest.approx(cff / (cff + cin), rel=1e-6)
+    assert (high > 4 / 11) == above
+    assert abs(design.divider_response(r_top, r_bot, cff, cin, 0.0)) == pytest.approx(4 / 11)
+
+
+@pytest.mark.parametrize("capacitances", [
+    {"tt": 11.7e-12, "fast_cold": 13.9e-12, "slow_hot": 8.7e-12},
+    {"slow_hot": 8.7e-12, "fast_cold": 13.9e-12, "tt": 11.7e-12},
+])
+def test_tap_pole_taken_at_largest_capacitance(capacitances):
+    assert design.tap_pole(95e3, capacitances) == (pytest.approx(1 / (2 * math.pi * 95e3 * 13.9e-12)), "fast_cold")
+
+
+def test_tap_pole_without_corners_fails():
+    with pytest.raises(ValueError, match="no corners"):
+        design.tap_pole(95e3, {})
+
+
 # Limits
 
 def test_pass_units_just_past_an_exact_multiple():
@@ -197,8 +333,7 @@ def test_xhigh_po_share_none_when_the_triode_alone_misses():
 # Bad input
 
 def design_error(tmp_path, *args, **tables):
-    pass_path, parts_path = write_tables(tmp_path, **tables)
-    result = run_design("--pass-table", str(pass_path), "--parts-table", str(parts_path), *args)
+    result = run_design(*table_args(write_tables(tmp_path, **tables)), *args)
     assert result.returncode != 0
     assert result.stdout == ""
     line = result.stderr.strip().splitlines()[-1]
@@ -223,9 +358,7 @@ def test_bad_option_fails_naming_it(tmp_path, args, name):
 
 
 def test_limits_just_inside_pass(tmp_path):
-    pass_path, parts_path = write_tables(tmp_path)
-    result = run_design("--pass-table", str(pass_path), "--parts-table", str(parts_path),
-                        "--margin", "0", "--sense-divide", "1")
+    result = run_design(*table_args(write_tables(tmp_path)), "--margin", "0", "--sense-divide", "1")
     assert result.returncode == 0, result.stderr
 
 
@@ -263,10 +396,44 @@ def test_missing_table_fails_naming_it(tmp_path):
     assert "absent.csv" in line
 
 
+def test_missing_stage_table_fails_naming_it(tmp_path):
+    assert "absent.csv" in design_error(tmp_path, "--stage-table", str(tmp_path / "absent.csv"))
+
+
+def test_missing_stage_case_fails_naming_it(tmp_path):
+    stage = [row for row in stage_rows() if row[0] != "fast_cold"]
+    assert "fast_cold" in design_error(tmp_path, stage=stage)
+
+
+def test_driver_current_past_the_stage_table_fails(tmp_path):
+    # Up to ea = 1.2 V the driver carries at most 7.4 uA, short of the 76.7 uA at 20 mA
+    stage = [row for row in stage_rows() if row[4] <= 1.2]
+    assert "driver_a" in design_error(tmp_path, stage=stage)
+
+
+def test_garbled_stage_value_fails_naming_line_and_column(tmp_path):
+    stage = stage_rows()
+    stage[4][6] = "abc"
+    line = design_error(tmp_path, stage=stage)
+    assert "line 7" in line and "gm_s" in line
+
+
+def test_stage_driver_current_that_falls_fails(tmp_path):
+    stage = stage_rows()
+    stage[5][5], stage[6][5] = stage[6][5], stage[5][5]
+    assert "does not rise" in design_error(tmp_path, stage=stage)
+
+
+def test_stage_figure_not_positive_fails(tmp_path):
+    stage = stage_rows()
+    stage[10][10] = 0
+    assert "not positive" in design_error(tmp_path, stage=stage)
+
+
 # Committed tables
 
 def test_committed_tables_say_how_they_were_made():
-    for path in (characterise.PASS_TABLE, characterise.PARTS_TABLE):
+    for path in (characterise.PASS_TABLE, characterise.PARTS_TABLE, characterise.STAGE_TABLE):
         first = path.read_text().splitlines()[0]
         assert first.startswith("# generated by python3 -m wadrel.sizing characterise"), path
 
@@ -277,6 +444,8 @@ def test_design_runs_on_committed_tables():
     figures = parse(result.stdout)
     assert all(math.isfinite(value) for value in figures.values())
     assert figures["gate_pole_load_ma"] == 20
+    assert figures["fb_pole_load_ma"] == 20
+    assert figures["fb_pole_khz"] == min(figures[f"fb_pole_khz_{corner}"] for corner in design.CORNERS)
 
 
 # Table making, on a made-up sweep
@@ -302,6 +471,51 @@ def test_rows_refuse_a_falling_sweep():
     current[150] = current[148]
     with pytest.raises(RuntimeError, match="does not rise"):
         characterise.rows(case, (vsg, [current]), (vsg, [current, current]))
+
+
+def stage_output(skip=None, zero=None):
+    lines = []
+    for index, ea in enumerate(characterise.ea_points()):
+        if ea == skip:
+            continue
+        lines.append(f"op {ea} {1e-6 * (index + 1):.6g}")
+        lines.append(f"ac {ea} 2.2e-04 1e-06 {0 if ea == zero else 2.5e-07} 4.3e-13 6.9e-14 2.9e-13")
+    return "Doing analysis at TEMP = 27\n" + "\n".join(lines) + "\n"
+
+
+def test_stage_rows_from_the_echoed_lines():
+    case = characterise.CASES[0]
+    rows = characterise.stage_rows(case, stage_output())
+    assert len(rows) == len(characterise.ea_points()) == 96
+    assert rows[0][:5] == ["tt", "tt", 27, 5.0, "0.30"] and rows[-1][4] == "2.20"
+    assert [float(value) for value in rows[1][5:]] == [2e-6, 2.2e-4, 1e-6, 2.5e-7, 4.3e-13, 6.9e-14, 2.9e-13]
+
+
+def test_stage_rows_refuse_a_missing_or_zero_point():
+    case = characterise.CASES[0]
+    with pytest.raises(RuntimeError, match="1.00"):
+        characterise.stage_rows(case, stage_output(skip="1.00"))
+    with pytest.raises(RuntimeError, match="not positive"):
+        characterise.stage_rows(case, stage_output(zero="1.50"))
+
+
+def test_stage_devices_are_those_of_the_schematic():
+    netlist = {line.split()[0]: line for line in (ROOT / "xschem" / "ldo.spice").read_text().splitlines()
+               if line.startswith("X")}
+    assert netlist["XLA"].split()[1:5] == ["ea", "db", "GND", "GND"]
+    assert netlist["XLA"].endswith(characterise.LOAD) and netlist["XLB"].endswith(characterise.LOAD)
+    assert netlist["XD"].split()[1:3] == ["gate", "ea"] and netlist["XD"].endswith(characterise.DRIVER)
+    assert netlist["XDIO"].endswith(characterise.DIODE)
+    # fb on GA, whose drain DA is the output ea
+    assert netlist["Xea"].split()[1:] == ["fb", "VREF", "ea", "db", "tail", "VIN", "pair_p320"]
+    assert characterise.PAIR_HALF == "sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 mult=32 m=32"
+
+
+def test_stage_deck_drives_one_terminal_of_each_copy():
+    deck = characterise.stage_deck("LIB", characterise.CASES[0])
+    driven = sorted(line.split()[0] for line in deck.splitlines() if line.endswith("ac 1"))
+    assert driven == ["Vc3", "Vd2", "Vg1", "Vn"]
+    assert deck.count(characterise.PAIR_HALF) == 3
 
 
 def test_characterise_without_the_kit_fails(tmp_path):

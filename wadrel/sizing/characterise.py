@@ -1,4 +1,4 @@
-"""Kit figures of one pass unit and of the parts of R_low, written to the committed tables."""
+"""Kit figures of one pass unit, the parts of R_low and the amplifier's first stage, written to the committed tables."""
 
 import math
 import re
@@ -9,10 +9,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wadrel import ngspice
+from wadrel.layout.cells import CELLS
 
 HERE = Path(__file__).resolve().parent
 PASS_TABLE = HERE / "pass_unit.csv"
 PARTS_TABLE = HERE / "rlow_parts.csv"
+STAGE_TABLE = HERE / "amp_stage.csv"
 COMMAND = "python3 -m wadrel.sizing characterise"
 
 UNIT = "sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=2"
@@ -29,8 +31,24 @@ PER_DECADE = 20
 CURRENTS = (1e-8, 1e-3)
 PARALLEL = 2
 
+# First stage of the schematic: the GA half of pair_p320 with fb at VREF, its NMOS mirror load (XLA, XLB)
+# and the driver (XD) sinking from one diode-connected pass unit (XDIO)
+PAIR = CELLS["pair_p320"][1]
+PAIR_HALF = (f"sky130_fd_pr__{PAIR['device']} w={PAIR['w']:g} l={PAIR['l']:g} "
+             f"mult={PAIR['fingers']} m={PAIR['fingers']}")
+LOAD = "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4"
+DRIVER = "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=2"
+DIODE = UNIT
+VREF = 1.2
+HALF_CURRENT = 10e-6
+EA_STEPS = (30, 220, 2)  # amplifier output from 0.30 to 2.20 V in 20 mV steps, in hundredths of a volt
+AC_HZ = 1e5
+STAGE_CASES = ("tt", "slow_hot", "fast_cold")
+
 PASS_COLUMNS = ["case", "process", "temp_c", "vin_v", "vsd_v", "id_a", "vsg_v", "gm_s", "sigma_pct"]
 PARTS_COLUMNS = ["part", "process", "temp_c", "ohms"]
+STAGE_COLUMNS = ["case", "process", "temp_c", "vin_v", "ea_v", "driver_a", "gm_s", "gds_pair_s", "gds_load_s",
+                 "cgg_f", "cgd_f", "cgs_f"]
 
 
 @dataclass(frozen=True)
@@ -96,6 +114,57 @@ def parts_deck(lib, process):
             lines += [f"option temp={temp}", "op", f"let {name} = -{drive} / i({source})", f"print {name}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ea_points():
+    start, stop, step = EA_STEPS
+    return [f"{value / 100:.2f}" for value in range(start, stop + 1, step)]
+
+
+def stage_deck(lib, case):
+    """The GA half of the pair and its load at each output voltage ea, with the driver current at that ea.
+
+    Three copies of the half each take the AC drive on one terminal, gate, drain or source, so that one
+    AC run gives g_m, g_ds and the gate's capacitances. The source of each copy is fed its half of the
+    tail current and held at AC ground by 1 F, through which the third copy is driven.
+    """
+    lines = [f"first stage at {case.name}", f".lib {lib} {case.process}", f"Vin vin 0 {case.vin}"]
+
+    # Pair half, driven on the gate, the drain and the source
+    for copy, (gate, drain, source) in enumerate((("ac 1", "", "0"), ("", "ac 1", "0"), ("", "", "0 ac 1")), 1):
+        lines += [f"Is{copy} vin s{copy} {HALF_CURRENT}", f"Vc{copy} c{copy} 0 {source}", f"Cs{copy} s{copy} c{copy} 1",
+                  f"Vg{copy} g{copy} 0 {VREF} {gate}".rstrip(), f"Vd{copy} d{copy} 0 1 {drain}".rstrip(),
+                  f"Xp{copy} d{copy} g{copy} s{copy} vin {PAIR_HALF}"]
+
+    # Mirror load at the same current, driven on its drain
+    lines += [f"Il vin db {HALF_CURRENT}", f"Xl db db 0 0 {LOAD}", "Vn dn 0 1 ac 1", f"Xn dn db 0 0 {LOAD}"]
+
+    # Driver and the diode pass unit it sinks from
+    lines += ["Vm vin vm 0", f"Xdio gate gate vm vm {DIODE}", "Vea ea 0 1", f"Xd gate ea 0 0 {DRIVER}"]
+
+    lines += [".control", f"option temp={case.temp}", f"foreach ea {' '.join(ea_points())}"]
+    lines += [f"  alter {source} dc=$ea" for source in ("Vd1", "Vd2", "Vd3", "Vn", "Vea")]
+    lines += ["  op", "  echo op $ea $&i(Vm)", f"  ac lin 1 {AC_HZ} {AC_HZ}", f"  let omega = 2 * pi * {AC_HZ}",
+              "  let gm = abs(real(i(Vd1)))", "  let cgg = abs(imag(i(Vg1))) / omega",
+              "  let gds = abs(real(i(Vd2)))", "  let cgd = abs(imag(i(Vg2))) / omega",
+              "  let cgs = abs(imag(i(Vg3))) / omega", "  let gdsn = abs(real(i(Vn)))",
+              "  echo ac $ea $&gm $&gds $&gdsn $&cgg $&cgd $&cgs", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stage_rows(case, output):
+    """Table rows of one case from the echoed lines of its run; every ea must have both lines."""
+    currents = dict(re.findall(r"^op (\S+) (\S+)$", output, flags=re.M))
+    small = {match[0]: match[1:] for match in re.findall(r"^ac (\S+)" + r" (\S+)" * 6 + "$", output, flags=re.M)}
+    table = []
+    for ea in ea_points():
+        if ea not in currents or ea not in small:
+            raise RuntimeError(f"{case.name}: ngspice printed no figures at ea = {ea} V")
+        values = [float(currents[ea]), *map(float, small[ea])]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise RuntimeError(f"{case.name}: a figure at ea = {ea} V is not positive: {values}")
+        table.append([case.name, case.process, case.temp, case.vin, ea, *(f"{value:.6g}" for value in values)])
+    return table
 
 
 def simulate(deck, folder, name):
@@ -170,6 +239,9 @@ def characterise(pdk_root, folder=None):
                 jobs.append((pass_deck(lib, process, samples), folder / name, name))
         for process in dict.fromkeys([*TRIODE_POINTS, *XHIGH_PO_POINTS]):
             jobs.append((parts_deck(lib, process), folder / f"parts_{process}", f"parts_{process}"))
+        stages = [case for case in CASES if case.name in STAGE_CASES]
+        for case in stages:
+            jobs.append((stage_deck(lib, case), folder / f"stage_{case.name}", f"stage_{case.name}"))
         with ThreadPoolExecutor(PARALLEL) as pool:
             outputs = list(pool.map(lambda job: simulate(*job), jobs))
 
@@ -193,6 +265,12 @@ def characterise(pdk_root, folder=None):
                         raise RuntimeError(f"ngspice printed no {name}")
                     parts.append([part, process, temp, f"{float(printed[name]):.6g}"])
 
+        # First stage, from the runs after the parts
+        stage = []
+        for case, output in zip(stages, outputs[-len(stages):]):
+            stage += stage_rows(case, output)
+
     write(PASS_TABLE, PASS_COLUMNS, table)
     write(PARTS_TABLE, PARTS_COLUMNS, parts)
-    return len(table), len(parts)
+    write(STAGE_TABLE, STAGE_COLUMNS, stage)
+    return len(table), len(parts), len(stage)

@@ -1,14 +1,16 @@
 """Sizing of the regulator from the kit tables that `python3 -m wadrel.sizing characterise` writes."""
 
+import cmath
 import csv
 import math
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from wadrel.layout import rstring
+from wadrel.layout import mim, rstring
 from wadrel.layout.cells import CELLS
-from wadrel.sizing.characterise import PARTS_COLUMNS, PASS_COLUMNS, UNIT_WIDTH
+from wadrel.sizing import characterise
+from wadrel.sizing.characterise import PARTS_COLUMNS, PASS_COLUMNS, STAGE_COLUMNS, UNIT_WIDTH
 from wadrel.sizing.equations import full_exact_rlow
 
 VREF = 1.2
@@ -26,6 +28,7 @@ TRIM_STEPS = 7
 SWITCH_RATIO = 0.1
 TEMPERATURE_BUDGET = 2.5e-3
 IQ_LIMIT = 100e-6
+FEEDFORWARD = "mim_5p"
 
 # Amplifier gain at 27 C over its gain at 125 C, for a simple PMOS-pair stage at fixed bias
 AMP_HOT = 1.25
@@ -124,6 +127,42 @@ class PassUnit:
         return self.rows(case)[0][column]
 
 
+class AmpStage:
+    """The first stage by case, at the amplifier output ea where the driver carries a given current.
+
+    ea is interpolated linearly in the log of the driver current, and the small-signal figures linearly in ea.
+    """
+
+    FIGURES = ("gm_s", "gds_pair_s", "gds_load_s", "cgg_f", "cgd_f", "cgs_f")
+
+    def __init__(self, path):
+        self.path = path
+        self.cases = {}
+        for row in read(path, STAGE_COLUMNS, ("case", "process")):
+            if any(row[column] <= 0 for column in ("driver_a",) + self.FIGURES):
+                raise ValueError(f"{path}: case {row['case']} at ea = {row['ea_v']:g} V has a figure "
+                                 f"that is not positive")
+            self.cases.setdefault(row["case"], []).append(row)
+        for name, rows in self.cases.items():
+            rows.sort(key=lambda row: row["ea_v"])
+            if any(b["ea_v"] == a["ea_v"] or b["driver_a"] <= a["driver_a"] for a, b in zip(rows, rows[1:])):
+                raise ValueError(f"{path}: case {name} has a driver current that does not rise with ea")
+
+    def at(self, case, driver):
+        """ea and the figures of the pair half and its load where the driver carries the current driver."""
+        rows = self.cases.get(case, [])
+        if len(rows) < 2:
+            raise ValueError(f"{self.path}: no rows of case {case}")
+        for a, b in zip(rows, rows[1:]):
+            if a["driver_a"] <= driver <= b["driver_a"]:
+                share = math.log(driver / a["driver_a"]) / math.log(b["driver_a"] / a["driver_a"])
+                point = {"ea_v": lerp(share, 0, 1, a["ea_v"], b["ea_v"])}
+                point.update({key: lerp(share, 0, 1, a[key], b[key]) for key in self.FIGURES})
+                return point
+        raise ValueError(f"{self.path}: case {case} has no driver_a of {driver:.4g}, "
+                         f"the table spans {rows[0]['driver_a']:.4g} to {rows[-1]['driver_a']:.4g}")
+
+
 def parts(path):
     table = {}
     for row in read(path, PARTS_COLUMNS, ("part", "process")):
@@ -170,6 +209,48 @@ def gate_pole(points, factor=POLE_FACTOR):
     return factor * highest, load
 
 
+def tap_resistance(unit_ohm, units, tap):
+    """Thevenin resistance at the tap of a string of equal units, the two sections in parallel."""
+    if not 0 < tap < units:
+        raise ValueError(f"tap: {tap} units from the bottom is not inside a string of {units}")
+    return unit_ohm * tap * (units - tap) / units
+
+
+def stage_gain(gm, gds_pair, gds_load):
+    """Gain of the first stage from one input to its output, g_m over the two output conductances."""
+    return gm / (gds_pair + gds_load)
+
+
+def input_capacitance(cgg, cgd, gain):
+    """Cgs + Cgb + Cgd·(1 + A1) at the gate, written as Cgg + A1·Cgd."""
+    return cgg + gain * cgd
+
+
+def corner_frequency(resistance, capacitance):
+    return 1 / (2 * math.pi * resistance * capacitance)
+
+
+def tap_pole(resistance, capacitances):
+    """Lowest tap pole and its corner, over {corner: input capacitance}, taken at the largest capacitance."""
+    if not capacitances:
+        raise ValueError("tap_pole: no corners")
+    corner = max(capacitances, key=capacitances.get)
+    return corner_frequency(resistance, capacitances[corner]), corner
+
+
+def least_feedforward(cin, r_top, r_bot):
+    """Least capacitor across r_top for a flat divider, Cff·R_top = Cin·R_bot."""
+    return cin * r_bot / r_top
+
+
+def divider_response(r_top, r_bot, cff, cin, frequency):
+    """Tap over top of the divider, with cff across r_top and cin from the tap to ground."""
+    s = 2j * math.pi * frequency
+    top = r_top / (1 + s * r_top * cff)
+    bottom = r_bot / (1 + s * r_bot * cin)
+    return bottom / (top + bottom)
+
+
 def xhigh_po_share(droop_27, droop_hot, triode_ratio, budget=TEMPERATURE_BUDGET):
     """Largest res_xhigh_po share of R_low that keeps the hot change of the droop within budget.
 
@@ -199,7 +280,7 @@ def trim(rlow, span, mismatch, margin, switch_ratio=SWITCH_RATIO):
 
 # The design
 
-def design(pass_path, parts_path, choices=Choices()):
+def design(pass_path, parts_path, choices=Choices(), stage_path=characterise.STAGE_TABLE):
     if not choices.loop_gain > 0:
         raise ValueError(f"loop_gain must be positive, got {choices.loop_gain}")
     if not choices.imax > 0:
@@ -210,11 +291,13 @@ def design(pass_path, parts_path, choices=Choices()):
         raise ValueError(f"sense_divide must be at least 1, got {choices.sense_divide}")
     unit = PassUnit(pass_path)
     resistors = parts(parts_path)
+    stage = AmpStage(stage_path)
     out = []
 
     # Divider
     beta = Fraction(VREF / VOUT).limit_denominator(100)
-    divider = rstring.divider_nominal(rstring.parse_divider(CELLS["divider_11"][1]))
+    string = rstring.parse_divider(CELLS["divider_11"][1])
+    divider = rstring.divider_nominal(string)
     if not math.isclose(divider["tap_ratio"], beta):
         raise ValueError(f"divider_11 taps {divider['tap_ratio']:.4g}, not VREF/VOUT = {float(beta):.4g}")
     idiv = VOUT / divider["total_ohm"]
@@ -269,6 +352,35 @@ def design(pass_path, parts_path, choices=Choices()):
     pole, load = gate_pole(pole_points)
     out += [("ugf_max_khz", pole / POLE_FACTOR / 1e3), ("gate_pole_load_ma", load * 1e3),
             ("gate_pole_min_mhz", pole / 1e6)]
+    highest = pole / POLE_FACTOR
+
+    # Tap pole of the divider without and with the feed-forward capacitor, at the largest load
+    r_bot = string["tap"] * divider["unit_ohm"]
+    r_top = (string["units"] - string["tap"]) * divider["unit_ohm"]
+    rth = tap_resistance(divider["unit_ohm"], string["units"], string["tap"])
+    drive = (choices.imax + idiv) / units
+    cin = {}
+    for corner in CORNERS:
+        point = stage.at(corner, drive)
+        gain = stage_gain(point["gm_s"], point["gds_pair_s"], point["gds_load_s"])
+        cin[corner] = input_capacitance(point["cgg_f"], point["cgd_f"], gain)
+        out += [(f"fb_ea_v_{corner}", point["ea_v"]), (f"fb_stage_gain_{corner}", gain),
+                (f"fb_cgs_ff_{corner}", point["cgs_f"] * 1e15), (f"fb_cgd_ff_{corner}", point["cgd_f"] * 1e15),
+                (f"fb_cin_pf_{corner}", cin[corner] * 1e12),
+                (f"fb_pole_khz_{corner}", corner_frequency(rth, cin[corner]) / 1e3)]
+    tap, corner = tap_pole(rth, cin)
+    lag = -math.degrees(cmath.phase(divider_response(r_top, r_bot, 0, cin[corner], highest)))
+    out += [("fb_rth_kohm", rth / 1e3), ("fb_pole_load_ma", choices.imax * 1e3), ("fb_pole_khz", tap / 1e3),
+            ("fb_lag_deg", lag)]
+
+    feedforward = CELLS[FEEDFORWARD][1]
+    cff = mim.nominal_pf(feedforward) * 1e-12
+    response = divider_response(r_top, r_bot, cff, cin[corner], highest)
+    out += [("cff_least_pf", least_feedforward(cin[corner], r_top, r_bot) * 1e12), ("cff_pf", cff * 1e12),
+            ("cff_low_pf", mim.nominal_pf(feedforward, "ll")), ("cff_high_pf", mim.nominal_pf(feedforward, "hh")),
+            ("cff_zero_khz", corner_frequency(r_top, cff) / 1e3),
+            ("cff_pole_khz", corner_frequency(rth, cff + cin[corner]) / 1e3),
+            ("cff_lag_deg", -math.degrees(cmath.phase(response)))]
 
     # R_low and its mix
     ratio = units * choices.sense_divide
