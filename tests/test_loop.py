@@ -1,0 +1,157 @@
+"""The loop bench's netlist cut, operating-point checks and choice of the worse code. No kit is needed."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from wadrel import loop
+from wadrel.margin import Margins
+
+ROOT = Path(__file__).resolve().parents[1]
+
+NETLIST = """* cells
+.subckt mirror_p191 G S DP DS
+XP DP G S S pfet w=5 l=0.5
+.ends mirror_p191
+.subckt ldo VIN GND VOUT VSNS VREF REFGND IBIAS TRIM0 TRIM1 TRIM2
+XD gate ea GND GND nfet w=2 l=1
+XDIO gate gate VIN VIN pfet w=5 l=0.5
+Xpass gate VIN VOUT sd mirror_p191
+XPM2 pc pmf VIN VIN pfet w=2 l=2
+XRF pm pmf GND res l=750
+.ends ldo
+"""
+
+
+def subckt_lines(text):
+    start = text.index(".subckt ldo")
+    return text[start:text.index(".ends ldo", start)].splitlines()
+
+
+def test_cut_moves_only_the_pass_array_and_the_lift_pmos():
+    lines = subckt_lines(loop.cut_netlist(NETLIST, [loop.GATE, loop.LIFT]))
+    assert "Xpass gate_cut VIN VOUT sd mirror_p191" in lines
+    assert "XDIO gate gate VIN VIN pfet w=5 l=0.5" in lines
+    assert "XD gate ea GND GND nfet w=2 l=1" in lines
+    assert "XPM2 pc pmf_cut VIN VIN pfet w=2 l=2" in lines
+    assert "XRF pm pmf GND res l=750" in lines
+    assert "Vprobe_gate gate_cut gate 0 ac 0" in lines and "Iprobe_gate 0 gate 0 ac 0" in lines
+    assert "Vprobe_lift pmf_cut pmf 0 ac 0" in lines and "Iprobe_lift 0 pmf 0 ac 0" in lines
+    # the primitive's own G is not touched
+    assert "XP DP G S S pfet w=5 l=0.5" in loop.cut_netlist(NETLIST, [loop.GATE])
+
+
+@pytest.mark.parametrize("text, words", [
+    (NETLIST.replace("Xpass gate", "Xpass gatex"), "not on net gate"),
+    (NETLIST.replace("Xpass ", "Xpass2 "), "0 instances Xpass"),
+    (NETLIST.replace("XD gate", "Xpass gate"), "2 instances Xpass"),
+    (NETLIST.replace(".subckt ldo", ".subckt ldo2"), "0 definitions"),
+    (NETLIST.replace(".ends ldo\n", ""), "never closed"),
+    (NETLIST.replace("XRF pm pmf GND res l=750", "XRF pm pmf GND res\n+ l=750"), "continuation"),
+    ("", "0 definitions"),
+], ids=["net", "instance", "two", "cell", "unclosed", "continued", "empty"])
+def test_cut_of_a_changed_netlist_fails(text, words):
+    with pytest.raises(loop.LoopError, match=words):
+        loop.cut_netlist(text, [loop.GATE, loop.LIFT])
+
+
+def gains(*decibels):
+    return [10 ** (value / 20) for value in decibels]
+
+
+# The floor is -80 dB: a point at -79.9 dB is kept and one at -80.1 dB is not
+def test_floor_keeps_up_to_the_last_point_above_it():
+    frequencies = [1, 10, 100, 1000, 10000]
+    kept = loop.above_floor(frequencies, gains(40, 0, -79.9, -80.1, -120))
+    assert kept == (frequencies[:3], gains(40, 0, -79.9))
+    kept = loop.above_floor(frequencies, gains(40, 0, -80.1, -79.9, -120))
+    assert kept[0] == frequencies[:4]
+
+
+def test_floor_with_nothing_above_it_fails():
+    with pytest.raises(loop.LoopError, match="below -80"):
+        loop.above_floor([1, 10], gains(-81, -90))
+
+
+SETTLED = """No. of Data Rows : 1
+vout = 3.312751e+00
+xdut.gate = 3.645126e+00
+vsupply#branch = -1.98878e-02
+"""
+
+
+def test_node_voltages_leave_out_branches():
+    assert loop.node_voltages(SETTLED) == {"vout": 3.312751, "xdut.gate": 3.645126}
+
+
+@pytest.mark.parametrize("text", [SETTLED.replace("3.645126e+00", "nan(ind)x"), "", SETTLED.replace("vout", "vo")],
+                         ids=["garbled", "empty", "no-vout"])
+def test_node_voltages_of_a_bad_log_fail(text):
+    with pytest.raises(loop.LoopError):
+        loop.node_voltages(text)
+
+
+def test_figure_must_appear_once():
+    assert loop.figure("newton_vout_v = 3.3\n", "newton_vout_v", "run") == 3.3
+    for text in ("", "newton_vout_v = 3.3\nnewton_vout_v = 3.4\n", "newton_vout_v = x\n"):
+        with pytest.raises(loop.LoopError):
+            loop.figure(text, "newton_vout_v", "run")
+
+
+@pytest.mark.parametrize("output", ["Note: Transient op started\n", "Note: transient op finished successfully\n"])
+def test_a_transient_operating_point_fails(output):
+    with pytest.raises(loop.LoopError, match="transient"):
+        loop.newton_checked(output, "run")
+
+
+def test_gmin_stepping_ends_in_a_dc_solution():
+    assert loop.newton_checked("Note: Starting dynamic gmin stepping\n", "run")
+
+
+@pytest.mark.parametrize("output", ["Error: no such vector v(xdut.gate)\n", "ERROR: singular matrix\n",
+                                    "measurement vout failed\n"])
+def test_ngspice_errors_fail(output):
+    with pytest.raises(loop.LoopError):
+        loop.checked(output, 0, "run")
+
+
+def test_nonzero_exit_fails():
+    with pytest.raises(loop.LoopError, match="exited with 1"):
+        loop.checked("", 1, "run")
+
+
+def result(code, pm, gm, lift=-20.0):
+    margins = Margins(pm_deg=pm, ugf_hz=1e5 * code + 1, gm_db=gm, gm_hz=1e6, gm_lower_bound=False)
+    return loop.CodeResult(code, margins, ValueError("right-half-plane"), lift, 1e-6, 2e-6)
+
+
+# The worse code gives pm_deg and the least gain margin gm_db, whichever code it is
+@pytest.mark.parametrize("first, second", [((50.0, 20.0), (60.0, 15.0)), ((60.0, 15.0), (50.0, 20.0))])
+def test_report_takes_the_worse_code_in_either_order(first, second):
+    lines = loop.report([result(0, *first), result(7, *second)])
+    figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("*"))
+    assert float(figures["pm_deg"]) == 50.0
+    assert float(figures["gm_db"]) == 15.0
+    assert figures["pm_code"] == ("0" if first[0] == 50.0 else "7")
+    assert any(line.startswith("* code 0: the VSNS cut gives no margin") for line in lines)
+
+
+def test_lift_gain_is_the_greater_of_the_codes():
+    lines = loop.report([result(0, 50, 20, lift=-12.5), result(7, 60, 20, lift=-30.0)])
+    assert "lift_gain_db = -12.5" in lines
+    lines = loop.report([result(0, 50, 20, lift=-30.0), result(7, 60, 20, lift=-12.5)])
+    assert "lift_gain_db = -12.5" in lines
+
+
+def test_command_without_signoff_fails(tmp_path):
+    environment = {key: value for key, value in __import__("os").environ.items() if not key.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, "-m", "wadrel.loop", "--folder", str(tmp_path)], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60, env=environment)
+    assert run.returncode == 1 and "no header" in run.stderr
+    run = subprocess.run([sys.executable, "-m", "wadrel.loop", "--folder", str(tmp_path), "--header",
+                          str(tmp_path / "none"), "--netlist", str(tmp_path / "none")], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60, env=environment)
+    assert run.returncode == 1 and "missing header" in run.stderr
