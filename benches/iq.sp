@@ -21,10 +21,23 @@ Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 .control
 * operating point by a transient, for the reason given in the page "Regulator schematic" (Testbenches)
 optran 0 0 0 50u 50m 0
-op
-let iq_ua = -i(Vsupply) * 1e6
-let vgate_v = v(xdut.gate)
-print iq_ua
-print vgate_v
+
+* The current that the transient operating point reports can be off by a microampere or so, so iq is
+* read at the end of a further 5 ms at no load, and only where VOUT has moved by under 10 uV in its
+* last millisecond (10 nA into 1 uF)
+* A measure keeps about 7 digits, too few for microvolts at 3.3 V, so the waveform is put on a 10 us grid
+* and read by index.
+tran 10u 5m
+linearize v(vout) i(Vsupply) v(xdut.gate)
+let drift_uv = abs(v(vout)[500] - v(vout)[400]) * 1e6
+print drift_uv
+if drift_uv < 10
+  let iq_ua = -i(Vsupply)[500] * 1e6
+  let vgate_v = v(xdut.gate)[500]
+  print iq_ua
+  print vgate_v
+else
+  echo "iq: VOUT still moves in the last millisecond, so no iq is given"
+end
 .endc
 .end

@@ -9,7 +9,7 @@ from deckrun import ROOT, run_deck
 
 # VOUT = gain * (1.2 V + I / 1000 * R_low) - droop * I, so R_low adds 2.75e-3 Ohm of lift per Ohm.
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
-STANDIN = dict(iq="40u", gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
+STANDIN = dict(iq="40u", drift=0, gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
                refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4)
 LIFT = 2.75e-3
 # The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
@@ -179,6 +179,16 @@ def test_dropout(tmp_path, ramp, vdd):
     assert dropout - ron * (vdd - 3) * 10e-6 * 1000 == pytest.approx(ramp, abs=1e-9)
     assert figures["dropout_mv"] == pytest.approx(ramp, abs=2e-3)
     assert figures["vgate_floor_v"] == pytest.approx(0.99 * (3.3 + 2.75 * IREF * 560) + ramp / 1000 - 1.5, abs=1e-5)
+
+
+# The iq bench gives iq only where VOUT moved by under 10 uV in the last millisecond of its hold
+@pytest.mark.parametrize("drift, settled", [(9.9e-3, True), (10.1e-3, False)])
+def test_iq_only_when_settled(tmp_path, drift, settled):
+    code, figures, output = run(tmp_path, "iq", iq="40u", drift=drift)
+    assert code == 0, output
+    assert figures["drift_uv"] == pytest.approx(drift * 1e-3 * 1e6, abs=0.02)
+    assert ("iq_ua" in figures) == settled, output
+    assert ("vgate_v" in figures) == settled, output
 
 
 # A 2.88 V output with 1 Ohm of pass resistance is still regulating at VIN = 3.0 V

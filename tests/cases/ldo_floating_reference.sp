@@ -1,6 +1,6 @@
 * Behavioural ldo: VOUT is gain * VREF less a droop, lifted by a sense copy of 1/1000 of the pass current in R_low
 * refgnd_gain of -1 turns the lift and the reference's ground current into a fall, and droop_ref (Ohm/V)
-* makes the droop follow REFGND.
+* makes the droop follow REFGND. drift (V/s) makes VOUT rise steadily with time.
 * Every parameter is set by the testbench with .param.
 
 .subckt ldo VIN GND VOUT VSNS VREF REFGND IBIAS TRIM0 TRIM1 TRIM2
@@ -12,7 +12,7 @@ Bquiet VIN GND I = {iq}
 * pass element, or VIN less ron * I in dropout
 * The square-root droop is rounded off within about 10 uA of no load, so that its slope is smooth and finite there.
 Vpass VIN pass 0
-Bpass pass VOUT V = V(pass, GND) - min({gain} * (V(VREF, REFGND) + {refgnd_gain} * V(REFGND, GND)) - ({droop} * (1 + {droop_tc} * (temper - 27)) * (1 + {droop_vc} * (V(VIN, GND) - 5)) * I(Vpass) + {droop_ref} * V(REFGND, GND) * I(Vpass) + {droop_sqrt} * (sqrt(sqrt(I(Vpass) * I(Vpass) + 1e-10)) - sqrt(1e-5))), V(pass, GND) - {ron} * I(Vpass))
+Bpass pass VOUT V = V(pass, GND) - min({gain} * (V(VREF, REFGND) + {refgnd_gain} * V(REFGND, GND)) + {drift} * time - ({droop} * (1 + {droop_tc} * (temper - 27)) * (1 + {droop_vc} * (V(VIN, GND) - 5)) * I(Vpass) + {droop_ref} * V(REFGND, GND) * I(Vpass) + {droop_sqrt} * (sqrt(sqrt(I(Vpass) * I(Vpass) + 1e-10)) - sqrt(1e-5))), V(pass, GND) - {ron} * I(Vpass))
 Bgate gate GND V = V(VIN, GND) - {vsg}
 
 * sense copy, clamped, into R_low with its trim
