@@ -19,11 +19,11 @@ The design review of the plan looked for failures in ordinary operation, at limi
    * - The lift is a positive loop of gain P = g_m·dV_SG/I_max, about 2.3 at 20 mA and 1.8 at 10 mA at every corner. Cancelled at the end points, the regulator has right-half-plane poles at 10 and 20 mA and limit-cycles, while every DC bench shows perfect cancellation.
      - High. The regulator oscillates and the DC benches do not show it.
      - The lift is low-pass filtered at 1 to 3 kHz, a factor of four below the main loop's UGF/(P - 1). The sizing code reports P(I) and the filter corner.
-     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both against closed-form calculations. The regulator's loop bench is not built yet.
+     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both against closed-form calculations. The loop bench (page "Regulator schematic", section "Loop stability") runs trim codes 0 and 7 at the five loads of the phase-margin row and prints the lift loop's own gain, whose peak is -9.5 dB at its worst. The load-step ring-down at 1 uF is in the same section.
    * - A Tian probe at VSNS leaves the lift loop closed. With P above 1 it reads 280 deg of margin for a loop that oscillates, and 62 deg for a filtered loop whose true margin is 75 deg.
      - High. Sign-off would pass an unstable regulator.
      - The probe is cut into the net from the gate driver to the pass and sense gates, so it breaks both loops. The phase is unwrapped from DC and the margin is reported in (-180, 180] deg. The VSNS probe is printed beside it.
-     - None yet.
+     - The loop bench (page "Regulator schematic", section "Loop stability"), whose measurement ``tests/test_margin.py`` tests on closed-form loops, among them one with a negative margin and two with right-half-plane poles when broken, which must fail. At 20 mA the VSNS cut agrees with the gate cut within 1.5 deg near the crossover, and at light loads it often gives no margin at all.
    * - The sense device copies the start-up inrush of 0.3 to 0.54 A into R_low. The target rises to 3.66 to 3.89 V and startup_peak fails even with an ideal amplifier.
      - High. A binding row fails at every start-up with 10 uF.
      - The current into R_low is clamped at 1.5 times its 20 mA value, and an output current limit of about 100 mA is taken from the sense path.
@@ -35,7 +35,7 @@ The design review of the plan looked for failures in ordinary operation, at limi
    * - The gate pole was placed from the no-load UGF, which is about 400 times lower than at 20 mA. A 3.6 kHz pole leaves 6 deg of margin at 20 mA and 1 uF.
      - High. The regulator rings or oscillates at full load.
      - Every non-dominant pole is placed at five times the UGF at 20 mA, 1 uF, fast and cold (about 360 kHz), which puts the gate pole above 1.9 MHz.
-     - ``python3 -m wadrel.sizing design`` takes the target at 20 mA, 1 uF, fast and cold (at least 2.10 MHz), and ``tests/test_sizing_design.py`` checks that the largest UGF sets it. The regulator's loop bench is not built yet.
+     - ``python3 -m wadrel.sizing design`` takes the target at 20 mA, 1 uF, fast and cold (at least 2.10 MHz), and ``tests/test_sizing_design.py`` checks that the largest UGF sets it. The loop bench reads 79.7 deg of phase margin at fast_cold, 5.5 V, 20 mA, 1 uF and 5 mOhm, with a crossover of 441 kHz.
    * - ngspice ignores tc1 and tc2 of ``res_xhigh_po`` because the PDK writes its body with a voltage-dependent value, so it reads 14.80 kOhm from -40 to 125 C. A lift made only of ``res_xhigh_po`` would pass sign-off and leave 10 mV in silicon at 125 C.
      - High. Sign-off cannot see a load_reg failure.
      - The lift's temperature behaviour is carried by triode NMOS, which ngspice does simulate, and R_low holds no ``res_xhigh_po``. A second simulation writes the coefficients onto plain resistors, and the gap is stated in the datasheet.
@@ -74,3 +74,25 @@ A second pass over the plan found three further cases, which reach the regulator
      - Medium. The study would understate the temperature error, but it is a listed figure and not a sign-off row.
      - The study replaces every ``res_xhigh_po`` that the netlist holds and fails on a netlist with none. The driver's load is a diode-connected PMOS and the amplifier's an NMOS mirror, so the only ``res_xhigh_po`` in the regulator are those of the divider and the lift filter's resistor. R_low is triode NMOS alone.
      - ``make study-droop`` (page "Droop tracking"), with its unit tests in ``tests/test_study_droop.py``.
+
+Review of the schematic
+-----------------------
+
+A review of the schematic at commit 333bd38 probed the loop at the pass gate over every combination of the phase-margin row. The plan had placed every non-dominant pole five times above the crossover, but it named only the gate pole, and the divider tap was missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 34 16
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - The gate of ``pair_p320`` on the divider tap fb sees its gate-drain capacitance multiplied by the first stage's gain, about 12 pF at 20 mA. Against the divider's Thevenin resistance of about 99 kOhm it makes a pole near 136 kHz, below the 170 to 280 kHz crossover. The phase margin was 23.9 deg at fast_cold, 28.8 deg at tt and 40.9 deg at slow_hot (20 mA, 1 uF, 5 mOhm).
+     - High. The phase-margin row fails at every corner, and a load step rings.
+     - ``mim_5p`` (5.0 pF) from VSNS to fb across the divider's upper section puts a zero just under the pole. The sizing works the tap pole beside the gate pole (page "Sizing of R_low", section "Divider tap pole and feed-forward capacitor").
+     - The loop bench in ``signoff run signoff/ldo.toml`` at every combination of the row at the three corners, at least 75.6 deg on the schematic. The sizing's tap pole (142.5 kHz at tt) is checked in ``tests/test_sizing_design.py``, and the cross-checks at tt are on the page "Regulator schematic".
+   * - ``optran 0 0 0 50u 50m 0`` returns the end of a transient and not a DC solution. At tt and 20 mA it gave 19.889 mA into VIN where Newton's method gave 20.247 mA, so an AC analysis there measures another circuit.
+     - Medium. The loop figures would belong to a state the circuit does not hold.
+     - The loop bench finds its point by Newton's method from nodesets of a settled transient and fails on a transient fallback or a VOUT outside its window. The iq bench reads its current after a further 5 ms and only where VOUT has settled to 10 uV. The other DC benches read ramps and steps in a transient and not the operating point.
+     - ``tests/test_loop.py`` and ``tests/test_ldo_benches.py`` (a stand-in whose VOUT drifts just under and just over the iq bench's limit).

@@ -14,7 +14,8 @@ the hand-written netlist ``xschem/ldo.spice`` by ``python3 -m
 wadrel.schematic``, and ``make`` netlists it with xschem into
 ``build/xschem/ldo.spice`` and checks that the result matches the source
 element by element. Every device is a kit device or an instance of a generated
-primitive (``mirror_p191``, ``pair_p320``, ``divider_11`` and ``mim_10p``), and
+primitive (``mirror_p191``, ``pair_p320``, ``divider_11``, ``mim_10p`` and
+``mim_5p``), and
 neither file holds an ideal element. The regulator has no layout yet.
 
 Ports
@@ -76,7 +77,7 @@ Blocks
    * - Current limit
      - a second 1/40 copy of the sense current against 13 uA from ``pb``. Above about 100 mA the copy wins, and a PMOS pulls the gate toward VIN.
    * - Divider
-     - ``divider_11`` from VSNS, tapped at 4 of 11
+     - ``divider_11`` from VSNS, tapped at 4 of 11, with ``mim_5p`` (Xff) across its upper section from VSNS to the tap
 
 Note that ``python3 -m wadrel.sizing design`` works with 1.91 mm of pass
 width and the divide-down of 40, as drawn. It sizes R_low at 3.24 kOhm at mid
@@ -95,8 +96,9 @@ effect on it.
 Testbenches
 -----------
 
-The benches are plain ngspice decks in ``benches/``, fed from ``{vdd}``. Each
-runs in one thread, as ``signoff`` runs it. Every operating point is found by
+The benches are plain ngspice decks in ``benches/``, fed from ``{vdd}``, and
+the loop bench is a command that writes its own decks. Each ngspice run uses
+one thread, as ``signoff`` runs it. Every operating point of the DC benches is found by
 ``optran``, a 50 ms transient in 50 us steps, and not by Newton's method from
 the start, because at some mismatch samples the gmin and source steps take the
 divider to voltages where the kit resistor's expression overflows and ngspice
@@ -126,9 +128,13 @@ within 2.2 uV at -40, 27 and 125 C (``make study-droop`` on commit 10dd29d).
      - lsb_mv, bit1_weight, bit2_weight
      - 4.2 s
    * - ``iq``
-     - current into VIN at no load, IBIAS and the reference's 1 uA included
-     - iq_ua, vgate_v
+     - current into VIN at no load, IBIAS and the reference's 1 uA included, read after a further 5 ms at no load and given only where VOUT moved by under 10 uV in the last millisecond
+     - iq_ua, vgate_v, drift_uv
      - 1.2 s
+   * - ``loop``
+     - ``python3 -m wadrel.loop``, described in the section "Loop stability"
+     - pm_deg, gm_db, ugf_hz, lift_gain_db and the VSNS cut's figures
+     - about 3 s
    * - ``dropout``
      - VIN ramped down from ``{vdd}`` to 3.0 V in 100 ms at 20 mA
      - dropout_mv, vgate_floor_v
@@ -255,6 +261,74 @@ into the divide-down mirror. Of the 245.5 uA that the regulation bench reads at
 tt, that leaves about 36 uA for the bias, the amplifier's tail and the
 divider.
 
+Loop stability
+--------------
+
+The loop bench, ``python3 -m wadrel.loop``, is a command bench that
+``signoff`` runs once for each corner and each combination of the
+phase-margin row (VIN 4.5 and 5.5 V, loads of 0, 0.1, 1, 10 and 20 mA, 1 and
+10 uF, 5 mOhm and 0.5 Ohm of ESR), 40 runs a corner. It copies the netlist of
+the cells, moves the pass array Xpass (all 191 pass units and the sense unit)
+to a net of its own, ``gate_cut``, and puts a double-injection probe between
+that net and ``gate``, so that the driver, its diode unit and the current
+limit stay on the other side. The lift reaches the amplifier through the sense
+unit, so this cut opens the main loop and the positive lift loop together.
+Two more probes sit at VSNS and at the gate of the lift filter's output PMOS
+XPM2. Each probe is a series voltage source and a shunt current source, and
+the return ratio is formed from the two AC runs by Middlebrook's
+combination, T = (Tv·Ti - 1)/(Tv + Ti + 2).
+
+The operating point is a true DC solution. A first ngspice run settles the
+circuit with the DC benches' transient operating point and writes every node
+voltage. A second run takes those as nodesets and finds the point by Newton's
+method, and it fails if ngspice falls back to a transient or if VOUT lies
+outside 3.234 to 3.366 V. The difference matters. At tt, 20 mA and 1 uF the
+transient's point draws 0.35 to 0.50 mA more or less from VIN than the Newton
+point, and VOUT differs by up to 0.7 mV over the row's combinations. An AC
+analysis on the transient's point would measure another circuit.
+
+The sweep runs from 10 mHz to 100 MHz at 20 points a decade. The phase is
+unwrapped from the lowest frequency, where T must have a positive real part,
+and the margin is given in (-180, 180] degrees at the worst of all 0 dB
+crossings. A run without a crossing, with a phase lead above 90 deg below
+the crossing (a sign of a right-half-plane pole) or with a phase step above
+90 deg between two points fails rather than giving a figure. Far below 0 dB
+the probe's figures carry little, and a feed-through notch near -140 dB turns
+the phase by 150 deg between two points, so each loop gain is cut after the
+last point at or above -80 dB. A gain margin found nowhere before that is
+given as at least the gain at the cut (``gm_lower_bound = 1``). The bench
+runs trim codes 0 and 7, the least and the largest lift, and prints the worse
+margin. The measurement is tested in ``tests/test_margin.py`` on loops whose
+margins are known in closed form and on an ngspice fixture of known loaded
+return ratio, and the cut and the choices of the bench in
+``tests/test_loop.py``.
+
+The first schematic missed the row, at 23.9 deg at fast_cold, 28.8 deg at tt
+and 40.9 deg at slow_hot (20 mA, 1 uF, 5 mOhm, from the review of commit
+333bd38). The gate of ``pair_p320`` on the tap fb sees its gate-drain
+capacitance multiplied by the first stage's gain, about 12 pF, and against the
+divider's 95 to 99 kOhm it made a pole near 136 kHz, below the crossover. The
+page "Sizing of R_low" (section "Divider tap pole and feed-forward capacitor")
+works it by hand. The mend is ``mim_5p``, 5.0 pF of MIM from VSNS to fb across
+the divider's upper section, with its bottom plate, which carries the larger
+capacitance to the substrate, on VSNS. It puts a zero close under the pole and
+leaves the divider nearly flat at the crossover. With ideal capacitors at tt,
+20 mA, 1 uF and 5 mOhm the probe read 82.9 deg with 5 pF, 84.5 deg with 7 pF
+and 83.2 deg with 10 pF, so the margin is not sensitive to the value.
+
+.. begin results loop
+
+.. end results loop
+
+The lift loop on its own, cut at XPM2's gate with the main loop closed, peaks
+at -9.5 dB at its worst (slow_hot, 5.5 V, 1 mA, 10 uF) and never reaches
+0 dB, so the filter keeps the positive loop well inside its limit. The bench
+prints it as ``lift_gain_db`` so that a change of the filter cannot make it
+cross unseen. The cut at VSNS leaves the lift loop closed. It agrees with the
+gate cut within 1.5 deg near the crossover at 20 mA, and at light loads
+it often gives no margin at all, because the closed lift loop leaves a
+right-half-plane pole in what it sees.
+
 Load regulation
 ---------------
 
@@ -317,7 +391,5 @@ Cases of the second review
 Not run yet
 -----------
 
-No loop, start-up, PSRR, load-step or line-step bench exists, so stability is
-not shown. The lift filter's corner is about 3.2 kHz with ``mim_10p``, below
-the 3.67 kHz that the sizing allows, but the loop has not been probed. The
-regulator has no layout, so nothing is extracted, and no planted fault is run.
+No start-up, PSRR, load-step or line-step bench exists. The regulator has no
+layout, so nothing is extracted, and no planted fault is run.

@@ -269,7 +269,7 @@ Lift filter and gate pole
 
 The output capacitor is the dominant pole, so the main loop crosses unity at UGF = A·beta·g_m/(2·pi·C_out). The lift filter must sit a factor of four below UGF/(P - 1) at every load where P exceeds 1. We evaluate this every 0.5 mA up to 20 mA with 10 uF, the largest capacitor and so the lowest UGF. The most demanding point is 20 mA at slow and hot, which allows 3.67 kHz. With 10 pF of MIM that needs 4.33 MOhm or more. A load where P is 1 or less sets no limit.
 
-The gate pole must lie five times above the highest UGF. The UGF grows with g_m, so it is evaluated over the same loads and no load with 1 uF. The highest is 421 kHz at 20 mA at fast and cold, and the gate pole must be at 2.10 MHz or more. A unit test checks that this is taken at the largest UGF and not at no load. Both figures are hand estimates that no simulation of ours has checked yet. A loop probe cut at the pass gate of the schematic (the design review of commit 333bd38) read a crossover of about 280 kHz at fast_cold, 20 mA and 1 uF, against the 421 kHz here, and it showed a pole at the divider tap near 136 kHz at tt, which the next section places.
+The gate pole must lie five times above the highest UGF. The UGF grows with g_m, so it is evaluated over the same loads and no load with 1 uF. The highest is 421 kHz at 20 mA at fast and cold, and the gate pole must be at 2.10 MHz or more. A unit test checks that this is taken at the largest UGF and not at no load. The loop bench checks the UGF (page "Regulator schematic", section "Loop stability"). With the feed-forward capacitor of the next section in place, its probe reads 441 kHz at fast_cold, 5.5 V, 20 mA, 1 uF and 5 mOhm, 5 % above the 421 kHz here. Before that capacitor a probe at the review of commit 333bd38 read about 280 kHz, because the pole at the divider tap took gain away below the crossover. The gate pole is not measured on its own.
 
 Divider tap pole and feed-forward capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

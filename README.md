@@ -9,9 +9,10 @@ This release holds the sizing of equation (3) and the five primitives: the
 ratioed current mirror (the pass array with its sense unit, and a bias mirror),
 the guard ring, the common-centroid pair, the trimmed resistor string with the
 divider, and the MIM array. The regulator exists as a schematic, and
-`signoff run signoff/ldo.toml` judges its DC rows on that schematic at the
-three corners and over mismatch, with the testbenches in `benches/`. It has no
-layout yet. `signoff/pending` lists every part, row and study still open.
+`signoff run signoff/ldo.toml` judges its DC rows and its phase margin on that
+schematic at the three corners, the DC rows also over mismatch, with the
+testbenches in `benches/` and the loop bench `wadrel.loop`. It has no layout
+yet. `signoff/pending` lists every part, row and study still open.
 
 ## On a fresh machine
 
@@ -38,10 +39,11 @@ layout yet. `signoff/pending` lists every part, row and study still open.
 |---|---|
 | `wadrel/sizing` | equation (3) and the full closed-loop form (`python3 -m wadrel.sizing worked-example`), and the regulator's sizing from kit tables (`python3 -m wadrel.sizing design`) |
 | `wadrel/layout` | Magic Tcl writer, the primitive generators and the cell list: `python3 -m wadrel.layout` |
+| `wadrel/loop.py`, `wadrel/margin.py` | the loop bench, a command bench that `signoff` runs: a Newton operating point, double-injection probes at the pass gates, VSNS and the lift filter, and the phase and gain margins from them |
 | `wadrel/tc.py` | the temperature check of `res_xhigh_po`: `python3 -m wadrel.tc` |
 | `xschem/` | the regulator's schematic, drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic` |
 | `wadrel/study` | the droop tracking study outside CI: `make study-droop` |
-| `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the regulator's benches (regulation, trim, iq, dropout and release) |
+| `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the regulator's benches (regulation, trim, iq, dropout, release, and the deck of the loop bench) |
 | `signoff/` | configurations, the copied specification limits (`*.limits.toml`) and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
 | `doc/` | sizing, primitives, the regulator, the droop tracking study, the resistor temperature check and the design review table |
