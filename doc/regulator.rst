@@ -147,7 +147,8 @@ within 2.2 uV at -40, 27 and 125 C (``make study-droop`` on commit 10dd29d).
 The run times are those of ``ngspice -b`` on the decks that ``signoff sim``
 wrote at tt, five at once on this machine. ``signoff run signoff/ldo.toml``
 runs every bench at the three corners and the mismatch rows over 20 samples at
-tt, 4.5 V and 5.5 V, in 1 min 23 s on 8 cores.
+tt, 4.5 V and 5.5 V, and the loop bench's 240 runs, in 4 min 18 s on 8 cores that
+other runs shared (commit 72beba9).
 
 The ``release`` bench and its rows belong to the project's own
 configuration. ``release_peak`` (at most 3.63 V) takes the specification's
@@ -172,12 +173,11 @@ Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/ldo.toml`` on commit
-10dd29d, which judges
-every row on the schematic because the regulator has no layout. It ends in
-SIGNOFF OPEN. Every row that it ran was met on the schematic except the
-stretch row load_bow. The row release_vout_end was added afterwards, and its
-figure comes from the same command run on the commit that added it, with the
-circuit unchanged.
+72beba9, which judges every row on the schematic because the regulator has no
+layout. It ends in SIGNOFF OPEN. Every row that it ran was met on the
+schematic except the stretch row load_bow. The mismatch samples differ from
+those of earlier runs, because the added capacitor changes the draw of random
+numbers.
 
 .. list-table::
    :header-rows: 1
@@ -196,20 +196,20 @@ circuit unchanged.
      - slow_hot, 5.5 V
    * - vout_low_mismatch
      - at least 3.234 V
-     - 3.2851 V
-     - tt, 4.5 V, sample 6
+     - 3.2713 V
+     - tt, 4.5 V, sample 5
    * - vout_high_mismatch
      - at most 3.366 V
-     - 3.3314 V
-     - tt, 5.5 V, sample 18
+     - 3.3358 V
+     - tt, 5.5 V, sample 10
    * - load_reg
      - at most 0.2 %
      - 0.1450 %
      - slow_hot, 4.5 V
    * - load_reg_mismatch
      - at most 0.2 %
-     - 0.0555 %
-     - tt, 5.5 V, sample 10
+     - 0.0556 %
+     - tt, 5.5 V, sample 14
    * - trim_lsb
      - 0.66 to 6.6 mV
      - 0.769 mV (1.50 mV at slow_hot)
@@ -228,15 +228,23 @@ circuit unchanged.
      - slow_hot
    * - iq
      - at most 100 uA
-     - 34.4 uA
+     - 34.8 uA
      - fast_cold, 5.5 V
+   * - phase_margin
+     - at least 45 deg
+     - 75.6 deg
+     - fast_cold, 5.5 V, 1 mA, 1 uF, 5 mOhm
+   * - gain_margin (stretch)
+     - at least 10 dB
+     - 21.2 dB
+     - fast_cold, 5.5 V, 20 mA, 1 uF, 0.5 Ohm
    * - release_peak
      - at most 3.63 V
-     - 3.375 V
-     - fast_cold
+     - 3.358 V
+     - slow_hot
    * - release_vout_end
      - at least 3.234 V
-     - 3.3447 V
+     - 3.3118 V
      - fast_cold
    * - load_bow (stretch)
      - at most 0.2 %
@@ -246,7 +254,7 @@ circuit unchanged.
 ``signoff run`` takes the mismatch samples at tt only. We also ran the
 mismatch rows at the other two corners with ``signoff sim signoff/ldo.toml
 regulation --corner slow_hot --schematic`` (and ``--corner fast_cold``). The
-worst, on the same commit, were load_reg_mismatch of 0.183 % and vout_high_mismatch of 3.3391 V at
+worst, on commit 10dd29d before the feed-forward capacitor, were load_reg_mismatch of 0.183 % and vout_high_mismatch of 3.3391 V at
 slow_hot, and vout_low_mismatch of 3.2844 V at fast_cold, all met.
 
 In the release bench of the same run, with the output shorted, the current limit holds the pass current at 101 mA
@@ -317,6 +325,42 @@ leaves the divider nearly flat at the crossover. With ideal capacitors at tt,
 and 83.2 deg with 10 pF, so the margin is not sensitive to the value.
 
 .. begin results loop
+
+The loop bench's figures below come from ``signoff run signoff/ldo.toml`` on
+commit 72beba9, on the schematic. Each is the worst over the 40 combinations
+of its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least phase margin
+     - At
+     - Least gain margin
+     - At
+     - Highest lift-loop gain
+   * - tt
+     - 79.5 deg at 1.49 kHz
+     - 5.5 V, 0.1 mA, 10 uF, 5 mOhm
+     - 22.4 dB
+     - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
+     - -10.5 dB (1 mA, 10 uF)
+   * - slow_hot
+     - 78.0 deg at 5.04 kHz
+     - 5.5 V, 1 mA, 10 uF, 5 mOhm
+     - 23.0 dB
+     - 5.5 V, 20 mA, 1 uF, 5 mOhm
+     - -9.5 dB (1 mA, 10 uF)
+   * - fast_cold
+     - 75.6 deg at 134 kHz
+     - 5.5 V, 1 mA, 1 uF, 5 mOhm
+     - 21.2 dB
+     - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
+     - -10.6 dB (1 mA, 10 uF)
+
+At 20 mA, 1 uF and 5 mOhm the margin is 79.7 deg at fast_cold (5.5 V,
+crossover 441 kHz), 82.5 deg at tt (5.5 V, 392 kHz) and 87.4 deg at slow_hot
+(4.5 V, 274 kHz).
 
 .. end results loop
 
