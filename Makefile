@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGS := ring_n_vin:VIN ring_p_gnd:GND
 
-.PHONY: all layout schematic signoff rings areas study-droop test deps clean
+.PHONY: all layout schematic signoff rings areas study-droop study-loop test deps clean
 
 all: layout schematic
 
@@ -38,6 +38,11 @@ areas:
 # doc/droop_tracking.csv and the generated tables of doc/droop_tracking.rst.
 study-droop: schematic
 	$(PYTHON) -m wadrel.study.droop
+
+# Loop cross-checks at tt, 20 mA, 1 uF and 5 mOhm on the schematic netlist, with Xff and without it,
+# outside CI and make test. It refreshes the generated tables of doc/regulator.rst.
+study-loop: schematic
+	$(PYTHON) -m wadrel.study.loopcheck
 
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest

@@ -297,6 +297,54 @@ device's V_SG, which bends with load, while the lift is linear in the load, so
 the sweep dips between its end points. At slow_hot the raw droop is largest
 and the dip reaches 7.4 mV against 6.6 mV.
 
+Loop cross-checks
+-----------------
+
+The loop bench (``python3 -m wadrel.loop``) reads the phase margin from a
+probe cut at the pass array's gates. Three checks at one point compare it with
+other readings of the same loop. The point is tt with VIN at 5.0 V, 20 mA,
+1 uF with 5 mOhm of ESR, and trim code 3, the code that the regulation bench
+picks at tt. ``make study-loop`` (``python3 -m wadrel.study.loopcheck``) runs
+them on the schematic as drawn and on a copy without Xff, which is the circuit
+as it was before the feed-forward capacitor. It uses the loop bench's deck, cut
+and Newton operating point, runs outside CI and ``make test``, and writes the
+tables of this section.
+
+The load step goes from 19 to 20 mA in 10 ns, 10 us into a transient that
+starts from the Newton operating point at 19 mA (reltol 1e-5, steps of 2 ns).
+Each turn of VOUT after the first is measured as a height over the mean of the
+turns either side of it, which removes the slow recovery that follows the step.
+The ratio of a height to the one a period later comes from a least-squares fit
+through the heights, and the ring frequency from the crossings of the ring with
+its baseline. A second-order loop with the same decrement d has::
+
+    d    = ln(h_k / h_k+2)
+    zeta = d / sqrt(4·pi² + d²)
+    PM   = atan(2·zeta / sqrt(sqrt(1 + 4·zeta⁴) - 2·zeta²))
+    f_c  = f_ring · sqrt(sqrt(1 + 4·zeta⁴) - 2·zeta²) / sqrt(1 - zeta²)
+
+A waveform counts as ringing only when three heights in a row stand above
+1 uV and above 5 % of the first. A ratio over a period below 0.05 therefore
+reads as no ring. That is a damping ratio above 0.43, or a phase margin above
+about 46 deg in a second-order loop, so the ring-down cannot check a margin
+higher than that.
+
+.. begin generated loopcheck_gain
+
+.. end generated loopcheck_gain
+
+.. begin generated loopcheck_margins
+
+.. end generated loopcheck_margins
+
+.. begin generated loopcheck_ring
+
+.. end generated loopcheck_ring
+
+.. begin generated loopcheck_tap
+
+.. end generated loopcheck_tap
+
 Cases of the second review
 --------------------------
 

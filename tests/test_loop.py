@@ -76,6 +76,16 @@ def test_floor_with_nothing_above_it_fails():
         loop.above_floor([1, 10], gains(-81, -90))
 
 
+def test_extra_vectors_follow_each_voltage_run_only():
+    plain = loop.probe_control({"vout": 3.3}).splitlines()
+    assert not [line for line in plain if "_extra.dat" in line]
+    lines = loop.probe_control({"vout": 3.3}, ("v(xdut.fb)", "v(vout)")).splitlines()
+    extra = [index for index, line in enumerate(lines) if "_extra.dat" in line]
+    assert [lines[index] for index in extra] == [f"wrdata {name}_extra.dat v(xdut.fb) v(vout)" for name in loop.CUTS]
+    assert all(lines[index - 1].startswith(f"wrdata {name}_v.dat") for index, name in zip(extra, loop.CUTS))
+    assert [line for line in lines if "_extra.dat" not in line] == plain
+
+
 SETTLED = """No. of Data Rows : 1
 vout = 3.312751e+00
 xdut.gate = 3.645126e+00

@@ -132,16 +132,21 @@ def node_voltages(output):
     return found
 
 
-def probe_control(nodes):
-    """Nodesets from the settled point, a Newton operating point, and two AC runs for each cut."""
+def probe_control(nodes, extra=()):
+    """Nodesets from the settled point, a Newton operating point, and two AC runs for each cut.
+
+    Vectors named in EXTRA are also written from each cut's voltage run, to NAME_extra.dat.
+    """
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items())]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "let newton_vout_v = v(vout)", "let newton_ivin_a = -i(vsupply)",
               "print newton_vout_v newton_ivin_a"]
     for name, cut in CUTS.items():
         ret, forward, current = probe_vectors(cut)
         vectors = f"{ret} {forward} {current}"
-        lines += [f"alter {source(cut, 'v')} = 1", SWEEP, f"wrdata {name}_v.dat {vectors}",
-                  f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", SWEEP,
+        lines += [f"alter {source(cut, 'v')} = 1", SWEEP, f"wrdata {name}_v.dat {vectors}"]
+        if extra:
+            lines.append(f"wrdata {name}_extra.dat {' '.join(extra)}")
+        lines += [f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", SWEEP,
                   f"wrdata {name}_i.dat {vectors}", f"alter {source(cut, 'i')} = 0"]
     return "\n".join(lines) + "\n.endc\n.end\n"
 
@@ -204,7 +209,7 @@ class CodeResult:
     shift_ivin_a: float
 
 
-def measure(folder, header, netlist, code, deck=DECK):
+def measure(folder, header, netlist, code, deck=DECK, extra=()):
     """Settle, find the Newton point, probe; returns a CodeResult for one trim code."""
     folder = Path(folder) / f"code{code}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -215,7 +220,7 @@ def measure(folder, header, netlist, code, deck=DECK):
     nodes = node_voltages(output)
     settled_ivin = -figure(output, "vsupply#branch", f"code {code} settle")
 
-    (folder / "probe.sp").write_text(bench + probe_control(nodes))
+    (folder / "probe.sp").write_text(bench + probe_control(nodes, extra))
     output = checked(*ngspice.run(folder, "probe.sp", TIMEOUT, "probe.log"), f"code {code} probe")
     newton_checked(output, f"code {code} probe")
     vout = figure(output, "newton_vout_v", f"code {code}")

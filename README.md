@@ -40,7 +40,7 @@ layout yet. `signoff/pending` lists every part, row and study still open.
 | `wadrel/layout` | Magic Tcl writer, the primitive generators and the cell list: `python3 -m wadrel.layout` |
 | `wadrel/tc.py` | the temperature check of `res_xhigh_po`: `python3 -m wadrel.tc` |
 | `xschem/` | the regulator's schematic, drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic` |
-| `wadrel/study` | the droop tracking study outside CI: `make study-droop` |
+| `wadrel/study` | the studies outside CI: droop tracking (`make study-droop`) and the loop cross-checks (`make study-loop`) |
 | `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the regulator's benches (regulation, trim, iq, dropout and release) |
 | `signoff/` | configurations, the copied specification limits (`*.limits.toml`) and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
