@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGS := ring_n_vin:VIN ring_p_gnd:GND
 
-.PHONY: all layout schematic signoff rings areas study-droop study-loop test deps clean
+.PHONY: all layout schematic signoff rings areas study-droop study-loop study-crossings test deps clean
 
 all: layout schematic
 
@@ -43,6 +43,12 @@ study-droop: schematic
 # outside CI and make test. It refreshes the generated tables of doc/regulator.rst.
 study-loop: schematic
 	$(PYTHON) -m wadrel.study.loopcheck
+
+# Crossing study, outside CI and make test: the shortest benches of the regulator's schematic and of the
+# extracted primitives at the corners that the specification's ranges allow. It refreshes
+# doc/crossings.csv and the generated tables of doc/crossings.rst.
+study-crossings: schematic
+	$(PYTHON) -m wadrel.study.crossings
 
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest

@@ -42,11 +42,11 @@ yet. `signoff/pending` lists every part, row and study still open.
 | `wadrel/loop.py`, `wadrel/margin.py` | the loop bench, a command bench that `signoff` runs: a Newton operating point, double-injection probes at the pass gates, VSNS and the lift filter, and the phase and gain margins from them |
 | `wadrel/tc.py` | the temperature check of `res_xhigh_po`: `python3 -m wadrel.tc` |
 | `xschem/` | the regulator's schematic, drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic` |
-| `wadrel/study` | the studies outside CI: droop tracking (`make study-droop`) and the loop cross-checks (`make study-loop`) |
+| `wadrel/study` | the studies outside CI: droop tracking (`make study-droop`), the loop cross-checks (`make study-loop`) and the crossings (`make study-crossings`) |
 | `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the regulator's benches (regulation, trim, iq, dropout, release, and the deck of the loop bench) |
 | `signoff/` | configurations, the copied specification limits (`*.limits.toml`) and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
-| `doc/` | sizing, primitives, the regulator, the droop tracking study, the resistor temperature check and the design review table |
+| `doc/` | sizing, primitives, the regulator, the droop tracking and crossing studies, the resistor temperature check and the design review table |
 
 `make` writes everything it builds under `build/`, which is not committed.
 
