@@ -13,7 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from wadrel.study import droop
+from wadrel.study import RevisionError, droop
+from wadrel.study import revision as shared_revision
 from wadrel.study.droop import StudyError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -499,17 +500,10 @@ def tail(text, count=5):
 # The study
 
 def revision(root=ROOT, own=()):
-    """The short commit, and whether tracked files other than the study's own outputs differ from it."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                                check=True, timeout=60).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                                 capture_output=True, text=True, check=True, timeout=60).stdout.splitlines()
-    except (OSError, subprocess.SubprocessError) as error:
-        raise StudyError(f"git cannot name the commit: {error}") from None
-    if [line for line in changed if line[3:].strip() not in own]:
-        return f"{commit} with local changes"
-    return commit
+        return shared_revision(root, own)
+    except RevisionError as error:
+        raise StudyError(str(error)) from None
 
 
 def validate(path, root=ROOT):

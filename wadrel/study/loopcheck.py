@@ -15,7 +15,8 @@ from wadrel import loop, margin, ngspice
 from wadrel.layout import rstring
 from wadrel.layout.cells import CELLS
 from wadrel.sizing import characterise, design
-from wadrel.study import droop
+from wadrel.study import RevisionError, droop
+from wadrel.study import revision as shared_revision
 from wadrel.study.droop import StudyError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -399,16 +400,9 @@ def hand():
 def revision():
     """The short commit, and whether tracked files other than the page differ from it."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True, timeout=60).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True, timeout=60).stdout.splitlines()
-    except (OSError, subprocess.SubprocessError) as error:
-        raise StudyError(f"git cannot name the commit: {error}") from None
-    page = str(DOC.relative_to(ROOT))
-    if [line for line in changed if line[3:].strip() != page]:
-        return f"{commit} with local changes"
-    return commit
+        return shared_revision(ROOT, (str(DOC.relative_to(ROOT)),))
+    except RevisionError as error:
+        raise StudyError(str(error)) from None
 
 
 @dataclass
