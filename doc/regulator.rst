@@ -410,6 +410,23 @@ triode NMOS of R_low, as the sizing predicted. The page "Droop tracking" gives
 the ratios from the whole loop at tt. The droop rises 1.67 times from 27 C to
 125 C and the lift 1.41 times (``make study-droop`` on commit 10dd29d).
 
+The slow-NMOS, fast-PMOS skew at 125 C is the project's own corner sf_hot in
+``signoff/ldo.toml`` (with resistors and capacitors high), because none of the
+specification's three corners reaches it and load regulation misses there.
+``signoff run signoff/ldo.toml`` on commit 6b1d80d reads 0.2217 % at 4.5 V,
+0.1962 % at 5.0 V and 0.1767 % at 5.5 V, and 14 of 40 mismatch samples over
+0.2 % (worst 0.2393 %). The rows load_reg_sf_hot and load_reg_sf_hot_mismatch
+hold it in CI, and the locked row load_reg is missed there too, so all three
+stand on ``signoff/pending``. With the lift turned off (the clamp's gate tied to
+VIN), the raw droop at sf is 0.448 % at 27 C and 0.824 % at 125 C, a ratio of
+1.84, against 1.67 at tt, while the lift rises about 1.41 times. Most of the
+droop is the travel of the amplifier's output ea, the V_GS of the driver XD
+from about 40 nA at no load, deep in weak inversion, to 105 uA at 20 mA,
+divided by the first stage's gain and by beta. That travel and its rise with
+temperature set the term that the trim at 27 C cannot follow. The figures of
+this paragraph come from ``signoff sim`` runs on the schematic with the added
+corners.
+
 The bow is the stretch row that is missed. The droop follows the pass
 device's V_SG, which bends with load, while the lift is linear in the load, so
 the sweep dips between its end points. At slow_hot the raw droop is largest
