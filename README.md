@@ -69,3 +69,10 @@ reports stretch rows only as notes and refuses a pending row with nothing
 failing under it. The one missed today, `load_bow`, is printed in every run of
 `signoff run signoff/ldo.toml` with its figure, and the page "Regulator schematic"
 (section "Load regulation") gives its cause.
+
+`signoff/ldo.toml` adds a corner of the project's own, `sf_hot` (the sf skew
+at 125 C and 4.5 V with resistors and capacitors high), where load regulation
+is missed on the schematic today. Every row of the specification runs there
+too, and the rows `load_reg_sf_hot` and `load_reg_sf_hot_mismatch` hold the
+case, so their misses stand on `signoff/pending` with their figures until the
+lift's temperature term is mended.
