@@ -152,7 +152,7 @@ def probe_control(nodes, extra=()):
 
 
 def checked(output, code, run):
-    """Fail on a failed run, an ngspice error or any fallback from Newton's method."""
+    """Fail on a non-zero exit or an ngspice error; newton_checked looks for the transient fallback."""
     if code != 0:
         raise LoopError(f"{run}: ngspice exited with {code}")
     bad = VOIDING.search(output)
