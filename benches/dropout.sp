@@ -22,9 +22,20 @@ Iload vout 0 20m
 Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 
 .control
-* operating point by a transient, for the reason given in the page "Regulator schematic" (Testbenches)
-optran 0 0 0 50u 50m 0
-tran 50u 101m 1m 100u
+* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
+* where a false point is found again in 10 us steps, and then no figure is printed
+set sane = 0
+foreach step 50u 10u
+  if $sane eq 0
+    optran 0 0 0 $step 50m 0
+    tran 50u 101m 1m 100u
+    let ivin0 = -i(Vsupply)[0]
+    let vout0 = v(vout)[0]
+    if ivin0 > 20m & ivin0 < 21m & vout0 > 0 & vout0 < v(vin)[0]
+      set sane = 1
+    end
+  end
+end
 
 * the point where VOUT first falls 1 % below its value at the corner's VIN, read after VIN has
 * been held there for 1 ms
@@ -35,7 +46,11 @@ meas tran headroom_drop find headroom when v(vout)=vout_fallen fall=1
 meas tran gate_drop find v(xdut.gate) when v(vout)=vout_fallen fall=1
 let dropout_mv = headroom_drop * 1000
 let vgate_floor_v = gate_drop
-print dropout_mv
-print vgate_floor_v
+if $sane eq 1
+  print dropout_mv
+  print vgate_floor_v
+else
+  echo "dropout: the transient started from a false operating point, so no figure is given"
+end
 .endc
 .end

@@ -19,25 +19,40 @@ Iload vout 0 0
 Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 
 .control
-* operating point by a transient, for the reason given in the page "Regulator schematic" (Testbenches)
-optran 0 0 0 50u 50m 0
+* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
+* where a false point is found again in 10 us steps, and then no figure is printed
 
 * The current that the transient operating point reports can be off by a microampere or so, so iq is
 * read at the end of a further 5 ms at no load, and only where VOUT has moved by under 10 uV in its
 * last millisecond (10 nA into 1 uF)
 * A measure keeps about 7 digits, too few for microvolts at 3.3 V, so the waveform is put on a 10 us grid
 * and read by index.
-tran 10u 5m
+set sane = 0
+foreach step 50u 10u
+  if $sane eq 0
+    optran 0 0 0 $step 50m 0
+    tran 10u 5m
+    let ivin0 = -i(Vsupply)[0]
+    let vout0 = v(vout)[0]
+    if ivin0 > 0 & ivin0 < 1m & vout0 > 0 & vout0 < v(vin)[0]
+      set sane = 1
+    end
+  end
+end
 linearize v(vout) i(Vsupply) v(xdut.gate)
 let drift_uv = abs(v(vout)[500] - v(vout)[400]) * 1e6
 print drift_uv
-if drift_uv < 10
-  let iq_ua = -i(Vsupply)[500] * 1e6
-  let vgate_v = v(xdut.gate)[500]
-  print iq_ua
-  print vgate_v
+if $sane eq 0
+  echo "iq: the transient started from a false operating point, so no iq is given"
 else
-  echo "iq: VOUT still moves in the last millisecond, so no iq is given"
+  if drift_uv < 10
+    let iq_ua = -i(Vsupply)[500] * 1e6
+    let vgate_v = v(xdut.gate)[500]
+    print iq_ua
+    print vgate_v
+  else
+    echo "iq: VOUT still moves in the last millisecond, so no iq is given"
+  end
 end
 .endc
 .end

@@ -25,8 +25,10 @@ Btemp temperature 0 V = temper
 Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 
 .control
-* operating point by a transient, for the reason given in the page "Regulator schematic" (Testbenches)
+* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
+* where a false point is found again in 10 us steps, and then no figure is printed
 optran 0 0 0 50u 50m 0
+set false_points = 0
 * corner temperature and supply, restored after the search
 op
 let reading = v(temperature)
@@ -45,7 +47,22 @@ foreach bit2 0 1
     alter Etrim1 gain=$bit1
     foreach bit0 0 1
       alter Etrim0 gain=$bit0
-      tran 20u 22.3m 2m 50u
+      set sane = 0
+      foreach step 50u 10u
+        if $sane eq 0
+          optran 0 0 0 $step 50m 0
+          tran 20u 22.3m 2m 50u
+          let ivin0 = -i(Vsupply)[0]
+          let vout0 = v(vout)[0]
+          if ivin0 > 0 & ivin0 < 1m & vout0 > 0 & vout0 < v(vin)[0]
+            set sane = 1
+          end
+        end
+      end
+      if $sane eq 0
+        let false_points = $false_points + 1
+        set false_points = "$&false_points"
+      end
       let last = length(v(vout)) - 1
       let droop = abs(v(vout)[last] - v(vout)[0])
       set rounded = "$&droop"
@@ -65,12 +82,30 @@ alter Etrim1 gain=$best1
 alter Etrim0 gain=$best0
 option temp=$corner_temp
 alter Vsupply dc=$corner_supply
-alter Iref dc=0
-tran 20u 22.3m 2m 50u
-set without = $curplot
-alter Iref dc=$&iref_max
-tran 20u 22.3m 2m 50u
-set with = $curplot
+foreach reference 0 $&iref_max
+  alter Iref dc=$reference
+  set sane = 0
+  foreach step 50u 10u
+    if $sane eq 0
+      optran 0 0 0 $step 50m 0
+      tran 20u 22.3m 2m 50u
+      let ivin0 = -i(Vsupply)[0]
+      let vout0 = v(vout)[0]
+      if ivin0 > 0 & ivin0 < 1m & vout0 > 0 & vout0 < v(vin)[0]
+        set sane = 1
+      end
+    end
+  end
+  if $sane eq 0
+    let false_points = $false_points + 1
+    set false_points = "$&false_points"
+  end
+  if $reference eq 0
+    set without = $curplot
+  else
+    set with = $curplot
+  end
+end
 
 * each figure is the worse of the two sweeps; min(a, b) is (a + b - |a - b|) / 2
 let last = length({$without}.v(vout)) - 1
@@ -90,12 +125,16 @@ let trim_code = 4 * $best2 + 2 * $best1 + $best0
 * the regulator's own ground current, without the reference's
 let ignd_fl_ua = (-{$without}.i(Vsupply)[last] - 20m) * 1e6
 let temp_c = {$without}.v(temperature)[0]
-print vout_min_v
-print vout_max_v
-print load_reg_pct
-print bow_pct
-print trim_code
-print ignd_fl_ua
-print temp_c
+if $false_points eq 0
+  print vout_min_v
+  print vout_max_v
+  print load_reg_pct
+  print bow_pct
+  print trim_code
+  print ignd_fl_ua
+  print temp_c
+else
+  echo "regulation: $false_points transients started from a false operating point, so no figure is given"
+end
 .endc
 .end

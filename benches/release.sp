@@ -23,9 +23,20 @@ Vhold hold 0 pwl(0 1 1m 1 1.001m 0)
 Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 
 .control
-* operating point by a transient, for the reason given in the page "Regulator schematic" (Testbenches)
-optran 0 0 0 50u 50m 0
-tran 0.5u 4m 0 1u
+* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
+* where a false point is found again in 10 us steps, and then no figure is printed
+set sane = 0
+foreach step 50u 10u
+  if $sane eq 0
+    optran 0 0 0 $step 50m 0
+    tran 0.5u 4m 0 1u
+    let ivin0 = -i(Vsupply)[0]
+    let vout0 = v(vout)[0]
+    if ivin0 > 0 & vout0 > -1m & vout0 < v(vin)[0]
+      set sane = 1
+    end
+  end
+end
 
 * held, then released
 meas tran held_a find i(Vshort) at=0.99m
@@ -36,15 +47,34 @@ let short_ma = held_a * 1000
 let refgnd_short_mv = held_refgnd_v * 1000
 let release_peak_v = highest
 let vout_end_v = final
-print release_peak_v
-print vout_end_v
-print short_ma
-print refgnd_short_mv
+if $sane eq 1
+  print release_peak_v
+  print vout_end_v
+  print short_ma
+  print refgnd_short_mv
+else
+  echo "release: the transient started from a false operating point, so no figure of it is given"
+end
 
 * REFGND with the output shorted and no IBIAS, when only the path gated from VIN holds it
 alter Ibias dc=0
-op
+set held = 0
+foreach step 50u 10u
+  if $held eq 0
+    optran 0 0 0 $step 50m 0
+    op
+    let ivin0 = -i(Vsupply)
+    let vout0 = v(vout)
+    if ivin0 > 0 & vout0 > -1m & vout0 < v(vin)
+      set held = 1
+    end
+  end
+end
 let refgnd_unbiased_mv = v(refgnd) * 1000
-print refgnd_unbiased_mv
+if $held eq 1
+  print refgnd_unbiased_mv
+else
+  echo "release: the operating point without IBIAS is false, so no REFGND is given"
+end
 .endc
 .end

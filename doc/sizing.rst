@@ -75,11 +75,11 @@ Our divider sets beta = 1.2/3.3 = 0.364, far from the letter's beta of one. The 
 Design
 ------
 
-The command ``python3 -m wadrel.sizing design`` sizes the regulator from three tables of kit figures and prints each figure as ``name = value``. The tables are committed beside the code, so the command and its unit tests need no simulator. They are made by::
+The command ``python3 -m wadrel.sizing design`` sizes the regulator from five tables of kit figures and prints each figure as ``name = value``. The tables are committed beside the code, so the command and its unit tests need no simulator. They are made by::
 
     PDK_ROOT=/opt/pdk python3 -m wadrel.sizing characterise
 
-which rewrites ``wadrel/sizing/pass_unit.csv``, ``wadrel/sizing/rlow_parts.csv`` and ``wadrel/sizing/amp_stage.csv`` and says so in their first lines. It runs fourteen single-thread ngspice runs, two at a time, on the models of ``libs.tech/combined/sky130.lib.spice`` (sections ``tt``, ``ss`` and ``ff``, their ``_mm`` mismatch sections, and ``hh`` and ``ll`` for the resistor corners). On this machine it took 39 s of wall time and 74 s of processor time, and the pass and parts tables came out unchanged when the first stage was added.
+which rewrites ``wadrel/sizing/pass_unit.csv``, ``wadrel/sizing/rlow_parts.csv``, ``wadrel/sizing/amp_stage.csv``, ``wadrel/sizing/gate_node.csv`` and ``wadrel/sizing/rlow_string.csv`` and says so in their first lines. It runs 29 single-thread ngspice runs, two at a time, on the models of ``libs.tech/combined/sky130.lib.spice`` (sections ``tt``, ``ss``, ``ff`` and ``sf``, the ``_mm`` mismatch sections of the first three, and ``hh`` and ``ll`` for the resistor corners). On this machine it took 77 s of wall time and 150 s of processor time. The rows that the pass, parts and stage tables held before came out unchanged when the gate node, the R_low string and the cases of the section "Standing current of the driver" were added.
 
 Kit tables
 ~~~~~~~~~~
@@ -126,14 +126,18 @@ The pass table holds one pass unit, ``pfet_g5v0d10v5`` with W = 5 um, L = 0.5 um
      - 3.3
      - the pass width
 
-The parts table holds the two materials of R_low at 27 C and at the temperatures the lift must track. A triode ``nfet_g5v0d10v5`` of W = 5 um and L = 1 um has its gate at 3.3 V (VOUT) and 10 mV across it. A ``res_xhigh_po_0p35`` unit of the trimmed string (l = 0.51 um) is read at the tt, hh and ll resistor corners.
+The parts table holds the two materials of R_low at 27 C and at the temperatures the lift must track. A triode ``nfet_g5v0d10v5`` of W = 5 um and L = 1 um has its gate at 3.3 V (VOUT) and 10 mV across it. It is read at 27 C for tt, ss, ff and sf, at 125 C for tt, ss and sf and at -40 C for tt and ff. A ``res_xhigh_po_0p35`` unit of the trimmed string (l = 0.51 um) is read at the tt, hh and ll resistor corners.
 
-The stage table holds the error amplifier's first stage as drawn in the schematic, at the ``tt``, ``slow_hot`` and ``fast_cold`` cases. The GA half of ``pair_p320`` (``pfet_g5v0d10v5``, W = 10 um, L = 1 um, 32 fingers) has its gate at VREF = 1.2 V, its body at VIN and 10 uA fed into its source, which is half the tail current. One side of the NMOS mirror load (``nfet_g5v0d10v5``, W = 2 um, L = 2 um, m = 4) carries the same current. The amplifier output ea is stepped from 0.30 to 2.20 V in 20 mV steps on both drains. At each step an AC run at 100 kHz gives g_m, the g_ds of the half and of the load, and Cgg, Cgd and Cgs of the half from its terminal currents. Each of three copies of the half is driven on one terminal (gate, drain or source), and the source is held at AC ground by a large capacitor. The same ea drives the gate of the driver (``nfet_g5v0d10v5``, W = 2 um, L = 1 um, m = 2), which sinks from one diode-connected pass unit, and the table keeps the driver's current.
+The stage table holds the error amplifier's first stage as drawn in the schematic, at the nine cases of the section "Standing current of the driver" (``tt``, ``slow_hot`` and ``fast_cold`` among them). The GA half of ``pair_p320`` (``pfet_g5v0d10v5``, W = 10 um, L = 1 um, 32 fingers) has its gate at VREF = 1.2 V, its body at VIN and 10 uA fed into its source, which is half the tail current. One side of the NMOS mirror load (``nfet_g5v0d10v5``, W = 2 um, L = 2 um, m = 4) carries the same current. The amplifier output ea is stepped from 0.30 to 2.20 V in 20 mV steps on both drains. At each step an AC run at 100 kHz gives g_m, the g_ds of the half and of the load, and Cgg, Cgd and Cgs of the half from its terminal currents. Each of three copies of the half is driven on one terminal (gate, drain or source), and the source is held at AC ground by a large capacitor. The same ea drives the gate of the driver (``nfet_g5v0d10v5``, W = 2 um, L = 1 um, m = 2), which sinks from one diode-connected pass unit, and the table keeps the driver's current.
+
+The gate node table holds the three devices on the pass array's gate at the same nine cases, each at VIN of 4.5, 5.0 and 5.5 V. One pass unit has its drain at VOUT, the diode unit XDIO is diode-connected, and XRB (``pfet_g5v0d10v5``, W = 0.42 um, L = 6 um) has its gate at GND and its drain on the node. The node is swept in 1 mV steps, and at 20 currents a decade of the pass unit, from 10 nA to 1 mA, the table keeps the node's V_SG, the diode unit's current and g_m, and XRB's current and conductance (both slopes of the swept currents).
+
+The string table holds R_low as drawn at 27 C for tt, ss, ff and sf. Each element is fed 2.6 uA, which is 20 mA over C, and the base and the segments have their gates at VOUT. The base XR0 (``nfet_g5v0d10v5``, L = 0.85 um) is read at widths from 0.6 to 12 um in steps of 0.1 um. The three trimmed segments with their switches are read at each of the 8 codes, a closed switch having its gate at 5.0 V.
 
 Printed figures
 ~~~~~~~~~~~~~~~
 
-With the defaults and the committed tables, ``python3 -m wadrel.sizing design`` prints::
+With the defaults and the committed tables, ``python3 -m wadrel.sizing design`` prints the lines below. The lines of the section "Standing current of the driver" follow them, and that section gives them in its tables::
 
     divider_ratio = 0.363636
     divider_units = 11
@@ -253,7 +257,7 @@ A is taken here as the gain of the amplifier and driver from the error input to 
 
     D = dV_SG/(A·beta)
 
-which is 23.4 mV at tt. This is the end-point form of the slope 1/(A·beta·g_m) of the architecture, with the secant dV_SG/I_max in place of 1/g_m. The amplifier's gain falls by a factor of 1.25 from 27 C to 125 C, so A·beta is 22.4 at slow and hot and the droop there is 36.3 mV. That factor is the architecture's estimate for a simple PMOS-pair stage at fixed bias. The same A·beta of 28 is used at fast and cold, because no gain figure for -40 C exists yet.
+which is 23.4 mV at tt. This is the end-point form of the slope 1/(A·beta·g_m) of the architecture, with the secant dV_SG/I_max in place of 1/g_m. The amplifier's gain falls by a factor of 1.25 from 27 C to 125 C, so A·beta is 22.4 at slow and hot and the droop there is 36.3 mV. That factor is the architecture's estimate for a simple PMOS-pair stage at fixed bias. The same A·beta of 28 is used at fast and cold. The section "Standing current of the driver" works the droop from the first stage's own gain and the driver's travel instead, which comes much nearer the schematic.
 
 Lift gain
 ~~~~~~~~~
@@ -379,3 +383,353 @@ Several inputs are estimates until the blocks exist. The gate floor is the archi
 The first stage is taken at its nominal 10 uA a side with fb at 1.2 V. Its tail is held at AC ground, although in the circuit it follows fb by about half, so C_gs counts in full. The driver current is the load over the 191 pass units, which ignores that the diode unit has less drop across it than the pass units. A1 peaks at a middle load, so the tap pole there lies slightly below its value at 20 mA, where the UGF is highest.
 
 The unit tests in ``tests/test_sizing_design.py`` run the design on a made-up table of exponential devices, whose expected figures the test computes in closed form, and check every kind of figure, the limits of the filter and the share, and that a missing or garbled row, column, table or option fails with a message that names it. The made-up first stage has a driver current exponential in ea and a load g_ds linear in ea, so the tap figures at 20 mA also follow in closed form. Further tests check R_th and the pole and zero against hand values, a Cff 0.1 % above and below the least value (the ratio at high frequency must then lie just above and just below 4/11), and that the tap pole is taken at the largest C_in with the corners given in both orders.
+
+Standing current of the driver
+------------------------------
+
+Commit c3c32da adds XRB, a ``pfet_g5v0d10v5`` of W = 0.42 um and L = 6 um, from VIN to the gate node of the pass array, with its gate at GND. It also widens R_low's base XR0 from W = 1.4 um to 3.4 um at L = 0.85 um and keeps the trimmed segments as they were. The change mends load regulation at the sf skew, 125 C and 4.5 V, which missed its 0.2 % with the trim code chosen at 27 C and 5.0 V. This section sizes the change from the kit tables, so that we can see why it works and what it leaves open.
+
+Where the droop comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pass array mirrors the diode unit XDIO, and the driver XD sinks the diode unit's current. To carry a load, the amplifier output ea must therefore sit at the V_GS at which XD carries the diode unit's share of it. At no load and tt the diode unit carries 24 nA. That is less than the 42 nA of a pass unit, because the diode unit's drain sits at its gate, about 0.7 V below VIN, and not at VOUT. XD then runs deep in weak inversion, and ea has to climb 877 mV before XD carries the diode unit's share of 20 mA, about 0.1 mA. The first stage moves ea by that travel only when its input moves by the travel over its gain A1, so the raw droop, which is the droop without the lift, is::
+
+    D = ΔV_ea/(A1·beta)
+
+A1 falls at low ea, where the mirror load XLA nears triode, so A1 here is the harmonic mean over the travel. The sizing divides the travel by the integral of 1/A1 from ea at no load to ea at 20 mA, both read from the stage table at the driver's current. At tt this gives 14.73 mV. The droop study measured 14.619 mV on the whole loop (page "Droop tracking", ``make study-droop`` on commit 10dd29d), while the end-point form of the section "Droop and loop gain", with the architecture's A·beta of 28, gives 23.4 mV. The droop is set by the driver and the first stage. The pass device enters only through the currents that it asks of the driver.
+
+A standing current past the diode unit keeps XD out of weak inversion at no load. ea then starts higher and travels less to 20 mA, and the travel stays clear of the low ea where A1 falls. XRB's V_SG is VIN and its V_SD is the diode unit's V_SG, under 1.4 V, so it sits in triode and acts as a resistance from VIN to the gate node.
+
+Standing current
+~~~~~~~~~~~~~~~~
+
+The sizing reads the gate node table where a pass unit carries (I + I_div)/191 and prints XRB's current, its V_SD and the diode unit's current at no load and at 20 mA, at each corner and at VIN of 4.5 and 5.5 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN (V)
+     - V_SD at no load (V)
+     - XRB at no load (uA)
+     - Diode unit at no load (nA)
+     - V_SD at 20 mA (V)
+     - XRB at 20 mA (uA)
+     - Diode unit at 20 mA (uA)
+   * - tt
+     - 4.5
+     - 0.718
+     - 4.56
+     - 31.8
+     - 1.383
+     - 7.67
+     - 108.5
+   * - tt
+     - 5.5
+     - 0.693
+     - 5.38
+     - 19.0
+     - 1.340
+     - 9.46
+     - 91.3
+   * - slow_hot
+     - 4.5
+     - 0.540
+     - 2.47
+     - 30.9
+     - 1.353
+     - 5.28
+     - 107.6
+   * - slow_hot
+     - 5.5
+     - 0.515
+     - 2.92
+     - 20.8
+     - 1.307
+     - 6.58
+     - 92.3
+   * - fast_cold
+     - 4.5
+     - 0.818
+     - 7.24
+     - 31.9
+     - 1.377
+     - 10.85
+     - 108.8
+   * - fast_cold
+     - 5.5
+     - 0.792
+     - 8.53
+     - 16.2
+     - 1.337
+     - 13.27
+     - 89.3
+   * - sf_hot
+     - 4.5
+     - 0.583
+     - 2.85
+     - 31.2
+     - 1.390
+     - 5.79
+     - 108.5
+   * - sf_hot
+     - 5.5
+     - 0.557
+     - 3.38
+     - 20.5
+     - 1.342
+     - 7.25
+     - 92.1
+
+At no load XRB carries 2.47 uA at least (slow_hot, 4.5 V) and 8.53 uA at most (fast_cold, 5.5 V). Being a resistance, it passes less when hot and less at 4.5 V, and more at 20 mA, where its V_SD is larger. Its current at no load is quiescent current and lies within the 10 uA that the section "Quiescent current" allots to the driver. Note that the diode unit's current at a given load falls as VIN rises. The pass units then have more drop across them and need less V_SG for the same load, and the diode unit, whose drop is its V_SG, carries less there.
+
+Raw droop at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing works the raw droop at tt at -40, 27 and 125 C, at each process at the trim point (27 C and 5.0 V) and at the corners of ss, ff and sf, in three forms: without XRB, with XRB, and with an ideal 10 uA current source in its place. The first stage and the gate node are read at each case's own process, temperature and VIN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Process, temperature, VIN
+     - ea travel without / with XRB (mV)
+     - A1 without / with XRB
+     - Raw droop without / with XRB / with 10 uA (mV)
+   * - ``tt``
+     - tt, 27 C, 5.0 V
+     - 877 / 590
+     - 164 / 168
+     - 14.73 / 9.65 / 8.66
+   * - ``tt_hot``
+     - tt, 125 C, 5.0 V
+     - 1118 / 786
+     - 126 / 138
+     - 24.45 / 15.71 / 13.16
+   * - ``tt_cold``
+     - tt, -40 C, 5.0 V
+     - 713 / 467
+     - 188 / 191
+     - 10.41 / 6.74 / 6.36
+   * - ``slow_27``
+     - ss, 27 C, 5.0 V
+     - 892 / 609
+     - 168 / 171
+     - 14.60 / 9.77 / 8.79
+   * - ``slow_hot``
+     - ss, 125 C, 4.5 V
+     - 1167 / 858
+     - 129 / 135
+     - 24.95 / 17.51 / 14.93
+   * - ``fast_27``
+     - ff, 27 C, 5.0 V
+     - 862 / 572
+     - 158 / 164
+     - 14.99 / 9.60 / 8.58
+   * - ``fast_cold``
+     - ff, -40 C, 5.5 V
+     - 686 / 421
+     - 186 / 190
+     - 10.15 / 6.09 / 5.74
+   * - ``sf_27``
+     - sf, 27 C, 5.0 V
+     - 879 / 589
+     - 162 / 171
+     - 14.90 / 9.48 / 8.59
+   * - ``sf_hot``
+     - sf, 125 C, 4.5 V
+     - 1149 / 830
+     - 117 / 135
+     - 26.93 / 16.89 / 14.36
+
+XRB takes 26 to 39 % off the travel of ea, and A1 over the travel rises a little, most at sf_hot (117 to 135). The raw droop falls to between 0.60 and 0.70 of its value without XRB, the most at fast_cold and the least at slow_hot.
+
+The temperature ratios divide the raw droop at 125 C (or -40 C) by that at 27 C of the same process. The residual is the raw droop less the lift when the lift is trimmed to cancel at 27 C and then rises as the triode NMOS of R_low does, so a positive residual is an under-cancelled droop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Triode NMOS
+     - Droop without / with XRB / with 10 uA
+     - Residual without / with XRB (mV)
+   * - tt_hot over tt
+     - 1.462
+     - 1.660 / 1.627 / 1.520
+     - 2.92 / 1.60
+   * - tt_cold over tt
+     - 0.737
+     - 0.707 / 0.699 / 0.734
+     - -0.44 / -0.37
+   * - slow_hot over slow_27
+     - 1.464
+     - 1.708 / 1.791 / 1.699
+     - 3.57 / 3.20
+   * - fast_cold over fast_27
+     - 0.738
+     - 0.677 / 0.634 / 0.669
+     - -0.91 / -1.00
+   * - sf_hot over sf_27
+     - 1.461
+     - 1.808 / 1.781 / 1.673
+     - 5.18 / 3.04
+
+Comparison with the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Signoff sim runs on the schematic at commit c3c32da, and on versions of it without XRB and with a 10 uA PMOS current source in its place, gave the raw droop with the lift turned off (XPC's gate tied to VIN), as VOUT(0) - VOUT(20 mA) in percent of VOUT. The tt ratio is the droop study's. The hand figures are those above over 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - Schematic
+   * - Raw droop without XRB, sf, 27 C, 5.0 V
+     - 0.451 %
+     - 0.448 %
+   * - Raw droop without XRB, sf, 125 C
+     - 0.816 % (4.5 V, typical resistors)
+     - 0.824 % (res and cap high)
+   * - Ratio without XRB, sf
+     - 1.81
+     - 1.84
+   * - Ratio without XRB, tt, 125 C over 27 C
+     - 1.66
+     - 1.67 (page "Droop tracking", commit 10dd29d)
+   * - Raw droop with 10 uA, sf, 27 C
+     - 0.260 %
+     - 0.259 %
+   * - Raw droop with 10 uA, sf, 125 C
+     - 0.435 %
+     - 0.392 %
+   * - Ratio with 10 uA, sf
+     - 1.67
+     - 1.51
+
+Without XRB the hand figures lie within 1 % of the schematic's, and the ratio within 2 %. With the current source they agree within 0.4 % at 27 C, but hot the hand figure is 11 % high, and so is its ratio. The runs gave no raw droop with XRB itself.
+
+The hand figures show the mechanism in its travel. Whatever carries the standing current, ea travels less and the raw droop falls by about a third. They show less of it in the temperature ratio. With XRB the ratio is 1.78 against 1.81 at sf and 1.63 against 1.66 at tt, and at ss it rises to 1.79 from 1.71. A resistance passes less current hot and at 4.5 V, so at sf the driver carries 5.49 uA at no load at 27 C and 5.0 V but only 2.88 uA at 125 C and 4.5 V, and the relief is smallest where the droop is largest. The 10 uA source, which does not fall hot, lowers the ratio more (1.67 by hand, 1.51 in the runs). By these figures XRB mends the hot residual mostly by making the whole droop smaller. At sf the residual falls from 5.18 to 3.04 mV, 0.157 to 0.092 % of 3.3 V, and the runs at commit c3c32da read load_reg at sf, 125 C, 4.5 V with res and cap high at 0.097 %, against 0.222 % before the change. At 5.0 and 5.5 V they read 0.037 and 0.022 % (0.196 and 0.177 % before), and at sf and 27 C 0.028, 0.011 and 0.050 %.
+
+Why a resistance and not a current source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 10 uA current source keeps XD out of weak inversion as well, and its droop is smaller still. The trouble is the gate node at no load. The driver's gain from ea to the gate is its g_m times the resistance of the gate node, and that same resistance, with the gate capacitance of the pass array, sets the gate pole. A current source adds no conductance, so the node keeps the 1/g_m of the diode unit at a few tens of nA while XD's g_m rises with its current. XRB adds its own conductance in parallel. At no load the sizing gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate node without / with XRB / with 10 uA (kOhm)
+     - Driver gain without / with XRB / with 10 uA
+   * - tt, 5.0 V
+     - 1943 / 147 / 1943
+     - 0.82 / 8.7 / 177
+   * - slow_hot, 4.5 V
+     - 2015 / 216 / 2015
+     - 0.81 / 6.0 / 145
+   * - fast_cold, 5.5 V
+     - 2294 / 100 / 2294
+     - 0.82 / 10.3 / 276
+   * - sf_hot, 4.5 V
+     - 1997 / 206 / 1997
+     - 0.81 / 6.6 / 144
+
+At fast_cold the current source raises the driver's gain 340 times and leaves the gate pole where it was. The runs found 40 deg of phase margin there, at no load and 1 uF. XRB raises the gain 12.6 times, but it lowers the node's resistance 23 times, so the gate pole rises as much, and the runs at commit c3c32da read 82.6 deg there. A ``res_xhigh_po`` of about 120 kOhm in XRB's place worked electrically (85 deg), but its voltage-dependent kit model made the transient operating point of one mismatch sample fail, with the gate at -31 V. The triode PMOS gives a node resistance of the same order (147 kOhm at tt) without that model.
+
+The signoff sim runs at commit c3c32da also read iq of 41.3 to 43.4 uA at fast_cold, against 34.8 uA at fast_cold and 5.5 V before the change (page "Regulator schematic", section "Results on the schematic"). XRB's 7.24 and 8.53 uA at 4.5 and 5.5 V are of the size of that rise.
+
+R_low after the change
+~~~~~~~~~~~~~~~~~~~~~~
+
+The full expression sizes R_low at mid code as C·R_o/A, which in the terms of this section is::
+
+    R_low = C·ΔV_ea/(A1·I_max)
+
+with the lift current taken as I_max/C. For the droop at tt this is 1341 Ohm with XRB and 2046 Ohm without. By the string table the drawn trimmed segments come to 987 Ohm at mid code at tt, with an LSB of 258 Ohm, so the base would be 354 Ohm with XRB, a width of 9.68 um at L = 0.85 um, and 1059 Ohm without XRB, a width of 3.29 um.
+
+The drawn widths are far narrower, 3.4 um and 1.4 um before the change. As drawn, R_low at mid code is 2011 Ohm, and it was 3534 Ohm before the change, 1.50 and 1.73 times the figures above. Yet before the change the trim was centred (codes 3 at tt and slow_hot and 4 at fast_cold, page "Regulator schematic"). The lift current that reaches R_low at 20 mA is therefore well below I_max/C. The trim bench shows the same. By the arithmetic an LSB of 258 Ohm moves VOUT by I_max/C·LSB/beta = 1.86 mV, and the bench read 1.02 mV at tt (page "Regulator schematic", section "Load regulation"), 0.55 times as much. The sizing does not model where the rest of the lift current goes.
+
+XRB does not touch the lift's path, so we scale from the drawing before the change instead. R_low must fall with the droop, by 1341/2046 at tt, which takes the 3534 Ohm that about centred the trim to 2316 Ohm at mid code. That needs a base of 1329 Ohm, a width of 2.64 um, against the 3.4 um drawn. The drawn base leaves R_low at mid code 13 % below this, so the trim sits above mid code. By the same arithmetic the drawn string takes code 5 at tt, ff and sf and code 4 at ss at 27 C and 5.0 V, and the runs at commit c3c32da picked code 5 at sf.
+
+The trim steps are unchanged, so the LSB at VOUT is too, but the range is now a larger share of R_low. The plan asks for the spread of the needed R_low over the processes at the trim point plus three sigma of the sense unit's mismatch either way, with 30 % on top. With R_low all triode NMOS, as drawn, over tt, ss, ff and sf, the spread is 4.8 % and the mismatch 9.6 %, so the plan asks for 31.2 %. The seven steps cover 78.1 % of the scaled 2316 Ohm, and 135 % of the 1341 Ohm of the plain arithmetic, well over what the plan asks.
+
+That excess matters for the planted fault C to C/2. Halving C doubles the lift, and the trim search then looks for half the R_low. The fault stays visible only if code 0 leaves more than half the largest R_low needed over the processes, with the mismatch on top, which is 56.3 % of mid code. For the drawn string, taken at each process on its own, it is 54.8 % of the R_low needed there. By the sizing's arithmetic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_low at mid code
+     - Code 0 (% of the R_low needed)
+     - Margin over the fault (%)
+     - Fault
+   * - 1341 Ohm, the plain arithmetic
+     - 32.6
+     - -23.7
+     - inside the range
+   * - 2316 Ohm, scaled, base 2.64 um
+     - 61.0
+     - 4.6
+     - outside
+   * - Drawn base 3.4 um, tt
+     - 47.8
+     - -7.0
+     - inside
+   * - Drawn base 3.4 um, ss
+     - 49.1
+     - -5.8
+     - inside
+   * - Drawn base 3.4 um, ff
+     - 46.3
+     - -8.5
+     - inside
+   * - Drawn base 3.4 um, sf
+     - 47.1
+     - -7.7
+     - inside
+
+With the drawn width, code 0 lies below half the R_low needed at every process, even before the mismatch is counted, so by the sizing's arithmetic the planted fault C to C/2 falls inside the trim range and the search would trim most of it out. A base near the scaled 2.64 um keeps the fault outside at mid code, by 4.6 %.
+
+Lines of the command
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Meaning
+   * - ``rb_ua_WHERE``, ``rb_vsd_v_WHERE``, ``diode_ua_WHERE``
+     - XRB's current and V_SD and the diode unit's current, WHERE being the corner, VIN (``4v5``, ``5v5``) and load (``0ma``, ``20ma``)
+   * - ``rb_noload_least_ua``, ``rb_noload_greatest_ua``
+     - least and greatest of XRB's current at no load over those corners and VIN
+   * - ``gate_node_kohm_FORM_CORNER``, ``driver_gain_FORM_CORNER``
+     - gate node's resistance and the driver's gain at no load, FORM being ``bare`` (without XRB), ``xrb`` or ``source`` (10 uA)
+   * - ``driver_noload_ua_FORM_CASE``
+     - driver current at no load, without and with XRB
+   * - ``ea_travel_mv_FORM_CASE``, ``stage_gain_FORM_CASE``, ``raw_droop_mv_FORM_CASE``
+     - travel of ea from no load to 20 mA, A1 over it and the raw droop
+   * - ``triode_ratio_CASE``, ``droop_ratio_FORM_CASE``, ``temp_residual_mv_FORM_CASE``
+     - temperature ratios of the triode NMOS and of the raw droop, and the residual, for the hot and cold cases over their 27 C cases
+   * - ``rlow_sized_FORM_ohm``, ``rlow_base_sized_FORM_um``
+     - R_low at mid code by the full expression and the width of its base
+   * - ``rlow_trim_mid_ohm``, ``rlow_trim_lsb_ohm``, ``rlow_trim_lsb_mv``
+     - drawn trimmed segments at mid code, their LSB, and the LSB at VOUT by the arithmetic
+   * - ``rlow_drawn_before_ohm``, ``rlow_drawn_ohm``, ``rlow_drawn_over_sized_before``, ``rlow_drawn_over_sized``
+     - R_low at mid code as drawn with the base at 1.4 and 3.4 um, and over the sized figures
+   * - ``rlow_scaled_ohm``, ``rlow_base_scaled_um``
+     - R_low scaled from the drawing before the change, and the width of its base
+   * - ``trim_span_xrb_pct``, ``trim_plan_xrb_pct``, ``fault_half_c_need_pct``
+     - spread over the processes, the range the plan asks, and the share of mid code that the fault C to C/2 needs
+   * - ``trim_range_NAME_pct``, ``trim_low_NAME_pct``, ``fault_half_c_margin_NAME_pct``
+     - range of the drawn steps, code 0 and the fault's margin, NAME being ``sized`` or ``scaled``
+   * - ``trim_code_drawn_PROCESS``, ``trim_low_drawn_PROCESS_pct``, ``fault_half_c_margin_drawn_PROCESS_pct``
+     - code the drawn string takes at the trim point, code 0 and the fault's margin there
+   * - ``fault_half_c_margin_drawn_pct``
+     - least of those margins
+
+What these figures leave out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage table's driver sinks from the diode unit alone, so with XRB in place its drain sits somewhat higher at light load than in the table. The gate node's conductance leaves out XD's own g_ds and the current limit's PMOS. The raw droop counts only the first stage's gain, and the 10 uA source is ideal. The hot sf case is at typical resistors, whereas the runs had res and cap high. The lift is taken to rise as the triode NMOS does, though the droop study measured 1.41 for the lift at tt against 1.46 for the triode NMOS here. The share of the lift current that reaches R_low is inferred above and not modelled, and the scaled R_low assumes that it is the same before and after the change. The sections "R_low and its mix" and "Trim" above still work from the architecture's A·beta, and their ``res_xhigh_po`` share is not recomputed, because R_low as drawn holds none.
+
+The unit tests in ``tests/test_sizing_design.py`` run these figures on a made-up gate node (a pass unit exponential in V_SG, a diode unit carrying a share of it and XRB a plain conductance) and a made-up string (a base whose conductance is linear in width and equal steps), for which the figures follow in closed form. Further tests pick the least and greatest current, the nearest code and the least margin with their inputs in both orders, take the fault's margin just each side of zero and the base's width just inside and past the table, and check that a missing or garbled gate node or string table fails with a message that names it.

@@ -263,3 +263,56 @@ def test_wrong_port_count_gives_no_figure(tmp_path, deck, names):
     code, figures, output = run(tmp_path, deck, fixture="ldo_nine_ports.sp")
     assert not set(names) & set(figures), output
     assert voided(output), output
+
+
+# A transient that starts from a false operating point runs once more from a transient operating point
+# in 10 us steps, and where that one is false too the bench prints no figure. The stand-in's supply current
+# at no load is iq with 1 uA of IBIAS and up to 1 uA of the reference, so iq of -2.5 and -0.5 uA put it
+# either side of zero, and 1.0 and 0.997 mA either side of 1 mA. An output that is a source of 5.001 or
+# 4.999 V lies either side of VIN at 5.0 V, and one of -1 or 1 mV either side of GND.
+NO_LOAD_CASES = [
+    ("ldo_floating_reference.sp", {"iq": "-2.5u"}, False), ("ldo_floating_reference.sp", {"iq": "-0.5u"}, True),
+    ("ldo_floating_reference.sp", {"iq": "1.0m"}, False), ("ldo_floating_reference.sp", {"iq": "0.997m"}, True),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "5.001"}, False),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "4.999"}, True),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "-1m"}, False),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "1m"}, True),
+]
+NO_LOAD_BENCHES = [("regulation", REGULATION, 11), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
+                   ("iq", ("iq_ua", "vgate_v"), 1)]
+
+
+@pytest.mark.parametrize("deck, names, points", NO_LOAD_BENCHES)
+@pytest.mark.parametrize("fixture, changes, sane", NO_LOAD_CASES)
+def test_false_operating_point_gives_no_figure(tmp_path, deck, names, points, fixture, changes, sane):
+    code, figures, output = run(tmp_path, deck, fixture=fixture, **changes)
+    assert code == 0, output
+    assert not voided(output), output
+    printed = set(names) & set(figures)
+    assert printed == (set(names) if sane else set()), output
+    assert ("false operating point" in output) == (not sane), output
+    # every transient of the regulation bench is tried twice, and its first operating point only reads
+    # the corner, so it is tried once
+    tries = len(re.findall(r"Transient op started", output))
+    assert tries == (points if sane else 2 * points - (1 if deck == "regulation" else 0)), output
+
+
+# At 20 mA the supply current is the load, its 20 uA sense copy, 1 uA of IBIAS, 1 uA of the reference and iq
+@pytest.mark.parametrize("own, sane", [("-22.5u", False), ("-21.5u", True), ("0.9785m", False), ("0.9775m", True)])
+def test_dropout_false_operating_point(tmp_path, own, sane):
+    code, figures, output = run(tmp_path, "dropout", iq=own, droop=LIFT * 560, ron=1)
+    assert code == 0, output
+    assert ("dropout_mv" in figures) == sane, output
+    assert ("false operating point" in output) == (not sane), output
+
+
+# The release bench holds VOUT at ground at its first operating point, where the stand-in gives 495 mA into
+# the short, its sense copy 0.5 mA, and IBIAS and the reference 1 uA each, so iq of -496 and -495 mA put the
+# supply current either side of zero
+@pytest.mark.parametrize("own, sane", [("-0.496", False), ("-0.495", True)])
+def test_release_false_operating_point(tmp_path, own, sane):
+    code, figures, output = run(tmp_path, "release", rlow=5000, iq=own)
+    assert code == 0, output
+    assert ("release_peak_v" in figures) == sane, output
+    assert ("refgnd_unbiased_mv" in figures) == sane, output
+    assert ("false operating point" in output) == (not sane), output

@@ -16,8 +16,9 @@ SLOPES = {"tt": 0.10, "slow_hot": 0.12, "fast_cold": 0.08, "slow_27": 0.11, "fas
 SIGMA = {"tt": 2.0, "slow_hot": 2.5, "fast_cold": 1.5, "slow_27": 3.0, "fast_27": 3.5, "dropout": 1.0}
 CONDITIONS = {"tt": (27, 5.0, 1.7), "slow_hot": (125, 4.5, 1.2), "fast_cold": (-40, 5.5, 2.2),
               "slow_27": (27, 5.0, 1.7), "fast_27": (27, 5.0, 1.7), "dropout": (125, 3.6, 0.3)}
-PARTS = [("triode", "tt", 27, 1000), ("triode", "ss", 27, 1100), ("triode", "ss", 125, 1650),
-         ("triode", "ff", 27, 950), ("triode", "ff", -40, 800),
+PARTS = [("triode", "tt", 27, 1000), ("triode", "tt", 125, 1450), ("triode", "tt", -40, 740),
+         ("triode", "ss", 27, 1100), ("triode", "ss", 125, 1650),
+         ("triode", "ff", 27, 950), ("triode", "ff", -40, 800), ("triode", "sf", 27, 970), ("triode", "sf", 125, 1420),
          ("xhigh_po", "tt", 27, 3500), ("xhigh_po", "hh", 27, 4000), ("xhigh_po", "ll", 27, 3000)]
 
 # Dropout carries 100 uA a unit at V_SG = 3.6 - 1.8 V
@@ -27,8 +28,25 @@ OTHERS_AT = (1.0, 1e-6)
 # First stage: the driver carries 1 uA·exp((ea - 1)/0.1), and the load's g_ds grows linearly with ea, so
 # that both interpolations are exact. By case: g_m, g_ds of the pair, g_ds of the load per volt of ea, Cgg, Cgd
 STAGE = {"tt": (200e-6, 1e-6, 0.2e-6, 0.40e-12, 70e-15), "slow_hot": (150e-6, 1.1e-6, 0.2e-6, 0.42e-12, 66e-15),
-         "fast_cold": (250e-6, 0.9e-6, 0.2e-6, 0.38e-12, 72e-15)}
-STAGE_CONDITIONS = {"tt": ("tt", 27, 5.0), "slow_hot": ("ss", 125, 4.5), "fast_cold": ("ff", -40, 5.5)}
+         "fast_cold": (250e-6, 0.9e-6, 0.2e-6, 0.38e-12, 72e-15),
+         "tt_hot": (160e-6, 1.05e-6, 0.25e-6, 0.41e-12, 68e-15),
+         "tt_cold": (230e-6, 0.95e-6, 0.18e-6, 0.39e-12, 71e-15),
+         "slow_27": (190e-6, 1.0e-6, 0.21e-6, 0.40e-12, 70e-15),
+         "fast_27": (210e-6, 0.98e-6, 0.19e-6, 0.40e-12, 70e-15),
+         "sf_27": (195e-6, 1.02e-6, 0.22e-6, 0.40e-12, 70e-15),
+         "sf_hot": (140e-6, 1.2e-6, 0.24e-6, 0.42e-12, 66e-15)}
+STAGE_CONDITIONS = {case.name: (case.process, case.temp, case.vin) for case in characterise.DROOP_CASES}
+
+# Gate node: the pass unit carries 1 uA at V_SG = v0 with a slope s per e-fold, the diode unit a share of it that
+# falls with VIN, and XRB is a conductance G·VIN/5 V from VIN to the gate. By case: v0, s, G
+GATE = {"tt": (0.9, 0.05, 1.0e-6), "tt_hot": (0.8, 0.06, 0.6e-6), "tt_cold": (1.0, 0.045, 1.4e-6),
+        "slow_27": (0.95, 0.05, 0.9e-6), "slow_hot": (0.85, 0.062, 0.5e-6), "fast_27": (0.85, 0.048, 1.1e-6),
+        "fast_cold": (0.95, 0.043, 1.6e-6), "sf_27": (0.92, 0.05, 1.05e-6), "sf_hot": (0.82, 0.061, 0.55e-6)}
+DIODE_SHARE = {4.5: 0.8, 5.0: 0.7, 5.5: 0.6}
+
+# R_low as drawn: a base of K/w Ohm, so that its conductance is linear in width, and code k adds k steps of L
+# to T0. By process: K (Ohm um), T0, L
+STRING = {"tt": (1800, 50, 150), "ss": (1850, 52, 155), "ff": (1750, 48, 146), "sf": (1760, 49, 147)}
 
 
 def stage_rows():
@@ -50,6 +68,35 @@ def stage_by_hand(case, driver):
     return gain, cgg + gain * cgd
 
 
+def gate_by_hand(case, vin, unit):
+    v0, slope, conductance = GATE[case]
+    vsg = v0 + slope * math.log(unit / 1e-6)
+    diode = DIODE_SHARE[vin] * unit
+    return {"vsg": vsg, "diode": diode, "diode_gm": diode / slope, "rb": conductance * vin / 5 * vsg,
+            "rb_g": conductance * vin / 5}
+
+
+def gate_rows():
+    rows = []
+    for case in GATE:
+        process, temp, _ = STAGE_CONDITIONS[case]
+        for vin in DIODE_SHARE:
+            for exponent in range(-80, -29):
+                unit = 10 ** (exponent / 10)
+                point = gate_by_hand(case, vin, unit)
+                rows.append([case, process, temp, vin, unit, point["vsg"], point["diode"], point["diode_gm"],
+                             point["rb"], point["rb_g"]])
+    return rows
+
+
+def string_rows():
+    rows = []
+    for process, (scale, floor, step) in STRING.items():
+        rows += [["base", process, 27, f"{width / 10:.2f}", "", scale / (width / 10)] for width in range(6, 121)]
+        rows += [["trim", process, 27, "", code, floor + step * code] for code in range(8)]
+    return rows
+
+
 def pass_rows():
     rows = []
     for case, slope in SLOPES.items():
@@ -63,7 +110,13 @@ def pass_rows():
     return rows
 
 
-def write_tables(folder, rows=None, parts=PARTS, pass_header=None, stage=None):
+def write_table(path, columns, rows):
+    path.write_text("# made up for the tests\n" + "\n".join([",".join(columns)] + [",".join(map(str, row))
+                                                                                  for row in rows]) + "\n")
+    return path
+
+
+def write_tables(folder, rows=None, parts=PARTS, pass_header=None, stage=None, gate=None, string=None):
     pass_path, parts_path, stage_path = folder / "pass.csv", folder / "parts.csv", folder / "stage.csv"
     header = pass_header or ",".join(characterise.PASS_COLUMNS)
     lines = [header] + [",".join(map(str, row)) for row in (pass_rows() if rows is None else rows)]
@@ -73,12 +126,16 @@ def write_tables(folder, rows=None, parts=PARTS, pass_header=None, stage=None):
     lines = [",".join(characterise.STAGE_COLUMNS)] + [",".join(map(str, row))
                                                       for row in (stage_rows() if stage is None else stage)]
     stage_path.write_text("# made up for the tests\n" + "\n".join(lines) + "\n")
-    return pass_path, parts_path, stage_path
+    gate_path = write_table(folder / "gate.csv", characterise.GATE_COLUMNS, gate_rows() if gate is None else gate)
+    string_path = write_table(folder / "string.csv", characterise.STRING_COLUMNS,
+                              string_rows() if string is None else string)
+    return pass_path, parts_path, stage_path, gate_path, string_path
 
 
 def table_args(paths):
-    pass_path, parts_path, stage_path = paths
-    return ["--pass-table", str(pass_path), "--parts-table", str(parts_path), "--stage-table", str(stage_path)]
+    pass_path, parts_path, stage_path, gate_path, string_path = paths
+    return ["--pass-table", str(pass_path), "--parts-table", str(parts_path), "--stage-table", str(stage_path),
+            "--gate-table", str(gate_path), "--string-table", str(string_path)]
 
 
 def run_design(*args):
@@ -168,7 +225,7 @@ def test_tap_pole_and_feedforward_by_hand(figures):
     # First stage where the driver carries (20 mA + I_div) over the 261 pass units
     drive = (20e-3 + figures["divider_ua"] * 1e-6) / 261
     cin = {}
-    for corner in STAGE:
+    for corner in design.CORNERS:
         gain, cin[corner] = stage_by_hand(corner, drive)
         assert figures[f"fb_ea_v_{corner}"] == pytest.approx(1 + 0.1 * math.log(drive / 1e-6), rel=1e-5)
         assert figures[f"fb_stage_gain_{corner}"] == pytest.approx(gain, rel=1e-5)
@@ -330,6 +387,237 @@ def test_xhigh_po_share_none_when_the_triode_alone_misses():
     assert design.xhigh_po_share(10e-3, 18e-3, 1.5, budget=2.5e-3) == 0
 
 
+# Standing current of the driver and the droop
+
+def droop_by_hand(case, variant, units, idiv):
+    """ea travel, A1 over it and the raw droop of the made-up first stage and gate node."""
+    extra = {"bare": lambda point: 0.0, "xrb": lambda point: point["rb"], "source": lambda point: 10e-6}[variant]
+    ends = [gate_by_hand(case, STAGE_CONDITIONS[case][2], (load + idiv) / units) for load in (0.0, 20e-3)]
+    low, high = (1 + 0.1 * math.log((point["diode"] + extra(point)) / 1e-6) for point in ends)
+
+    # 1/A1 = (g_ds,pair + g_ds,load·ea)/g_m is linear in ea, so its integral is exact
+    gm, gds_pair, gds_load = STAGE[case][:3]
+    integral = (gds_pair * (high - low) + gds_load * (high ** 2 - low ** 2) / 2) / gm
+    return high - low, (high - low) / integral, integral * 11 / 4
+
+
+def test_standing_current_by_hand(figures):
+    units, idiv = 261, figures["divider_ua"] * 1e-6
+
+    # sf_hot, 4.5 V, no load: the pass unit carries 30.656 nA at V_SG = 0.82 + 0.061·ln(0.030656) = 0.60742 V,
+    # and XRB passes 0.55 uS·0.9 of that, 0.30067 uA
+    assert figures["rb_vsd_v_sf_hot_4v5_0ma"] == pytest.approx(0.607419, rel=1e-5)
+    assert figures["rb_ua_sf_hot_4v5_0ma"] == pytest.approx(0.300672, rel=1e-5)
+    assert figures["diode_ua_sf_hot_4v5_0ma"] == pytest.approx(0.8 * 0.0306556, rel=1e-5)
+
+    noload = {}
+    for corner in design.STANDING_CORNERS:
+        for vin in (4.5, 5.5):
+            for load in (0.0, 20e-3):
+                point = gate_by_hand(corner, vin, (load + idiv) / units)
+                where = f"{corner}_{str(vin).replace('.', 'v')}_{load * 1e3:g}ma"
+                assert figures[f"rb_ua_{where}"] == pytest.approx(point["rb"] * 1e6, rel=1e-5)
+                assert figures[f"rb_vsd_v_{where}"] == pytest.approx(point["vsg"], rel=1e-5)
+                assert figures[f"diode_ua_{where}"] == pytest.approx(point["diode"] * 1e6, rel=1e-5)
+                if not load:
+                    noload[where] = point["rb"] * 1e6
+
+    # Least at slow_hot, 4.5 V and greatest at fast_cold, 5.5 V
+    assert min(noload, key=noload.get) == "slow_hot_4v5_0ma" and max(noload, key=noload.get) == "fast_cold_5v5_0ma"
+    assert figures["rb_noload_least_ua"] == pytest.approx(noload["slow_hot_4v5_0ma"], rel=1e-6)
+    assert figures["rb_noload_greatest_ua"] == pytest.approx(noload["fast_cold_5v5_0ma"], rel=1e-6)
+
+
+def test_driver_gain_at_no_load_by_hand(figures):
+    # g_m of the driver is I/0.1 V; the node has the diode unit's g_m, with XRB's conductance in parallel
+    idiv = figures["divider_ua"] * 1e-6
+    for corner in design.STANDING_CORNERS:
+        point = gate_by_hand(corner, STAGE_CONDITIONS[corner][2], idiv / 261)
+        for variant, extra, conductance in (("bare", 0.0, point["diode_gm"]),
+                                            ("xrb", point["rb"], point["diode_gm"] + point["rb_g"]),
+                                            ("source", 10e-6, point["diode_gm"])):
+            assert figures[f"gate_node_kohm_{variant}_{corner}"] == pytest.approx(1 / conductance / 1e3, rel=1e-5)
+            gain = (point["diode"] + extra) / 0.1 / conductance
+            assert figures[f"driver_gain_{variant}_{corner}"] == pytest.approx(gain, rel=1e-5)
+
+
+def test_raw_droop_by_hand(figures):
+    idiv = figures["divider_ua"] * 1e-6
+
+    # tt with XRB: the driver carries 0.74721 uA at no load and 54.778 uA at 20 mA, so ea moves from 0.97086 to
+    # 1.40033 V; A1 = 200/(1 + 0.2·ea) over it is 161.666 in harmonic mean, and the droop 0.42947/161.666·11/4
+    assert figures["ea_travel_mv_xrb_tt"] == pytest.approx(429.470, rel=1e-5)
+    assert figures["stage_gain_xrb_tt"] == pytest.approx(161.666, rel=1e-5)
+    assert figures["raw_droop_mv_xrb_tt"] == pytest.approx(7.30545, rel=1e-5)
+
+    droops = {}
+    for case in GATE:
+        point = gate_by_hand(case, STAGE_CONDITIONS[case][2], idiv / 261)
+        assert figures[f"driver_noload_ua_bare_{case}"] == pytest.approx(point["diode"] * 1e6, rel=1e-5)
+        assert figures[f"driver_noload_ua_xrb_{case}"] == pytest.approx((point["diode"] + point["rb"]) * 1e6, rel=1e-5)
+        for variant in design.VARIANTS:
+            travel, gain, droop = droop_by_hand(case, variant, 261, idiv)
+            droops[variant, case] = droop
+            assert figures[f"ea_travel_mv_{variant}_{case}"] == pytest.approx(travel * 1e3, rel=1e-5)
+            assert figures[f"stage_gain_{variant}_{case}"] == pytest.approx(gain, rel=1e-5)
+            assert figures[f"raw_droop_mv_{variant}_{case}"] == pytest.approx(droop * 1e3, rel=1e-5)
+        assert droops["source", case] < droops["xrb", case] < droops["bare", case]
+
+    # Ratios to 27 C (tt_cold to tt), and the residual when the triode NMOS carries the lift
+    triode = {(process, temp): ohms for part, process, temp, ohms in PARTS if part == "triode"}
+    for hot, cold in design.TEMPERATURE_PAIRS.items():
+        process, temp, _ = STAGE_CONDITIONS[hot]
+        ratio = triode[process, temp] / triode[process, STAGE_CONDITIONS[cold][1]]
+        assert figures[f"triode_ratio_{hot}"] == pytest.approx(ratio, rel=1e-5)
+        for variant in design.VARIANTS:
+            ratio_droop = droops[variant, hot] / droops[variant, cold]
+            assert figures[f"droop_ratio_{variant}_{hot}"] == pytest.approx(ratio_droop, rel=1e-5)
+            residual = droops[variant, hot] - droops[variant, cold] * ratio
+            assert figures[f"temp_residual_mv_{variant}_{hot}"] == pytest.approx(residual * 1e3, rel=1e-4, abs=1e-6)
+    assert figures["triode_ratio_sf_hot"] == pytest.approx(1420 / 970, rel=1e-5)
+
+
+def test_rlow_resized_by_hand(figures):
+    idiv = figures["divider_ua"] * 1e-6
+    droop = {(variant, case): droop_by_hand(case, variant, 261, idiv)[2]
+             for variant in ("bare", "xrb") for case in GATE}
+
+    # C·ΔV_ea/(A1·I_max) is C·beta·D/I_max, with C = 261·40
+    sized = {variant: 10440 * 4 / 11 * droop[variant, "tt"] / 20e-3 for variant in ("bare", "xrb")}
+    assert figures["rlow_sized_xrb_ohm"] == pytest.approx(10440 * 4 / 11 * 7.30545e-3 / 20e-3, rel=1e-5)
+    scale, floor, step = STRING["tt"]
+    mid = floor + 3.5 * step
+    assert figures["rlow_trim_mid_ohm"] == pytest.approx(575)
+    assert figures["rlow_trim_lsb_ohm"] == pytest.approx(150)
+    assert figures["rlow_trim_lsb_mv"] == pytest.approx(20e-3 / 10440 * 150 * 11 / 4 * 1e3)
+    for variant in ("bare", "xrb"):
+        assert figures[f"rlow_sized_{variant}_ohm"] == pytest.approx(sized[variant], rel=1e-5)
+        assert figures[f"rlow_base_sized_{variant}_um"] == pytest.approx(scale / (sized[variant] - mid), rel=1e-5)
+
+    # Drawn at 1.4 and 2.64 um, and the drawing before the change scaled by the droop
+    before, drawn = scale / 1.4 + mid, scale / 2.64 + mid
+    scaled = before * sized["xrb"] / sized["bare"]
+    assert figures["rlow_drawn_before_ohm"] == pytest.approx(before, rel=1e-5)
+    assert figures["rlow_drawn_ohm"] == pytest.approx(drawn, rel=1e-5)
+    assert figures["rlow_drawn_over_sized_before"] == pytest.approx(before / sized["bare"], rel=1e-5)
+    assert figures["rlow_drawn_over_sized"] == pytest.approx(drawn / sized["xrb"], rel=1e-5)
+    assert figures["rlow_scaled_ohm"] == pytest.approx(scaled, rel=1e-5)
+    assert figures["rlow_base_scaled_um"] == pytest.approx(scale / (scaled - mid), rel=1e-5)
+
+    # Spread of the needed R_low over the four processes at 27 C against the plan, 1.3·(span + 2·6 %)
+    triode = {process: ohms for part, process, temp, ohms in PARTS if part == "triode" and temp == 27}
+    needed = {process: droop["xrb", case] / droop["xrb", "tt"] / (triode[process] / triode["tt"])
+              for process, case in design.TRIM_POINTS.items()}
+    span = max(needed.values()) - min(needed.values())
+    assert figures["trim_span_xrb_pct"] == pytest.approx(span * 100, rel=1e-5)
+    assert figures["trim_plan_xrb_pct"] == pytest.approx(130 * (span + 0.12), rel=1e-5)
+
+    # Half the sense ratio needs half the R_low, and the mismatch of 6 % on top
+    highest = max(needed.values())
+    assert figures["fault_half_c_need_pct"] == pytest.approx(highest * 1.06 / 2 * 100, rel=1e-5)
+    for name, rlow in (("sized", sized["xrb"]), ("scaled", scaled)):
+        low = (rlow - 3.5 * step) / rlow
+        assert figures[f"trim_range_{name}_pct"] == pytest.approx(7 * step / rlow * 100, rel=1e-5)
+        assert figures[f"trim_low_{name}_pct"] == pytest.approx(low * 100, rel=1e-5)
+        assert figures[f"fault_half_c_margin_{name}_pct"] == pytest.approx((low - highest * 1.06 / 2) * 100, rel=1e-4)
+
+    # The drawn string at each process, for the scaled R_low moved by the droop of that process
+    margins = []
+    for process, case in design.TRIM_POINTS.items():
+        scale, floor, step = STRING[process]
+        resistances = [scale / 2.64 + floor + step * code for code in range(8)]
+        wanted = scaled * droop["xrb", case] / droop["xrb", "tt"]
+        code = min(range(8), key=lambda code: abs(resistances[code] - wanted))
+        margins.append(resistances[0] / wanted - 1.06 / 2)
+        assert figures[f"trim_code_drawn_{process}"] == code
+        assert figures[f"trim_low_drawn_{process}_pct"] == pytest.approx(resistances[0] / wanted * 100, rel=1e-5)
+        assert figures[f"fault_half_c_margin_drawn_{process}_pct"] == pytest.approx(margins[-1] * 100, rel=1e-4)
+    assert figures["fault_half_c_margin_drawn_pct"] == pytest.approx(min(margins) * 100, rel=1e-4)
+
+
+def test_raw_droop_of_a_travel_by_hand():
+    # 0.5 V of ea over an integral of 1/A1 of 3 mV: A1 = 166.7 and the droop 3 mV·11/4
+    gain, droop = design.raw_droop(3e-3, 0.5, 4 / 11)
+    assert gain == pytest.approx(500 / 3) and droop == pytest.approx(8.25e-3)
+
+
+@pytest.mark.parametrize("travel, integral", [(0.0, 3e-3), (-0.1, 3e-3), (0.5, 0.0)])
+def test_raw_droop_without_travel_fails(travel, integral):
+    with pytest.raises(ValueError, match="travel"):
+        design.raw_droop(integral, travel, 4 / 11)
+
+
+def test_driver_current_and_node_by_hand():
+    node = {"diode_a": 30e-9, "diode_gm_s": 1e-6, "rb_a": 5e-6, "rb_g_s": 6e-6}
+    assert design.driver_current(node, "bare") == pytest.approx(30e-9)
+    assert design.driver_current(node, "xrb") == pytest.approx(5.03e-6)
+    assert design.driver_current(node, "source") == pytest.approx(10.03e-6)
+    assert design.node_conductance(node, "xrb") == pytest.approx(7e-6)
+    assert design.node_conductance(node, "source") == pytest.approx(1e-6)
+    with pytest.raises(ValueError, match="resistor"):
+        design.driver_current(node, "resistor")
+
+
+@pytest.mark.parametrize("figures", [
+    {"tt_4v5": 4.6, "slow_hot_4v5": 2.5, "fast_cold_5v5": 8.5},
+    {"fast_cold_5v5": 8.5, "slow_hot_4v5": 2.5, "tt_4v5": 4.6},
+])
+def test_least_and_greatest_in_either_order(figures):
+    assert design.least_and_greatest(figures) == (("slow_hot_4v5", 2.5), ("fast_cold_5v5", 8.5))
+
+
+def test_least_and_greatest_of_nothing_fails():
+    with pytest.raises(ValueError, match="no figures"):
+        design.least_and_greatest({})
+
+
+@pytest.mark.parametrize("resistances", [
+    {0: 1100, 1: 1360, 2: 1620, 3: 1880},
+    {3: 1880, 2: 1620, 1: 1360, 0: 1100},
+])
+def test_nearest_code_in_either_order(resistances):
+    assert design.nearest_code(resistances, 1480) == 1
+    assert design.nearest_code(resistances, 1500) == 2
+    # Midway between two codes, the lower one
+    assert design.nearest_code(resistances, 1490) == 1
+
+
+def test_nearest_code_of_no_codes_fails():
+    with pytest.raises(ValueError, match="no codes"):
+        design.nearest_code({}, 1000)
+
+
+@pytest.mark.parametrize("low, outside", [(0.5301, True), (0.5299, False)])
+def test_fault_margin_just_each_side(low, outside):
+    # Largest need 1.0 with 6 % of mismatch: the fault needs 53 % of mid code
+    assert (design.fault_margin(low, 1.0, 0.06) > 0) == outside
+    assert design.fault_margin(low, 1.0, 0.06) == pytest.approx(low - 0.53)
+
+
+def test_inverse_gain_is_exact_for_a_linear_load(tmp_path):
+    _, _, stage_path, _, _ = write_tables(tmp_path)
+    stage = design.AmpStage(stage_path)
+    gm, gds_pair, gds_load = STAGE["tt"][:3]
+    expected = (gds_pair * (1.43 - 0.61) + gds_load * (1.43 ** 2 - 0.61 ** 2) / 2) / gm
+    assert stage.inverse_gain("tt", 0.61, 1.43) == pytest.approx(expected, rel=1e-12)
+    assert stage.inverse_gain("tt", 0.3, 2.2) > 0
+    with pytest.raises(ValueError, match="no ea"):
+        stage.inverse_gain("tt", 0.3, 2.2001)
+    assert stage.slope("tt", 5e-6) == pytest.approx(5e-6 / 0.1)
+
+
+def test_string_width_just_inside_and_past_the_table(tmp_path):
+    segments = design.RlowString(write_tables(tmp_path)[4])
+    assert segments.width("tt", 1800 / 3.4) == pytest.approx(3.4)
+    assert segments.base("tt", 3.4) == pytest.approx(1800 / 3.4)
+    assert segments.width("tt", 150.0) == pytest.approx(12.0)
+    with pytest.raises(ValueError, match="no base of"):
+        segments.width("tt", 149.9)
+    with pytest.raises(ValueError, match="no base can be drawn"):
+        segments.base_width("tt", 575.0)
+    assert segments.base_width("tt", 575.0 + 1800 / 2.5) == pytest.approx(2.5)
+
+
 # Bad input
 
 def design_error(tmp_path, *args, **tables):
@@ -358,8 +646,14 @@ def test_bad_option_fails_naming_it(tmp_path, args, name):
 
 
 def test_limits_just_inside_pass(tmp_path):
-    result = run_design(*table_args(write_tables(tmp_path)), "--margin", "0", "--sense-divide", "1")
+    result = run_design(*table_args(write_tables(tmp_path)), "--margin", "0")
     assert result.returncode == 0, result.stderr
+
+
+def test_sense_divide_of_one_passes_its_check_but_leaves_no_base(tmp_path):
+    # C = 261 asks for an R_low below the drawn trimmed segments, which must fail rather than print a width
+    line = design_error(tmp_path, "--sense-divide", "1")
+    assert "sense_divide" not in line and "no base can be drawn" in line
 
 
 def test_missing_case_fails_naming_it(tmp_path):
@@ -430,10 +724,69 @@ def test_stage_figure_not_positive_fails(tmp_path):
     assert "not positive" in design_error(tmp_path, stage=stage)
 
 
+def test_missing_gate_table_fails_naming_it(tmp_path):
+    assert "absent.csv" in design_error(tmp_path, "--gate-table", str(tmp_path / "absent.csv"))
+
+
+def test_missing_string_table_fails_naming_it(tmp_path):
+    assert "absent.csv" in design_error(tmp_path, "--string-table", str(tmp_path / "absent.csv"))
+
+
+def test_missing_gate_case_fails_naming_it(tmp_path):
+    gate = [row for row in gate_rows() if not (row[0] == "sf_hot" and row[3] == 5.5)]
+    line = design_error(tmp_path, gate=gate)
+    assert "sf_hot" in line and "5.5" in line
+
+
+def test_garbled_gate_value_fails_naming_line_and_column(tmp_path):
+    gate = gate_rows()
+    gate[10][8] = "nan"
+    line = design_error(tmp_path, gate=gate)
+    assert "line 13" in line and "rb_a" in line
+
+
+def test_gate_vsg_that_falls_fails(tmp_path):
+    gate = gate_rows()
+    gate[5][5], gate[6][5] = gate[6][5], gate[5][5]
+    assert "does not rise" in design_error(tmp_path, gate=gate)
+
+
+def test_gate_current_past_the_table_fails(tmp_path):
+    # Up to 10 uA a unit the table cannot give the 76.7 uA of 20 mA
+    gate = [row for row in gate_rows() if row[4] <= 1e-5]
+    assert "id_a" in design_error(tmp_path, gate=gate)
+
+
+def test_missing_trim_code_fails_naming_it(tmp_path):
+    string = [row for row in string_rows() if not (row[0] == "trim" and row[1] == "sf" and row[4] == 7)]
+    line = design_error(tmp_path, string=string)
+    assert "code 7" in line and "sf" in line
+
+
+def test_garbled_string_width_fails_naming_it(tmp_path):
+    string = string_rows()
+    string[3][3] = "wide"
+    line = design_error(tmp_path, string=string)
+    assert "w_um" in line and "'wide'" in line
+
+
+def test_unknown_string_element_fails(tmp_path):
+    string = string_rows()
+    string[0][0] = "switch"
+    assert "'switch'" in design_error(tmp_path, string=string)
+
+
+def test_string_base_that_rises_with_width_fails(tmp_path):
+    string = string_rows()
+    string[7][5] = string[6][5] + 1
+    assert "does not fall" in design_error(tmp_path, string=string)
+
+
 # Committed tables
 
 def test_committed_tables_say_how_they_were_made():
-    for path in (characterise.PASS_TABLE, characterise.PARTS_TABLE, characterise.STAGE_TABLE):
+    for path in (characterise.PASS_TABLE, characterise.PARTS_TABLE, characterise.STAGE_TABLE, characterise.GATE_TABLE,
+                 characterise.STRING_TABLE):
         first = path.read_text().splitlines()[0]
         assert first.startswith("# generated by python3 -m wadrel.sizing characterise"), path
 
@@ -446,6 +799,9 @@ def test_design_runs_on_committed_tables():
     assert figures["gate_pole_load_ma"] == 20
     assert figures["fb_pole_load_ma"] == 20
     assert figures["fb_pole_khz"] == min(figures[f"fb_pole_khz_{corner}"] for corner in design.CORNERS)
+    for case in design.DROOP_CASES:
+        assert figures[f"ea_travel_mv_xrb_{case}"] < figures[f"ea_travel_mv_bare_{case}"]
+        assert figures[f"raw_droop_mv_xrb_{case}"] < figures[f"raw_droop_mv_bare_{case}"]
 
 
 # Table making, on a made-up sweep
@@ -523,3 +879,87 @@ def test_characterise_without_the_kit_fails(tmp_path):
                             text=True, env={"PDK_ROOT": str(tmp_path / "nokit"), "PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
     assert "nokit" in result.stderr
+
+
+def test_gate_rows_from_a_sweep():
+    # Pass unit 1 uA at 1 V with s = 0.1 V, diode unit half of it, XRB 5 uS from VIN, in steps of 1 mV
+    case = characterise.DROOP_CASES[0]
+    vsg = [step / 1000 for step in range(0, 2001)]
+    unit = [1e-6 * math.exp((v - 1) / 0.1) for v in vsg]
+    rows = characterise.gate_rows(case, 5.0, (vsg, [unit, [current / 2 for current in unit], [5e-6 * v for v in vsg]]))
+    row = {float(row[4]): row for row in rows}[1e-5]
+    assert row[:4] == ["tt", "tt", 27, 5.0]
+    assert float(row[5]) == pytest.approx(1 + 0.1 * math.log(10), abs=2e-6)
+    assert float(row[6]) == pytest.approx(0.5e-5, rel=1e-4)
+    assert float(row[7]) == pytest.approx(0.5e-5 / 0.1, rel=1e-4)
+    assert float(row[8]) == pytest.approx(5e-6 * (1 + 0.1 * math.log(10)), rel=1e-5)
+    assert float(row[9]) == pytest.approx(5e-6, rel=1e-5)
+
+
+def test_gate_rows_refuse_a_standing_current_that_falls():
+    case = characterise.DROOP_CASES[0]
+    vsg = [step / 100 for step in range(0, 200)]
+    unit = [1e-6 * math.exp((v - 1) / 0.1) for v in vsg]
+    standing = [5e-6 * v for v in vsg]
+    standing[150] = standing[148]
+    with pytest.raises(RuntimeError, match="standing PMOS does not rise"):
+        characterise.gate_rows(case, 5.0, (vsg, [unit, unit, standing]))
+
+
+def string_output(skip=None):
+    lines = [f"base {width:.2f} {1800 / width:.6g}" for width in characterise.BASE_WIDTHS]
+    lines += [f"trim {code} {50 + 150 * code:g}" for code in characterise.CODES]
+    return "\n".join(line for line in lines if not line.startswith(skip or "none")) + "\n"
+
+
+def test_string_rows_from_the_echoed_lines():
+    rows = characterise.string_rows("sf", string_output())
+    assert len(rows) == len(characterise.BASE_WIDTHS) + 8 == 123
+    assert rows[0] == ["base", "sf", 27, "0.60", "", "3000"]
+    assert rows[-1] == ["trim", "sf", 27, "", "7", "1100"]
+
+
+@pytest.mark.parametrize("skip", ["base 3.40", "trim 0"])
+def test_string_rows_refuse_a_missing_line(skip):
+    with pytest.raises(RuntimeError, match=skip):
+        characterise.string_rows("sf", string_output(skip))
+
+
+def test_string_rows_refuse_a_resistance_that_is_not_positive():
+    with pytest.raises(RuntimeError, match="not positive"):
+        characterise.string_rows("tt", string_output().replace("trim 2 350", "trim 2 -350"))
+
+
+def test_gate_and_string_devices_are_those_of_the_schematic():
+    netlist = {line.split()[0]: line.split() for line in (ROOT / "xschem" / "ldo.spice").read_text().splitlines()
+               if line.startswith("X")}
+
+    # XRB: drain on the gate node, gate at GND, source and body at VIN
+    assert netlist["XRB"][1:5] == ["gate", "GND", "VIN", "VIN"]
+    assert " ".join(netlist["XRB"][5:]) == characterise.STANDING
+
+    # R_low: base XR0 from REFGND, three segments each shunted by its switch
+    assert netlist["XR0"][1:5] == ["REFGND", "VOUT", "s1", "GND"]
+    assert netlist["XR0"][5:] == ["sky130_fd_pr__nfet_g5v0d10v5", f"w={design.BASE_DRAWN:g}",
+                                  f"l={characterise.BASE_LENGTH:g}", "m=1"]
+    nodes = ["s1", "s2", "s3", "GND"]
+    for bit in range(3):
+        segment, switch = netlist[f"XR{bit + 1}"], netlist[f"XS{bit + 1}"]
+        assert segment[1:5] == [nodes[bit], "VOUT", nodes[bit + 1], "GND"]
+        assert switch[1:5] == [nodes[bit], f"t{bit}n", nodes[bit + 1], "GND"]
+        assert " ".join(segment[5:]) == characterise.SEGMENTS[bit]
+        assert " ".join(switch[5:]) == characterise.SWITCHES[bit]
+
+
+def test_gate_deck_holds_the_three_devices_on_the_node():
+    deck = characterise.gate_deck("LIB", "sf").splitlines()
+    assert f"Xrb g 0 sr vin {characterise.STANDING}" in deck
+    assert f"Xdio g g sd vin {characterise.DIODE}" in deck
+    assert f"Xp dp g vin vin {characterise.UNIT}" in deck
+    assert sum(line.startswith("dc Vsg") for line in deck) == 2 * len(characterise.GATE_VINS)
+
+
+def test_string_deck_opens_the_switches_of_the_set_bits():
+    deck = characterise.string_deck("LIB", "tt").splitlines()
+    switches = {line.split()[0]: line.split()[2] for line in deck if line.startswith("Xs5_")}
+    assert switches == {"Xs5_0": "0", "Xs5_1": "vin", "Xs5_2": "0"}

@@ -18,6 +18,11 @@ XDIO gate gate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=2
 XNL lim nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1
 XPL lim pb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=13
 XLIM gate lim VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=4
+* standing current of the driver: a long PMOS, on in triode, from VIN to the gate carries a few uA past
+* the diode unit, so XD never runs near zero. Its gate then travels less from no load to 20 mA, and the
+* droop that the lift cancels is smaller and rises less with temperature. A resistance and not a current
+* source, so that the gate node keeps a low impedance and its pole stays high at no load.
+XRB gate GND VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 m=1
 * pass array with its sense unit
 Xpass gate VIN VOUT sd mirror_p191
 * sense drain equaliser: a cascode whose gate follows VOUT through a replica
@@ -33,7 +38,7 @@ XPM2 pc pmf VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
 * clamp: a current source in series at 1.5 times the 20 mA lift current
 XPC REFGND pb pc VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=4
 * R_low: triode NMOS gated from VOUT, binary segments shunted by switches
-XR0 REFGND VOUT s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=0.85 m=1
+XR0 REFGND VOUT s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2.64 l=0.85 m=1
 XR1 s1 VOUT s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 m=4
 XS1 s1 t0n s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=27
 XR2 s2 VOUT s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 m=2

@@ -36,13 +36,15 @@ def build_parser():
         "--our-beta", type=finite_float, default=1.2 / 3.3, help="feedback factor of our regulator, for the error factor"
     )
 
-    commands.add_parser("characterise", help="simulate one pass unit, the parts of R_low and the first stage, rewrite the tables")
+    commands.add_parser("characterise", help="simulate the pass unit, R_low, the first stage and the gate node, rewrite the tables")
 
     defaults = design.Choices()
     sizing = commands.add_parser("design", help="size the regulator from the tables")
     sizing.add_argument("--pass-table", default=str(characterise.PASS_TABLE), help="pass unit table")
     sizing.add_argument("--parts-table", default=str(characterise.PARTS_TABLE), help="table of the parts of R_low")
     sizing.add_argument("--stage-table", default=str(characterise.STAGE_TABLE), help="first stage table")
+    sizing.add_argument("--gate-table", default=str(characterise.GATE_TABLE), help="gate node table")
+    sizing.add_argument("--string-table", default=str(characterise.STRING_TABLE), help="table of R_low as drawn")
     sizing.add_argument("--loop-gain", type=finite_float, default=defaults.loop_gain, help="A·beta at 27 C")
     sizing.add_argument("--imax", type=finite_float, default=defaults.imax, help="largest load in A")
     sizing.add_argument("--gate-floor", type=finite_float, default=defaults.gate_floor,
@@ -79,12 +81,15 @@ def main(argv=None):
         print(f"pass_rows = {counts[0]}")
         print(f"parts_rows = {counts[1]}")
         print(f"stage_rows = {counts[2]}")
+        print(f"gate_rows = {counts[3]}")
+        print(f"string_rows = {counts[4]}")
         print(f"seconds = {time.monotonic() - start:.0f}")
 
     elif args.command == "design":
         choices = design.Choices(args.loop_gain, args.imax, args.gate_floor, args.margin, args.sense_divide)
         try:
-            rows = design.design(args.pass_table, args.parts_table, choices, args.stage_table)
+            rows = design.design(args.pass_table, args.parts_table, choices, args.stage_table, args.gate_table,
+                                 args.string_table)
         except ValueError as error:
             parser.error(str(error))
         for name, value in rows:

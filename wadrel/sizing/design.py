@@ -10,7 +10,8 @@ from pathlib import Path
 from wadrel.layout import mim, rstring
 from wadrel.layout.cells import CELLS
 from wadrel.sizing import characterise
-from wadrel.sizing.characterise import PARTS_COLUMNS, PASS_COLUMNS, STAGE_COLUMNS, UNIT_WIDTH
+from wadrel.sizing.characterise import (GATE_COLUMNS, PARTS_COLUMNS, PASS_COLUMNS, STAGE_COLUMNS, STRING_COLUMNS,
+                                       UNIT_WIDTH)
 from wadrel.sizing.equations import full_exact_rlow
 
 VREF = 1.2
@@ -29,6 +30,20 @@ SWITCH_RATIO = 0.1
 TEMPERATURE_BUDGET = 2.5e-3
 IQ_LIMIT = 100e-6
 FEEDFORWARD = "mim_5p"
+
+# Standing current of the driver: without it, with XRB, and with a 10 uA current source in its place
+VARIANTS = ("bare", "xrb", "source")
+SOURCE_CURRENT = 10e-6
+DROOP_CASES = {case.name: case for case in characterise.DROOP_CASES}
+STANDING_CORNERS = ("tt", "slow_hot", "fast_cold", "sf_hot")
+STANDING_VINS = (4.5, 5.5)
+TEMPERATURE_PAIRS = {"tt_hot": "tt", "tt_cold": "tt", "slow_hot": "slow_27", "fast_cold": "fast_27", "sf_hot": "sf_27"}
+TRIM_POINTS = {"tt": "tt", "ss": "slow_27", "ff": "fast_27", "sf": "sf_27"}
+MID_CODES = (3, 4)
+
+# Width of R_low's base XR0 before the change and as drawn with XRB
+BASE_BEFORE = 1.4
+BASE_DRAWN = 2.64
 
 # Amplifier gain at 27 C over its gain at 125 C, for a simple PMOS-pair stage at fixed bias
 AMP_HOT = 1.25
@@ -148,19 +163,158 @@ class AmpStage:
             if any(b["ea_v"] == a["ea_v"] or b["driver_a"] <= a["driver_a"] for a, b in zip(rows, rows[1:])):
                 raise ValueError(f"{path}: case {name} has a driver current that does not rise with ea")
 
-    def at(self, case, driver):
-        """ea and the figures of the pair half and its load where the driver carries the current driver."""
+    def _bracket(self, case, driver):
         rows = self.cases.get(case, [])
         if len(rows) < 2:
             raise ValueError(f"{self.path}: no rows of case {case}")
         for a, b in zip(rows, rows[1:]):
             if a["driver_a"] <= driver <= b["driver_a"]:
-                share = math.log(driver / a["driver_a"]) / math.log(b["driver_a"] / a["driver_a"])
-                point = {"ea_v": lerp(share, 0, 1, a["ea_v"], b["ea_v"])}
-                point.update({key: lerp(share, 0, 1, a[key], b[key]) for key in self.FIGURES})
-                return point
+                return a, b
         raise ValueError(f"{self.path}: case {case} has no driver_a of {driver:.4g}, "
                          f"the table spans {rows[0]['driver_a']:.4g} to {rows[-1]['driver_a']:.4g}")
+
+    def at(self, case, driver):
+        """ea and the figures of the pair half and its load where the driver carries the current driver."""
+        a, b = self._bracket(case, driver)
+        share = math.log(driver / a["driver_a"]) / math.log(b["driver_a"] / a["driver_a"])
+        point = {"ea_v": lerp(share, 0, 1, a["ea_v"], b["ea_v"])}
+        point.update({key: lerp(share, 0, 1, a[key], b[key]) for key in self.FIGURES})
+        return point
+
+    def slope(self, case, driver):
+        """g_m of the driver, dI/d(ea), where it carries the current driver."""
+        a, b = self._bracket(case, driver)
+        return driver * math.log(b["driver_a"] / a["driver_a"]) / (b["ea_v"] - a["ea_v"])
+
+    def inverse_gain(self, case, low, high):
+        """The integral of 1/A1 over ea from low to high, trapezoidal between the rows and the two ends."""
+        rows = self.cases.get(case, [])
+        if len(rows) < 2:
+            raise ValueError(f"{self.path}: no rows of case {case}")
+        if not rows[0]["ea_v"] <= low <= high <= rows[-1]["ea_v"]:
+            raise ValueError(f"{self.path}: case {case} has no ea from {low:.4g} to {high:.4g} V, "
+                             f"the table spans {rows[0]['ea_v']:.4g} to {rows[-1]['ea_v']:.4g} V")
+
+        def inverse(ea):
+            for a, b in zip(rows, rows[1:]):
+                if a["ea_v"] <= ea <= b["ea_v"]:
+                    point = {key: lerp(ea, a["ea_v"], b["ea_v"], a[key], b[key]) for key in self.FIGURES}
+                    return 1 / stage_gain(point["gm_s"], point["gds_pair_s"], point["gds_load_s"])
+
+        points = [low] + [row["ea_v"] for row in rows if low < row["ea_v"] < high] + [high]
+        return sum((b - a) * (inverse(a) + inverse(b)) / 2 for a, b in zip(points, points[1:]))
+
+
+class GateNode:
+    """The gate node by case and VIN at a pass unit current: the diode unit's V_SG and current, and XRB's current.
+
+    V_SG and XRB's current and conductance are interpolated linearly in the log of the pass unit current, the
+    diode unit's current and g_m in log-log.
+    """
+
+    FIGURES = ("vsg_v", "diode_a", "diode_gm_s", "rb_a", "rb_g_s")
+
+    def __init__(self, path):
+        self.path = path
+        self.cases = {}
+        for row in read(path, GATE_COLUMNS, ("case", "process")):
+            if any(row[column] <= 0 for column in ("id_a",) + self.FIGURES):
+                raise ValueError(f"{path}: case {row['case']} at {row['vin_v']:g} V has a figure that is not positive")
+            self.cases.setdefault((row["case"], row["vin_v"]), []).append(row)
+        for (name, vin), rows in self.cases.items():
+            rows.sort(key=lambda row: row["id_a"])
+            if any(b["id_a"] == a["id_a"] or b["vsg_v"] <= a["vsg_v"] for a, b in zip(rows, rows[1:])):
+                raise ValueError(f"{path}: case {name} at {vin:g} V has a V_SG that does not rise with the current")
+
+    def at(self, case, vin, unit):
+        """The figures of the gate node where one pass unit carries the current unit."""
+        rows = self.cases.get((case, vin), [])
+        if len(rows) < 2:
+            raise ValueError(f"{self.path}: no rows of case {case} at {vin:g} V")
+        for a, b in zip(rows, rows[1:]):
+            if a["id_a"] <= unit <= b["id_a"]:
+                share = math.log(unit / a["id_a"]) / math.log(b["id_a"] / a["id_a"])
+                point = {key: lerp(share, 0, 1, a[key], b[key]) for key in ("vsg_v", "rb_a", "rb_g_s")}
+                point.update({key: math.exp(lerp(share, 0, 1, math.log(a[key]), math.log(b[key])))
+                              for key in ("diode_a", "diode_gm_s")})
+                return point
+        raise ValueError(f"{self.path}: case {case} at {vin:g} V has no id_a of {unit:.4g}, "
+                         f"the table spans {rows[0]['id_a']:.4g} to {rows[-1]['id_a']:.4g}")
+
+
+class RlowString:
+    """R_low as drawn by process: the base at each width, and the trimmed segments at each code.
+
+    The base's conductance is interpolated linearly in its width.
+    """
+
+    def __init__(self, path):
+        self.path = path
+        self.bases, self.codes = {}, {}
+        for row in read(path, STRING_COLUMNS, ("element", "process", "w_um", "code")):
+            if row["ohms"] <= 0:
+                raise ValueError(f"{path}: {row['element']} at {row['process']} has a resistance that is not positive")
+            if row["element"] == "base":
+                width = self._number(row, "w_um", float)
+                self.bases.setdefault(row["process"], []).append((width, row["ohms"]))
+            elif row["element"] == "trim":
+                self.codes.setdefault(row["process"], {})[self._number(row, "code", int)] = row["ohms"]
+            else:
+                raise ValueError(f"{path}: element {row['element']!r} is neither base nor trim")
+        for process, widths in self.bases.items():
+            widths.sort()
+            if any(b[0] == a[0] or b[1] >= a[1] for a, b in zip(widths, widths[1:])):
+                raise ValueError(f"{path}: the base at {process} does not fall in resistance as it widens")
+
+    def _number(self, row, column, kind):
+        try:
+            return kind(row[column])
+        except ValueError:
+            raise ValueError(f"{self.path}: {row['element']} at {row['process']} has a {column} that is not "
+                             f"a number: {row[column]!r}") from None
+
+    def _widths(self, process):
+        if len(self.bases.get(process, [])) < 2:
+            raise ValueError(f"{self.path}: no base rows at {process}")
+        return self.bases[process]
+
+    def base(self, process, width):
+        """Resistance of the base at a width."""
+        widths = self._widths(process)
+        for (w1, r1), (w2, r2) in zip(widths, widths[1:]):
+            if w1 <= width <= w2:
+                return 1 / lerp(width, w1, w2, 1 / r1, 1 / r2)
+        raise ValueError(f"{self.path}: no base of width {width:.4g} um at {process}, "
+                         f"the table spans {widths[0][0]:.4g} to {widths[-1][0]:.4g} um")
+
+    def width(self, process, ohms):
+        """Width of the base that has the resistance ohms."""
+        widths = self._widths(process)
+        for (w1, r1), (w2, r2) in zip(widths, widths[1:]):
+            if r2 <= ohms <= r1:
+                return lerp(1 / ohms, 1 / r1, 1 / r2, w1, w2)
+        raise ValueError(f"{self.path}: no base of {ohms:.4g} Ohm at {process}, "
+                         f"the table spans {widths[-1][1]:.4g} to {widths[0][1]:.4g} Ohm")
+
+    def base_width(self, process, rlow):
+        """Width of the base that makes R_low at mid code equal rlow."""
+        base = rlow - self.mid(process)
+        if base <= 0:
+            raise ValueError(f"R_low of {rlow:.4g} Ohm at mid code is no more than the trimmed segments' "
+                             f"{self.mid(process):.4g} Ohm at {process}, so no base can be drawn")
+        return self.width(process, base)
+
+    def trim(self, process, code):
+        if code not in self.codes.get(process, {}):
+            raise ValueError(f"{self.path}: no trim row of code {code} at {process}")
+        return self.codes[process][code]
+
+    def mid(self, process):
+        """The trimmed segments at mid code, between the two middle codes."""
+        return sum(self.trim(process, code) for code in MID_CODES) / len(MID_CODES)
+
+    def lsb(self, process):
+        return (self.trim(process, TRIM_STEPS) - self.trim(process, 0)) / TRIM_STEPS
 
 
 def parts(path):
@@ -278,9 +432,56 @@ def trim(rlow, span, mismatch, margin, switch_ratio=SWITCH_RATIO):
     return span_total, segment, lsb, weights
 
 
+def driver_current(node, variant):
+    """Driver current at a point of the gate node: the diode unit's, with XRB's or the source's added."""
+    extra = {"bare": 0.0, "xrb": node["rb_a"], "source": SOURCE_CURRENT}
+    if variant not in extra:
+        raise ValueError(f"no standing current of kind {variant!r}")
+    return node["diode_a"] + extra[variant]
+
+
+def node_conductance(node, variant):
+    """Conductance of the gate node: the diode unit's g_m, with XRB's in parallel; a current source adds none."""
+    return node["diode_gm_s"] + (node["rb_g_s"] if variant == "xrb" else 0.0)
+
+
+def raw_droop(inverse_gain, travel, beta):
+    """ea travel, the first stage's gain over it and the droop ΔV_ea/(A1·beta) without the lift.
+
+    inverse_gain is the integral of 1/A1 over the travel, so A1 is the harmonic mean over it.
+    """
+    if not travel > 0 or not inverse_gain > 0:
+        raise ValueError(f"raw_droop: the travel of ea ({travel:.4g} V) and its integral of 1/A1 must be positive")
+    return travel / inverse_gain, inverse_gain / beta
+
+
+def least_and_greatest(figures):
+    """The least and the greatest of {name: value}, each as (name, value)."""
+    if not figures:
+        raise ValueError("least_and_greatest: no figures")
+    return min(figures.items(), key=lambda item: item[1]), max(figures.items(), key=lambda item: item[1])
+
+
+def nearest_code(resistances, needed):
+    """The code whose resistance lies nearest needed, over {code: ohms}; the lower code of two as near."""
+    if not resistances:
+        raise ValueError("nearest_code: no codes")
+    return min(resistances, key=lambda code: (abs(resistances[code] - needed), code))
+
+
+def fault_margin(low_end, highest_needed, mismatch):
+    """Margin by which half the sense ratio falls below the trim's lowest R_low, both as shares of mid code.
+
+    Halving C halves the R_low that cancels the droop. It stays outside the range while code 0 leaves more
+    than half the largest R_low needed over the trim points, with the sense unit's mismatch on top.
+    """
+    return low_end - highest_needed * (1 + mismatch) / 2
+
+
 # The design
 
-def design(pass_path, parts_path, choices=Choices(), stage_path=characterise.STAGE_TABLE):
+def design(pass_path, parts_path, choices=Choices(), stage_path=characterise.STAGE_TABLE,
+           gate_path=characterise.GATE_TABLE, string_path=characterise.STRING_TABLE):
     if not choices.loop_gain > 0:
         raise ValueError(f"loop_gain must be positive, got {choices.loop_gain}")
     if not choices.imax > 0:
@@ -292,6 +493,8 @@ def design(pass_path, parts_path, choices=Choices(), stage_path=characterise.STA
     unit = PassUnit(pass_path)
     resistors = parts(parts_path)
     stage = AmpStage(stage_path)
+    gate = GateNode(gate_path)
+    segments = RlowString(string_path)
     out = []
 
     # Divider
@@ -419,4 +622,98 @@ def design(pass_path, parts_path, choices=Choices(), stage_path=characterise.STA
     out += [(f"iq_{name}_ua", value * 1e6) for name, value in branches.items()]
     total = sum(branches.values())
     out += [("iq_total_ua", total * 1e6), ("iq_headroom_ua", (IQ_LIMIT - total) * 1e6)]
+
+    # Standing current of XRB, its V_SD and the diode unit's current, at no load and at the largest load
+    def volts(value):
+        return f"{value:g}".replace(".", "v")
+
+    noload = {}
+    for corner in STANDING_CORNERS:
+        for vin in STANDING_VINS:
+            for load in (0.0, choices.imax):
+                node = gate.at(corner, vin, (load + idiv) / units)
+                where = f"{corner}_{volts(vin)}_{load * 1e3:g}ma"
+                out += [(f"rb_ua_{where}", node["rb_a"] * 1e6), (f"rb_vsd_v_{where}", node["vsg_v"]),
+                        (f"diode_ua_{where}", node["diode_a"] * 1e6)]
+                if load == 0:
+                    noload[where] = node["rb_a"]
+    (_, least), (_, greatest) = least_and_greatest(noload)
+    out += [("rb_noload_least_ua", least * 1e6), ("rb_noload_greatest_ua", greatest * 1e6)]
+
+    # Gate node and driver gain at no load, each corner at its own VIN
+    for corner in STANDING_CORNERS:
+        node = gate.at(corner, DROOP_CASES[corner].vin, idiv / units)
+        for variant in VARIANTS:
+            conductance = node_conductance(node, variant)
+            out += [(f"gate_node_kohm_{variant}_{corner}", 1 / conductance / 1e3),
+                    (f"driver_gain_{variant}_{corner}",
+                     stage.slope(corner, driver_current(node, variant)) / conductance)]
+
+    # Raw droop from the travel of ea over the first stage's gain
+    droops, gains, travels = {}, {}, {}
+    for name, case in DROOP_CASES.items():
+        ends = [gate.at(name, case.vin, (load + idiv) / units) for load in (0.0, choices.imax)]
+        out += [(f"driver_noload_ua_{variant}_{name}", driver_current(ends[0], variant) * 1e6)
+                for variant in ("bare", "xrb")]
+        for variant in VARIANTS:
+            low, high = (stage.at(name, driver_current(node, variant))["ea_v"] for node in ends)
+            gain, droop = raw_droop(stage.inverse_gain(name, low, high), high - low, float(beta))
+            droops[variant, name], gains[variant, name], travels[variant, name] = droop, gain, high - low
+            out += [(f"ea_travel_mv_{variant}_{name}", (high - low) * 1e3), (f"stage_gain_{variant}_{name}", gain),
+                    (f"raw_droop_mv_{variant}_{name}", droop * 1e3)]
+
+    # Temperature ratios of the droop against the triode NMOS of R_low, and the residual when the trim is at 27 C
+    for hot, cold in TEMPERATURE_PAIRS.items():
+        process, temp = DROOP_CASES[hot].process, DROOP_CASES[hot].temp
+        triode = part(resistors, parts_path, "triode", process, temp) / part(resistors, parts_path, "triode", process,
+                                                                              DROOP_CASES[cold].temp)
+        out.append((f"triode_ratio_{hot}", triode))
+        for variant in VARIANTS:
+            residual = droops[variant, hot] - droops[variant, cold] * triode
+            out += [(f"droop_ratio_{variant}_{hot}", droops[variant, hot] / droops[variant, cold]),
+                    (f"temp_residual_mv_{variant}_{hot}", residual * 1e3)]
+
+    # R_low at mid code for the droop at tt, by the full expression with the lift current taken as I_max/C
+    sized = {variant: full_exact_rlow(gains[variant, "tt"], travels[variant, "tt"] / choices.imax, ratio)
+             for variant in ("bare", "xrb")}
+    trim_mid, trim_lsb = segments.mid("tt"), segments.lsb("tt")
+    drawn_before = segments.base("tt", BASE_BEFORE) + trim_mid
+    drawn = segments.base("tt", BASE_DRAWN) + trim_mid
+    scaled = drawn_before * sized["xrb"] / sized["bare"]
+    out += [("rlow_sized_bare_ohm", sized["bare"]), ("rlow_sized_xrb_ohm", sized["xrb"]),
+            ("rlow_trim_mid_ohm", trim_mid), ("rlow_trim_lsb_ohm", trim_lsb),
+            ("rlow_trim_lsb_mv", choices.imax / ratio * trim_lsb / float(beta) * 1e3),
+            ("rlow_base_sized_bare_um", segments.base_width("tt", sized["bare"])),
+            ("rlow_base_sized_xrb_um", segments.base_width("tt", sized["xrb"])),
+            ("rlow_drawn_before_ohm", drawn_before), ("rlow_drawn_ohm", drawn),
+            ("rlow_drawn_over_sized_before", drawn_before / sized["bare"]),
+            ("rlow_drawn_over_sized", drawn / sized["xrb"]),
+            ("rlow_scaled_ohm", scaled), ("rlow_base_scaled_um", segments.base_width("tt", scaled))]
+
+    # Trim range of the drawn steps against the plan, and the planted fault of C to C/2
+    needed = {}
+    for process, case in TRIM_POINTS.items():
+        built = part(resistors, parts_path, "triode", process, 27) / part(resistors, parts_path, "triode", "tt", 27)
+        needed[process] = droops["xrb", case] / droops["xrb", "tt"] / built
+    (_, lowest), (_, highest) = least_and_greatest(needed)
+    plan = trim(sized["xrb"], highest - lowest, mismatch, choices.margin)[0]
+    out += [("trim_span_xrb_pct", (highest - lowest) * 100), ("trim_plan_xrb_pct", plan * 100),
+            ("fault_half_c_need_pct", -fault_margin(0.0, highest, mismatch) * 100)]
+    for name, mid in (("sized", sized["xrb"]), ("scaled", scaled)):
+        low_end = (mid - (trim_mid - segments.trim("tt", 0))) / mid
+        out += [(f"trim_range_{name}_pct", TRIM_STEPS * trim_lsb / mid * 100), (f"trim_low_{name}_pct", low_end * 100),
+                (f"fault_half_c_margin_{name}_pct", fault_margin(low_end, highest, mismatch) * 100)]
+
+    # The drawn string at the trim point of each process, for R_low scaled from the drawing before the change
+    margins = {}
+    for process, case in TRIM_POINTS.items():
+        base = segments.base(process, BASE_DRAWN)
+        resistances = {code: base + segments.trim(process, code) for code in range(TRIM_STEPS + 1)}
+        wanted = scaled * droops["xrb", case] / droops["xrb", "tt"]
+        margins[process] = fault_margin(resistances[0] / wanted, 1.0, mismatch)
+        out += [(f"trim_code_drawn_{process}", nearest_code(resistances, wanted)),
+                (f"trim_low_drawn_{process}_pct", resistances[0] / wanted * 100),
+                (f"fault_half_c_margin_drawn_{process}_pct", margins[process] * 100)]
+    (_, least), _ = least_and_greatest(margins)
+    out.append(("fault_half_c_margin_drawn_pct", least * 100))
     return out
