@@ -61,7 +61,7 @@ Blocks
    * - Error amplifier
      - ``pair_p320`` with the divider tap on GA and VREF on GB, 20 uA of tail current and an NMOS mirror load
    * - Gate driver
-     - an NMOS common source that sinks from one diode-connected pass unit referenced to VIN, so the pass array mirrors the driver current
+     - an NMOS common source that sinks from one diode-connected pass unit referenced to VIN, so the pass array mirrors the driver current, and a long triode PMOS (XRB, W = 0.42 um, L = 6 um) from VIN to the gate that gives the driver a standing current of 2.5 to 8.5 uA past the diode unit
    * - Pass and sense
      - ``mirror_p191``, 191 pass units and one sense unit, sense drain on DS
    * - Drain equaliser
@@ -80,10 +80,23 @@ Blocks
      - ``divider_11`` from VSNS, tapped at 4 of 11, with ``mim_5p`` (Xff) across its upper section from VSNS to the tap
 
 Note that ``python3 -m wadrel.sizing design`` works with 1.91 mm of pass
-width and the divide-down of 40, as drawn. It sizes R_low at 3.24 kOhm at mid
-code. In the schematic the regulation bench picks code 3 at tt and slow_hot
-and code 4 at fast_cold, and codes 2 to 5 over the mismatch samples, so the
-trim is centred.
+width and the divide-down of 40, as drawn. Without XRB it sizes R_low at
+3.24 kOhm at mid code. XRB makes the droop to be cancelled smaller, and R_low's
+base XR0 is drawn at W = 2.64 um (1.4 um before XRB), the width that the page
+"Sizing of R_low" (section "Standing current of the driver") scales for it.
+In the schematic the regulation bench picks code 3 at tt, slow_hot and sf_hot
+and code 4 at fast_cold, and codes 3 and 4 over the mismatch samples at tt and
+sf_hot, so the trim is centred.
+
+XRB sits in triode, so it acts as a resistance from VIN to the gate node,
+and at no load it sets that node's resistance (147 kOhm at tt by the sizing).
+A current source would keep the driver out of weak inversion as well, but it
+adds no conductance. At no load the driver's gain into the gate node then
+rises about 100 times while the gate pole stays where it was. In a trial with
+a 10 uA PMOS source and XR0 at 3.4 um, load_reg at sf_hot was 0.063 %, but the
+phase margin at fast_cold, no load and 1 uF fell to 40.4 deg. A ``res_xhigh_po`` of about 120 kOhm in XRB's place worked too, but
+its voltage-dependent kit model let one mismatch sample's operating point put
+the gate at -31 V.
 
 The return path keeps R_low conducting when VOUT is near 0 V, where the
 triode NMOS are off, and it needs no IBIAS. With the output shorted it holds
@@ -104,7 +117,28 @@ the start, because at some mismatch samples the gmin and source steps take the
 divider to voltages where the kit resistor's expression overflows and ngspice
 stops with an error. Where Newton's method does run, it starts from nodesets of
 3.3 V on VOUT and 0 V on REFGND for the same reason. Each deck says this in one
-line and leaves the reason to this page. A dc sweep of the
+line and leaves the reason to this page.
+
+A transient operating point is not always a true one. At some corners and
+samples one Newton step throws the lift filter's node far off, where the kit's
+``res_xhigh_po`` expression turns negative beyond some 5 kV across the
+element, and the transient then settles on that false solution. In a trial
+of this circuit with R_low's base XR0 at 3.4 um, one such point at tt and
+4.5 V put the filter node at 3.5 MV and made VIN sink 631 uA. The load sweep
+that started from it fell by 9.3 mV, where the sweep without the reference's
+current, which started from a true point, fell by 0.9 mV. Each DC bench
+therefore checks the first point of every transient.
+VIN must source current, under 1 mA at no load (between 20 and 21 mA in the
+dropout bench, which starts at 20 mA), and VOUT must lie between GND and VIN
+(from 1 mV below GND in the release bench, which starts shorted). A
+transient whose first point fails runs once more from a transient operating
+point in 10 us steps, and where that point fails too the bench prints no
+figure, so the row fails. The 10 us steps are not used throughout because
+they make each operating point about five times slower. The behavioural
+stand-ins of ``tests/test_ldo_benches.py`` put the supply current and VOUT
+just either side of each bound.
+
+A dc sweep of the
 regulator fails to converge in ngspice's HSPICE compatibility mode, which
 ``signoff`` sets, so every sweep is a slow ramp in a transient. The load ramp
 starts after 2 ms at no load, in which VOUT settles from the operating point
@@ -173,11 +207,11 @@ Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/ldo.toml`` on commit
-72beba9, which judges every row on the schematic because the regulator has no
-layout. It ends in SIGNOFF OPEN. Every row that it ran was met on the
-schematic except the stretch row load_bow. The mismatch samples differ from
-those of earlier runs, because the added capacitor changes the draw of random
-numbers.
+7482383, which judges every row on the schematic because the regulator has no
+layout. It ends in SIGNOFF OPEN, and every row that it ran was met on the
+schematic, the stretch rows load_bow and gain_margin included. Every row runs
+at the project's corner sf_hot as well as at the three corners of the
+specification.
 
 .. list-table::
    :header-rows: 1
@@ -188,31 +222,39 @@ numbers.
      - Where
    * - vout_low
      - at least 3.234 V
-     - 3.3005 V
-     - fast_cold, 4.5 V
+     - 3.2976 V
+     - slow_hot, 4.5 V
    * - vout_high
      - at most 3.366 V
-     - 3.3248 V
+     - 3.3123 V
      - slow_hot, 5.5 V
    * - vout_low_mismatch
      - at least 3.234 V
-     - 3.2713 V
-     - tt, 4.5 V, sample 5
+     - 3.2826 V
+     - tt, 4.5 V, sample 2
    * - vout_high_mismatch
      - at most 3.366 V
-     - 3.3358 V
-     - tt, 5.5 V, sample 10
+     - 3.3282 V
+     - tt, 5.5 V, sample 16
    * - load_reg
      - at most 0.2 %
-     - 0.1450 %
-     - slow_hot, 4.5 V
+     - 0.1336 % (0.1255 % at slow_hot, 4.5 V)
+     - sf_hot, 4.5 V
    * - load_reg_mismatch
      - at most 0.2 %
-     - 0.0556 %
-     - tt, 5.5 V, sample 14
+     - 0.0570 %
+     - tt, 5.5 V, sample 20
+   * - load_reg_sf_hot
+     - at most 0.2 %
+     - 0.1336 %
+     - sf_hot, 4.5 V
+   * - load_reg_sf_hot_mismatch
+     - at most 0.2 %
+     - 0.1353 %
+     - sf_hot, 4.5 V, sample 15
    * - trim_lsb
      - 0.66 to 6.6 mV
-     - 0.769 mV (1.50 mV at slow_hot)
+     - 0.803 mV (1.55 mV at slow_hot)
      - fast_cold
    * - trim_bit1_weight
      - 1.6 to 2.4
@@ -220,36 +262,41 @@ numbers.
      - fast_cold
    * - trim_bit2_weight
      - 3.2 to 4.8
-     - 3.957
+     - 3.956
      - fast_cold
    * - dropout
      - at most 300 mV
-     - 245 mV, gate at 1.83 V
+     - 249 mV
      - slow_hot
    * - iq
      - at most 100 uA
-     - 34.8 uA
+     - 43.2 uA
      - fast_cold, 5.5 V
    * - phase_margin
      - at least 45 deg
-     - 75.6 deg
-     - fast_cold, 5.5 V, 1 mA, 1 uF, 5 mOhm
+     - 71.1 deg
+     - fast_cold, 5.5 V, 0.1 mA, 1 uF, 5 mOhm
    * - gain_margin (stretch)
      - at least 10 dB
-     - 21.2 dB
+     - 21.3 dB
      - fast_cold, 5.5 V, 20 mA, 1 uF, 0.5 Ohm
    * - release_peak
      - at most 3.63 V
-     - 3.358 V
+     - 3.341 V
      - slow_hot
    * - release_vout_end
      - at least 3.234 V
-     - 3.3118 V
+     - 3.3051 V
      - fast_cold
    * - load_bow (stretch)
      - at most 0.2 %
-     - 0.2257 %, missed
-     - slow_hot, 5.5 V
+     - 0.1341 %
+     - sf_hot, 4.5 V
+
+The spec check took 447 s on 8 cores that other runs shared. The iq row rose
+from 34.8 uA before XRB to 43.2 uA, which is XRB's own 8.5 uA at fast_cold and
+5.5 V. The worst phase margin moved from 1 mA to 0.1 mA and fell from 75.6 to
+71.1 deg, and the trim's LSB at fast_cold rose from 0.769 to 0.803 mV.
 
 ``signoff run`` takes the mismatch samples at tt only. We also ran the
 mismatch rows at the other two corners with ``signoff sim signoff/ldo.toml
@@ -257,16 +304,17 @@ regulation --corner slow_hot --schematic`` (and ``--corner fast_cold``). The
 worst, on commit 10dd29d before the feed-forward capacitor, were load_reg_mismatch of 0.183 % and vout_high_mismatch of 3.3391 V at
 slow_hot, and vout_low_mismatch of 3.2844 V at fast_cold, all met.
 
-In the release bench of the same run, with the output shorted, the current limit holds the pass current at 101 mA
-(slow_hot), 121 mA (tt) and 153 mA (fast_cold), and REFGND sits at 419, 246
-and 162 mV. Without IBIAS it sits at 126, 71 and 45 mV.
+In the release bench of the same run, with the output shorted, the current
+limit holds the pass current at 99.5 mA (slow_hot), 113 mA (sf_hot), 121 mA
+(tt) and 152 mA (fast_cold), and REFGND sits at 418, 392, 246 and 162 mV.
+Without IBIAS it sits at 126, 116, 71 and 45 mV.
 
-The ground current at 20 mA is 239 to 256 uA over the corners, and the
-specification sets no limit on it. About half of it is the driver current and
-half the sense current. At 20 mA the driver sinks 20 mA/191 = 104.7 uA from
-its diode unit, and the sense unit sends as much again through the equaliser
-into the divide-down mirror. Of the 245.5 uA that the regulation bench reads at
-tt, that leaves about 36 uA for the bias, the amplifier's tail and the
+The ground current at 20 mA is 245 to 267 uA over the corners, and the
+specification sets no limit on it. Most of it is the driver current and the
+sense current. At 20 mA the driver sinks 20 mA/191 = 104.7 uA from its diode
+unit, and the sense unit sends as much again through the equaliser into the
+divide-down mirror. Of the 253.9 uA that the regulation bench reads at tt and
+5.0 V, that leaves about 44 uA for XRB, the bias, the amplifier's tail and the
 divider.
 
 Loop stability
@@ -291,9 +339,12 @@ circuit with the DC benches' transient operating point and writes every node
 voltage. A second run takes those as nodesets and finds the point by Newton's
 method, and it fails if ngspice falls back to a transient or if VOUT lies
 outside 3.234 to 3.366 V. The difference matters. At tt, 20 mA and 1 uF the
-transient's point draws 0.35 to 0.50 mA more or less from VIN than the Newton
-point, and VOUT differs by up to 0.7 mV over the row's combinations. An AC
-analysis on the transient's point would measure another circuit.
+transient's point draws up to 1.0 mA more or less from VIN than the Newton
+point, and VOUT differs by up to 0.79 mV over the row's combinations (run on
+commit 7482383). An AC analysis on the transient's point would measure
+another circuit. The DC benches read transients, which settle from their
+starting point, and their own check on that point is described in the section
+"Testbenches".
 
 The sweep runs from 10 mHz to 100 MHz at 20 points a decade. The phase is
 unwrapped from the lowest frequency, where T must have a positive real part,
@@ -327,7 +378,7 @@ and 83.2 deg with 10 pF, so the margin is not sensitive to the value.
 .. begin results loop
 
 The loop bench's figures below come from ``signoff run signoff/ldo.toml`` on
-commit 72beba9, on the schematic. Each is the worst over the 40 combinations
+commit 7482383, on the schematic. Each is the worst over the 40 combinations
 of its corner.
 
 .. list-table::
@@ -340,32 +391,40 @@ of its corner.
      - At
      - Highest lift-loop gain
    * - tt
-     - 79.5 deg at 1.49 kHz
-     - 5.5 V, 0.1 mA, 10 uF, 5 mOhm
-     - 22.4 dB
+     - 77.9 deg at 95.7 kHz
+     - 5.5 V, 0.1 mA, 1 uF, 5 mOhm
+     - 22.6 dB
      - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
-     - -10.5 dB (1 mA, 10 uF)
+     - -12.3 dB (1 mA, 10 uF)
    * - slow_hot
-     - 78.0 deg at 5.04 kHz
-     - 5.5 V, 1 mA, 10 uF, 5 mOhm
-     - 23.0 dB
+     - 82.7 deg at 3.79 kHz
+     - 5.5 V, 0.1 mA, 10 uF, 5 mOhm
+     - 24.1 dB
      - 5.5 V, 20 mA, 1 uF, 5 mOhm
-     - -9.5 dB (1 mA, 10 uF)
+     - -11.4 dB (1 mA, 10 uF)
    * - fast_cold
-     - 75.6 deg at 134 kHz
-     - 5.5 V, 1 mA, 1 uF, 5 mOhm
-     - 21.2 dB
+     - 71.1 deg at 141 kHz
+     - 5.5 V, 0.1 mA, 1 uF, 5 mOhm
+     - 21.3 dB
      - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
-     - -10.6 dB (1 mA, 10 uF)
+     - -12.5 dB (1 mA, 10 uF)
+   * - sf_hot
+     - 83.2 deg at 3.85 kHz
+     - 5.5 V, 0.1 mA, 10 uF, 5 mOhm
+     - 24.1 dB
+     - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
+     - -11.9 dB (1 mA, 10 uF)
 
-At 20 mA, 1 uF and 5 mOhm the margin is 79.7 deg at fast_cold (5.5 V,
-crossover 441 kHz), 82.5 deg at tt (5.5 V, 392 kHz) and 87.4 deg at slow_hot
-(4.5 V, 274 kHz).
+At 20 mA, 1 uF and 5 mOhm the margin is 79.9 deg at fast_cold (5.5 V,
+crossover 454 kHz), 82.6 deg at tt (5.5 V, 399 kHz), 87.7 deg at slow_hot
+(4.5 V, 275 kHz) and 85.0 deg at sf_hot (5.5 V, 325 kHz). XRB lowers the gate
+node's resistance at light loads, so the worst margin now sits at 0.1 mA, where
+the driver's gain and the gate pole have both moved most.
 
 .. end results loop
 
 The lift loop on its own, cut at XPM2's gate with the main loop closed, peaks
-at -9.5 dB at its worst (slow_hot, 5.5 V, 1 mA, 10 uF) and never reaches
+at -11.4 dB at its worst (slow_hot, 5.5 V, 1 mA, 10 uF) and never reaches
 0 dB, so the filter keeps the positive loop well inside its limit. The bench
 prints it as ``lift_gain_db`` so that a change of the filter cannot make it
 cross unseen. The cut at VSNS leaves the lift loop closed. It agrees with the

@@ -44,7 +44,7 @@ name = "phase_margin"
 figure = "loop.pm_deg"
 min = 45
 unit = "deg"
-at = {vdd = [4.5, 5.5], iload = [0.0, 1e-3, 2e-2], cload = [1e-6, 1e-5], esr = [0.005, 0.5]}
+at = {vdd = [4.5, 5.5], iload = [0.0, 1e-4, 1e-3, 2e-2], cload = [1e-6, 1e-5], esr = [0.005, 0.5]}
 
 [[spec]]
 name = "gain_margin"
@@ -52,7 +52,7 @@ figure = "loop.gm_db"
 min = 10
 unit = "dB"
 stretch = true
-at = {vdd = [4.5, 5.5], iload = [0.0, 1e-3, 2e-2], cload = [1e-6, 1e-5], esr = [0.005, 0.5]}
+at = {vdd = [4.5, 5.5], iload = [0.0, 1e-4, 1e-3, 2e-2], cload = [1e-6, 1e-5], esr = [0.005, 0.5]}
 
 [[spec]]
 name = "area"
@@ -186,11 +186,11 @@ Not a sign-off. Extracted netlists; runs in build/study/crossings/sf_hot_4v5_pri
 
 def loop_text(worst=83.6, verdict="met"):
     lines = [LOOP_LINE.format(load=load, vdd=vdd, pm=worst if (load, vdd) == ("0.02", "5.5") else 85.0)
-             for load in ("0.0", "0.001", "0.02") for vdd in ("4.5", "5.5")]
+             for load in ("0.0", "0.0001", "0.001", "0.02") for vdd in ("4.5", "5.5")]
     lines += [f"row phase_margin, {verdict} on the schematic: {worst} deg (at least 45) at sf_hot_4v5 cload=1e-06 "
-              f"esr=0.005 iload=0.02 vdd=5.5; 6 values from {worst} to 85",
+              f"esr=0.005 iload=0.02 vdd=5.5; 8 values from {worst} to 85",
               "row gain_margin, met on the schematic: 25.6 dB (at least 10) at sf_hot_4v5 cload=1e-06 esr=0.005 "
-              "iload=0.02 vdd=5.5; 6 values from 25.6 to 25.6",
+              "iload=0.02 vdd=5.5; 8 values from 25.6 to 25.6",
               "Not a sign-off. Schematic of ldo; runs in build/study/crossings/sf_hot_4v5_loop/spec"]
     return "\n".join(lines) + "\n"
 
@@ -258,8 +258,8 @@ def test_loop_command_sweeps_its_worst_load_by_commas(project):
     words = loop.command("build/study/crossings/crossings_ldo.toml", "build/study/crossings/sf_hot_4v5_loop")
     assert words[:6] == ["taskset", "-c", crossings.CORES, "signoff", "sim", "build/study/crossings/crossings_ldo.toml"]
     assert ["--samples", "0"] == words[words.index("--samples"):words.index("--samples") + 2]
-    assert "iload=0,0.001,0.02" in words and "vdd=4.5,5.5" in words and "--schematic" in words
-    assert len(loop.lines(configs_of(project)["ldo"])) == 6
+    assert "iload=0,0.0001,0.001,0.02" in words and "vdd=4.5,5.5" in words and "--schematic" in words
+    assert len(loop.lines(configs_of(project)["ldo"])) == 8
 
 
 def test_primitives_keep_their_samples(project):
@@ -304,7 +304,7 @@ def test_loop_output_is_read(project):
     configs = configs_of(project)
     sim = sim_named(plan_of(configs), "sf_hot_4v5_loop")
     output = crossings.parse(loop_text(), 0, sim, configs["ldo"])
-    assert len(output.figures) == 6
+    assert len(output.figures) == 8
     assert dict(output.verdicts["phase_margin"].at)["iload"] == 0.02
 
 

@@ -34,7 +34,7 @@ HANG = 3600
 LOOP = "loop"
 FLOOR_ROW = "trim_lsb"
 # The loop bench's worst load in the sign-off run: 1 uF and 5 mOhm, at 0, 1 and 20 mA
-LOOP_AT = {"vdd": (4.5, 5.5), "iload": (0.0, 1e-3, 2e-2), "cload": (1e-6,), "esr": (0.005,)}
+LOOP_AT = {"vdd": (4.5, 5.5), "iload": (0.0, 1e-4, 1e-3, 2e-2), "cload": (1e-6,), "esr": (0.005,)}
 VINS = (4.5, 5.5)
 
 

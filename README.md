@@ -72,7 +72,7 @@ failing under it. The one missed today, `load_bow`, is printed in every run of
 
 `signoff/ldo.toml` adds a corner of the project's own, `sf_hot` (the sf skew
 at 125 C and 4.5 V with resistors and capacitors high), where load regulation
-is missed on the schematic today. Every row of the specification runs there
-too, and the rows `load_reg_sf_hot` and `load_reg_sf_hot_mismatch` hold the
-case, so their misses stand on `signoff/pending` with their figures until the
-lift's temperature term is mended.
+was missed on the schematic before the driver was given a standing current.
+Every row of the specification runs there too, and the rows `load_reg_sf_hot`
+and `load_reg_sf_hot_mismatch` hold load regulation there, over the mismatch
+samples as well.
