@@ -387,7 +387,7 @@ The unit tests in ``tests/test_sizing_design.py`` run the design on a made-up ta
 Standing current of the driver
 ------------------------------
 
-Commit c3c32da adds XRB, a ``pfet_g5v0d10v5`` of W = 0.42 um and L = 6 um, from VIN to the gate node of the pass array, with its gate at GND. It also widens R_low's base XR0 from W = 1.4 um to 3.4 um at L = 0.85 um and keeps the trimmed segments as they were. The change mends load regulation at the sf skew, 125 C and 4.5 V, which missed its 0.2 % with the trim code chosen at 27 C and 5.0 V. This section sizes the change from the kit tables, so that we can see why it works and what it leaves open.
+Commit b6de862 adds XRB, a ``pfet_g5v0d10v5`` of W = 0.42 um and L = 6 um, from VIN to the gate node of the pass array, with its gate at GND. It also widens R_low's base XR0 from W = 1.4 um to 2.64 um at L = 0.85 um and keeps the trimmed segments as they were. The change mends load regulation at the sf skew, 125 C and 4.5 V, which missed its 0.2 % with the trim code chosen at 27 C and 5.0 V. This section sizes the change from the kit tables, so that we can see why it works and what it leaves open.
 
 Where the droop comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -396,7 +396,7 @@ The pass array mirrors the diode unit XDIO, and the driver XD sinks the diode un
 
     D = ΔV_ea/(A1·beta)
 
-A1 falls at low ea, where the mirror load XLA nears triode, so A1 here is the harmonic mean over the travel. The sizing divides the travel by the integral of 1/A1 from ea at no load to ea at 20 mA, both read from the stage table at the driver's current. At tt this gives 14.73 mV. The droop study measured 14.619 mV on the whole loop (page "Droop tracking", ``make study-droop`` on commit 10dd29d), while the end-point form of the section "Droop and loop gain", with the architecture's A·beta of 28, gives 23.4 mV. The droop is set by the driver and the first stage. The pass device enters only through the currents that it asks of the driver.
+A1 falls at low ea, where the mirror load XLA nears triode, so A1 here is the harmonic mean over the travel. The sizing divides the travel by the integral of 1/A1 from ea at no load to ea at 20 mA, both read from the stage table at the driver's current. At tt this gives 14.73 mV. Before XRB the droop study measured 14.619 mV on the whole loop (``make study-droop`` on commit 10dd29d), while the end-point form of the section "Droop and loop gain", with the architecture's A·beta of 28, gives 23.4 mV. The droop is set by the driver and the first stage. The pass device enters only through the currents that it asks of the driver.
 
 A standing current past the diode unit keeps XD out of weak inversion at no load. ea then starts higher and travels less to 20 mA, and the travel stays clear of the low ea where A1 falls. XRB's V_SG is VIN and its V_SD is the diode unit's V_SG, under 1.4 V, so it sits in triode and acts as a resistance from VIN to the gate node.
 
@@ -596,7 +596,7 @@ Signoff sim runs on the schematic at commit c3c32da, and on versions of it witho
      - 1.84
    * - Ratio without XRB, tt, 125 C over 27 C
      - 1.66
-     - 1.67 (page "Droop tracking", commit 10dd29d)
+     - 1.67 (``make study-droop`` on commit 10dd29d)
    * - Raw droop with 10 uA, sf, 27 C
      - 0.260 %
      - 0.259 %
@@ -607,9 +607,33 @@ Signoff sim runs on the schematic at commit c3c32da, and on versions of it witho
      - 1.67
      - 1.51
 
-Without XRB the hand figures lie within 1 % of the schematic's, and the ratio within 2 %. With the current source they agree within 0.4 % at 27 C, but hot the hand figure is 11 % high, and so is its ratio. The runs gave no raw droop with XRB itself.
+With XRB the droop study gives the raw droop at tt and 5.0 V on the whole loop (page "Droop tracking", ``make study-droop`` on commit b6de862), at 20 mA and in mV:
 
-The hand figures show the mechanism in its travel. Whatever carries the standing current, ea travels less and the raw droop falls by about a third. They show less of it in the temperature ratio. With XRB the ratio is 1.78 against 1.81 at sf and 1.63 against 1.66 at tt, and at ss it rises to 1.79 from 1.71. A resistance passes less current hot and at 4.5 V, so at sf the driver carries 5.49 uA at no load at 27 C and 5.0 V but only 2.88 uA at 125 C and 4.5 V, and the relief is smallest where the droop is largest. The 10 uA source, which does not fall hot, lowers the ratio more (1.67 by hand, 1.51 in the runs). By these figures XRB mends the hot residual mostly by making the whole droop smaller. At sf the residual falls from 5.18 to 3.04 mV, 0.157 to 0.092 % of 3.3 V, and the runs at commit c3c32da read load_reg at sf, 125 C, 4.5 V with res and cap high at 0.097 %, against 0.222 % before the change. At 5.0 and 5.5 V they read 0.037 and 0.022 % (0.196 and 0.177 % before), and at sf and 27 C 0.028, 0.011 and 0.050 %.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - Schematic
+   * - Raw droop with XRB, tt, -40 C
+     - 6.74 mV
+     - 6.720 mV
+   * - Raw droop with XRB, tt, 27 C
+     - 9.65 mV
+     - 9.628 mV
+   * - Raw droop with XRB, tt, 125 C
+     - 15.71 mV
+     - 15.688 mV
+   * - Ratio with XRB, tt, 125 C over 27 C
+     - 1.627
+     - 1.629
+   * - Ratio with XRB, tt, -40 C over 27 C
+     - 0.699
+     - 0.698
+
+Without XRB the hand figures lie within 1 % of the schematic's, and the ratio within 2 %. With XRB at tt they lie within 0.4 % of the droop study's, and the ratios within 0.2 %. With the current source they agree within 0.4 % at 27 C, but hot the hand figure is 11 % high, and so is its ratio. At sf the runs gave no raw droop with XRB itself.
+
+The hand figures show the mechanism in its travel. Whatever carries the standing current, ea travels less and the raw droop falls by about a third. They show less of it in the temperature ratio. With XRB the ratio is 1.78 against 1.81 at sf and 1.63 against 1.66 at tt, and at ss it rises to 1.79 from 1.71. A resistance passes less current hot and at 4.5 V, so at sf the driver carries 5.49 uA at no load at 27 C and 5.0 V but only 2.88 uA at 125 C and 4.5 V, and the relief is smallest where the droop is largest. The 10 uA source, which does not fall hot, lowers the ratio more (1.67 by hand, 1.51 in the runs). By these figures XRB mends the hot residual mostly by making the whole droop smaller. At sf the residual falls from 5.18 to 3.04 mV, 0.157 to 0.092 % of 3.3 V. ``signoff run signoff/ldo.toml`` on commit 7482383 reads load_reg at sf_hot (sf, 125 C, res and cap high) of 0.1336 % at 4.5 V, 0.0750 % at 5.0 V and 0.0189 % at 5.5 V, against 0.2217, 0.1962 and 0.1767 % before the change (the same command on commit 6b1d80d). Over the 40 mismatch samples there none is over 0.2 % and the worst is 0.1353 % (4.5 V, sample 15), where 14 were over before and the worst was 0.2393 %. The figure at 4.5 V holds the input-voltage term and the trim's quantisation as well as the temperature term (page "Regulator schematic", section "Load regulation").
 
 Why a resistance and not a current source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -635,9 +659,9 @@ A 10 uA current source keeps XD out of weak inversion as well, and its droop is 
      - 1997 / 206 / 1997
      - 0.81 / 6.6 / 144
 
-At fast_cold the current source raises the driver's gain 340 times and leaves the gate pole where it was. The runs found 40 deg of phase margin there, at no load and 1 uF. XRB raises the gain 12.6 times, but it lowers the node's resistance 23 times, so the gate pole rises as much, and the runs at commit c3c32da read 82.6 deg there. A ``res_xhigh_po`` of about 120 kOhm in XRB's place worked electrically (85 deg), but its voltage-dependent kit model made the transient operating point of one mismatch sample fail, with the gate at -31 V. The triode PMOS gives a node resistance of the same order (147 kOhm at tt) without that model.
+At fast_cold the current source raises the driver's gain 340 times and leaves the gate pole where it was. A trial with a 10 uA PMOS source in XRB's place, and XR0 at 3.4 um, found 40 deg of phase margin there, at no load and 1 uF. XRB raises the gain 12.6 times, but it lowers the node's resistance 23 times, so the gate pole rises as much, and ``signoff run signoff/ldo.toml`` on commit 7482383 reads 82.6 deg there (4.5 V, 5 mOhm). A ``res_xhigh_po`` of about 120 kOhm in XRB's place worked electrically (85 deg), but its voltage-dependent kit model made the transient operating point of one mismatch sample fail, with the gate at -31 V. The triode PMOS gives a node resistance of the same order (147 kOhm at tt) without that model.
 
-The signoff sim runs at commit c3c32da also read iq of 41.3 to 43.4 uA at fast_cold, against 34.8 uA at fast_cold and 5.5 V before the change (page "Regulator schematic", section "Results on the schematic"). XRB's 7.24 and 8.53 uA at 4.5 and 5.5 V are of the size of that rise.
+The same run reads iq of 41.2 uA at fast_cold and 4.5 V and 43.2 uA at 5.5 V, against 34.8 uA at fast_cold and 5.5 V before the change (page "Regulator schematic", section "Results on the schematic"). XRB's 7.24 and 8.53 uA at 4.5 and 5.5 V are of the size of that rise.
 
 R_low after the change
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -648,11 +672,11 @@ The full expression sizes R_low at mid code as C·R_o/A, which in the terms of t
 
 with the lift current taken as I_max/C. For the droop at tt this is 1341 Ohm with XRB and 2046 Ohm without. By the string table the drawn trimmed segments come to 987 Ohm at mid code at tt, with an LSB of 258 Ohm, so the base would be 354 Ohm with XRB, a width of 9.68 um at L = 0.85 um, and 1059 Ohm without XRB, a width of 3.29 um.
 
-The drawn widths are far narrower, 3.4 um and 1.4 um before the change. As drawn, R_low at mid code is 2011 Ohm, and it was 3534 Ohm before the change, 1.50 and 1.73 times the figures above. Yet before the change the trim was centred (codes 3 at tt and slow_hot and 4 at fast_cold, page "Regulator schematic"). The lift current that reaches R_low at 20 mA is therefore well below I_max/C. The trim bench shows the same. By the arithmetic an LSB of 258 Ohm moves VOUT by I_max/C·LSB/beta = 1.86 mV, and the bench read 1.02 mV at tt (page "Regulator schematic", section "Load regulation"), 0.55 times as much. The sizing does not model where the rest of the lift current goes.
+The drawn widths are far narrower, 2.64 um now and 1.4 um before the change. As drawn, R_low at mid code is 2315 Ohm, and it was 3534 Ohm before the change, 1.73 times the figures above in both cases. Yet before the change the trim was centred (codes 3 at tt and slow_hot and 4 at fast_cold, ``signoff run signoff/ldo.toml`` on commit 72beba9). The lift current that reaches R_low at 20 mA is therefore well below I_max/C. The trim bench shows the same. By the arithmetic an LSB of 258 Ohm moves VOUT by I_max/C·LSB/beta = 1.86 mV, and the bench reads 1.065 mV at tt (``signoff run signoff/ldo.toml`` on commit 7482383), 0.57 times as much. The sizing does not model where the rest of the lift current goes.
 
-XRB does not touch the lift's path, so we scale from the drawing before the change instead. R_low must fall with the droop, by 1341/2046 at tt, which takes the 3534 Ohm that about centred the trim to 2316 Ohm at mid code. That needs a base of 1329 Ohm, a width of 2.64 um, against the 3.4 um drawn. The drawn base leaves R_low at mid code 13 % below this, so the trim sits above mid code. By the same arithmetic the drawn string takes code 5 at tt, ff and sf and code 4 at ss at 27 C and 5.0 V, and the runs at commit c3c32da picked code 5 at sf.
+XRB does not touch the lift's path, so we scale from the drawing before the change instead. R_low must fall with the droop, by 1341/2046 at tt, which takes the 3534 Ohm that about centred the trim to 2316 Ohm at mid code. That needs a base of 1329 Ohm, a width of 2.64 um, and XR0 is drawn at that width, so the drawn string takes the scaled R_low (2315 against 2316 Ohm at mid code). By the same arithmetic the drawn string takes code 4 at tt, ff and sf and code 3 at ss at 27 C and 5.0 V. At tt the scaled R_low lies 1 Ohm above mid code, half-way between codes 3 and 4, so the arithmetic's code 4 there is a near tie. The regulation bench in ``signoff run signoff/ldo.toml`` on commit 7482383 picks code 3 at tt, slow_hot and sf_hot and code 4 at fast_cold, so the runs agree with the arithmetic at ss and ff and sit one code lower at tt and sf. Over the mismatch samples it picks codes 3 and 4 at tt and sf_hot, and ``signoff sim signoff/ldo.toml regulation`` on the same commit picks codes 2 to 4 at slow_hot and 3 and 4 at fast_cold. The trim is therefore centred.
 
-The trim steps are unchanged, so the LSB at VOUT is too, but the range is now a larger share of R_low. The plan asks for the spread of the needed R_low over the processes at the trim point plus three sigma of the sense unit's mismatch either way, with 30 % on top. With R_low all triode NMOS, as drawn, over tt, ss, ff and sf, the spread is 4.8 % and the mismatch 9.6 %, so the plan asks for 31.2 %. The seven steps cover 78.1 % of the scaled 2316 Ohm, and 135 % of the 1341 Ohm of the plain arithmetic, well over what the plan asks.
+The trim steps are unchanged, so by the arithmetic the LSB at VOUT is too (the trim bench reads 1.065 mV at tt, against 1.02 mV on commit 72beba9), but the range is now a larger share of R_low. The plan asks for the spread of the needed R_low over the processes at the trim point plus three sigma of the sense unit's mismatch either way, with 30 % on top. With R_low all triode NMOS, as drawn, over tt, ss, ff and sf, the spread is 4.8 % and the mismatch 9.6 %, so the plan asks for 31.2 %. The seven steps cover 78.1 % of the scaled 2316 Ohm, and 135 % of the 1341 Ohm of the plain arithmetic, well over what the plan asks.
 
 That excess matters for the planted fault C to C/2. Halving C doubles the lift, and the trim search then looks for half the R_low. The fault stays visible only if code 0 leaves more than half the largest R_low needed over the processes, with the mismatch on top, which is 56.3 % of mid code. For the drawn string, taken at each process on its own, it is 54.8 % of the R_low needed there. By the sizing's arithmetic:
 
@@ -671,24 +695,24 @@ That excess matters for the planted fault C to C/2. Halving C doubles the lift, 
      - 61.0
      - 4.6
      - outside
-   * - Drawn base 3.4 um, tt
-     - 47.8
-     - -7.0
-     - inside
-   * - Drawn base 3.4 um, ss
-     - 49.1
-     - -5.8
-     - inside
-   * - Drawn base 3.4 um, ff
-     - 46.3
-     - -8.5
-     - inside
-   * - Drawn base 3.4 um, sf
-     - 47.1
-     - -7.7
-     - inside
+   * - Drawn base 2.64 um, tt
+     - 60.9
+     - 6.1
+     - outside
+   * - Drawn base 2.64 um, ss
+     - 62.7
+     - 7.9
+     - outside
+   * - Drawn base 2.64 um, ff
+     - 58.8
+     - 4.0
+     - outside
+   * - Drawn base 2.64 um, sf
+     - 60.0
+     - 5.2
+     - outside
 
-With the drawn width, code 0 lies below half the R_low needed at every process, even before the mismatch is counted, so by the sizing's arithmetic the planted fault C to C/2 falls inside the trim range and the search would trim most of it out. A base near the scaled 2.64 um keeps the fault outside at mid code, by 4.6 %.
+With the drawn width, code 0 lies above the 54.8 % at every process, so by the sizing's arithmetic the planted fault C to C/2 falls outside the trim range and stays visible. The margin is least at ff (4.0 %) and greatest at ss (7.9 %), and the scaled R_low, taken against the largest R_low needed over the processes, keeps the fault outside at mid code by 4.6 %. By the same arithmetic the base of 3.4 um drawn at commit c3c32da left code 0 below half the R_low needed at every process, so the fault lay inside the range there.
 
 Lines of the command
 ~~~~~~~~~~~~~~~~~~~~
@@ -715,7 +739,7 @@ Lines of the command
    * - ``rlow_trim_mid_ohm``, ``rlow_trim_lsb_ohm``, ``rlow_trim_lsb_mv``
      - drawn trimmed segments at mid code, their LSB, and the LSB at VOUT by the arithmetic
    * - ``rlow_drawn_before_ohm``, ``rlow_drawn_ohm``, ``rlow_drawn_over_sized_before``, ``rlow_drawn_over_sized``
-     - R_low at mid code as drawn with the base at 1.4 and 3.4 um, and over the sized figures
+     - R_low at mid code as drawn with the base at 1.4 and 2.64 um, and over the sized figures
    * - ``rlow_scaled_ohm``, ``rlow_base_scaled_um``
      - R_low scaled from the drawing before the change, and the width of its base
    * - ``trim_span_xrb_pct``, ``trim_plan_xrb_pct``, ``fault_half_c_need_pct``
@@ -730,6 +754,6 @@ Lines of the command
 What these figures leave out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The stage table's driver sinks from the diode unit alone, so with XRB in place its drain sits somewhat higher at light load than in the table. The gate node's conductance leaves out XD's own g_ds and the current limit's PMOS. The raw droop counts only the first stage's gain, and the 10 uA source is ideal. The hot sf case is at typical resistors, whereas the runs had res and cap high. The lift is taken to rise as the triode NMOS does, though the droop study measured 1.41 for the lift at tt against 1.46 for the triode NMOS here. The share of the lift current that reaches R_low is inferred above and not modelled, and the scaled R_low assumes that it is the same before and after the change. The sections "R_low and its mix" and "Trim" above still work from the architecture's A·beta, and their ``res_xhigh_po`` share is not recomputed, because R_low as drawn holds none.
+The stage table's driver sinks from the diode unit alone, so with XRB in place its drain sits somewhat higher at light load than in the table. The gate node's conductance leaves out XD's own g_ds and the current limit's PMOS. The raw droop counts only the first stage's gain, and the 10 uA source is ideal. The hot sf case is at typical resistors, whereas the runs had res and cap high. The lift is taken to rise as the triode NMOS does, though the droop study measured 1.43 for the lift at tt against 1.46 for the triode NMOS here (``make study-droop`` on commit b6de862). The share of the lift current that reaches R_low is inferred above and not modelled, and the scaled R_low assumes that it is the same before and after the change. The sections "R_low and its mix" and "Trim" above still work from the architecture's A·beta, and their ``res_xhigh_po`` share is not recomputed, because R_low as drawn holds none.
 
 The unit tests in ``tests/test_sizing_design.py`` run these figures on a made-up gate node (a pass unit exponential in V_SG, a diode unit carrying a share of it and XRB a plain conductance) and a made-up string (a base whose conductance is linear in width and equal steps), for which the figures follow in closed form. Further tests pick the least and greatest current, the nearest code and the least margin with their inputs in both orders, take the fault's margin just each side of zero and the base's width just inside and past the table, and check that a missing or garbled gate node or string table fails with a message that names it.
