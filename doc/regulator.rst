@@ -437,8 +437,11 @@ Load regulation
 
 Load regulation is the row this project exists for. With the code chosen at
 27 C and 5.0 V, the error budget of the architecture splits as follows on the
-schematic (figures from ``signoff run`` and the two ``signoff sim`` runs
-above).
+schematic. The figures come from ``signoff run signoff/ldo.toml`` on commit
+7482383 and, for the mismatch samples at slow_hot and fast_cold, from
+``signoff sim signoff/ldo.toml regulation --corner slow_hot --schematic`` (and
+``--corner fast_cold``) on the same commit. Each is load_reg as a share of
+3.3 V, given in mV.
 
 .. list-table::
    :header-rows: 1
@@ -448,48 +451,57 @@ above).
      - On the schematic
    * - Trim quantisation
      - 1.0 mV
-     - 0.39 mV at tt and 5.0 V, with an LSB of 1.02 mV
+     - 0.35 mV at tt and 5.0 V, with an LSB of 1.065 mV
    * - Temperature
      - 2.5 mV
-     - 3.0 mV at slow_hot and 5.0 V, 0.8 mV at fast_cold and 5.0 V
+     - 2.48 mV at sf_hot, 2.05 mV at slow_hot and 0.85 mV at fast_cold, each at 5.0 V
    * - Input voltage
      - 1.0 mV
-     - 1.2 mV at tt and 4.5 V, over the trimmed residual
+     - 1.32 mV at tt and 4.5 V, over the trimmed residual
    * - Mismatch, worst of 20 samples
      - 1.5 mV
-     - 1.3 mV at slow_hot and 4.5 V
+     - 0.77 mV at slow_hot and 4.5 V, sample 11, over the nominal
    * - Total
      - 6.6 mV
-     - 6.0 mV at slow_hot, 4.5 V, sample 18
+     - 4.91 mV at slow_hot, 4.5 V, sample 11
 
-The temperature term is over its allowance by 0.5 mV and the input-voltage
-term by 0.2 mV. The trim and mismatch terms are below theirs, so the row is met
-with 0.6 mV to spare. The droop rises with temperature faster than the
-triode NMOS of R_low, as the sizing predicted. The page "Droop tracking" gives
-the ratios from the whole loop at tt. The droop rises 1.67 times from 27 C to
-125 C and the lift 1.41 times (``make study-droop`` on commit 10dd29d).
+The input-voltage term is over its allowance by 0.32 mV. The other terms are
+under theirs, the temperature term by only 0.02 mV at sf_hot, and the row is
+met with 1.69 mV to spare. The table takes the mismatch term at the worst
+sample. The largest rise of any sample over the nominal at its own corner and
+VIN is 1.15 mV, at slow_hot and 5.5 V (sample 2), where the nominal residual is
+0.03 mV, and that is under the allowance too.
+
+The droop still rises with temperature faster than the triode NMOS of R_low,
+as the sizing predicted. The page "Droop tracking" gives the ratios from the
+whole loop at tt. The droop rises 1.63 times from 27 C to 125 C and the lift
+1.43 times (``make study-droop`` on commit b6de862). With XRB the droop at
+20 mA is 9.63 mV at 27 C, so the same mistracking leaves a residual of 2.41 mV
+at 125 C.
 
 The slow-NMOS, fast-PMOS skew at 125 C is the project's own corner sf_hot in
 ``signoff/ldo.toml`` (with resistors and capacitors high), because none of the
-specification's three corners reaches it and load regulation misses there.
-``signoff run signoff/ldo.toml`` on commit 6b1d80d reads 0.2217 % at 4.5 V,
-0.1962 % at 5.0 V and 0.1767 % at 5.5 V, and 14 of 40 mismatch samples over
-0.2 % (worst 0.2393 %). The rows load_reg_sf_hot and load_reg_sf_hot_mismatch
-hold it in CI, and the locked row load_reg is missed there too, so all three
-stand on ``signoff/pending``. With the lift turned off (the clamp's gate tied to
-VIN), the raw droop at sf is 0.448 % at 27 C and 0.824 % at 125 C, a ratio of
-1.84, against 1.67 at tt, while the lift rises about 1.41 times. Most of the
-droop is the travel of the amplifier's output ea, the V_GS of the driver XD
-from about 40 nA at no load, deep in weak inversion, to 105 uA at 20 mA,
-divided by the first stage's gain and by beta. That travel and its rise with
-temperature set the term that the trim at 27 C cannot follow. The figures of
-this paragraph come from ``signoff sim`` runs on the schematic with the added
-corners.
+specification's three corners reaches it. The rows load_reg_sf_hot and
+load_reg_sf_hot_mismatch hold it in CI, and the locked row load_reg runs there
+too. ``signoff run signoff/ldo.toml`` on commit 7482383 reads 0.1336 % at
+4.5 V, 0.0750 % at 5.0 V and 0.0189 % at 5.5 V, and 0.1353 % at worst over the
+40 mismatch samples (4.5 V, sample 15), so all three rows are met. Before XRB
+the corner missed, at 0.2217 % at 4.5 V with 14 of 40 samples over 0.2 % (worst
+0.2393 %, the same command on commit 6b1d80d). Most of the droop was the travel
+of the amplifier's output ea, with the driver XD running from about 30 nA at no
+load by the sizing, deep in weak inversion, to 105 uA at 20 mA, and without the
+lift that droop rose 1.84 times from 27 C to 125 C at sf, faster than the lift.
+XRB gives XD a standing current of 2.5 to 8.5 uA, so ea travels less and the
+droop is smaller and rises less hot, and XR0 was widened from 1.4 to 2.64 um
+for the smaller droop (page "Sizing of R_low", section "Standing current of the
+driver").
 
-The bow is the stretch row that is missed. The droop follows the pass
-device's V_SG, which bends with load, while the lift is linear in the load, so
-the sweep dips between its end points. At slow_hot the raw droop is largest
-and the dip reaches 7.4 mV against 6.6 mV.
+The bow, the stretch row load_bow, is met at every corner. The droop follows
+the pass device's V_SG, which bends with load, while the lift is linear in the
+load, so the sweep strays from the line between its end points. The worst is
+0.1341 % at sf_hot and 4.5 V (4.43 mV against 6.6 mV), and 0.1260 % at
+slow_hot and 4.5 V. At these two the bow is nearly all the end-point residual
+(load_reg 0.1336 and 0.1255 %), so the bend adds little to it.
 
 Loop cross-checks
 -----------------
