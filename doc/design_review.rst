@@ -94,8 +94,8 @@ A review of the schematic at commit 333bd38 probed the loop at the pass gate ove
      - The loop bench in ``signoff run signoff/ldo.toml`` at every combination of the row at the three corners, at least 75.6 deg on the schematic. The sizing's tap pole (142.5 kHz at tt) is checked in ``tests/test_sizing_design.py``, and the cross-checks at tt are on the page "Regulator schematic".
    * - Load regulation at the sf skew, 125 C and 4.5 V with the trim chosen at 27 C: 0.204 % with typical passives and 0.222 % with resistors and capacitors high, and 10 of 20 mismatch samples over 0.2 %. The droop and the lift part with temperature most at this skew, and no corner of the specification reaches it.
      - High. load_reg fails at a corner the ranges allow.
-     - Not mended yet. The crossing is the project's corner sf_hot with the rows load_reg_sf_hot and load_reg_sf_hot_mismatch, so CI holds it, and they stand on the pending list with their figures. A trial on the schematic with a standing current of a few uA in the driver (a triode PMOS from VIN to the gate) and a wider base of R_low brought the row to 0.097 % at 4.5 V, but with it the DC benches' transient operating point left some runs in false states, so it was not taken.
-     - ``signoff run signoff/ldo.toml`` at sf_hot (0.2217 % at 4.5 V, 14 of 40 samples over), and ``make study-crossings`` (page "Crossings").
+     - Mended. XRB, a triode ``pfet_g5v0d10v5`` (W = 0.42 um, L = 6 um, gate at GND) from VIN to the pass array's gate, gives the driver XD a standing current of 2.5 to 8.5 uA, so XD leaves weak inversion at no load and the droop that the lift must cancel is smaller and rises less hot. R_low's base XR0 is widened from 1.4 to 2.64 um for the smaller droop (page "Sizing of R_low", section "Standing current of the driver"). Each DC bench now checks the first point of every transient and runs a transient that starts from a false operating point once more in finer steps, printing no figure if that point is false too (page "Regulator schematic", section "Testbenches"). The crossing stays the project's corner sf_hot with the rows load_reg_sf_hot and load_reg_sf_hot_mismatch, so CI holds it.
+     - ``signoff run signoff/ldo.toml`` on commit 7482383 at sf_hot reads 0.1336 % at 4.5 V, 0.0750 % at 5.0 V and 0.0189 % at 5.5 V, and 0.1353 % at worst over the 40 mismatch samples (4.5 V, sample 15), against 0.2217 % and 14 of 40 samples over on commit 6b1d80d. ``make study-crossings`` on commit b6de862 misses no row at any crossing (page "Crossings").
    * - ``optran 0 0 0 50u 50m 0`` returns the end of a transient and not a DC solution. At tt and 20 mA it gave 19.889 mA into VIN where Newton's method gave 20.247 mA, so an AC analysis there measures another circuit.
      - Medium. The loop figures would belong to a state the circuit does not hold.
      - The loop bench finds its point by Newton's method from nodesets of a settled transient and fails on a transient fallback or a VOUT outside its window. The iq bench reads its current after a further 5 ms and only where VOUT has settled to 10 uV. The other DC benches read ramps and steps in a transient and not the operating point.
