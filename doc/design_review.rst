@@ -19,7 +19,7 @@ The design review of the plan looked for failures in ordinary operation, at limi
    * - The lift is a positive loop of gain P = g_m·dV_SG/I_max, about 2.3 at 20 mA and 1.8 at 10 mA at every corner. Cancelled at the end points, the regulator has right-half-plane poles at 10 and 20 mA and limit-cycles, while every DC bench shows perfect cancellation.
      - High. The regulator oscillates and the DC benches do not show it.
      - The lift is low-pass filtered at 1 to 3 kHz, a factor of four below the main loop's UGF/(P - 1). The sizing code reports P(I) and the filter corner.
-     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both against closed-form calculations. The loop bench (page "Regulator schematic", section "Loop stability") runs trim codes 0 and 7 at the five loads of the phase-margin row and prints the lift loop's own gain, whose peak is -9.5 dB at its worst. The load-step ring-down at 1 uF is in the same section.
+     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both against closed-form calculations. The loop bench (page "Regulator schematic", section "Loop stability") runs trim codes 0 and 7 at the five loads of the phase-margin row and prints the lift loop's own gain, whose peak is -11.4 dB at its worst (``signoff run signoff/ldo.toml`` on commit 7482383). The load-step ring-down at 1 uF is in the same section.
    * - A Tian probe at VSNS leaves the lift loop closed. With P above 1 it reads 280 deg of margin for a loop that oscillates, and 62 deg for a filtered loop whose true margin is 75 deg.
      - High. Sign-off would pass an unstable regulator.
      - The probe is cut into the net from the gate driver to the pass and sense gates, so it breaks both loops. The phase is unwrapped from DC and the margin is reported in (-180, 180] deg. The VSNS probe is printed beside it.
@@ -91,7 +91,7 @@ A review of the schematic at commit 333bd38 probed the loop at the pass gate ove
    * - The gate of ``pair_p320`` on the divider tap fb sees its gate-drain capacitance multiplied by the first stage's gain, about 12 pF at 20 mA. Against the divider's Thevenin resistance of about 99 kOhm it makes a pole near 136 kHz, below the 170 to 280 kHz crossover. The phase margin was 23.9 deg at fast_cold, 28.8 deg at tt and 40.9 deg at slow_hot (20 mA, 1 uF, 5 mOhm).
      - High. The phase-margin row fails at every corner, and a load step rings.
      - ``mim_5p`` (5.0 pF) from VSNS to fb across the divider's upper section puts a zero just under the pole. The sizing works the tap pole beside the gate pole (page "Sizing of R_low", section "Divider tap pole and feed-forward capacitor").
-     - The loop bench in ``signoff run signoff/ldo.toml`` at every combination of the row at the three corners, at least 75.6 deg on the schematic. The sizing's tap pole (142.5 kHz at tt) is checked in ``tests/test_sizing_design.py``, and the cross-checks at tt are on the page "Regulator schematic".
+     - The loop bench in ``signoff run signoff/ldo.toml`` at every combination of the row at the three corners and sf_hot, at least 71.1 deg on the schematic (commit 7482383). The sizing's tap pole (142.5 kHz at tt) is checked in ``tests/test_sizing_design.py``, and the cross-checks at tt are on the page "Regulator schematic".
    * - Load regulation at the sf skew, 125 C and 4.5 V with the trim chosen at 27 C: 0.204 % with typical passives and 0.222 % with resistors and capacitors high, and 10 of 20 mismatch samples over 0.2 %. The droop and the lift part with temperature most at this skew, and no corner of the specification reaches it.
      - High. load_reg fails at a corner the ranges allow.
      - Mended. XRB, a triode ``pfet_g5v0d10v5`` (W = 0.42 um, L = 6 um, gate at GND) from VIN to the pass array's gate, gives the driver XD a standing current of 2.5 to 8.5 uA, so XD leaves weak inversion at no load and the droop that the lift must cancel is smaller and rises less hot. R_low's base XR0 is widened from 1.4 to 2.64 um for the smaller droop (page "Sizing of R_low", section "Standing current of the driver"). Each DC bench now checks the first point of every transient and runs a transient that starts from a false operating point once more in finer steps, printing no figure if that point is false too (page "Regulator schematic", section "Testbenches"). The crossing stays the project's corner sf_hot with the rows load_reg_sf_hot and load_reg_sf_hot_mismatch, so CI holds it.

@@ -138,13 +138,14 @@ they make each operating point about five times slower. The behavioural
 stand-ins of ``tests/test_ldo_benches.py`` put the supply current and VOUT
 just either side of each bound.
 
-A dc sweep of the
-regulator fails to converge in ngspice's HSPICE compatibility mode, which
-``signoff`` sets, so every sweep is a slow ramp in a transient. The load ramp
-starts after 2 ms at no load, in which VOUT settles from the operating point
-by up to 0.2 mV. The droop tracking study checks the ramp's speed against a
-load step to 1 mA held for 5 ms, where the loop is slowest, and the two agree
-within 2.2 uV at -40, 27 and 125 C (``make study-droop`` on commit 10dd29d).
+A dc sweep of the regulator fails to converge in ngspice's HSPICE
+compatibility mode, which ``signoff`` sets, so every sweep is a slow ramp in a
+transient. The load ramp starts after 2 ms at no load, in which VOUT settles
+from the operating point. The droop tracking study fails if VOUT still moves
+by more than 10 uV over the second half of that hold. It also checks the
+ramp's speed against a load step to 1 mA held for 5 ms, where the loop is
+slowest, and the two agree within 1.7 uV at -40, 27 and 125 C (``make
+study-droop`` on commit b6de862).
 
 .. list-table::
    :header-rows: 1
@@ -298,11 +299,13 @@ from 34.8 uA before XRB to 43.2 uA, which is XRB's own 8.5 uA at fast_cold and
 5.5 V. The worst phase margin moved from 1 mA to 0.1 mA and fell from 75.6 to
 71.1 deg, and the trim's LSB at fast_cold rose from 0.769 to 0.803 mV.
 
-``signoff run`` takes the mismatch samples at tt only. We also ran the
-mismatch rows at the other two corners with ``signoff sim signoff/ldo.toml
-regulation --corner slow_hot --schematic`` (and ``--corner fast_cold``). The
-worst, on commit 10dd29d before the feed-forward capacitor, were load_reg_mismatch of 0.183 % and vout_high_mismatch of 3.3391 V at
-slow_hot, and vout_low_mismatch of 3.2844 V at fast_cold, all met.
+``signoff run`` takes the mismatch samples at tt and at the project's
+corner sf_hot only. We also ran the mismatch rows at the other two corners
+with ``signoff sim signoff/ldo.toml regulation --corner slow_hot --schematic``
+(and ``--corner fast_cold``) on commit 7482383. The worst were load_reg of
+0.1487 % (slow_hot, 4.5 V, sample 11), vout_high of 3.3315 V (slow_hot,
+5.5 V, sample 16) and vout_low of 3.2824 V (fast_cold, 4.5 V, sample 2), all
+met.
 
 In the release bench of the same run, with the output shorted, the current
 limit holds the pass current at 99.5 mA (slow_hot), 113 mA (sf_hot), 121 mA

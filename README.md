@@ -66,9 +66,10 @@ ring fails.
 
 A stretch row that is missed cannot stand on the list, because `signoff`
 reports stretch rows only as notes and refuses a pending row with nothing
-failing under it. The one missed today, `load_bow`, is printed in every run of
-`signoff run signoff/ldo.toml` with its figure, and the page "Regulator schematic"
-(section "Load regulation") gives its cause.
+failing under it. Every run of `signoff run signoff/ldo.toml` prints the
+stretch rows with their figures. On the schematic both are met today
+(`load_bow` and `gain_margin`, page "Regulator schematic", section "Results on
+the schematic").
 
 `signoff/ldo.toml` adds a corner of the project's own, `sf_hot` (the sf skew
 at 125 C and 4.5 V with resistors and capacitors high), where load regulation
