@@ -34,7 +34,11 @@ foreach step 50u 10u
     tran 10u 5m
     let ivin0 = -i(Vsupply)[0]
     let vout0 = v(vout)[0]
-    if ivin0 > 0 & ivin0 < 1m & vout0 > 0 & vout0 < v(vin)[0]
+    let pm0 = v(xdut.pm)[0]
+    let pmf0 = v(xdut.pmf)[0]
+    let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
+    let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
+    if ivin0 > 0 & ivin0 < 1m & vout0 > 0 & vout0 < v(vin)[0] & filter_low > -1m & filter_high < v(vin)[0] + 1m
       set sane = 1
     end
   end

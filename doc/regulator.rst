@@ -130,13 +130,19 @@ current, which started from a true point, fell by 0.9 mV. Each DC bench
 therefore checks the first point of every transient.
 VIN must source current, under 1 mA at no load (between 20 and 21 mA in the
 dropout bench, which starts at 20 mA), and VOUT must lie between GND and VIN
-(from 1 mV below GND in the release bench, which starts shorted). A
-transient whose first point fails runs once more from a transient operating
+(from 1 mV below GND in the release bench, which starts shorted). The lift
+filter's two nodes, pm and pmf, must lie within 1 mV of GND to VIN. The
+check of the filter came last. With the filter drawn as ten units of 75 um,
+one mismatch sample at tt and 5.5 V started its sweep with pmf at -4.2 MV and
+pm at 6.9 V, while VIN sourced 114 uA and VOUT sat at 3.3137 V, so the checks
+at the pins passed it, and that sweep read load_reg at 0.264 %.
+
+A transient whose first point fails runs once more from a transient operating
 point in 10 us steps, and where that point fails too the bench prints no
 figure, so the row fails. The 10 us steps are not used throughout because
 they make each operating point about five times slower. The behavioural
-stand-ins of ``tests/test_ldo_benches.py`` put the supply current and VOUT
-just either side of each bound.
+stand-ins of ``tests/test_ldo_benches.py`` put the supply current, VOUT and
+the filter's nodes just either side of each bound.
 
 A dc sweep of the regulator fails to converge in ngspice's HSPICE
 compatibility mode, which ``signoff`` sets, so every sweep is a slow ramp in a

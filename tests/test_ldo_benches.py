@@ -10,7 +10,8 @@ from deckrun import ROOT, run_deck
 # VOUT = gain * (1.2 V + I / 1000 * R_low) - droop * I, so R_low adds 2.75e-3 Ohm of lift per Ohm.
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
 STANDIN = dict(iq="40u", drift=0, gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
-               refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4)
+               refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
+               pm_level=4.0, pmf_offset=0)
 LIFT = 2.75e-3
 # The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
 # gain * 1 uA * R_low.
@@ -269,7 +270,9 @@ def test_wrong_port_count_gives_no_figure(tmp_path, deck, names):
 # in 10 us steps, and where that one is false too the bench prints no figure. The stand-in's supply current
 # at no load is iq with 1 uA of IBIAS and up to 1 uA of the reference, so iq of -2.5 and -0.5 uA put it
 # either side of zero, and 1.0 and 0.997 mA either side of 1 mA. An output that is a source of 5.001 or
-# 4.999 V lies either side of VIN at 5.0 V, and one of -1 or 1 mV either side of GND.
+# 4.999 V lies either side of VIN at 5.0 V, and one of -1 or 1 mV either side of GND. The lift filter's nodes
+# may lie up to 1 mV outside the supplies: pm at 5.0015 or 5.0005 V and at -1.5 or -0.5 mV, and pmf 1.0015 or
+# 1.0005 V above pm at 4.0 V or 1.5 or 0.5 mV below it at GND, lie either side of those bounds.
 NO_LOAD_CASES = [
     ("ldo_floating_reference.sp", {"iq": "-2.5u"}, False), ("ldo_floating_reference.sp", {"iq": "-0.5u"}, True),
     ("ldo_floating_reference.sp", {"iq": "1.0m"}, False), ("ldo_floating_reference.sp", {"iq": "0.997m"}, True),
@@ -277,6 +280,14 @@ NO_LOAD_CASES = [
     ("ldo_output_source.sp", {"iq": "40u", "level": "4.999"}, True),
     ("ldo_output_source.sp", {"iq": "40u", "level": "-1m"}, False),
     ("ldo_output_source.sp", {"iq": "40u", "level": "1m"}, True),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "5.0015"}, False),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "5.0005"}, True),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "-1.5m"}, False),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "-0.5m"}, True),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pmf_offset": "1.0015"}, False),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pmf_offset": "1.0005"}, True),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "0", "pmf_offset": "-1.5m"}, False),
+    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "0", "pmf_offset": "-0.5m"}, True),
 ]
 NO_LOAD_BENCHES = [("regulation", REGULATION, 11), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
                    ("iq", ("iq_ua", "vgate_v"), 1)]

@@ -23,4 +23,7 @@ Rcopy copy copyf 20k
 Ccopy copyf GND 1n
 Bsense VIN REFGND I = min(V(copyf, GND), {clamp}) / 1000
 Blow REFGND GND I = V(REFGND, GND) / ({rlow} + {step} * ({weight0} * V(TRIM0, GND) + {weight1} * V(TRIM1, GND) + {weight2} * V(TRIM2, GND)) / V(VIN, GND))
+* the lift filter's two nodes, at VIN
+Rpm VIN pm 1k
+Rpmf pm pmf 1k
 .ends ldo

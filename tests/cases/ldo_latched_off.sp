@@ -3,4 +3,7 @@
 Rbias IBIAS GND 20k
 Rleak VOUT GND 100k
 Blow REFGND GND I = V(REFGND, GND) / ({rlow} * (1 + V(IBIAS, GND) / 0.02))
+* the lift filter's two nodes, at VIN
+Rpm VIN pm 1k
+Rpmf pm pmf 1k
 .ends ldo

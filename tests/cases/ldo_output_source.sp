@@ -7,4 +7,7 @@ Bout out GND V = {level} - (1 + (V(TRIM0, GND) + 2 * V(TRIM1, GND) + 4 * V(TRIM2
 Vsense out VOUT 0
 Rgate gate GND 1k
 Rlow REFGND GND 1k
+* the lift filter's two nodes, pm at pm_level and pmf pmf_offset above it
+Vpm pm GND {pm_level}
+Vpmf pmf pm {pmf_offset}
 .ends ldo

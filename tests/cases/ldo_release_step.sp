@@ -4,4 +4,7 @@
 Rbias IBIAS GND 20k
 Bout VOUT GND V = 3.3 + (time >= 1.001m ? {bump} * ({rising} + (1 - 2 * {rising}) * exp(-(time - 1.001m) / 1m)) : 0)
 Blow REFGND GND I = V(REFGND, GND) / ({rlow} * (1 + V(IBIAS, GND) / 0.02))
+* the lift filter's two nodes, at VIN
+Rpm VIN pm 1k
+Rpmf pm pmf 1k
 .ends ldo
