@@ -1,4 +1,4 @@
-"""Resistor string: trim weights against hand numbers, refused parameters, nets and SPICE. Only the last test runs Magic."""
+"""Resistor string: trim weights against hand numbers, refused parameters, nets and SPICE. The tests marked so run Magic."""
 
 import re
 import subprocess
@@ -10,8 +10,9 @@ import pytest
 from wadrel.layout.cells import CELLS
 from wadrel.layout.params import ParameterError
 from wadrel.layout.rstring import (
-    bit_weights, divider_nominal, divider_plan, head_ohms, parse_divider, parse_trim, spice,
-    switch_ohms, trim_nominal, trim_plan, unit_ohms, worst_weight,
+    bit_weights, build_trim, divider_nominal, divider_plan, head_ohms, parse_divider, parse_series, parse_trim,
+    series_nominal, series_plan, spice, switch_ohms, triode_rows, triode_plan, triode_spice, trim_nominal, trim_plan,
+    unit_ohms, worst_weight,
 )
 from paramcase import changed, refused
 
@@ -19,6 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TRIM = CELLS["rlow_0p35"][1]
 TRIM_FINGERS = CELLS["rlow_0p69"][1]
 DIVIDER = CELLS["divider_11"][1]
+TRIODE = CELLS["rlow_triode"][1]
+SERIES = CELLS["rfilter_750"][1]
 SEGMENTS = [1000.0, 2000.0, 4000.0]
 
 
@@ -248,6 +251,16 @@ def test_divider_missing_key(key):
 def test_unknown_key():
     refused(parse_trim, changed(TRIM, units=11), "units")
     refused(parse_divider, changed(DIVIDER, base=3), "base")
+    refused(parse_series, changed(SERIES, tap=4), "tap")
+    # the keys of one segment kind are unknown to the other
+    refused(parse_trim, changed(TRIM, fingers=[4, 2, 1]), "fingers")
+    refused(parse_trim, changed(TRIODE, bit0=1), "bit0")
+
+
+@pytest.mark.parametrize("segment", ["nokind", "res_xhigh_po_0p35", "", None, 3])
+def test_unknown_segment_kind(segment):
+    refused(parse_trim, changed(TRIM, segment=segment), "segment")
+    refused(parse_trim, changed(TRIODE, segment=segment), "segment")
 
 
 @pytest.mark.parametrize("key,value", [("w", "wide"), ("base", 2.5), ("bit2_fingers", True), ("name", "r low")])
@@ -310,7 +323,7 @@ def test_report_of_a_cell_that_is_no_string():
 
 
 def test_build_ports_on_metal(tmp_path):
-    names = ["rlow_0p69", "divider_11"]
+    names = ["rlow_0p69", "divider_11", "rlow_triode", "rfilter_750"]
     result = subprocess.run([sys.executable, "-m", "wadrel.layout", "--out", str(tmp_path), *names],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -320,3 +333,154 @@ def test_build_ports_on_metal(tmp_path):
         mag = (tmp_path / "layout" / name / f"{name}.mag").read_text()
         labels = re.findall(r"^rlabel (metal\d) .* (\S+)\nport (\d+) ", mag, re.M)
         assert sorted((int(index), port) for _, port, index in labels) == list(enumerate(header[2:], start=1))
+
+
+# Triode segments
+
+def test_good_triode_parameters():
+    p = parse_trim(dict(TRIODE))
+    assert (p["base_w"], p["base_l"], p["w"], p["l"], p["switch_w"], p["switch_l"]) == (528, 170, 1000, 270, 1000, 100)
+    assert p["fingers"] == [4, 2, 1] and p["switch_fingers"] == [27, 14, 7]
+
+
+@pytest.mark.parametrize("key", sorted(TRIODE))
+def test_triode_missing_key(key):
+    assert "missing" in refused(parse_trim, changed(TRIODE, **{key: KeyError}), key)
+
+
+@pytest.mark.parametrize("key", ["base_w", "w", "switch_w"])
+def test_triode_width_limits(key):
+    assert "minimum" in refused(parse_trim, changed(TRIODE, **{key: 0.41}), key)
+    # 0.99 um is on the 10 nm grid and passes the kit, then fails the band rule
+    assert "bands" in refused(parse_trim, changed(TRIODE, **{key: 0.99}), key)
+    assert parse_trim(changed(TRIODE, **{key: 1.0}))[key] == 200
+
+
+@pytest.mark.parametrize("key", ["base_l", "l", "switch_l"])
+def test_triode_length_kit_minimum(key):
+    assert "minimum" in refused(parse_trim, changed(TRIODE, **{key: 0.49}), key)
+    assert parse_trim(changed(TRIODE, **{key: 0.5}))[key] == 100
+
+
+@pytest.mark.parametrize("key,value", [("base_w", 2.645), ("w", 5.005), ("switch_w", 4.995), ("base_l", 0.855),
+                                       ("l", 1.345), ("switch_l", 0.505)])
+def test_triode_odd_steps_refused(key, value):
+    assert "10 nm grid" in refused(parse_trim, changed(TRIODE, **{key: value}), key)
+
+
+@pytest.mark.parametrize("key,value", [("w", 5.002), ("base_l", 0.8525)])
+def test_triode_off_grid(key, value):
+    assert "grid" in refused(parse_trim, changed(TRIODE, **{key: value}), key)
+
+
+@pytest.mark.parametrize("key", ["fingers", "switch_fingers"])
+@pytest.mark.parametrize("value", [[4, 2], [4, 2, 1, 1], [4, 2, 0], [4, 2.0, 1], [4, True, 1], "421", 4])
+def test_triode_garbled_fingers(key, value):
+    refused(parse_trim, changed(TRIODE, **{key: value}), key)
+
+
+def test_triode_one_finger_a_bit():
+    p = parse_trim(changed(TRIODE, fingers=[1, 1, 1], switch_fingers=[1, 1, 1]))
+    assert [device[-1] for device in triode_plan(p)] == [1] * 7
+
+
+def test_triode_spice_is_the_regulators_r_low():
+    # XR0 to XS3 of R_low in the regulator's netlist, with REFGND on TOP, VOUT on G, t0n to t2n on
+    # TRIM0 to TRIM2 and the string's ground end on BOT
+    assert triode_spice(parse_trim(dict(TRIODE))).splitlines() == [
+        "* rlow_triode: triode nfet_g5v0d10v5 string with a 3-bit trim, generated by wadrel.layout.rstring",
+        ".subckt rlow_triode BOT TOP TRIM0 TRIM1 TRIM2 GND G",
+        "XR0 TOP G N1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2.64 l=0.85 mult=1 m=1",
+        "XR1 N1 G N2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 mult=4 m=4",
+        "XS1 N1 TRIM0 N2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 mult=27 m=27",
+        "XR2 N2 G N3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 mult=2 m=2",
+        "XS2 N2 TRIM1 N3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 mult=14 m=14",
+        "XR3 N3 G BOT GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 mult=1 m=1",
+        "XS3 N3 TRIM2 BOT GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 mult=7 m=7",
+        ".ends rlow_triode",
+    ]
+
+
+class Box:
+    def __init__(self, width):
+        self.width = width
+
+
+class Shape:
+    def __init__(self, width):
+        self.box = Box(width)
+
+
+def rows_of(widths):
+    """Rows of a base of width 100 and switches of the given widths, by name."""
+    devices = [("XR0", "TOP", "G", "N1")] + [(f"XS{k + 1}", "N1", f"TRIM{k}", "N2") for k in range(len(widths))]
+    shapes = dict(zip(devices, [Shape(100)] + [Shape(width) for width in widths]))
+    top, bottom = triode_rows(devices, shapes)
+    return [d[0] for d in top], [d[0] for d in bottom]
+
+
+def test_triode_rows_balance_the_widths():
+    # base 100 + gap 200 on top; XS1 of 1000 goes to the empty bottom row, then XS2 of 500 to the top
+    # (300 against 1200) and XS3 of 300 to the top again (1000 against 1200)
+    assert rows_of([1000, 500, 300]) == (["XR0", "XS2", "XS3"], ["XS1"])
+
+
+@pytest.mark.parametrize("widths,top", [([400, 600], ["XR0", "XS1"]), ([600, 400], ["XR0", "XS2"])])
+def test_triode_rows_narrower_row_either_order(widths, top):
+    # the wider switch goes first, to the bottom row, and the other one joins the base
+    assert rows_of(widths)[0] == top
+
+
+def test_report_of_a_triode_string_fails():
+    result = report("rlow_triode")
+    assert result.returncode != 0 and "segment" in result.stderr
+
+
+# Series string
+
+def test_good_series_parameters():
+    assert parse_series(dict(SERIES))["l"] == 15000
+
+
+@pytest.mark.parametrize("key", sorted(SERIES))
+def test_series_missing_key(key):
+    assert "missing" in refused(parse_series, changed(SERIES, **{key: KeyError}), key)
+
+
+def test_series_limits():
+    refused(parse_series, changed(SERIES, units=1), "units")
+    assert parse_series(changed(SERIES, units=2))["units"] == 2
+    refused(parse_series, changed(SERIES, dummies=0), "dummies")
+    assert "poly.1a" in refused(parse_series, changed(SERIES, l=0.5), "l")
+    refused(parse_series, changed(SERIES, w=0.36), "w")
+
+
+def test_series_nominal_by_hand():
+    # 2000 * 75/0.35 = 428571.429, plus one head of 587.805 a unit
+    figures = series_nominal(parse_series(dict(SERIES)))
+    assert figures["unit_ohm"] == pytest.approx(429159.234, abs=1e-3)
+    assert figures["total_ohm"] == pytest.approx(4291592.34, abs=1e-2)
+    result = report("rfilter_750")
+    assert result.returncode == 0, result.stderr
+    assert float(dict(line.split(" = ") for line in result.stdout.splitlines())["total_ohm"]) == \
+        pytest.approx(4291592.34, rel=1e-5)
+
+
+def test_series_spice_rfilter_750():
+    p = parse_series(dict(SERIES))
+    nets, switches = series_plan(p)
+    text = spice(p, nets, switches, ["TOP", "BOT", "GND"], "test")
+    assert text.splitlines()[1] == ".subckt rfilter_750 TOP BOT GND"
+    units = re.findall(r"^XR\d+ (\S+) (\S+) GND sky130_fd_pr__res_xhigh_po_0p35 l=75$", text, re.M)
+    assert len(units) == 10 and units[0][0] == "BOT" and units[-1][1] == "TOP"
+    assert all(a[1] == b[0] for a, b in zip(units, units[1:]))
+    assert len(re.findall(r"^XD\d+ GND GND GND sky130_fd_pr__res_xhigh_po_0p35 l=75$", text, re.M)) == 2
+
+
+# Latch-up reach of the triode string's rows, found by building on the 10 nm grid (runs Magic)
+
+@pytest.mark.parametrize("key,drawn,refused_at", [("w", 18.26, 18.27), ("base_w", 18.26, 18.27),
+                                                  ("switch_w", 14.37, 14.38)])
+def test_triode_latchup_reach(tmp_path, key, drawn, refused_at):
+    build_trim(changed(TRIODE, **{key: drawn}), tmp_path)
+    assert "LU.2" in refused(lambda p: build_trim(p, tmp_path), changed(TRIODE, **{key: refused_at}), key)

@@ -59,15 +59,23 @@ CELLS = {
         "name": "mim_1p", "w": 11.0, "l": 11.0, "rows": 2, "columns": 2, "dummies": 1,
     }),
     "rlow_0p35": (rstring.build_trim, {
-        "name": "rlow_0p35", "w": 0.35, "l": 0.51, "base": 30, "bit0": 1, "dummies": 1,
+        "name": "rlow_0p35", "segment": "res_xhigh_po", "w": 0.35, "l": 0.51, "base": 30, "bit0": 1, "dummies": 1,
         "switch_w": 1.2, "switch_l": 0.5, "bit2_fingers": 1,
     }),
     "rlow_0p69": (rstring.build_trim, {
-        "name": "rlow_0p69", "w": 0.69, "l": 1.0, "base": 24, "bit0": 1, "dummies": 1,
+        "name": "rlow_0p69", "segment": "res_xhigh_po", "w": 0.69, "l": 1.0, "base": 24, "bit0": 1, "dummies": 1,
         "switch_w": 1.05, "switch_l": 1.0, "bit2_fingers": 2,
     }),
     "divider_11": (rstring.build_divider, {
         "name": "divider_11", "w": 1.41, "l": 26.27, "units": 11, "tap": 4, "dummies": 1,
+    }),
+    # R_low of the regulator, and the 750 um of its lift filter in ten units
+    "rlow_triode": (rstring.build_trim, {
+        "name": "rlow_triode", "segment": "triode", "base_w": 2.64, "base_l": 0.85, "w": 5.0, "l": 1.35,
+        "fingers": [4, 2, 1], "switch_w": 5.0, "switch_l": 0.5, "switch_fingers": [27, 14, 7],
+    }),
+    "rfilter_750": (rstring.build_series, {
+        "name": "rfilter_750", "w": 0.35, "l": 75.0, "units": 10, "dummies": 1,
     }),
     # Each side of the width from which the tracks of an uncapped mirror were wider than 3 um
     "mirror_n8_w6p72": (mirror.build, {

@@ -1,15 +1,16 @@
-"""Resistor string of res_xhigh_po units: the trimmed R_low with its NMOS switches, and the tapped divider."""
+"""Resistor strings: the trimmed R_low of res_xhigh_po units or of triode NMOS, the tapped divider and plain series strings."""
 
 import argparse
 import math
 import re
 import sys
+from dataclasses import dataclass
 
 from wadrel.layout import params as checks
 from wadrel.layout.devices import mos
 from wadrel.layout.guard_ring import draw_ring, ring_metal
 from wadrel.layout.magic import Rect, Script, probe_gencell
-from wadrel.layout.mirror import RowShape
+from wadrel.layout.mirror import LATCHUP_REACH, RowShape, beyond_reach
 
 # Kit widths of res_xhigh_po, each its own device name
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -25,8 +26,14 @@ SWITCH_SERIES = 399.0
 # Specification windows of the bit weights, by bit
 WEIGHT_WINDOWS = {1: (1.6, 2.4), 2: (3.2, 4.8)}
 
-TRIM_KNOWN = ["name", "w", "l", "base", "bit0", "dummies", "switch_w", "switch_l", "bit2_fingers"]
+# Segment kinds of the trimmed string
+SEGMENT_KINDS = {"res_xhigh_po", "triode"}
+
+TRIM_KNOWN = ["name", "segment", "w", "l", "base", "bit0", "dummies", "switch_w", "switch_l", "bit2_fingers"]
+TRIODE_KNOWN = ["name", "segment", "base_w", "base_l", "w", "l", "fingers", "switch_w", "switch_l", "switch_fingers"]
 DIVIDER_KNOWN = ["name", "w", "l", "units", "tap", "dummies"]
+SERIES_KNOWN = ["name", "w", "l", "units", "dummies"]
+BITS = 3
 
 # Internal units (5 nm)
 BODY_SHORTENING = 32  # Magic draws the body 0.16 um shorter than l
@@ -44,6 +51,7 @@ BAR = 62
 TIE = 100           # metal1 from the dummies to the ring
 STACK = 60          # via1 below and via2 above a node's centre
 SWITCH_W_LEAST = 1.0  # two metal2 bands must fit over the switch strips
+M3_SPACE = 60       # 0.3 um between metal3 lines (m3.2)
 
 
 def head_ohms(width):
@@ -135,8 +143,12 @@ def _string(parameters):
 
 
 def parse_trim(parameters):
+    segment = checks.choice(parameters, "segment", SEGMENT_KINDS)
+    if segment == "triode":
+        return parse_triode(parameters)
     checks.no_extra(parameters, TRIM_KNOWN)
     values = _string(parameters)
+    values["segment"] = segment
     values.update({
         "base": checks.integer(parameters, "base", 1),
         "bit0": checks.integer(parameters, "bit0", 1),
@@ -150,6 +162,41 @@ def parse_trim(parameters):
     return values
 
 
+def _device_size(parameters, key, least):
+    """A W or L of a triode-string device in grid units, on the 10 nm grid."""
+    value = checks.on_grid(parameters, key, least)
+    if value % 2:
+        raise checks.ParameterError(
+            f"{key}: {checks.um(value)} um is an odd number of 5 nm steps, which Magic's device generator "
+            f"draws 5 nm larger than the netlist; give a size on the 10 nm grid")
+    return value
+
+
+def _fingers(parameters, key):
+    values = checks.require(parameters, key)
+    if not isinstance(values, (list, tuple)) or len(values) != BITS:
+        raise checks.ParameterError(f"{key}: must be a list of {BITS} finger counts, bit 0 first, got {values!r}")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise checks.ParameterError(f"{key}: every finger count must be a whole number of at least 1, got {value!r}")
+    return list(values)
+
+
+def parse_triode(parameters):
+    checks.no_extra(parameters, TRIODE_KNOWN)
+    values = {"name": _name(parameters), "segment": checks.choice(parameters, "segment", {"triode"})}
+    for key in ("base_w", "w", "switch_w"):
+        values[key] = _device_size(parameters, key, SWITCH.w_min)
+        if values[key] * checks.GRID_UM < SWITCH_W_LEAST - 1e-9:
+            raise checks.ParameterError(
+                f"{key}: {checks.um(values[key])} um is under the {SWITCH_W_LEAST} um that two metal2 bands need")
+    for key in ("base_l", "l", "switch_l"):
+        values[key] = _device_size(parameters, key, SWITCH.l_min)
+    values["fingers"] = _fingers(parameters, "fingers")
+    values["switch_fingers"] = _fingers(parameters, "switch_fingers")
+    return values
+
+
 def parse_divider(parameters):
     checks.no_extra(parameters, DIVIDER_KNOWN)
     values = _string(parameters)
@@ -157,6 +204,13 @@ def parse_divider(parameters):
     values["tap"] = checks.integer(parameters, "tap", 1)
     if values["tap"] >= values["units"]:
         raise checks.ParameterError(f"tap: {values['tap']} units from the bottom is not inside a string of {values['units']}")
+    return values
+
+
+def parse_series(parameters):
+    checks.no_extra(parameters, SERIES_KNOWN)
+    values = _string(parameters)
+    values["units"] = checks.integer(parameters, "units", 2)
     return values
 
 
@@ -188,6 +242,29 @@ def divider_plan(p):
     return nets, []
 
 
+def series_plan(p):
+    nets = [f"N{j}" for j in range(p["units"] + 1)]
+    nets[0], nets[-1] = "BOT", "TOP"
+    return nets, []
+
+
+def triode_plan(p):
+    """Devices of a triode string from TOP, as (name, high net, gate, low net, width key, w, l, fingers).
+
+    The base comes first, then the segment of bit k and its switch, so bit 2 ends
+    at BOT. Internal nets are numbered from TOP. Every segment and the base take
+    their gate from G.
+    """
+    nets = ["TOP"] + [f"N{j}" for j in range(1, BITS + 1)] + ["BOT"]
+    devices = [("XR0", nets[0], "G", nets[1], "base_w", p["base_w"], p["base_l"], 1)]
+    for bit in range(BITS):
+        high, low = nets[bit + 1], nets[bit + 2]
+        devices.append((f"XR{bit + 1}", high, "G", low, "w", p["w"], p["l"], p["fingers"][bit]))
+        devices.append((f"XS{bit + 1}", high, f"TRIM{bit}", low, "switch_w", p["switch_w"], p["switch_l"],
+                        p["switch_fingers"][bit]))
+    return devices
+
+
 def trim_nominal(p):
     unit = unit_ohms(p["w"], p["l"] * checks.GRID_UM)
     segments = [2 ** bit * p["bit0"] * unit for bit in range(3)]
@@ -216,6 +293,11 @@ def divider_nominal(p):
     }
 
 
+def series_nominal(p):
+    unit = unit_ohms(p["w"], p["l"] * checks.GRID_UM)
+    return {"unit_ohm": unit, "total_ohm": p["units"] * unit}
+
+
 def spice(p, nets, switches, ports, title):
     model = f"sky130_fd_pr__res_xhigh_po_{WIDTHS[p['w']]}"
     length = checks.um(p["l"])
@@ -227,6 +309,19 @@ def spice(p, nets, switches, ports, title):
     for bit, low, high, fingers in switches:
         lines.append(f"XS{bit} {nets[high]} TRIM{bit} {nets[low]} GND {SWITCH.model} "
                      f"w={checks.um(p['switch_w'])} l={checks.um(p['switch_l'])} mult={fingers} m={fingers}")
+    lines.append(f".ends {p['name']}")
+    return "\n".join(lines) + "\n"
+
+
+TRIODE_PORTS = ["BOT", "TOP", "TRIM0", "TRIM1", "TRIM2", "GND", "G"]
+
+
+def triode_spice(p):
+    lines = [f"* {p['name']}: triode {SWITCH.name} string with a 3-bit trim, generated by wadrel.layout.rstring",
+             f".subckt {p['name']} {' '.join(TRIODE_PORTS)}"]
+    for name, high, gate, low, _, w, l, fingers in triode_plan(p):
+        lines.append(f"{name} {high} {gate} {low} GND {SWITCH.model} w={checks.um(w)} l={checks.um(l)} "
+                     f"mult={fingers} m={fingers}")
     lines.append(f".ends {p['name']}")
     return "\n".join(lines) + "\n"
 
@@ -275,9 +370,10 @@ def node_place(array, dummies, units, j):
 class SwitchShape:
     """Where one switch puts its strips, bands and gate bar, from a probe of the device."""
 
-    def __init__(self, layers):
+    def __init__(self, layers, key="switch_w"):
         shape = RowShape(layers)
         self.strips = shape.strips
+        self.diffusion = shape.extents["diffusion"]
         pad_y1 = shape.pads[0].y1
         bar_y2 = max(shape.pads[0].y2, pad_y1 + BAR)
         self.bar = Rect(shape.pads[0].x1, pad_y1, shape.pads[-1].x2, bar_y2)
@@ -285,7 +381,7 @@ class SwitchShape:
         top = min(shape.strips[0].y2, self.bar.y1 - BAND_GAP)
         band = min((top - bottom - BAND_GAP) // 4 * 2, BAND_MOST)
         if band < BAND_LEAST:
-            raise checks.ParameterError("switch_w: the strips are too short for two metal2 bands under the gate bar")
+            raise checks.ParameterError(f"{key}: the strips are too short for two metal2 bands under the gate bar")
         self.bands = [(bottom, bottom + band), (bottom + band + BAND_GAP, bottom + 2 * band + BAND_GAP)]
         self.box = shape.box.union(Rect(shape.box.x1, shape.box.y1, shape.box.x2, self.bar.y2))
 
@@ -396,6 +492,165 @@ def draw(p, nets, switches, workdir):
     return script, places, gates, ground
 
 
+@dataclass
+class Placed:
+    """One device of a triode string where it is drawn."""
+    name: str
+    nets: tuple         # low net, high net
+    gate: str
+    key: str            # the parameter of its width
+    fingers: int
+    shape: SwitchShape
+    x: int
+    y: int
+    top_row: bool
+
+    def strips(self):
+        return [strip.moved(self.x, self.y) for strip in self.shape.strips]
+
+    def bands(self):
+        strips = self.strips()
+        return [Rect(strips[0].x1, self.y + y1, strips[-1].x2, self.y + y2) for y1, y2 in self.shape.bands]
+
+    def bar(self):
+        return self.shape.bar.moved(self.x, self.y)
+
+    def box(self):
+        return self.shape.box.moved(self.x, self.y)
+
+
+def triode_rows(devices, shapes):
+    """The devices split into a top row and a bottom row of about equal width.
+
+    The base and the segments share the top row, so that one metal1 bar joins
+    their gates. The switches follow, widest first, each into the narrower row.
+    """
+    top = [device for device in devices if device[2] == "G"]
+    bottom = []
+    width = {True: 0, False: 0}
+    for device in top:
+        width[True] += shapes[device].box.width + SWITCH_GAP
+    for device in sorted((d for d in devices if d[2] != "G"), key=lambda d: (-shapes[d].box.width, d[0])):
+        row = width[True] < width[False]
+        (top if row else bottom).append(device)
+        width[row] += shapes[device].box.width + SWITCH_GAP
+    return top, bottom
+
+
+def draw_triode(p, devices, workdir):
+    """Script of a triode string in its p+ ring.
+
+    The base and the segments sit in the top row and the switches share both
+    rows, so the rows come out about equally wide. Every net that joins two
+    devices has a metal2 track in the channel between the rows, and each device
+    reaches the track of each of its nets by one metal3 line from one of that
+    net's strips. Returns the script, the placed devices by name, the bar that
+    joins the gates on G and the ground port's rectangle.
+    """
+    shapes = {}
+    probed = {}
+    for device in devices:
+        name, high, gate, low, key, w, l, fingers = device
+        params = {"w": checks.um(w), "l": checks.um(l), "nf": fingers, "m": 1, "guard": 0, "topc": 1, "botc": 0}
+        if (w, l, fingers) not in probed:
+            probed[w, l, fingers] = (params, SwitchShape(probe_gencell(SWITCH.gencell, params, workdir), key))
+        shapes[device] = probed[w, l, fingers]
+    top, bottom = triode_rows(devices, {device: shape for device, (_, shape) in shapes.items()})
+
+    # Top row hangs from y = 0, the channel below it, the bottom row under the channel
+    placed = {}
+    order = []
+    for row, is_top in ((top, True), (bottom, False)):
+        x = 0
+        for device in row:
+            shape = shapes[device][1]
+            placed[device[0]] = Placed(device[0], (device[3], device[1]), device[2], device[4], device[7], shape,
+                                       x - shape.box.x1, -shape.box.y2, is_top)
+            order.append(device)
+            x += shape.box.width + SWITCH_GAP
+    row_bottom = min(placed[d[0]].box().y1 for d in top)
+
+    users = {}
+    for device in devices:
+        for net in (device[1], device[3]):
+            users.setdefault(net, []).append(device[0])
+    tracked = [net for net in users if len(users[net]) > 1]
+    tracks = {}
+    for index, net in enumerate(tracked):
+        y2 = row_bottom - CHANNEL_MARGIN - index * (TRACK + TRACK_GAP)
+        tracks[net] = (y2 - TRACK, y2)
+    channel_bottom = min(y1 for y1, _ in tracks.values()) if tracks else row_bottom
+    drop = channel_bottom - CHANNEL_MARGIN
+    for device in bottom:
+        item = placed[device[0]]
+        item.y = drop - item.shape.box.y2
+
+    script = Script(p["name"])
+    for device in order:
+        item = placed[device[0]]
+        params = shapes[device][0]
+        script.place_device(SWITCH.gencell, params, item.x, item.y)
+
+    # Strips down to their bands, and the gate bars
+    for item in placed.values():
+        strips = item.strips()
+        for index, band in enumerate(item.bands()):
+            script.paint("metal2", band)
+            for strip in strips[index::2]:
+                script.via_area("via1", Rect(strip.cx - 26, band.y1 + 10, strip.cx + 26, band.y2 - 10))
+        script.paint("metal1", item.bar())
+
+    # One metal3 line from each device to the track of each of its nets; devices with the fewest choices first
+    lines = []
+    ends = {net: [] for net in tracks}
+    for item in sorted(placed.values(), key=lambda item: (item.fingers, item.name)):
+        strips = item.strips()
+        for index, (net, band) in enumerate(zip(item.nets, item.bands())):
+            if net not in tracks:
+                continue
+            y1, y2 = tracks[net]
+            span = (y1, band.y2) if item.top_row else (band.y1, y2)
+            for strip in strips[index::2]:
+                x = strip.cx
+                if all(other == net or abs(x - ox) >= VERTICAL + M3_SPACE
+                       or span[0] >= oy2 + M3_SPACE or oy1 >= span[1] + M3_SPACE
+                       for ox, oy1, oy2, other in lines):
+                    break
+            else:
+                raise RuntimeError(f"{item.name}: no strip of net {net} has a free metal3 line to its track")
+            lines.append((x, span[0], span[1], net))
+            ends[net].append(x)
+            script.paint("metal3", Rect(x - VERTICAL // 2, span[0], x + VERTICAL // 2, span[1]))
+            script.via("via2", x, band.cy)
+            script.via("via2", x, (y1 + y2) // 2)
+    for net, (y1, y2) in tracks.items():
+        script.paint("metal2", Rect(min(ends[net]) - VERTICAL // 2, y1, max(ends[net]) + VERTICAL // 2, y2))
+
+    # Gates of the base and the segments on one bar
+    gated = [placed[d[0]].bar() for d in top if d[2] == "G"]
+    join = Rect(gated[0].x1, max(b.y1 for b in gated), gated[-1].x2, min(b.y2 for b in gated))
+    script.paint("metal1", join)
+
+    box = placed[order[0][0]].box()
+    for item in placed.values():
+        box = box.union(item.box())
+    ring = box.grown(RING_MARGIN)
+    draw_ring(script, "p", ring)
+
+    # Every diffusion must lie under 15 um from a tap of the ring (LU.2); only its top and bottom are counted
+    for item in placed.values():
+        low, high = item.shape.diffusion
+        if beyond_reach([(item.y + low, item.y + high)], [ring.y1, ring.y2]):
+            w = next(device[5] for device in devices if device[0] == item.name)
+            raise checks.ParameterError(
+                f"{item.key}: {item.name} of {checks.um(w)} um puts diffusion {checks.um(LATCHUP_REACH)} um or more "
+                f"from the ring's taps, which the kit's latch-up rule LU.2 forbids")
+
+    bottom_bar = ring_metal(ring)[0]
+    ground = Rect(bottom_bar.cx - 20, bottom_bar.y1, bottom_bar.cx + 20, bottom_bar.y2)
+    return script, placed, join, ground
+
+
 def _label_node(metal):
     return Rect(metal.cx - 20, metal.cy - 20, metal.cx + 20, metal.cy + 20)
 
@@ -407,6 +662,8 @@ def build_trim(parameters, workdir=None):
     bit0 units and takes one step of 2**k LSB out of the string.
     """
     p = parse_trim(parameters)
+    if p["segment"] == "triode":
+        return build_triode(p, workdir)
     nets, switches = trim_plan(p)
     script, places, gates, ground = draw(p, nets, switches, workdir)
     ports = ["BOT", "TOP", "TRIM0", "TRIM1", "TRIM2", "GND"]
@@ -418,6 +675,31 @@ def build_trim(parameters, workdir=None):
     script.port("GND", "metal1", ground, 6)
     title = f"{7 * p['bit0'] + p['base']} res_xhigh_po units with a 3-bit trim"
     return script, spice(p, nets, switches, ports, title)
+
+
+def _label_strip(strip):
+    return Rect(strip.x1 + 3, strip.cy - 20, strip.x2 - 3, strip.cy + 20)
+
+
+def build_triode(p, workdir=None):
+    """Return (Script, spice text) for R_low of triode NMOS, from parsed parameters.
+
+    A high TRIMk closes the switch of bit k. The base and the segments take
+    their gates from G; in the regulator G is VOUT.
+    """
+    devices = triode_plan(p)
+    script, placed, join, ground = draw_triode(p, devices, workdir)
+    ports = dict(zip(TRIODE_PORTS, range(1, len(TRIODE_PORTS) + 1)))
+    top_strip = placed["XR0"].strips()[1]
+    bottom_strip = placed[f"XR{BITS}"].strips()[0]
+    script.port("BOT", "metal1", _label_strip(bottom_strip), ports["BOT"])
+    script.port("TOP", "metal1", _label_strip(top_strip), ports["TOP"])
+    for bit in range(BITS):
+        bar = placed[f"XS{bit + 1}"].bar()
+        script.port(f"TRIM{bit}", "metal1", Rect(bar.x1 + 10, bar.y1 + 10, bar.x1 + 50, bar.y2 - 10), ports[f"TRIM{bit}"])
+    script.port("GND", "metal1", ground, ports["GND"])
+    script.port("G", "metal1", Rect(join.x1 + 10, join.y1 + 10, join.x1 + 50, join.y2 - 10), ports["G"])
+    return script, triode_spice(p)
 
 
 def build_divider(parameters, workdir=None):
@@ -434,11 +716,31 @@ def build_divider(parameters, workdir=None):
     return script, spice(p, nets, switches, ports, title)
 
 
+def build_series(parameters, workdir=None):
+    """Return (Script, spice text) for a plain string of units in series, folded column by column."""
+    p = parse_series(parameters)
+    nets, switches = series_plan(p)
+    script, places, _, ground = draw(p, nets, switches, workdir)
+    ports = ["TOP", "BOT", "GND"]
+    script.port("TOP", "metal1", _label_node(places[-1][0]), 1)
+    script.port("BOT", "metal1", _label_node(places[0][0]), 2)
+    script.port("GND", "metal1", ground, 3)
+    title = f"{p['units']} res_xhigh_po units in series"
+    return script, spice(p, nets, switches, ports, title)
+
+
 def nominal(generate, parameters):
     if generate is build_trim:
-        return trim_nominal(parse_trim(parameters))
+        p = parse_trim(parameters)
+        if p["segment"] == "triode":
+            raise checks.ParameterError(
+                "segment: a triode string has no nominal figures here, because its resistance follows the "
+                "voltage on G")
+        return trim_nominal(p)
     if generate is build_divider:
         return divider_nominal(parse_divider(parameters))
+    if generate is build_series:
+        return series_nominal(parse_series(parameters))
     raise checks.ParameterError(f"name: {parameters.get('name')!r} is not a resistor string")
 
 
