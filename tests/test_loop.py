@@ -104,6 +104,55 @@ def test_node_voltages_of_a_bad_log_fail(text):
         loop.node_voltages(text)
 
 
+@pytest.mark.parametrize("node,value,stray", [
+    ("vout", 6.5, []), ("vout", 6.5001, ["vout"]), ("xdut.pmf", -1.0, []), ("xdut.pmf", -1.0001, ["xdut.pmf"]),
+])
+def test_outside_rails_just_past_each_rail(node, value, stray):
+    nodes = {"vin": 5.5, "vout": 3.3, "xdut.pmf": 4.1, node: value}
+    assert loop.outside_rails(nodes) == stray
+
+
+def test_outside_rails_in_name_order_and_without_vin():
+    assert loop.outside_rails({"vin": 5.0, "b": -2.0, "a": 7.0, "c": 1.0}) == ["a", "b"]
+    with pytest.raises(loop.LoopError, match="vin"):
+        loop.outside_rails({"vout": 3.3})
+
+
+SETTLED_FALSE = "vin = 5.5\nvout = 3.3249\nxdut.pmf = -5.95709e+06\nvsupply#branch = -1e-3\n"
+SETTLED_SANE = "vin = 5.5\nvout = 3.3130\nxdut.pmf = 4.12\nvsupply#branch = -1e-3\n"
+
+
+def fake_runs(monkeypatch, settles):
+    """ngspice stand-in: the settle runs print the given logs in turn, and the probe run exits with 1."""
+    steps = []
+
+    def run(folder, deck, timeout, log, *rest):
+        text = (Path(folder) / deck).read_text()
+        if deck == "settle.sp":
+            steps.append(text.split("optran 0 0 0 ")[1].split()[0])
+            return settles[len(steps) - 1], 0
+        return "", 1
+
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    return steps
+
+
+def test_a_false_settled_point_is_settled_again_with_the_shorter_step(tmp_path, monkeypatch):
+    steps = fake_runs(monkeypatch, [SETTLED_FALSE, SETTLED_SANE])
+    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
+    with pytest.raises(loop.LoopError, match="code 0 probe"):
+        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    assert steps == ["50u", "10u"]
+
+
+def test_no_settled_point_inside_the_rails_fails(tmp_path, monkeypatch):
+    steps = fake_runs(monkeypatch, [SETTLED_FALSE, SETTLED_FALSE])
+    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
+    with pytest.raises(loop.LoopError, match="xdut.pmf at -5.957e"):
+        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    assert steps == ["50u", "10u"]
+
+
 def test_figure_must_appear_once():
     assert loop.figure("newton_vout_v = 3.3\n", "newton_vout_v", "run") == 3.3
     for text in ("", "newton_vout_v = 3.3\nnewton_vout_v = 3.4\n", "newton_vout_v = x\n"):

@@ -112,9 +112,24 @@ def source(cut, kind):
 CUTS = {"gate": GATE, "vsns": "vsns", "lift": LIFT}
 
 
-def settle_control():
+# First steps of the transient operating point, tried in turn. With 50 us the transient can end on a
+# false point that has nodes of the lift filter mega-volts outside the supplies, which the kit's
+# res_xhigh_po allows because its body resistance falls below zero at some hundreds of volts a unit.
+# A point with any node more than RAIL_MARGIN below GND or above VIN is settled again with the next step.
+SETTLE_STEPS = ("50u", "10u")
+RAIL_MARGIN = 1.0
+
+
+def settle_control(step=SETTLE_STEPS[0]):
     """The benches' transient operating point, every node printed."""
-    return ".control\noptran 0 0 0 50u 50m 0\nop\nprint all\n.endc\n.end\n"
+    return f".control\noptran 0 0 0 {step} 50m 0\nop\nprint all\n.endc\n.end\n"
+
+
+def outside_rails(nodes, margin=RAIL_MARGIN):
+    """Names of the nodes more than margin below GND or above VIN, in name order."""
+    if "vin" not in nodes:
+        raise LoopError("the settled operating point printed no voltage of vin")
+    return sorted(name for name, value in nodes.items() if not -margin <= value <= nodes["vin"] + margin)
 
 
 def node_voltages(output):
@@ -215,9 +230,16 @@ def measure(folder, header, netlist, code, deck=DECK, extra=()):
     folder.mkdir(parents=True, exist_ok=True)
     bench = bench_text(header, netlist, code, deck)
 
-    (folder / "settle.sp").write_text(bench + settle_control())
-    output = checked(*ngspice.run(folder, "settle.sp", TIMEOUT, "settle.log"), f"code {code} settle")
-    nodes = node_voltages(output)
+    for step in SETTLE_STEPS:
+        (folder / "settle.sp").write_text(bench + settle_control(step))
+        output = checked(*ngspice.run(folder, "settle.sp", TIMEOUT, "settle.log"), f"code {code} settle")
+        nodes = node_voltages(output)
+        stray = outside_rails(nodes)
+        if not stray:
+            break
+    else:
+        raise LoopError(f"code {code} settle: every transient operating point has nodes outside the supplies, "
+                        f"{stray[0]} at {nodes[stray[0]]:.4g} V with the {step}s step")
     settled_ivin = -figure(output, "vsupply#branch", f"code {code} settle")
 
     (folder / "probe.sp").write_text(bench + probe_control(nodes, extra))
