@@ -67,11 +67,11 @@ Blocks
    * - Drain equaliser
      - a PMOS cascode on the sense drain whose gate follows VOUT through a replica biased at 1 uA
    * - Divide-down and lift filter
-     - an NMOS mirror of 40 to 1, then a PMOS mirror whose gate is filtered by 750 um of ``res_xhigh_po_0p35`` (about 5 MOhm) and ``mim_10p``
+     - an NMOS mirror of 40 to 1, then a PMOS mirror whose gate is filtered by ``rfilter_750`` (750 um of ``res_xhigh_po_0p35`` in ten units, about 5 MOhm) and ``mim_10p``
    * - Clamp
      - a PMOS current source of 4 uA from ``pb`` in series with the lift current, 1.5 times its 20 mA value
    * - R_low and trim
-     - triode ``nfet_g5v0d10v5`` gated from VOUT, a base and segments of 1, 2 and 4 steps, each shunted by a switch driven through an inverter from its TRIM pin
+     - ``rlow_triode``, triode ``nfet_g5v0d10v5`` gated from VOUT, a base and segments of 1, 2 and 4 steps, each shunted by a switch driven through an inverter from its TRIM pin
    * - Return path of R_low
      - a long ``nfet_g5v0d10v5`` (W = 0.8 um, L = 20 um, about 70 kOhm) from REFGND to GND, gated from VIN
    * - Current limit

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from wadrel.layout import rstring
+from wadrel.layout.cells import CELLS
 from wadrel.sizing import characterise, design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -938,17 +940,33 @@ def test_gate_and_string_devices_are_those_of_the_schematic():
     assert netlist["XRB"][1:5] == ["gate", "GND", "VIN", "VIN"]
     assert " ".join(netlist["XRB"][5:]) == characterise.STANDING
 
-    # R_low: base XR0 from REFGND, three segments each shunted by its switch
-    assert netlist["XR0"][1:5] == ["REFGND", "VOUT", "s1", "GND"]
-    assert netlist["XR0"][5:] == ["sky130_fd_pr__nfet_g5v0d10v5", f"w={design.BASE_DRAWN:g}",
-                                  f"l={characterise.BASE_LENGTH:g}", "m=1"]
-    nodes = ["s1", "s2", "s3", "GND"]
+    # R_low: one rlow_triode, whose devices are read on the regulator's nets
+    assert netlist["Xrlow"][-1] == "rlow_triode"
+    text = rstring.triode_spice(rstring.parse_trim(dict(CELLS["rlow_triode"][1])))
+    ports = next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt"))
+    nets = dict(zip(ports, netlist["Xrlow"][1:-1]))
+    assert len(nets) == len(ports) == len(netlist["Xrlow"]) - 2
+    assert (nets["TOP"], nets["G"], nets["BOT"], nets["GND"]) == ("REFGND", "VOUT", "GND", "GND")
+    cell = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            sizes = dict(word.split("=") for word in words[6:])
+            # the cell gives the finger count as mult as well as m
+            assert sizes.pop("mult") == sizes["m"]
+            cell[words[0]] = [nets.get(net, net) for net in words[1:5]] + [words[5]] + \
+                [f"{key}={value}" for key, value in sizes.items()]
+    assert cell["XR0"][:4] == ["REFGND", "VOUT", "N1", "GND"]
+    assert cell["XR0"][4:] == ["sky130_fd_pr__nfet_g5v0d10v5", f"w={design.BASE_DRAWN:g}",
+                               f"l={characterise.BASE_LENGTH:g}", "m=1"]
+    nodes = ["N1", "N2", "N3", "GND"]
     for bit in range(3):
-        segment, switch = netlist[f"XR{bit + 1}"], netlist[f"XS{bit + 1}"]
-        assert segment[1:5] == [nodes[bit], "VOUT", nodes[bit + 1], "GND"]
-        assert switch[1:5] == [nodes[bit], f"t{bit}n", nodes[bit + 1], "GND"]
-        assert " ".join(segment[5:]) == characterise.SEGMENTS[bit]
-        assert " ".join(switch[5:]) == characterise.SWITCHES[bit]
+        segment, switch = cell[f"XR{bit + 1}"], cell[f"XS{bit + 1}"]
+        assert segment[:4] == [nodes[bit], "VOUT", nodes[bit + 1], "GND"]
+        assert switch[:4] == [nodes[bit], f"t{bit}n", nodes[bit + 1], "GND"]
+        assert " ".join(segment[4:]) == characterise.SEGMENTS[bit]
+        assert " ".join(switch[4:]) == characterise.SWITCHES[bit]
+    assert len(cell) == 7
 
 
 def test_gate_deck_holds_the_three_devices_on_the_node():

@@ -32,19 +32,13 @@ XEQ nd veq sd VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=2
 XND nd nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=40
 XNO pm nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1
 XPM1 pm pm VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
-XRF pm pmf GND sky130_fd_pr__res_xhigh_po_0p35 l=750
+Xrf pm pmf GND rfilter_750
 Xcf pmf VIN mim_10p
 XPM2 pc pmf VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=1
 * clamp: a current source in series at 1.5 times the 20 mA lift current
 XPC REFGND pb pc VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=4
-* R_low: triode NMOS gated from VOUT, binary segments shunted by switches
-XR0 REFGND VOUT s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2.64 l=0.85 m=1
-XR1 s1 VOUT s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 m=4
-XS1 s1 t0n s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=27
-XR2 s2 VOUT s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 m=2
-XS2 s2 t1n s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=14
-XR3 s3 VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1.35 m=1
-XS3 s3 t2n GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=7
+* R_low: triode NMOS gated from VOUT, binary segments shunted by switches (BOT TOP TRIM0 TRIM1 TRIM2 GND G)
+Xrlow GND REFGND t0n t1n t2n GND VOUT rlow_triode
 * R_low's return while VOUT is low: a long NMOS gated from VIN, about 20 times R_low, so that REFGND
 * stays below (clamp + reference current) times 70 kOhm, about 0.35 V, with VOUT shorted and without IBIAS
 XRP REFGND VIN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=20 m=1
