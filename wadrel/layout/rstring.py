@@ -497,7 +497,6 @@ class Placed:
     """One device of a triode string where it is drawn."""
     name: str
     nets: tuple         # low net, high net
-    gate: str
     key: str            # the parameter of its width
     fingers: int
     shape: SwitchShape
@@ -564,7 +563,7 @@ def draw_triode(p, devices, workdir):
         x = 0
         for device in row:
             shape = shapes[device][1]
-            placed[device[0]] = Placed(device[0], (device[3], device[1]), device[2], device[4], device[7], shape,
+            placed[device[0]] = Placed(device[0], (device[3], device[1]), device[4], device[7], shape,
                                        x - shape.box.x1, -shape.box.y2, is_top)
             order.append(device)
             x += shape.box.width + SWITCH_GAP
@@ -637,7 +636,7 @@ def draw_triode(p, devices, workdir):
     ring = box.grown(RING_MARGIN)
     draw_ring(script, "p", ring)
 
-    # Every diffusion must lie under 15 um from a tap of the ring (LU.2); only its top and bottom are counted
+    # Every diffusion must lie under 15 um from a tap of the ring (LU.2), counting the ring's top and bottom only
     for item in placed.values():
         low, high = item.shape.diffusion
         if beyond_reach([(item.y + low, item.y + high)], [ring.y1, ring.y2]):
