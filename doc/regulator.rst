@@ -84,9 +84,10 @@ width and the divide-down of 40, as drawn. Without XRB it sizes R_low at
 3.24 kOhm at mid code. XRB makes the droop to be cancelled smaller, and R_low's
 base XR0 is drawn at W = 2.64 um (1.4 um before XRB), the width that the page
 "Sizing of R_low" (section "Standing current of the driver") scales for it.
-In the schematic the regulation bench picks code 3 at tt, slow_hot and sf_hot
-and code 4 at fast_cold, and codes 3 and 4 over the mismatch samples at tt and
-sf_hot, so the trim is centred.
+In the schematic the regulation bench picks code 4 at tt, fast_cold and sf_hot
+and code 3 at slow_hot, and codes 3 to 5 over the mismatch samples at tt and
+sf_hot, so the trim is centred (``signoff run signoff/ldo.toml`` on commit
+c6252fc).
 
 XRB sits in triode, so it acts as a resistance from VIN to the gate node,
 and at no load it sets that node's resistance (147 kOhm at tt by the sizing).
@@ -214,11 +215,12 @@ Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/ldo.toml`` on commit
-7482383, which judges every row on the schematic because the regulator has no
-layout. It ends in SIGNOFF OPEN, and every row that it ran was met on the
-schematic, the stretch rows load_bow and gain_margin included. Every row runs
-at the project's corner sf_hot as well as at the three corners of the
-specification.
+c6252fc, which judges every row on the schematic because the regulator's
+layout is not yet given to it. R_low is there one ``rlow_triode`` and the lift
+filter one ``rfilter_750`` (page "Layout primitives"). The run ends in SIGNOFF
+OPEN, and every row that it ran was met on the schematic, the stretch rows
+load_bow and gain_margin included. Every row runs at the project's corner
+sf_hot as well as at the three corners of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -229,39 +231,39 @@ specification.
      - Where
    * - vout_low
      - at least 3.234 V
-     - 3.2976 V
+     - 3.2973 V
      - slow_hot, 4.5 V
    * - vout_high
      - at most 3.366 V
-     - 3.3123 V
-     - slow_hot, 5.5 V
+     - 3.3132 V
+     - sf_hot, 5.5 V
    * - vout_low_mismatch
      - at least 3.234 V
-     - 3.2826 V
-     - tt, 4.5 V, sample 2
+     - 3.2788 V
+     - tt, 4.5 V, sample 18
    * - vout_high_mismatch
      - at most 3.366 V
-     - 3.3282 V
+     - 3.3318 V
      - tt, 5.5 V, sample 16
    * - load_reg
      - at most 0.2 %
-     - 0.1336 % (0.1255 % at slow_hot, 4.5 V)
-     - sf_hot, 4.5 V
+     - 0.1345 % (0.0996 % at sf_hot, 4.5 V)
+     - slow_hot, 4.5 V
    * - load_reg_mismatch
      - at most 0.2 %
-     - 0.0570 %
-     - tt, 5.5 V, sample 20
+     - 0.0579 %
+     - tt, 5.5 V, sample 8
    * - load_reg_sf_hot
      - at most 0.2 %
-     - 0.1336 %
+     - 0.0996 %
      - sf_hot, 4.5 V
    * - load_reg_sf_hot_mismatch
      - at most 0.2 %
-     - 0.1353 %
-     - sf_hot, 4.5 V, sample 15
+     - 0.1317 %
+     - sf_hot, 4.5 V, sample 17
    * - trim_lsb
      - 0.66 to 6.6 mV
-     - 0.803 mV (1.55 mV at slow_hot)
+     - 0.780 mV (1.53 mV at slow_hot)
      - fast_cold
    * - trim_bit1_weight
      - 1.6 to 2.4
@@ -269,7 +271,7 @@ specification.
      - fast_cold
    * - trim_bit2_weight
      - 3.2 to 4.8
-     - 3.956
+     - 3.957
      - fast_cold
    * - dropout
      - at most 300 mV
@@ -285,25 +287,26 @@ specification.
      - fast_cold, 5.5 V, 0.1 mA, 1 uF, 5 mOhm
    * - gain_margin (stretch)
      - at least 10 dB
-     - 21.3 dB
+     - 21.2 dB
      - fast_cold, 5.5 V, 20 mA, 1 uF, 0.5 Ohm
    * - release_peak
      - at most 3.63 V
-     - 3.341 V
+     - 3.340 V
      - slow_hot
    * - release_vout_end
      - at least 3.234 V
-     - 3.3051 V
+     - 3.3048 V
      - fast_cold
    * - load_bow (stretch)
      - at most 0.2 %
-     - 0.1341 %
-     - sf_hot, 4.5 V
+     - 0.1350 %
+     - slow_hot, 4.5 V
 
-The spec check took 447 s on 8 cores that other runs shared. The iq row rose
-from 34.8 uA before XRB to 43.2 uA, which is XRB's own 8.5 uA at fast_cold and
-5.5 V. The worst phase margin moved from 1 mA to 0.1 mA and fell from 75.6 to
-71.1 deg, and the trim's LSB at fast_cold rose from 0.769 to 0.803 mV.
+The run on commit 7482383, before R_low and the filter were cell instances,
+gave load_reg 0.1336 % at sf_hot and 4.5 V at worst, and the error budget of
+the section "Load regulation" comes from it. The iq row rose from 34.8 uA
+before XRB to 43.2 uA, which is XRB's own 8.5 uA at fast_cold and 5.5 V. The
+worst phase margin moved from 1 mA to 0.1 mA and fell from 75.6 to 71.1 deg.
 
 ``signoff run`` takes the mismatch samples at tt and at the project's
 corner sf_hot only. We also ran the mismatch rows at the other two corners
@@ -313,7 +316,7 @@ with ``signoff sim signoff/ldo.toml regulation --corner slow_hot --schematic``
 5.5 V, sample 16) and vout_low of 3.2824 V (fast_cold, 4.5 V, sample 2), all
 met.
 
-In the release bench of the same run, with the output shorted, the current
+In the release bench of the runs on commits 7482383 and c6252fc alike, with the output shorted, the current
 limit holds the pass current at 99.5 mA (slow_hot), 113 mA (sf_hot), 121 mA
 (tt) and 152 mA (fast_cold), and REFGND sits at 418, 392, 246 and 162 mV.
 Without IBIAS it sits at 126, 116, 71 and 45 mV.
@@ -387,7 +390,7 @@ and 83.2 deg with 10 pF, so the margin is not sensitive to the value.
 .. begin results loop
 
 The loop bench's figures below come from ``signoff run signoff/ldo.toml`` on
-commit 7482383, on the schematic. Each is the worst over the 40 combinations
+commit c6252fc, on the schematic. Each is the worst over the 40 combinations
 of its corner.
 
 .. list-table::
@@ -400,29 +403,29 @@ of its corner.
      - At
      - Highest lift-loop gain
    * - tt
-     - 77.9 deg at 95.7 kHz
+     - 77.9 deg at 95.2 kHz
      - 5.5 V, 0.1 mA, 1 uF, 5 mOhm
-     - 22.6 dB
+     - 22.4 dB
      - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
-     - -12.3 dB (1 mA, 10 uF)
+     - -12.6 dB (1 mA, 10 uF)
    * - slow_hot
-     - 82.7 deg at 3.79 kHz
+     - 83.0 deg at 3.81 kHz
      - 5.5 V, 0.1 mA, 10 uF, 5 mOhm
-     - 24.1 dB
-     - 5.5 V, 20 mA, 1 uF, 5 mOhm
-     - -11.4 dB (1 mA, 10 uF)
+     - 23.7 dB
+     - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
+     - -11.6 dB (1 mA, 10 uF)
    * - fast_cold
      - 71.1 deg at 141 kHz
      - 5.5 V, 0.1 mA, 1 uF, 5 mOhm
-     - 21.3 dB
+     - 21.2 dB
      - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
-     - -12.5 dB (1 mA, 10 uF)
+     - -12.8 dB (1 mA, 10 uF)
    * - sf_hot
-     - 83.2 deg at 3.85 kHz
+     - 83.4 deg at 3.88 kHz
      - 5.5 V, 0.1 mA, 10 uF, 5 mOhm
-     - 24.1 dB
+     - 23.8 dB
      - 5.5 V, 20 mA, 1 uF, 0.5 Ohm
-     - -11.9 dB (1 mA, 10 uF)
+     - -12.0 dB (1 mA, 10 uF)
 
 At 20 mA, 1 uF and 5 mOhm the margin is 79.9 deg at fast_cold (5.5 V,
 crossover 454 kHz), 82.6 deg at tt (5.5 V, 399 kHz), 87.7 deg at slow_hot
@@ -433,7 +436,7 @@ the driver's gain and the gate pole have both moved most.
 .. end results loop
 
 The lift loop on its own, cut at XPM2's gate with the main loop closed, peaks
-at -11.4 dB at its worst (slow_hot, 5.5 V, 1 mA, 10 uF) and never reaches
+at -11.6 dB at its worst (slow_hot, 5.5 V, 1 mA, 10 uF) and never reaches
 0 dB, so the filter keeps the positive loop well inside its limit. The bench
 prints it as ``lift_gain_db`` so that a change of the filter cannot make it
 cross unseen. The cut at VSNS leaves the lift loop closed. It agrees with the
@@ -473,6 +476,14 @@ schematic. The figures come from ``signoff run signoff/ldo.toml`` on commit
    * - Total
      - 6.6 mV
      - 4.91 mV at slow_hot, 4.5 V, sample 11
+
+Since that run, R_low and the lift filter have become instances of their
+cells, ``rlow_triode`` and ``rfilter_750`` (commit c6252fc). The cell's
+devices carry no drain and source areas where xschem's symbols gave them, and
+the trim code at tt moved from 3 to 4. On that commit the worst load_reg is
+0.1345 % at slow_hot and 4.5 V (4.44 mV) and the worst over the mismatch
+samples at tt and sf_hot 0.1317 %. The mismatch runs at slow_hot and fast_cold
+were not repeated there.
 
 The input-voltage term is over its allowance by 0.32 mV. The other terms are
 under theirs, the temperature term by only 0.02 mV at sf_hot, and the row is
