@@ -3,12 +3,16 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGS := ring_n_vin:VIN ring_p_gnd:GND
 
-.PHONY: all layout schematic signoff rings areas study-droop study-loop study-crossings test deps clean
+.PHONY: all layout ldo schematic signoff rings areas study-droop study-loop study-crossings test deps clean
 
-all: layout schematic
+all: layout ldo schematic
 
 layout:
 	$(PYTHON) -m wadrel.layout --out build
+
+# The regulator's top cell, from xschem/ldo.spice and the primitives just built
+ldo: layout
+	$(PYTHON) -m wadrel.layout.ldo --out build
 
 # The regulator's schematic, netlisted by xschem and compared with the netlist it was drawn from.
 # After xschem/ldo.spice changes, redraw it with:

@@ -93,10 +93,45 @@ def read_mag(path):
     return layers
 
 
+def read_cell(path):
+    """Bounding box, port labels and own rectangles by layer of a .mag file, in internal units.
+
+    The box takes in the boxes of the subcells as their transforms place them.
+    Labels are {name: (layer, Rect)}.
+    """
+    layers = read_mag(path)
+    boxes = [r for name, rects in layers.items() if name != "checkpaint" for r in rects]
+    labels = {}
+    transform = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "transform":
+            transform = [int(v) for v in words[1:7]]
+        elif words[0] == "box" and transform is not None:
+            a, b, c, d, e, f = transform
+            x1, y1, x2, y2 = (int(v) for v in words[1:5])
+            xs = [a * x + b * y + c for x in (x1, x2) for y in (y1, y2)]
+            ys = [d * x + e * y + f for x in (x1, x2) for y in (y1, y2)]
+            boxes.append(Rect(min(xs), min(ys), max(xs), max(ys)))
+            transform = None
+        elif words[0] == "rlabel":
+            x1, y1, x2, y2 = (int(v) for v in words[2:6])
+            labels[words[-1]] = (words[1], Rect(x1, y1, max(x2, x1 + 1), max(y2, y1 + 1)))
+    if not boxes:
+        raise RuntimeError(f"{path} holds no geometry")
+    box = boxes[0]
+    for rect in boxes[1:]:
+        box = box.union(rect)
+    return box, labels, layers
+
+
 # Via recipes in internal units (5 nm): cut area, then the extra metal below and above as (e/w, n/s)
 VIAS = {
     "via1": (52, "metal1", (10, 0), "metal2", (0, 10)),
     "via2": (56, "metal2", (0, 10), "metal3", (10, 5)),
+    "via3": (64, "metal3", (10, 10), "metal4", (10, 10)),
 }
 
 

@@ -1,0 +1,441 @@
+"""The regulator's top cell ldo, placed and routed from xschem/ldo.spice and the built primitives."""
+
+import argparse
+import shutil
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from wadrel.layout import channel as routing
+from wadrel.layout import rows as devrows
+from wadrel.layout.guard_ring import METAL_HALF, TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
+from wadrel.layout.magic import Rect, Script, probe_gencell, read_cell, run_magic
+from wadrel.layout.params import GRID_UM, ParameterError
+from wadrel.schematic import read_cells, read_subckt
+
+NETLIST = Path("xschem/ldo.spice")
+PINS = ["VIN", "GND", "VOUT", "VSNS", "VREF", "REFGND", "IBIAS", "TRIM0", "TRIM1", "TRIM2"]
+EDGE_PINS = ["VREF", "REFGND", "IBIAS", "TRIM0", "TRIM1", "TRIM2"]
+
+# Devices that the cells of R_low and of the lift filter's resistor will hold; their places are reserved
+RESERVED = {
+    "rlow": (["XR0", "XR1", "XR2", "XR3", "XS1", "XS2", "XS3"], 40.0, 30.0),
+    "filter": (["XRF"], 30.0, 60.0),
+}
+
+# Fingers of each gencell where a device is split into several
+SPLIT = {"XT": (4, 4, 4, 4, 4), "XPL": (7, 6), "XND": (20, 20)}
+
+# Stacks of device rows, nearest the channel first; each row has one polarity
+STACKS = {
+    "drive": [["XDIO", "XEQ", "XLIM"], ["XRB", "XPR"], ["XD"]],
+    "amplifier": [["XT.0"], ["XT.1"], ["XT.2"], ["XT.3"], ["XT.4"], ["XLA", "XLB"]],
+    "bias": [["XBP", "XPC"], ["XPL.0"], ["XPL.1"], ["XB0", "XB1", "XB2"]],
+    "divide": [["XND.0"], ["XND.1"], ["XNO", "XNL"], ["XPM1", "XPM2"]],
+    "trim": [["XI0P", "XI1P", "XI2P"], ["XI0N", "XI1N", "XI2N"], ["XRP"]],
+}
+
+# Internal units (5 nm)
+UM = 200
+ROW_GAP = 400           # between the outer edges of two rows, over the n-well spacing of 1.27 um
+GROUP_MARGIN = 400      # a group's ring centre line from what it guards
+BLOCK_GAP = 600         # between blocks side by side
+CHANNEL_MARGIN = 300    # channel to the blocks above and below it
+STRAP = 4600            # 23 um: VIN, VOUT and GND straps, 150 mA at 6.8 mA/um on metal3 and metal4
+STRAP_GAP = 200
+EDGE = 1200             # left edge to the pass array's S trunk, room for the GND pin
+PIN = 800               # width of the GND pin on metal3
+MIM_TOP_OUT = 440       # metal4 of a MIM's TOP out past its plate, to a via3 and a stub
+
+
+@dataclass
+class Block:
+    """A placed part of the floorplan: its outer box, the ports its stubs leave from and its metal3."""
+    name: str
+    box: Rect
+    ports: list = field(default_factory=list)
+    obstacles: list = field(default_factory=list)
+
+
+class Cell:
+    """A built primitive: its box, labels and metal3, read from its .mag."""
+
+    def __init__(self, name, build):
+        self.name = name
+        self.box, self.labels, self.layers = read_cell(Path(build) / "layout" / name / f"{name}.mag")
+        self.gds = (Path(build) / "gds" / f"{name}.gds").resolve()
+        if not self.gds.is_file():
+            raise RuntimeError(f"{self.gds} is not built; run python3 -m wadrel.layout first")
+
+
+def stack_via(script, x, y, direction):
+    """via1 on metal1 at (x, y) and a via2 one step towards the channel; returns the via2's y."""
+    up = y + 120 * direction
+    script.via("via1", x, y)
+    script.via("via2", x, up)
+    script.paint("metal2", Rect(x - 28, min(y, up) - 38, x + 28, max(y, up) + 38))
+    return up
+
+
+def trunk_ports(cell, origin, nets, facing):
+    """Ports on the metal3 trunks of a mirror or pair, and its metal3 as obstacles."""
+    ox, oy = origin
+    ports = []
+    obstacles = []
+    columns = {}
+    for port, (layer, label) in cell.labels.items():
+        if layer == "metal3":
+            columns[port] = label
+    for layer in ("metal3", "via2"):
+        for rect in cell.layers.get(layer, []):
+            owner = None
+            for port, label in columns.items():
+                # Labels stand 10 units inside their trunk's sides
+                if rect.x1 < label.x2 + 10 and rect.x2 > label.x1 - 10:
+                    owner = nets[port]
+            obstacles.append((rect.moved(ox, oy), owner))
+    for port, label in columns.items():
+        rects = [r for r in cell.layers["metal3"] if r.x1 < label.x2 and r.x2 > label.x1]
+        trunk = rects[0]
+        for rect in rects[1:]:
+            trunk = trunk.union(rect)
+        trunk = trunk.moved(ox, oy)
+        y = trunk.y2 - 100 if facing == "up" else trunk.y1 + 100
+        ports.append(routing.Port(nets[port], trunk.cx, trunk.cx, y, facing, f"{cell.name} {port}"))
+    return ports, obstacles
+
+
+def place_cell(script, cell, x, y):
+    """Place a built cell with its box's lower left corner at (x, y); returns its origin."""
+    ox, oy = x - cell.box.x1, y - cell.box.y1
+    script.lines += ["box values 0 0 0 0", f"getcell {cell.name} child 0 0 parent {ox} {oy}", "select clear"]
+    return ox, oy
+
+
+def tie_port(band, facing, where):
+    return routing.Port(band.net, band.rect.x1 + 40, band.rect.x2 - 40, band.cy, facing, where, landing=True)
+
+
+def group_ring(script, kind, net, box, facing, name):
+    """A guard ring round box with its tie band on the channel side; returns the outer box and the tie's port."""
+    ring_box = box.grown(GROUP_MARGIN)
+    outer = draw_ring(script, kind, ring_box)
+    side = ring_metal(ring_box)[1 if facing == "up" else 0]
+    tie = Rect(ring_box.x1 + 80, side.cy - 38, ring_box.x2 - 80, side.cy + 38)
+    script.paint("metal2", tie)
+    script.via("via1", tie.x1 + 60, side.cy)
+    return outer, tie_port(devrows.Band(net, tie), facing, f"{name} ring")
+
+
+class Floorplan:
+    """Everything of the block, placed in order, with the ports that the channel joins."""
+
+    def __init__(self, build, workdir):
+        self.build = Path(build)
+        self.workdir = workdir
+        subckt = read_subckt(NETLIST, "ldo")
+        self.ports_order = subckt.ports
+        if self.ports_order != PINS:
+            raise ParameterError(f"ldo ports {self.ports_order} differ from the pins {PINS}")
+        self.elements = {e.name: e for e in subckt.elements}
+        self.cell_ports = read_cells(sorted((self.build / "spice").glob("*.spice")))
+        self.reserved = {name for names, _, _ in RESERVED.values() for name in names}
+        self.parts = {}
+        self.instances = {}
+        for name, element in self.elements.items():
+            if name in self.reserved:
+                continue
+            if element.model.lower() in self.cell_ports:
+                self.instances[name] = element
+            else:
+                for part in devrows.parts_of(element, SPLIT.get(name)):
+                    self.parts[part.name] = part
+        stacked = [part for stack in STACKS.values() for row in stack for part in row]
+        missing = sorted(set(self.parts) - set(stacked))
+        unknown = sorted(set(stacked) - set(self.parts))
+        if missing or unknown:
+            raise ParameterError(f"stacks leave out {missing} and name unknown parts {unknown}")
+        self.shapes = {}
+        for part in self.parts.values():
+            if part.key not in self.shapes:
+                layers = probe_gencell(part.model.gencell, part.gencell_params(), workdir)
+                self.shapes[part.key] = devrows.DeviceShape(layers)
+        self.cells = {}
+        for element in self.instances.values():
+            model = element.model.lower()
+            if model not in self.cells:
+                self.cells[model] = Cell(model, self.build)
+
+    def nets_of(self, name):
+        element = self.instances[name]
+        _, ports = self.cell_ports[element.model.lower()]
+        return dict(zip(ports, element.nets))
+
+    def stack_width(self, name):
+        return max(devrows.row_width([self.parts[p] for p in row], self.shapes) for row in STACKS[name])
+
+    def draw_stack(self, script, name, x, top, facing):
+        """Rows of a stack from its edge at top away from the channel; returns its box and ports."""
+        ports = []
+        box = None
+        width = self.stack_width(name)
+        for row_names in STACKS[name]:
+            row = devrows.draw_row(script, [self.parts[p] for p in row_names], self.shapes, x, top, facing, width)
+            for band in row.bands:
+                ports.append(tie_port(band, facing, f"{name} {' '.join(row_names)}"))
+            box = row.outer if box is None else box.union(row.outer)
+            top = row.outer.y1 - ROW_GAP if facing == "up" else row.outer.y2 + ROW_GAP
+        return box, ports
+
+
+def build(build_dir="build", workdir=None):
+    """Return the Script of ldo and a summary of its floorplan."""
+    plan = Floorplan(build_dir, workdir)
+    script = Script("ldo")
+    cells = plan.cells
+    for cell in cells.values():
+        script.lines.append(f"gds read {cell.gds}")
+    script.lines += [f"load ldo", "box values 0 0 0 0"]
+    blocks = []
+    top_of_bottom = -CHANNEL_MARGIN
+
+    # Bottom row, hanging below the channel, from the left
+    passcell = cells["mirror_p191"]
+    nets = plan.nets_of("Xpass")
+    ring_pad = GROUP_MARGIN + TAP_HALF + WELL_ENCLOSURE
+    x = EDGE + ring_pad
+    origin = place_cell(script, passcell, x, top_of_bottom - ring_pad - passcell.box.height)
+    ports, obstacles = trunk_ports(passcell, origin, nets, "up")
+    inner = passcell.box.moved(*origin)
+    outer, tie = group_ring(script, "n", "VIN", inner, "up", "pass")
+    blocks.append(Block("pass", outer, ports + [tie], obstacles))
+    trunks = {port: rect for port, rect in ((p, passcell.labels[p][1].moved(*origin)) for p in ("S", "DP"))}
+
+    # VSNS leaves the bottom edge beside VOUT and runs straight to the channel
+    vsns_x = outer.x2 + 400
+    x = vsns_x + 400
+
+    x = stack_block(script, plan, blocks, "drive", x, top_of_bottom)
+
+    # Amplifier: the pair at the channel, its tail and load rows under it, in one p-ring
+    pair = cells["pair_p320"]
+    width = max(pair.box.width, plan.stack_width("amplifier"))
+    left = x + GROUP_MARGIN + TAP_HALF
+    inner_top = top_of_bottom - GROUP_MARGIN - TAP_HALF
+    pair_x = left + (width - pair.box.width) // 2
+    origin = place_cell(script, pair, pair_x, inner_top - pair.box.height)
+    pair_nets = plan.nets_of("Xea")
+    ports, obstacles = trunk_ports(pair, origin, pair_nets, "up")
+    ports.append(pair_body(script, pair, origin, pair_nets["B"]))
+    pair_box = pair.box.moved(*origin)
+    stack_x = left + (width - plan.stack_width("amplifier")) // 2
+    stack_box, stack_ports = plan.draw_stack(script, "amplifier", stack_x, pair_box.y1 - ROW_GAP, "up")
+    outer, tie = group_ring(script, "p", "GND", pair_box.union(stack_box), "up", "amplifier")
+    blocks.append(Block("amplifier", outer, ports + stack_ports + [tie], obstacles))
+    x = outer.x2 + BLOCK_GAP
+
+    # Bias and divide-down mirrors, each group in its own p-ring
+    for name in ("bias", "divide"):
+        left = x + GROUP_MARGIN + TAP_HALF
+        stack_box, stack_ports = plan.draw_stack(script, name, left, top_of_bottom - GROUP_MARGIN - TAP_HALF, "up")
+        outer, tie = group_ring(script, "p", "GND", stack_box, "up", name)
+        blocks.append(Block(name, outer, stack_ports + [tie]))
+        x = outer.x2 + BLOCK_GAP
+
+    # R_low's place in its p-ring, then the trim inverters and the return path
+    width, height = (round(v / GRID_UM) for v in RESERVED["rlow"][1:])
+    left = x + GROUP_MARGIN + TAP_HALF
+    rlow = Rect(left, top_of_bottom - GROUP_MARGIN - TAP_HALF - height, left + width,
+                top_of_bottom - GROUP_MARGIN - TAP_HALF)
+    outer, tie = group_ring(script, "p", "GND", rlow, "up", "rlow")
+    blocks.append(Block("rlow", outer, [tie], [(rlow, None)]))
+    x = outer.x2 + BLOCK_GAP
+    x = stack_block(script, plan, blocks, "trim", x, top_of_bottom)
+    bottom_right = x - BLOCK_GAP
+
+    # Channel
+    ports = [p for block in blocks for p in block.ports]
+    ports.append(routing.Port("VSNS", vsns_x, vsns_x, 0, "up", "VSNS pin"))
+    bottom_edge = min(block.box.y1 for block in blocks) - STRAP_GAP - 600
+    ports[-1].y = bottom_edge + 40
+
+    # The upper row's ports decide the order of the tracks, and the tracks its height
+    _, top_ports = top_row(Script("scratch"), plan, 0)
+    nets = routing.order_tracks(ports + top_ports)
+    for pin in EDGE_PINS:
+        if pin not in nets:
+            raise ParameterError(f"pin {pin} reaches no stub")
+    chan = routing.Channel(0, nets)
+    top_blocks, top_ports = top_row(script, plan, chan.y2)
+    blocks += top_blocks
+    ports += top_ports
+
+    right_edge = max(max(b.box.x2 for b in blocks), bottom_right) + 1000
+    obstacles = [o for block in blocks for o in block.obstacles]
+    fixed = [p for p in ports if p.x1 == p.x2]
+    # The narrowest ranges choose first, and of those the longest stubs
+    free = sorted((p for p in ports if p.x1 != p.x2),
+                  key=lambda p: (p.x2 - p.x1 > 2000, p.x2 - p.x1, p.y if p.facing == "up" else -p.y))
+    ordered = fixed + free
+    ordered, stubs = routing.route(ordered, chan, obstacles)
+    ends = {pin: [right_edge - 100] for pin in EDGE_PINS}
+    routing.draw(script, chan, ordered, stubs, ends)
+
+    # Pins at the right end of the channel
+    for pin in EDGE_PINS:
+        low, high = chan.tracks[pin]
+        cy = (low + high) // 2
+        script.via("via2", right_edge - 100, cy)
+        script.paint("metal3", Rect(right_edge - 200, cy - 38, right_edge, cy + 38))
+
+    # Power: VIN and GND straps on metal4 over the bottom row, VIN and VOUT on metal3 into the pass array
+    left_edge = 0
+    vin = Rect(left_edge, top_of_bottom - STRAP, bottom_right, top_of_bottom)
+    gnd = Rect(left_edge, vin.y1 - STRAP_GAP - STRAP, bottom_right, vin.y1 - STRAP_GAP)
+    script.paint("metal4", vin)
+    script.paint("metal4", gnd)
+    script.paint("metal3", Rect(left_edge, vin.y1, trunks["S"].x2 + 10, vin.y2))
+    script.via_area("via3", Rect(left_edge + 40, vin.y1 + 40, trunks["S"].x2 - 40, vin.y2 - 40))
+    script.paint("metal3", Rect(left_edge, gnd.y1, left_edge + PIN, gnd.y2))
+    script.via_area("via3", Rect(left_edge + 40, gnd.y1 + 40, left_edge + PIN - 40, gnd.y2 - 40))
+    for rect, net, lane in stubs:
+        strap = {"VIN": vin, "GND": gnd}.get(net)
+        if strap is None:
+            continue
+        low, high = max(rect.y1, strap.y1) + 40, min(rect.y2, strap.y2) - 40
+        if high - low >= 100:
+            script.via_area("via3", Rect(lane - 32, low, lane + 32, high))
+    dp = trunks["DP"]
+    dp_trunk = [r for r, net in obstacles if net == "VOUT"]
+    dp_low = min(r.y1 for r in dp_trunk)
+    vout = Rect(dp.x2 + 10 - STRAP, bottom_edge, dp.x2 + 10, bottom_edge + 600)
+    script.paint("metal3", vout)
+    script.paint("metal3", Rect(dp.x1 - 10, vout.y2 - 10, dp.x2 + 10, dp_low + 100))
+
+    # Pin labels, all on metal3 at the edge
+    pins = {
+        "VIN": Rect(left_edge, vin.y1, left_edge + 200, vin.y2),
+        "GND": Rect(left_edge, gnd.y1, left_edge + 200, gnd.y2),
+        "VOUT": Rect(vout.x1, vout.y1, vout.x2, vout.y1 + 200),
+        "VSNS": Rect(vsns_x - 40, bottom_edge, vsns_x + 40, bottom_edge + 200),
+    }
+    script.paint("metal3", Rect(vsns_x - 40, bottom_edge, vsns_x + 40, bottom_edge + 240))
+    for pin in EDGE_PINS:
+        low, high = chan.tracks[pin]
+        cy = (low + high) // 2
+        pins[pin] = Rect(right_edge - 200, cy - 38, right_edge, cy + 38)
+    for index, pin in enumerate(PINS, start=1):
+        script.port(pin, "metal3", pins[pin], index)
+
+    top_edge = max(b.box.y2 for b in blocks)
+    box = Rect(left_edge, bottom_edge, right_edge, top_edge)
+    for block in blocks:
+        print(f"  {block.name}: {block.box.width * GRID_UM:.1f} x {block.box.height * GRID_UM:.1f} at "
+              f"{block.box.x1 * GRID_UM:.1f}, {block.box.y1 * GRID_UM:.1f}")
+    summary = {"box": box, "blocks": {b.name: b.box for b in blocks}, "tracks": nets}
+    return script, summary
+
+
+def stack_block(script, plan, blocks, name, x, top):
+    box, ports = plan.draw_stack(script, name, x, top, "up")
+    blocks.append(Block(name, box, ports))
+    return box.x2 + BLOCK_GAP
+
+
+def pair_body(script, pair, origin, net):
+    """B of the pair: a via stack on its ring's top side, clear of the pair's metal2."""
+    ox, oy = origin
+    side = pair.labels["B"][1]
+    cy = max(r.y2 for r in pair.layers["metal1"]) - METAL_HALF
+    right = max(r.x2 for r in pair.layers["metal1"] if r.y2 == cy + METAL_HALF)
+    metal2 = pair.layers.get("metal2", [])
+    x = side.cx + 400
+    while x < right - 400:
+        keep = Rect(x - 100, cy - 100, x + 100, cy + 300)
+        if not any(keep.x1 < m.x2 and keep.x2 > m.x1 and keep.y1 < m.y2 and keep.y2 > m.y1 for m in metal2):
+            break
+        x += 100
+    else:
+        raise RuntimeError("no place on the pair's ring for the B via stack")
+    y = stack_via(script, x + ox, cy + oy, 1)
+    return routing.Port(net, x + ox, x + ox, y, "up", "pair_p320 B")
+
+
+def top_row(script, plan, bottom):
+    """mim_10p, the filter's place, then mim_5p over the divider, hanging above the channel from bottom."""
+    blocks = []
+    ports = []
+    base = bottom + CHANNEL_MARGIN
+    x = EDGE
+
+    def mim(name, x, y):
+        cell = plan.cells[plan.instances[name].model.lower()]
+        nets = plan.nets_of(name)
+        origin = place_cell(script, cell, x, y)
+        box = cell.box.moved(*origin)
+        top = cell.labels["TOP"][1].moved(*origin)
+        bot = cell.labels["BOT"][1].moved(*origin)
+        script.paint("metal4", Rect(top.x1 - MIM_TOP_OUT, top.y1, top.x1 + 10, top.y2))
+        lane = top.x1 - MIM_TOP_OUT + 60
+        script.via_area("via3", Rect(lane - 32, top.cy - 32, lane + 32, top.cy + 32))
+        out = [routing.Port(nets["TOP"], lane, lane, top.cy, "down", f"{name} TOP"),
+               routing.Port(nets["BOT"], bot.x1 + 200, bot.x1 + 200, box.y1 + 100, "down", f"{name} BOT")]
+        return Block(name, box.grown(0, 0, MIM_TOP_OUT, 0), out, [(box, nets["BOT"])])
+
+    big = mim("Xcf", x + MIM_TOP_OUT, base)
+    blocks.append(big)
+    x = big.box.x2 + BLOCK_GAP
+
+    width, height = (round(v / GRID_UM) for v in RESERVED["filter"][1:])
+    reserve = Rect(x, base, x + width, base + height)
+    blocks.append(Block("filter", reserve, [], [(reserve, None)]))
+    x = reserve.x2 + BLOCK_GAP
+
+    divider = plan.cells["divider_11"]
+    small_cell = plan.cells["mim_5p"]
+    small_x = x + MIM_TOP_OUT
+    div_x = small_x + 1200
+    origin = place_cell(script, divider, div_x, base)
+    nets = plan.nets_of("Xdiv")
+    div_ports = []
+    for port in ("TOP", "TAP", "BOT", "GND"):
+        label = divider.labels[port][1].moved(*origin)
+        y = stack_via(script, label.cx, label.cy, -1)
+        div_ports.append(routing.Port(nets[port], label.cx, label.cx, y, "down", f"divider_11 {port}"))
+    div_box = divider.box.moved(*origin)
+    blocks.append(Block("divider", div_box, div_ports))
+    small = mim("Xff", small_x, div_box.y2 + ROW_GAP)
+    blocks.append(small)
+    for block in blocks:
+        ports += block.ports
+    return blocks, ports
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wadrel.layout.ldo")
+    parser.add_argument("--out", default="build", help="build folder, holding the built primitives")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    folder = out / "layout" / "ldo"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    try:
+        script, summary = build(out, folder)
+    except (ParameterError, routing.RoutingError, RuntimeError) as error:
+        print(f"ldo: {error}", file=sys.stderr)
+        sys.exit(1)
+    gds = (out / "gds" / "ldo.gds").resolve()
+    text = script.text(gds)
+    (folder / "ldo.tcl").write_text(text)
+    run_magic(text, folder)
+    if not gds.is_file():
+        print(f"ldo: magic wrote no {gds}", file=sys.stderr)
+        sys.exit(1)
+    box = summary["box"]
+    print(f"built ldo: {box.width * GRID_UM:.1f} um x {box.height * GRID_UM:.1f} um, "
+          f"{box.width * box.height * GRID_UM ** 2:.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
