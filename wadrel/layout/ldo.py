@@ -174,17 +174,21 @@ class Floorplan:
     def stack_width(self, name):
         return max(devrows.row_width([self.parts[p] for p in row], self.shapes) for row in STACKS[name])
 
-    def draw_stack(self, script, name, x, top, facing):
-        """Rows of a stack from its edge at top away from the channel; returns its box and ports."""
+    def stack_height(self, name):
+        box, _ = self.draw_stack(Script("scratch"), name, 0, 0, "up")
+        return box.height
+
+    def draw_stack(self, script, name, x, edge, facing):
+        """Rows of a stack from its edge on the channel's side away from the channel; returns its box and ports."""
         ports = []
         box = None
         width = self.stack_width(name)
         for row_names in STACKS[name]:
-            row = devrows.draw_row(script, [self.parts[p] for p in row_names], self.shapes, x, top, facing, width)
+            row = devrows.draw_row(script, [self.parts[p] for p in row_names], self.shapes, x, edge, facing, width)
             for band in row.bands:
                 ports.append(tie_port(band, facing, f"{name} {' '.join(row_names)}"))
             box = row.outer if box is None else box.union(row.outer)
-            top = row.outer.y1 - ROW_GAP if facing == "up" else row.outer.y2 + ROW_GAP
+            edge = row.outer.y1 - ROW_GAP if facing == "up" else row.outer.y2 + ROW_GAP
         return box, ports
 
 
@@ -215,8 +219,6 @@ def build(build_dir="build", workdir=None):
     vsns_x = outer.x2 + 400
     x = vsns_x + 400
 
-    x = stack_block(script, plan, blocks, "drive", x, top_of_bottom)
-
     # Amplifier: the pair at the channel, its tail and load rows under it, in one p-ring
     pair = cells["pair_p320"]
     width = max(pair.box.width, plan.stack_width("amplifier"))
@@ -234,15 +236,19 @@ def build(build_dir="build", workdir=None):
     blocks.append(Block("amplifier", outer, ports + stack_ports + [tie], obstacles))
     x = outer.x2 + BLOCK_GAP
 
-    # Bias and divide-down mirrors, each group in its own p-ring
+    # Bias over the divide-down mirrors, each group in its own p-ring
+    edge = top_of_bottom
+    column = None
     for name in ("bias", "divide"):
         left = x + GROUP_MARGIN + TAP_HALF
-        stack_box, stack_ports = plan.draw_stack(script, name, left, top_of_bottom - GROUP_MARGIN - TAP_HALF, "up")
+        stack_box, stack_ports = plan.draw_stack(script, name, left, edge - GROUP_MARGIN - TAP_HALF, "up")
         outer, tie = group_ring(script, "p", "GND", stack_box, "up", name)
         blocks.append(Block(name, outer, stack_ports + [tie]))
-        x = outer.x2 + BLOCK_GAP
+        edge = outer.y1 - ROW_GAP
+        column = outer if column is None else column.union(outer)
+    x = column.x2 + BLOCK_GAP
 
-    # R_low's place in its p-ring, then the trim inverters and the return path
+    # R_low's place in its p-ring, and the filter's
     width, height = (round(v / GRID_UM) for v in RESERVED["rlow"][1:])
     left = x + GROUP_MARGIN + TAP_HALF
     rlow = Rect(left, top_of_bottom - GROUP_MARGIN - TAP_HALF - height, left + width,
@@ -250,8 +256,10 @@ def build(build_dir="build", workdir=None):
     outer, tie = group_ring(script, "p", "GND", rlow, "up", "rlow")
     blocks.append(Block("rlow", outer, [tie], [(rlow, None)]))
     x = outer.x2 + BLOCK_GAP
-    x = stack_block(script, plan, blocks, "trim", x, top_of_bottom)
-    bottom_right = x - BLOCK_GAP
+    width, height = (round(v / GRID_UM) for v in RESERVED["filter"][1:])
+    reserve = Rect(x, top_of_bottom - height, x + width, top_of_bottom)
+    blocks.append(Block("filter", reserve, [], [(reserve, None)]))
+    bottom_right = reserve.x2
 
     # Channel
     ports = [p for block in blocks for p in block.ports]
@@ -270,7 +278,7 @@ def build(build_dir="build", workdir=None):
     blocks += top_blocks
     ports += top_ports
 
-    right_edge = max(max(b.box.x2 for b in blocks), bottom_right) + 1000
+    right_edge = max(max(b.box.x2 for b in blocks), bottom_right) + 400
     obstacles = [o for block in blocks for o in block.obstacles]
     fixed = [p for p in ports if p.x1 == p.x2]
     # The narrowest ranges choose first, and of those the longest stubs
@@ -336,12 +344,6 @@ def build(build_dir="build", workdir=None):
     return script, summary
 
 
-def stack_block(script, plan, blocks, name, x, top):
-    box, ports = plan.draw_stack(script, name, x, top, "up")
-    blocks.append(Block(name, box, ports))
-    return box.x2 + BLOCK_GAP
-
-
 def pair_body(script, pair, origin, net):
     """B of the pair: a via stack on its ring's top side, clear of the pair's metal2."""
     ox, oy = origin
@@ -362,7 +364,7 @@ def pair_body(script, pair, origin, net):
 
 
 def top_row(script, plan, bottom):
-    """mim_10p, the filter's place, then mim_5p over the divider, hanging above the channel from bottom."""
+    """mim_10p, then mim_5p over the divider and the trim and drive rows, hanging above the channel from bottom."""
     blocks = []
     ports = []
     base = bottom + CHANNEL_MARGIN
@@ -386,16 +388,11 @@ def top_row(script, plan, bottom):
     blocks.append(big)
     x = big.box.x2 + BLOCK_GAP
 
-    width, height = (round(v / GRID_UM) for v in RESERVED["filter"][1:])
-    reserve = Rect(x, base, x + width, base + height)
-    blocks.append(Block("filter", reserve, [], [(reserve, None)]))
-    x = reserve.x2 + BLOCK_GAP
-
-    divider = plan.cells["divider_11"]
-    small_cell = plan.cells["mim_5p"]
+    # Under mim_5p, clear of its two stubs at its left side
     small_x = x + MIM_TOP_OUT
-    div_x = small_x + 1200
-    origin = place_cell(script, divider, div_x, base)
+    x = small_x + 600
+    divider = plan.cells["divider_11"]
+    origin = place_cell(script, divider, x, base)
     nets = plan.nets_of("Xdiv")
     div_ports = []
     for port in ("TOP", "TAP", "BOT", "GND"):
@@ -404,7 +401,14 @@ def top_row(script, plan, bottom):
         div_ports.append(routing.Port(nets[port], label.cx, label.cx, y, "down", f"divider_11 {port}"))
     div_box = divider.box.moved(*origin)
     blocks.append(Block("divider", div_box, div_ports))
-    small = mim("Xff", small_x, div_box.y2 + ROW_GAP)
+    x = div_box.x2 + BLOCK_GAP
+    under = div_box
+    for name in ("trim", "drive"):
+        box, stack_ports = plan.draw_stack(script, name, x, base, "down")
+        blocks.append(Block(name, box, stack_ports))
+        under = under.union(box)
+        x = box.x2 + BLOCK_GAP
+    small = mim("Xff", small_x, under.y2 + ROW_GAP)
     blocks.append(small)
     for block in blocks:
         ports += block.ports

@@ -158,8 +158,10 @@ def row_kind(parts):
     return "n" if polarities.pop() == "p" else "p"
 
 
-def draw_row(script, parts, shapes, x, top, facing, width=None):
-    """Draw parts left to right from x, with the row's outer edge at top; facing is 'up' or 'down'.
+def draw_row(script, parts, shapes, x, edge, facing, width=None):
+    """Draw parts left to right from x; facing is 'up' or 'down', towards the channel.
+
+    The row's outer edge on the channel's side lies at edge.
 
     The devices spread over width (the row's least width if not given). The
     ring is tied by a metal2 band over its side that faces the channel.
@@ -186,7 +188,7 @@ def draw_row(script, parts, shapes, x, top, facing, width=None):
     ring_box = extent.grown(RING_MARGIN)
     outer = ring_box.grown(TAP_HALF + (WELL_ENCLOSURE if kind == "n" else 0))
     dx = x - outer.x1
-    dy = top - outer.y2
+    dy = edge - outer.y2 if facing == "up" else edge - outer.y1
     row = Row(kind, body)
 
     for part, ox, bands, bar in local:
