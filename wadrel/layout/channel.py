@@ -6,7 +6,8 @@ from wadrel.layout.magic import Rect
 
 # Internal units (5 nm)
 STUB = 80           # metal3 stub width, covers a via2's metal3
-SPACE = 80          # metal3 to metal3 of another net, 0.4 um as next to metal over 3 um wide (met3.3d)
+SPACE = 60          # metal3 to metal3 of another net, 0.3 um (met3.2)
+WIDE_SPACE = 80     # to metal3 drawn before routing, which may be over 3 um wide (met3.3d)
 TRACK = 80          # metal2 track height, covers a via2's metal2
 TRACK_PITCH = 140
 LANE_STEP = 10
@@ -52,10 +53,14 @@ class Channel:
 
 
 def order_tracks(ports):
-    """Nets that only the lower side reaches go lowest, those that only the upper side reaches highest.
+    """Tracks from the bottom up: nets that only the lower side reaches, then those of both sides, then the rest.
 
     Stubs from one side then never cross the tracks of nets that only the
-    other side uses. Within each group nets keep their sorted order.
+    other side uses. Where a fixed lane from below and one from above of
+    another net meet in x, the net from below must have the lower track, or
+    the two stubs would overlap; the nets of both sides are put in an order
+    that keeps every such pair, sorted by name where free. An order that
+    cannot keep them all is refused.
     """
     sides = {}
     for port in ports:
@@ -63,24 +68,68 @@ def order_tracks(ports):
     lower = sorted(n for n, s in sides.items() if s == {"up"})
     both = sorted(n for n, s in sides.items() if s == {"up", "down"})
     upper = sorted(n for n, s in sides.items() if s == {"down"})
-    return lower + both + upper
+    below = {net: set() for net in both}
+    fixed = [p for p in ports if p.x1 == p.x2]
+    for rising in fixed:
+        for falling in fixed:
+            if rising.facing != "up" or falling.facing != "down" or rising.net == falling.net:
+                continue
+            if abs(rising.x1 - falling.x1) < STUB + SPACE and rising.net in below and falling.net in below:
+                below[falling.net].add(rising.net)
+    ordered = []
+    while below:
+        ready = sorted(net for net, under in below.items() if not under)
+        if not ready:
+            raise RoutingError(f"no order of the tracks of {', '.join(sorted(below))} keeps every fixed lane clear")
+        net = ready[0]
+        ordered.append(net)
+        del below[net]
+        for under in below.values():
+            under.discard(net)
+    return lower + ordered + upper
+
+
+def touching(first, second):
+    return first.x1 <= second.x2 and first.x2 >= second.x1 and first.y1 <= second.y2 and first.y2 >= second.y1
+
+
+def merged(shapes):
+    """(Rect, net) pairs with the touching rectangles of each net replaced by their bounding box.
+
+    Magic stores a trunk as many tiles, some of which a stub going on from the
+    trunk does not touch; as one box the trunk is met by the stub.
+    """
+    groups = []
+    for rect, net in shapes:
+        if net is None:
+            groups.append([rect, net])
+            continue
+        joined = [group for group in groups if group[1] == net and touching(group[0], rect)]
+        for group in joined:
+            groups.remove(group)
+            rect = rect.union(group[0])
+        groups.append([rect, net])
+    out = [(rect, net) for rect, net in groups]
+    if len(out) < len(shapes) and any(net is not None for _, net in out):
+        return merged(out)
+    return out
 
 
 def clear(rect, net, shapes):
-    """Whether a stub keeps SPACE from the metal3 of other nets and from the stubs of its own net on other lanes.
+    """Whether a stub keeps its spacing from the metal3 of other nets and from the stubs of its own net on other lanes.
 
     shapes are (Rect, net, lane) with lane None for metal3 drawn before routing,
-    such as a trunk that the stub goes on from, which a stub of its net may meet. Two stubs of one net a little apart
+    such as a trunk that the stub goes on from, which a stub of its net may touch. Two stubs of one net a little apart
     would leave a gap under the spacing rule and put their via2s too close, so
     they share a lane or keep apart like any other two.
     """
-    grown = rect.grown(SPACE - 1)
     for other, other_net, lane in shapes:
         if other_net == net and other_net is not None:
-            if lane is None:
+            if lane is None and touching(rect, other):
                 continue
             if lane is not None and (other.x1, other.x2) == (rect.x1, rect.x2):
                 continue
+        grown = rect.grown((WIDE_SPACE if lane is None else SPACE) - 1)
         if grown.x1 < other.x2 and grown.x2 > other.x1 and grown.y1 < other.y2 and grown.y2 > other.y1:
             return False
     return True
@@ -126,8 +175,9 @@ def route(ports, channel, obstacles, attempts=200):
     Returns the ports in the order routed and their stubs as (Rect, net, lane).
     """
     order = [p for p in ports if p.x1 == p.x2] + [p for p in ports if p.x1 != p.x2]
+    solid = merged(obstacles)
     for _ in range(attempts):
-        shapes = [(rect, net, None) for rect, net in obstacles]
+        shapes = [(rect, net, None) for rect, net in solid]
         stubs = []
         failed = None
         for index, port in enumerate(order):

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from wadrel.layout import channel as routing
+from wadrel.layout import mirror
 from wadrel.layout import rows as devrows
 from wadrel.layout.guard_ring import METAL_HALF, TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
 from wadrel.layout.magic import Rect, Script, probe_gencell, read_cell, run_magic
@@ -23,17 +24,38 @@ RESERVED = {
     "filter": (["XRF"], 30.0, 60.0),
 }
 
-# Fingers of each gencell where a device is split into several
-SPLIT = {"XT": (4, 4, 4, 4, 4), "XPL": (7, 6), "XND": (20, 20)}
+# Mirrors drawn as banks by the mirror generator, one row of fingers each, the diode first
+BANKS = {
+    "ldo_load": ["XLB", "XLA"],
+    "ldo_bias_p": ["XBP", "XT", "XPL"],
+    "ldo_bias_n": ["XB0", "XB1", "XB2"],
+    "ldo_divide": ["XND", "XNO", "XNL"],
+}
+BANK_DUMMIES = 1
 
-# Stacks of device rows, nearest the channel first; each row has one polarity
+# Fingers of each row where a device of a bank is split into several
+SPLIT = {"XT": (4, 4, 4, 4, 4), "XPL": (4, 3, 3, 3), "XND": (20, 20)}
+
+# Stacks of rows of the other devices, nearest the channel first; each row has one polarity
 STACKS = {
-    "drive": [["XDIO", "XEQ", "XLIM"], ["XRB", "XPR"], ["XD"]],
-    "amplifier": [["XT.0"], ["XT.1"], ["XT.2"], ["XT.3"], ["XT.4"], ["XLA", "XLB"]],
-    "bias": [["XBP", "XPC"], ["XPL.0"], ["XPL.1"], ["XB0", "XB1", "XB2"]],
-    "divide": [["XND.0"], ["XND.1"], ["XNO", "XNL"], ["XPM1", "XPM2"]],
+    "drive": [["XDIO", "XEQ", "XLIM"], ["XRB", "XPR"]],
+    "driver": [["XD"]],
+    "clamp": [["XPC"]],
+    "filtered": [["XPM1", "XPM2"]],
     "trim": [["XI0P", "XI1P", "XI2P"], ["XI0N", "XI1N", "XI2N"], ["XRP"]],
 }
+
+# Columns of the lower row inside their p-rings, nearest the channel first: cells by instance or bank, and stacks
+COLUMNS = {
+    "amplifier": ["Xea", "ldo_load", "driver"],
+    "bias": ["ldo_bias_p", "ldo_bias_n", "clamp"],
+    "divide": ["ldo_divide", "filtered"],
+}
+
+# The columns side by side after the pass array, each of its groups over the next. A group under another is
+# moved right by its offset, so that its trunks run up clear of those of the group above.
+LOWER = [["amplifier"], ["bias", "divide"]]
+OFFSET = {"divide": 600}
 
 # Internal units (5 nm)
 UM = 200
@@ -66,6 +88,65 @@ class Cell:
         self.gds = (Path(build) / "gds" / f"{name}.gds").resolve()
         if not self.gds.is_file():
             raise RuntimeError(f"{self.gds} is not built; run python3 -m wadrel.layout first")
+
+
+def bank_parameters(name, members, elements):
+    """Mirror bank parameters of a group of schematic devices, and the net of each of its ports.
+
+    The members must be one kit device of one size, with one gate, one
+    source and the body on the source, and exactly one of them a diode.
+    """
+    found = [elements[m] for m in members if m in elements]
+    if len(found) != len(members):
+        raise ParameterError(f"{name}: {sorted(set(members) - set(elements))} not in the schematic")
+    first = found[0]
+    for element in found:
+        d, g, s, b = element.nets
+        same = (element.model, element.params.get("w"), element.params.get("l"), g, s) == \
+            (first.model, first.params.get("w"), first.params.get("l"), first.nets[1], first.nets[2])
+        if not same:
+            raise ParameterError(f"{name}: {element.name} differs from {first.name} in device, size, gate or source")
+        if b != s:
+            raise ParameterError(f"{name}: {element.name} has its body on {b}, not on its source {s}")
+    diodes = [e for e in found if e.nets[0] == e.nets[1]]
+    if len(diodes) != 1:
+        raise ParameterError(f"{name}: {len(diodes)} diodes among {members}, a bank needs one")
+    rows = []
+    nets = {"G": first.nets[1], "S": first.nets[2]}
+    outputs = 0
+    for element in diodes + [e for e in found if e is not diodes[0]]:
+        port = "G"
+        if element is not diodes[0]:
+            outputs += 1
+            port = f"D{outputs}"
+            nets[port] = element.nets[0]
+        for part in devrows.parts_of(element, SPLIT.get(element.name)):
+            rows.append([port, part.fingers])
+    model = first.model[len("sky130_fd_pr__"):]
+    parameters = {"name": name, "device": model, "w": float(first.params["w"]), "l": float(first.params["l"]),
+                  "rows": rows, "dummies": BANK_DUMMIES, "trunk": 0.5}
+    return parameters, nets
+
+
+def build_banks(build_dir, elements):
+    """Build every bank into build_dir like a primitive; returns their nets by bank."""
+    nets = {}
+    for name, members in BANKS.items():
+        parameters, nets[name] = bank_parameters(name, members, elements)
+        folder = Path(build_dir) / "layout" / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        script, spice = mirror.build_bank(parameters, workdir=folder)
+        (folder / f"{name}.spice").write_text(spice)
+        gds = (Path(build_dir) / "gds" / f"{name}.gds").resolve()
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        text = script.text(gds)
+        (folder / f"{name}.tcl").write_text(text)
+        run_magic(text, folder)
+        if not gds.is_file():
+            raise RuntimeError(f"magic wrote no {gds}")
+    return nets
 
 
 def stack_via(script, x, y, direction):
@@ -140,10 +221,12 @@ class Floorplan:
         self.elements = {e.name: e for e in subckt.elements}
         self.cell_ports = read_cells(sorted((self.build / "spice").glob("*.spice")))
         self.reserved = {name for names, _, _ in RESERVED.values() for name in names}
+        self.banked = {name for members in BANKS.values() for name in members}
+        self.bank_nets = build_banks(self.build, self.elements)
         self.parts = {}
         self.instances = {}
         for name, element in self.elements.items():
-            if name in self.reserved:
+            if name in self.reserved or name in self.banked:
                 continue
             if element.model.lower() in self.cell_ports:
                 self.instances[name] = element
@@ -165,6 +248,46 @@ class Floorplan:
             model = element.model.lower()
             if model not in self.cells:
                 self.cells[model] = Cell(model, self.build)
+        for name in BANKS:
+            self.cells[name] = Cell(name, self.build)
+
+    def cell_of(self, name):
+        """The cell and its nets by port of an instance or a bank."""
+        if name in BANKS:
+            return self.cells[name], self.bank_nets[name]
+        return self.cells[self.instances[name].model.lower()], self.nets_of(name)
+
+    def item_width(self, name):
+        if name in STACKS:
+            return self.stack_width(name)
+        return self.cell_of(name)[0].box.width
+
+    def draw_column(self, script, name, x, edge):
+        """A column of the lower row in its p-ring, from its edge at the channel downwards; returns its Block."""
+        items = COLUMNS[name]
+        width = max(self.item_width(item) for item in items)
+        left = x + GROUP_MARGIN + TAP_HALF
+        top = edge - GROUP_MARGIN - TAP_HALF
+        ports = []
+        obstacles = []
+        box = None
+        for item in items:
+            start = left + (width - self.item_width(item)) // 2
+            if item in STACKS:
+                placed, more = self.draw_stack(script, item, left, top, "up", width)
+            else:
+                cell, nets = self.cell_of(item)
+                origin = place_cell(script, cell, start, top - cell.box.height)
+                more, blocked = trunk_ports(cell, origin, nets, "up")
+                obstacles += blocked
+                if "B" in nets:
+                    more.append(pair_body(script, cell, origin, nets["B"]))
+                placed = cell.box.moved(*origin)
+            ports += more
+            box = placed if box is None else box.union(placed)
+            top = placed.y1 - ROW_GAP
+        outer, tie = group_ring(script, "p", "GND", box, "up", name)
+        return Block(name, outer, ports + [tie], obstacles)
 
     def nets_of(self, name):
         element = self.instances[name]
@@ -178,11 +301,14 @@ class Floorplan:
         box, _ = self.draw_stack(Script("scratch"), name, 0, 0, "up")
         return box.height
 
-    def draw_stack(self, script, name, x, edge, facing):
-        """Rows of a stack from its edge on the channel's side away from the channel; returns its box and ports."""
+    def draw_stack(self, script, name, x, edge, facing, width=None):
+        """Rows of a stack from its edge on the channel's side away from the channel; returns its box and ports.
+
+        The rows spread over width, if given, so that their stubs have more lanes to choose from.
+        """
         ports = []
         box = None
-        width = self.stack_width(name)
+        width = max(width or 0, self.stack_width(name))
         for row_names in STACKS[name]:
             row = devrows.draw_row(script, [self.parts[p] for p in row_names], self.shapes, x, edge, facing, width)
             for band in row.bands:
@@ -219,34 +345,15 @@ def build(build_dir="build", workdir=None):
     vsns_x = outer.x2 + 400
     x = vsns_x + 400
 
-    # Amplifier: the pair at the channel, its tail and load rows under it, in one p-ring
-    pair = cells["pair_p320"]
-    width = max(pair.box.width, plan.stack_width("amplifier"))
-    left = x + GROUP_MARGIN + TAP_HALF
-    inner_top = top_of_bottom - GROUP_MARGIN - TAP_HALF
-    pair_x = left + (width - pair.box.width) // 2
-    origin = place_cell(script, pair, pair_x, inner_top - pair.box.height)
-    pair_nets = plan.nets_of("Xea")
-    ports, obstacles = trunk_ports(pair, origin, pair_nets, "up")
-    ports.append(pair_body(script, pair, origin, pair_nets["B"]))
-    pair_box = pair.box.moved(*origin)
-    stack_x = left + (width - plan.stack_width("amplifier")) // 2
-    stack_box, stack_ports = plan.draw_stack(script, "amplifier", stack_x, pair_box.y1 - ROW_GAP, "up")
-    outer, tie = group_ring(script, "p", "GND", pair_box.union(stack_box), "up", "amplifier")
-    blocks.append(Block("amplifier", outer, ports + stack_ports + [tie], obstacles))
-    x = outer.x2 + BLOCK_GAP
-
-    # Bias over the divide-down mirrors, each group in its own p-ring
-    edge = top_of_bottom
-    column = None
-    for name in ("bias", "divide"):
-        left = x + GROUP_MARGIN + TAP_HALF
-        stack_box, stack_ports = plan.draw_stack(script, name, left, edge - GROUP_MARGIN - TAP_HALF, "up")
-        outer, tie = group_ring(script, "p", "GND", stack_box, "up", name)
-        blocks.append(Block(name, outer, stack_ports + [tie]))
-        edge = outer.y1 - ROW_GAP
-        column = outer if column is None else column.union(outer)
-    x = column.x2 + BLOCK_GAP
+    for column in LOWER:
+        edge = top_of_bottom
+        right = x
+        for name in column:
+            block = plan.draw_column(script, name, x + OFFSET.get(name, 0), edge)
+            blocks.append(block)
+            edge = block.box.y1 - ROW_GAP
+            right = max(right, block.box.x2)
+        x = right + BLOCK_GAP
 
     # R_low's place in its p-ring, and the filter's
     width, height = (round(v / GRID_UM) for v in RESERVED["rlow"][1:])

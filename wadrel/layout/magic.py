@@ -131,7 +131,7 @@ def read_cell(path):
 VIAS = {
     "via1": (52, "metal1", (10, 0), "metal2", (0, 10)),
     "via2": (56, "metal2", (0, 10), "metal3", (10, 5)),
-    "via3": (64, "metal3", (10, 10), "metal4", (10, 10)),
+    "via3": (64, "metal3", (6, 10), "metal4", (2, 2)),
 }
 
 

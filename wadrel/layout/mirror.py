@@ -1,6 +1,7 @@
 """Ratioed current mirror: a 1:N array of two-finger units with the sense unit inside and dummies at the row ends."""
 
 import math
+import re
 from dataclasses import dataclass
 
 from wadrel.layout import params as checks
@@ -425,5 +426,174 @@ def spice(p, plan, ports, fingers):
     ]
     if dummy_fingers:
         lines.append(f"Xdummy S S S S {device.model} w={w} l={l} mult={dummy_fingers} m={dummy_fingers}")
+    lines.append(f".ends {p['name']}")
+    return "\n".join(lines) + "\n"
+
+
+# Bank: a mirror whose diode and outputs are rows of their own
+
+BANK_KNOWN = ["name", "device", "w", "l", "rows", "dummies", "trunk"]
+PORT_NAME = re.compile(r"D[0-9]+|G")
+
+
+def parse_bank(parameters):
+    """Parameters of a bank; rows is a list of [port, fingers], port G for the diode and D1, D2, ... for outputs."""
+    checks.no_extra(parameters, BANK_KNOWN)
+    values = unit_transistor(parameters)
+    values["dummies"] = checks.integer(parameters, "dummies", 1)
+    values["trunk"] = checks.on_grid(parameters, "trunk", TRUNK * checks.GRID_UM)
+    rows = checks.require(parameters, "rows")
+    if not isinstance(rows, (list, tuple)) or not rows:
+        raise checks.ParameterError(f"rows: must be a list of [port, fingers], got {rows!r}")
+    parsed = []
+    for row in rows:
+        if not isinstance(row, (list, tuple)) or len(row) != 2:
+            raise checks.ParameterError(f"rows: each row is [port, fingers], got {row!r}")
+        port, fingers = row
+        if not isinstance(port, str) or not PORT_NAME.fullmatch(port):
+            raise checks.ParameterError(f"rows: port {port!r} is neither G (the diode) nor D1, D2, ...")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise checks.ParameterError(f"rows: fingers of {port} must be a whole number of at least 1, got {fingers!r}")
+        parsed.append((port, fingers))
+    ports = [port for port, _ in parsed]
+    if "G" not in ports:
+        raise checks.ParameterError("rows: a bank needs a diode row (port G)")
+    outputs = sorted({port for port in ports if port != "G"}, key=lambda name: int(name[1:]))
+    if not outputs:
+        raise checks.ParameterError("rows: a bank needs at least one output row")
+    if outputs != [f"D{k}" for k in range(1, len(outputs) + 1)]:
+        raise checks.ParameterError(f"rows: outputs {outputs} are not numbered D1 to D{len(outputs)}")
+    values["rows"] = parsed
+    values["outputs"] = outputs
+    return values
+
+
+def bank_strip_nets(fingers, dummies):
+    """S or D of every strip of one row; the dummies beyond an odd count of fingers follow its last strip, D."""
+    nets = []
+    last = dummies + fingers
+    for j in range(fingers + 2 * dummies + 1):
+        if j < dummies:
+            nets.append("S")
+        elif j <= last:
+            nets.append("S" if (j - dummies) % 2 == 0 else "D")
+        else:
+            nets.append("S" if fingers % 2 == 0 else "D")
+    return nets
+
+
+def build_bank(parameters, workdir=None):
+    """Return (Script, spice text) for a bank: a mirror of one diode and several outputs, one row each.
+
+    Every row is one gencell of the row's fingers with dummies at both ends,
+    so a device of one finger or of an odd count of fingers can be drawn,
+    which the two-finger units of the ratioed mirror cannot. The rows share
+    the gate and the source, as a mirror does. Each row has S and D tracks
+    over its strips and a gate track over its bar; the diode's D goes to the
+    G trunk, each output's to its own trunk right of the ring. Dummies are
+    tied by the comb to the strip beside them, so they are shorted on S, or
+    on D after an odd count of fingers. The ring is of the well type and is
+    tied to S, as in the ratioed mirror.
+    """
+    p = parse_bank(parameters)
+    device = p["device"]
+    dummies = p["dummies"]
+    shapes = {}
+    for _, fingers in p["rows"]:
+        count = fingers + 2 * dummies
+        if count not in shapes:
+            gencell_params = {"w": checks.um(p["w"]), "l": checks.um(p["l"]), "nf": count, "m": 1,
+                              "guard": 0, "topc": 1, "botc": 0}
+            shapes[count] = (gencell_params, RowShape(probe_gencell(device.gencell, gencell_params, workdir)))
+    any_shape = next(iter(shapes.values()))[1]
+    strip_y1, strip_y2 = any_shape.strips[0].y1, any_shape.strips[0].y2
+    pad_y1 = any_shape.pads[0].y1
+    bar_y2 = max(any_shape.pads[0].y2, pad_y1 + BAR)
+    low = min(shape.box.y1 for _, shape in shapes.values())
+    high = max(max(shape.box.y2 for _, shape in shapes.values()), bar_y2 + TRACK // 2)
+    pitch = high - low + ROW_GAP
+    bar_cy = (pad_y1 + bar_y2) // 2
+    bands = track_bands(strip_y1, min(strip_y2, bar_cy - TRACK // 2 - TRACK_GAP))
+
+    # Rows left-aligned, the diode first as listed
+    left = min(shape.box.x1 for _, shape in shapes.values())
+    rows_box = None
+    placed = []
+    for r, (port, fingers) in enumerate(p["rows"]):
+        gencell_params, shape = shapes[fingers + 2 * dummies]
+        origin = (left - shape.box.x1, r * pitch)
+        placed.append((port, fingers, gencell_params, shape, origin))
+        box = shape.box.moved(*origin)
+        box = box.union(Rect(box.x1, box.y1, box.x2, origin[1] + bar_y2))
+        rows_box = box if rows_box is None else rows_box.union(box)
+    ring_box = rows_box.grown(RING_MARGIN)
+    kind = "n" if device.polarity == "p" else "p"
+    diffusion = any_shape.extents["diffusion"]
+    spans = [(origin[1] + diffusion[0], origin[1] + diffusion[1]) for *_, origin in placed]
+    if needs_taps(ring_box.width, spans, ring_box.y1, ring_box.y2):
+        raise checks.ParameterError(
+            f"rows: a bank {checks.um(ring_box.width)} um wide leaves diffusion {checks.um(LATCHUP_REACH)} um or "
+            f"more from its ring (LU.2, LU.3), and a bank has no tap rows; split the rows")
+    outer = ring_box.grown(TAP_HALF + (WELL_ENCLOSURE if kind == "n" else 0))
+    g = (outer.x1 - STRIP_CLEAR - TRUNK, outer.x1 - STRIP_CLEAR)
+    s = (g[0] - TRUNK_GAP - p["trunk"], g[0] - TRUNK_GAP)
+    columns = {"G": g, "S": s}
+    x = outer.x2 + STRIP_CLEAR
+    for port in p["outputs"]:
+        columns[port] = (x, x + TRUNK)
+        x += TRUNK + TRUNK_GAP
+
+    script = Script(p["name"])
+    routes = Trunks(script, columns)
+    ring_left = ring_metal(ring_box)[2]
+    for port, fingers, gencell_params, shape, (ox, y0) in placed:
+        script.place_device(device.gencell, gencell_params, ox, y0)
+        strips = [rect.moved(ox, y0) for rect in shape.strips]
+        pads = [rect.moved(ox, y0) for rect in shape.pads]
+        first, last = dummies, dummies + fingers
+        dummy_comb(script, strips, pads, first, last)
+
+        nets = bank_strip_nets(fingers, dummies)
+        for strip, net in zip(strips, nets):
+            band_low, band_high = bands["S" if net == "S" else "DP"]
+            script.via_area("via1", Rect(strip.cx - 26, y0 + band_low + 10, strip.cx + 26, y0 + band_high - 10))
+
+        band_low, band_high = bands["S"]
+        routes.track(columns["S"][0], strips[-1].x2, y0 + band_low, y0 + band_high, "S")
+        script.via_area("via1", Rect(ring_left.cx - 26, y0 + band_low + 10, ring_left.cx + 26, y0 + band_high - 10))
+        drains = [strip for strip, net in zip(strips, nets) if net == "D"]
+        band_low, band_high = bands["DP"]
+        if port == "G":
+            routes.track(columns["G"][0], drains[-1].x2, y0 + band_low, y0 + band_high, "G")
+        else:
+            routes.track(drains[0].x1, columns[port][1], y0 + band_low, y0 + band_high, port)
+
+        bar = Rect(pads[first].x1, y0 + pad_y1, pads[last - 1].x2, y0 + bar_y2)
+        script.paint("metal1", bar)
+        via_x = bar.x1 + 36
+        script.via("via1", via_x, bar.cy)
+        routes.track(columns["G"][0], via_x + 26, bar.cy - TRACK // 2, bar.cy + TRACK // 2, "G")
+
+    draw_ring(script, kind, ring_box)
+    ports = ["G", "S"] + p["outputs"]
+    routes.finish(ports)
+    return script, bank_spice(p, ports)
+
+
+def bank_spice(p, ports):
+    device = p["device"]
+    w, l = checks.um(p["w"]), checks.um(p["l"])
+    lines = [
+        f"* {p['name']}: {device.name} mirror bank, generated by wadrel.layout.mirror",
+        f".subckt {p['name']} {' '.join(ports)}",
+    ]
+    dummy_nets = {}
+    for index, (port, fingers) in enumerate(p["rows"]):
+        lines.append(f"X{index} {port} G S S {device.model} w={w} l={l} mult={fingers} m={fingers}")
+        right = "S" if fingers % 2 == 0 else port
+        dummy_nets["S"] = dummy_nets.get("S", 0) + p["dummies"]
+        dummy_nets[right] = dummy_nets.get(right, 0) + p["dummies"]
+    for net, count in dummy_nets.items():
+        lines.append(f"Xdummy_{net} {net} {net} {net} S {device.model} w={w} l={l} mult={count} m={count}")
     lines.append(f".ends {p['name']}")
     return "\n".join(lines) + "\n"
