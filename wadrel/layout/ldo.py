@@ -1,6 +1,7 @@
 """The regulator's top cell ldo, placed and routed from xschem/ldo.spice and the built primitives."""
 
 import argparse
+import math
 import shutil
 import sys
 from dataclasses import dataclass, field
@@ -57,16 +58,29 @@ COLUMNS = {
 LOWER = [["amplifier"], ["bias", "divide"]]
 OFFSET = {"divide": 600}
 
+
+def strap_um(current_ma, density_ma_um):
+    """Width of a strap in whole um for a current at a current density."""
+    if current_ma <= 0 or density_ma_um <= 0:
+        raise ParameterError(f"strap: current {current_ma} mA and density {density_ma_um} mA/um must be positive")
+    return math.ceil(round(current_ma / density_ma_um, 9))
+
+
 # Internal units (5 nm)
 UM = 200
 ROW_GAP = 400           # between the outer edges of two rows, over the n-well spacing of 1.27 um
 GROUP_MARGIN = 400      # a group's ring centre line from what it guards
 BLOCK_GAP = 600         # between blocks side by side
 CHANNEL_MARGIN = 300    # channel to the blocks above and below it
-STRAP = 4600            # 23 um: VIN, VOUT and GND straps, 150 mA at 6.8 mA/um on metal3 and metal4
+
+# VIN, VOUT and GND straps for the 150 mA that the current limit lets through with the output shorted at
+# fast_cold, at the 6.8 mA/um of metal3 and metal4 in the kit's technology LEF
+SHORT_MA = 150.0
+METAL34_MA_UM = 6.8
+STRAP = strap_um(SHORT_MA, METAL34_MA_UM) * UM
 STRAP_GAP = 200
-EDGE = 1200             # left edge to the pass array's S trunk, room for the GND pin
-PIN = 800               # width of the GND pin on metal3
+EDGE = 1200             # left edge to the pass array's outer ring
+PIN = 800               # width of the GND pin on metal3, room for over 313 via3 of 0.48 mA
 MIM_TOP_OUT = 440       # metal4 of a MIM's TOP out past its plate, to a via3 and a stub
 
 
@@ -88,6 +102,42 @@ class Cell:
         self.gds = (Path(build) / "gds" / f"{name}.gds").resolve()
         if not self.gds.is_file():
             raise RuntimeError(f"{self.gds} is not built; run python3 -m wadrel.layout first")
+
+
+def assign(elements, cells, banks=None, stacks=None, reserved=None):
+    """Instances of the project's cells and the parts of the devices that the stacks draw.
+
+    Every element of the schematic must be exactly one of: an instance of a
+    built cell, a member of a bank, a part of a stack's row, or reserved for a
+    cell that is not merged yet. Anything left out or named twice is refused.
+    """
+    banks = BANKS if banks is None else banks
+    stacks = STACKS if stacks is None else stacks
+    reserved = RESERVED if reserved is None else reserved
+    held = [name for names, _, _ in reserved.values() for name in names]
+    banked = [name for members in banks.values() for name in members]
+    twice = sorted({name for name in held + banked if (held + banked).count(name) > 1})
+    if twice:
+        raise ParameterError(f"{', '.join(twice)} reserved or banked twice")
+    instances = {}
+    parts = {}
+    for name, element in elements.items():
+        if name in held or name in banked:
+            continue
+        if element.model.lower() in cells:
+            instances[name] = element
+        else:
+            for part in devrows.parts_of(element, SPLIT.get(name)):
+                parts[part.name] = part
+    stacked = [part for stack in stacks.values() for row in stack for part in row]
+    missing = sorted(set(parts) - set(stacked))
+    unknown = sorted(set(stacked) - set(parts))
+    doubled = sorted({part for part in stacked if stacked.count(part) > 1})
+    absent = sorted(set(held + banked) - set(elements))
+    if missing or unknown or doubled or absent:
+        raise ParameterError(f"the floorplan leaves out {missing}, names unknown parts {unknown + absent} "
+                             f"and places {doubled} twice")
+    return instances, parts
 
 
 def bank_parameters(name, members, elements):
@@ -220,24 +270,8 @@ class Floorplan:
             raise ParameterError(f"ldo ports {self.ports_order} differ from the pins {PINS}")
         self.elements = {e.name: e for e in subckt.elements}
         self.cell_ports = read_cells(sorted((self.build / "spice").glob("*.spice")))
-        self.reserved = {name for names, _, _ in RESERVED.values() for name in names}
-        self.banked = {name for members in BANKS.values() for name in members}
+        self.instances, self.parts = assign(self.elements, set(self.cell_ports))
         self.bank_nets = build_banks(self.build, self.elements)
-        self.parts = {}
-        self.instances = {}
-        for name, element in self.elements.items():
-            if name in self.reserved or name in self.banked:
-                continue
-            if element.model.lower() in self.cell_ports:
-                self.instances[name] = element
-            else:
-                for part in devrows.parts_of(element, SPLIT.get(name)):
-                    self.parts[part.name] = part
-        stacked = [part for stack in STACKS.values() for row in stack for part in row]
-        missing = sorted(set(self.parts) - set(stacked))
-        unknown = sorted(set(stacked) - set(self.parts))
-        if missing or unknown:
-            raise ParameterError(f"stacks leave out {missing} and name unknown parts {unknown}")
         self.shapes = {}
         for part in self.parts.values():
             if part.key not in self.shapes:
@@ -297,10 +331,6 @@ class Floorplan:
     def stack_width(self, name):
         return max(devrows.row_width([self.parts[p] for p in row], self.shapes) for row in STACKS[name])
 
-    def stack_height(self, name):
-        box, _ = self.draw_stack(Script("scratch"), name, 0, 0, "up")
-        return box.height
-
     def draw_stack(self, script, name, x, edge, facing, width=None):
         """Rows of a stack from its edge on the channel's side away from the channel; returns its box and ports.
 
@@ -339,6 +369,7 @@ def build(build_dir="build", workdir=None):
     inner = passcell.box.moved(*origin)
     outer, tie = group_ring(script, "n", "VIN", inner, "up", "pass")
     blocks.append(Block("pass", outer, ports + [tie], obstacles))
+    pass_box = outer
     trunks = {port: rect for port, rect in ((p, passcell.labels[p][1].moved(*origin)) for p in ("S", "DP"))}
 
     # VSNS leaves the bottom edge beside VOUT and runs straight to the channel
@@ -385,7 +416,7 @@ def build(build_dir="build", workdir=None):
     blocks += top_blocks
     ports += top_ports
 
-    right_edge = max(max(b.box.x2 for b in blocks), bottom_right) + 400
+    right_edge = max(max(b.box.x2 for b in blocks), bottom_right) + 400 + PIN
     obstacles = [o for block in blocks for o in block.obstacles]
     fixed = [p for p in ports if p.x1 == p.x2]
     # The narrowest ranges choose first, and of those the longest stubs
@@ -403,35 +434,40 @@ def build(build_dir="build", workdir=None):
         script.via("via2", right_edge - 100, cy)
         script.paint("metal3", Rect(right_edge - 200, cy - 38, right_edge, cy + 38))
 
-    # Power: VIN and GND straps on metal4 over the bottom row, VIN and VOUT on metal3 into the pass array
+    # Power. VIN comes in on metal3 straight into the pass array's S trunk. VOUT leaves on metal4 over the
+    # array's DP trunk, tied to it by via3 all along, and down to its pin. GND runs on metal4 over the
+    # other blocks of the lower row, tied to every GND stub that passes under it.
     left_edge = 0
-    vin = Rect(left_edge, top_of_bottom - STRAP, bottom_right, top_of_bottom)
-    gnd = Rect(left_edge, vin.y1 - STRAP_GAP - STRAP, bottom_right, vin.y1 - STRAP_GAP)
-    script.paint("metal4", vin)
+    source = Rect(left_edge, top_of_bottom - STRAP, trunks["S"].x2 + 10, top_of_bottom)
+    script.paint("metal3", source)
+    gnd = Rect(pass_box.x2 + BLOCK_GAP, top_of_bottom - STRAP, right_edge, top_of_bottom)
     script.paint("metal4", gnd)
-    script.paint("metal3", Rect(left_edge, vin.y1, trunks["S"].x2 + 10, vin.y2))
-    script.via_area("via3", Rect(left_edge + 40, vin.y1 + 40, trunks["S"].x2 - 40, vin.y2 - 40))
-    script.paint("metal3", Rect(left_edge, gnd.y1, left_edge + PIN, gnd.y2))
-    script.via_area("via3", Rect(left_edge + 40, gnd.y1 + 40, left_edge + PIN - 40, gnd.y2 - 40))
+    script.paint("metal3", Rect(right_edge - PIN, gnd.y1, right_edge, gnd.y2))
+    script.via_area("via3", Rect(right_edge - PIN + 40, gnd.y1 + 40, right_edge - 40, gnd.y2 - 40))
     for rect, net, lane in stubs:
-        strap = {"VIN": vin, "GND": gnd}.get(net)
-        if strap is None:
+        if net != "GND":
             continue
-        low, high = max(rect.y1, strap.y1) + 40, min(rect.y2, strap.y2) - 40
+        low, high = max(rect.y1, gnd.y1) + 40, min(rect.y2, gnd.y2) - 40
         if high - low >= 100:
             script.via_area("via3", Rect(lane - 32, low, lane + 32, high))
     dp = trunks["DP"]
-    dp_trunk = [r for r, net in obstacles if net == "VOUT"]
-    dp_low = min(r.y1 for r in dp_trunk)
-    vout = Rect(dp.x2 + 10 - STRAP, bottom_edge, dp.x2 + 10, bottom_edge + 600)
-    script.paint("metal3", vout)
-    script.paint("metal3", Rect(dp.x1 - 10, vout.y2 - 10, dp.x2 + 10, dp_low + 100))
+    drain = routing.merged([(r, net) for r, net in obstacles if net == "VOUT"])
+    if len(drain) != 1:
+        raise RuntimeError(f"the pass array's DP trunk reads as {len(drain)} pieces")
+    drain = drain[0][0]
+    vout = Rect(dp.x2 + 10 - STRAP, bottom_edge, dp.x2 + 10, drain.y2)
+    script.paint("metal4", vout)
+    script.via_area("via3", Rect(drain.x1 + 30, drain.y1 + 40, drain.x2 - 30, drain.y2 - 40))
+    pad = Rect(vout.x1, bottom_edge, vout.x2, bottom_edge + 600)
+    script.paint("metal3", pad)
+    script.via_area("via3", Rect(pad.x1 + 40, pad.y1 + 40, pad.x2 - 40, pad.y2 - 40))
+    script.paint("metal3", Rect(drain.x1, pad.y2 - 10, drain.x2, drain.y1 + 10))
 
     # Pin labels, all on metal3 at the edge
     pins = {
-        "VIN": Rect(left_edge, vin.y1, left_edge + 200, vin.y2),
-        "GND": Rect(left_edge, gnd.y1, left_edge + 200, gnd.y2),
-        "VOUT": Rect(vout.x1, vout.y1, vout.x2, vout.y1 + 200),
+        "VIN": Rect(left_edge, source.y1, left_edge + 200, source.y2),
+        "GND": Rect(right_edge - 200, gnd.y1, right_edge, gnd.y2),
+        "VOUT": Rect(pad.x1, pad.y1, pad.x2, pad.y1 + 200),
         "VSNS": Rect(vsns_x - 40, bottom_edge, vsns_x + 40, bottom_edge + 200),
     }
     script.paint("metal3", Rect(vsns_x - 40, bottom_edge, vsns_x + 40, bottom_edge + 240))
