@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGS := ring_n_vin:VIN ring_p_gnd:GND
 
-.PHONY: all layout ldo schematic signoff rings areas study-droop study-loop study-crossings test deps clean
+.PHONY: all layout ldo floorplan schematic signoff rings areas study-droop study-loop study-crossings test deps clean
 
 all: layout ldo schematic
 
@@ -13,6 +13,11 @@ layout:
 # The regulator's top cell, from xschem/ldo.spice and the primitives just built
 ldo: layout
 	$(PYTHON) -m wadrel.layout.ldo --out build
+
+# Floorplan picture of doc/regulator_layout.rst, drawn by KLayout's Python module from the built ldo
+PYTHON_EXE ?= python3
+floorplan: ldo
+	$(PYTHON_EXE) -m wadrel.layout.picture build/gds/ldo.gds build/layout/ldo/floorplan.csv doc/regulator_layout.png
 
 # The regulator's schematic, netlisted by xschem and compared with the netlist it was drawn from.
 # After xschem/ldo.spice changes, redraw it with:

@@ -129,7 +129,7 @@ def clear(rect, net, shapes):
                 continue
             if lane is not None and (other.x1, other.x2) == (rect.x1, rect.x2):
                 continue
-        grown = rect.grown((WIDE_SPACE if lane is None else SPACE) - 1)
+        grown = rect.grown(WIDE_SPACE if lane is None else SPACE)
         if grown.x1 < other.x2 and grown.x2 > other.x1 and grown.y1 < other.y2 and grown.y2 > other.y1:
             return False
     return True

@@ -480,11 +480,21 @@ def build(build_dir="build", workdir=None):
 
     top_edge = max(b.box.y2 for b in blocks)
     box = Rect(left_edge, bottom_edge, right_edge, top_edge)
-    for block in blocks:
-        print(f"  {block.name}: {block.box.width * GRID_UM:.1f} x {block.box.height * GRID_UM:.1f} at "
-              f"{block.box.x1 * GRID_UM:.1f}, {block.box.y1 * GRID_UM:.1f}")
-    summary = {"box": box, "blocks": {b.name: b.box for b in blocks}, "tracks": nets}
+    parts = {b.name: b.box for b in blocks}
+    parts["channel"] = Rect(left_edge, chan.y1, right_edge, chan.y2)
+    summary = {"box": box, "blocks": parts, "tracks": nets, "stubs": len(stubs)}
     return script, summary
+
+
+def floorplan_csv(summary):
+    """The block and each part's box and area in um, lower left corner of the block at the origin."""
+    box = summary["box"]
+    lines = ["part,x1_um,y1_um,x2_um,y2_um,area_um2"]
+    for name, rect in [("ldo", box)] + sorted(summary["blocks"].items()):
+        x1, y1 = (rect.x1 - box.x1) * GRID_UM, (rect.y1 - box.y1) * GRID_UM
+        x2, y2 = (rect.x2 - box.x1) * GRID_UM, (rect.y2 - box.y1) * GRID_UM
+        lines.append(f"{name},{x1:.2f},{y1:.2f},{x2:.2f},{y2:.2f},{(x2 - x1) * (y2 - y1):.0f}")
+    return "\n".join(lines) + "\n"
 
 
 def pair_body(script, pair, origin, net):
@@ -525,7 +535,7 @@ def top_row(script, plan, bottom):
         script.via_area("via3", Rect(lane - 32, top.cy - 32, lane + 32, top.cy + 32))
         out = [routing.Port(nets["TOP"], lane, lane, top.cy, "down", f"{name} TOP"),
                routing.Port(nets["BOT"], bot.x1 + 200, bot.x1 + 200, box.y1 + 100, "down", f"{name} BOT")]
-        return Block(name, box.grown(0, 0, MIM_TOP_OUT, 0), out, [(box, nets["BOT"])])
+        return Block(cell.name, box.grown(0, 0, MIM_TOP_OUT, 0), out, [(box, nets["BOT"])])
 
     big = mim("Xcf", x + MIM_TOP_OUT, base)
     blocks.append(big)
@@ -579,9 +589,11 @@ def main(argv=None):
     if not gds.is_file():
         print(f"ldo: magic wrote no {gds}", file=sys.stderr)
         sys.exit(1)
+    (folder / "floorplan.csv").write_text(floorplan_csv(summary))
     box = summary["box"]
     print(f"built ldo: {box.width * GRID_UM:.1f} um x {box.height * GRID_UM:.1f} um, "
-          f"{box.width * box.height * GRID_UM ** 2:.0f} um2")
+          f"{box.width * box.height * GRID_UM ** 2:.0f} um2, {len(summary['tracks'])} tracks, "
+          f"{summary['stubs']} stubs")
 
 
 if __name__ == "__main__":
