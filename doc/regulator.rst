@@ -16,7 +16,8 @@ wadrel.schematic``, and ``make`` netlists it with xschem into
 element by element. Every device is a kit device or an instance of a generated
 primitive (``mirror_p191``, ``pair_p320``, ``divider_11``, ``mim_10p`` and
 ``mim_5p``), and
-neither file holds an ideal element. The regulator has no layout yet.
+neither file holds an ideal element. The layout is described on the page
+"Regulator layout".
 
 Ports
 -----

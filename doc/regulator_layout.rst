@@ -1,0 +1,275 @@
+Regulator layout
+================
+
+The regulator is laid out as one cell, ``ldo``, by the generator
+``wadrel.layout.ldo``. It reads the devices and their sizes from
+``xschem/ldo.spice``, the same netlist that the schematic is drawn from, so the
+two cannot drift apart. ``make`` builds the primitives first and then
+``python3 -m wadrel.layout.ldo --out build``, which writes
+``build/gds/ldo.gds`` and ``build/layout/ldo/floorplan.csv``. The primitives
+that the schematic names (``mirror_p191``, ``pair_p320``, ``divider_11``,
+``mim_10p`` and ``mim_5p``) are read from their GDS and placed as subcells. The
+mirrors among the other devices are drawn as banks by the mirror generator, and
+every remaining device is drawn by Magic's device generator for the kit, as the
+primitives draw theirs.
+
+R_low with its trim switches (XR0 to XR3, XS1 to XS3) and the lift filter's
+resistor XRF are not placed yet. Their cells come from the trimmed-string
+generator and the series-segment resistor, and until they are merged the
+floorplan keeps a place for each. LVS therefore differs from the schematic by
+these eight devices and by nothing else (see "Sign-off" below).
+
+Floorplan
+---------
+
+The block has two rows of parts on either side of one horizontal routing
+channel. The picture below is drawn from the GDS by the KLayout Python script
+``wadrel/layout/picture.py`` (``make floorplan``, run with ``$PYTHON_EXE``). It
+shows the n-wells, taps, poly, metal3, metal4 and the MIM caps, with each part
+outlined and named.
+
+.. image:: regulator_layout.png
+   :alt: Floorplan of ldo
+
+The lower row holds, from the left, the pass array in its n-ring, the amplifier,
+the bias with the divide-down mirrors under it, and the places of R_low and of
+the filter's resistor. The upper row holds ``mim_10p`` (the lift filter's
+capacitor Xcf) and ``mim_5p`` (the feed-forward capacitor Xff). Under ``mim_5p``
+sit ``divider_11``, the trim inverters with the return path, and the devices
+of the gate drive and the drain equaliser. Every part touches the channel, or
+sends its wires to it past the parts in front of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Contents
+     - Drawn by
+   * - pass
+     - ``mirror_p191`` (Xpass)
+     - the primitive, in an n-ring at VIN
+   * - amplifier
+     - ``pair_p320`` (Xea), the load mirror XLA and XLB, the driver XD
+     - the primitive, the bank ``ldo_load``, one row
+   * - bias
+     - XBP with the tail XT and the limit's reference XPL, XB0 to XB2, the clamp XPC
+     - the banks ``ldo_bias_p`` and ``ldo_bias_n``, one row
+   * - divide
+     - XND with XNO and XNL, the filtered mirror XPM1 and XPM2
+     - the bank ``ldo_divide``, one row
+   * - rlow
+     - place of R_low, 40 um × 30 um
+     - reserved, in a p-ring at GND
+   * - filter
+     - place of XRF, 30 um × 60 um
+     - reserved
+   * - mim_10p, mim_5p, divider
+     - Xcf, Xff, Xdiv
+     - the primitives
+   * - trim
+     - XI0P to XI2N, XRP
+     - three rows
+   * - drive
+     - XDIO, XEQ, XLIM, XRB, XPR
+     - two rows
+
+A bank is a mirror made of one diode row and several output rows that share the
+gate and the source. Each row is one device from Magic's generator with a dummy
+finger at each end, so a device of one finger or of an odd number of fingers can
+be drawn. The ratioed mirror's two-finger units cannot do that, and here all
+four mirrors have such members (XB0 to XB2 and XBP have one finger each, XPL
+13). The tail XT is drawn as five rows of 4 fingers and XPL as rows of 4, 3, 3
+and 3, which keeps each bank under 30 um wide, so that the ring reaches every
+diffusion within 15 um (LU.2 and LU.3) without tap rows. The dummies beside an
+odd count of fingers are tied to the drain, the others to the source, so LVS
+drops them all as shorted devices. ``mirror.build_bank`` refuses a bank without
+a diode or without an output, and the generator refuses a group whose members
+differ in device, size, gate or source.
+
+A row (``wadrel.layout.rows``) holds devices of one polarity side by side in a
+guard ring of its own, n+ at VIN for PMOS and p+ at GND for NMOS. Each device
+has a metal2 band for S, for D and for its gate bar, which reach past the device
+into the room that the row shares out, so that a stub can leave from many
+places.
+
+Routing
+-------
+
+Every net that joins two parts has one metal2 track in the channel, 0.4 um high
+at a pitch of 0.7 um. Each port leaves towards the channel on a vertical metal3
+stub, 0.4 um wide, and a via2 joins it to its own track only. A stub crosses
+every other track and every part in its way on metal3, where those parts hold
+metal2 and below, and never comes near another part's metal3. The ports of
+the mirrors, the pair and the banks are their metal3 trunks, which simply go on
+into the channel. The metal1 ports of ``divider_11`` and the pair's body B get a
+via1 and via2 stack. A MIM's bottom plate is met at its corner, and its top plate
+leaves on metal4 past the plate's left edge before it comes down on a via3.
+Nothing of another net comes within 0.4 um of a MIM cell, on metal3 or metal4.
+
+Tracks are ordered from the bottom up. Nets that only the lower row uses come
+first, then the nets of both rows, then those of the upper row alone. Where a
+fixed stub from below and one from above lie in the same place in x, the net
+from below takes the lower track, so the two stubs end before they meet. A port
+whose band leaves a choice takes the free lane nearest its middle. When one
+finds none, it moves ahead of the others and the routing starts again. Today's
+block has 26 tracks and 95 stubs.
+
+The router checks the spacing it keeps, 0.3 um between stubs and 0.4 um to metal3
+drawn before routing, which may be wider than 3 um. Stubs of one net either
+share a lane or keep the same spacing, because two of them a little apart would
+leave a gap under the rule and put their via2s too close.
+
+Guard rings
+-----------
+
+Every ring is drawn by the guard-ring generator. The first five guard whole
+groups of parts. The rings that every row and bank has of its own are the taps
+of its devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Net
+     - Guards
+     - Why
+   * - n+ in n-well
+     - VIN
+     - the pass array
+     - It carries up to 150 mA with its drains at VOUT. The ring collects the holes that the array injects into its well and keeps them from the rest of the block.
+   * - p+
+     - GND
+     - the amplifier
+     - The pair sets the offset and the load's matching. The ring keeps substrate current from the pass array and the driver away from them.
+   * - p+
+     - GND
+     - the bias
+     - XBP to XPL and XB0 to XB2 set every current of the block from 1 uA. The ring shields these high-impedance gates.
+   * - p+
+     - GND
+     - R_low
+     - The lift is 1/40 of the sense current across R_low, about 2.6 uA at 20 mA of load, so a little substrate current into its switches' sources would move VOUT.
+   * - p+
+     - GND
+     - the divide-down mirrors
+     - They carry 1/40 of the sense current into the lift, and their gate nd is high-impedance.
+   * - n+ or p+
+     - VIN or GND
+     - each row and bank
+     - the well tie or the substrate tap of its devices, within 15 um of all their diffusion
+
+Power and sense
+---------------
+
+With the output shorted at fast_cold the current limit lets about 150 mA
+through, so the straps for VIN, VOUT and GND are sized for it. The kit's
+technology LEF for ``sky130_fd_sc_hd`` gives metal3 and metal4 an average DC
+current density of 6.8 mA/um at a junction temperature of 90 °C (sections LAYER
+met3 and LAYER met4, DCCURRENTDENSITY AVERAGE), and metal1 and metal2 2.8 mA/um.
+150 mA at 6.8 mA/um needs 22.06 um, so every strap is 23 um wide. The same
+document allows 0.48 mA for each via2 and via3, so a change of layer in a strap
+needs 313 cuts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Strap
+     - Pin
+   * - VIN
+     - metal3, 23 um, from the pin straight into the pass array's S trunk
+     - left edge
+   * - VOUT
+     - metal4, 23 um, over the pass array's DP trunk and tied to it by via3 along its whole length, then down to a metal3 pad through 336 via3
+     - bottom edge, under the pass array
+   * - GND
+     - metal4, 23 um, across the lower row, tied by via3 to every GND stub under it, and to its pin through 504 via3
+     - right edge
+
+Note that the straps end at the primitive. Inside ``mirror_p191`` the S and DP
+trunks are 8 um of metal3 and each row's S and DP tracks are 2.8 um of metal2,
+which hold 54 mA and about 7.8 mA at these figures. They were drawn for the
+20 mA of normal load.
+
+VSNS is its own line. It leaves the bottom edge next to VOUT and runs up on
+metal3 beside the pass array to its own track, which takes it to ``divider_11``
+and to the bottom plate of ``mim_5p``. No load current flows in it, and VSNS is
+meant to be joined to VOUT at the load. Every pin is labelled on metal3 at the
+block's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+   * - VIN
+     - left
+   * - VOUT, VSNS
+     - bottom
+   * - GND, VREF, REFGND, IBIAS, TRIM0 to TRIM2
+     - right
+
+Area
+----
+
+The block is 231.9 um × 248.9 um, 57722 um², under the 60000 um² of
+``ldo.area_um2``. The table gives the boxes of the parts from
+``build/layout/ldo/floorplan.csv``, rings included. The rest (about 18400 um²)
+is the room between the parts, the VOUT pad under the pass array and the strip
+at the right edge that holds the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um²)
+   * - mim_10p, with its top plate's way out
+     - 12282
+   * - mim_5p, with its top plate's way out
+     - 6296
+   * - pass
+     - 5642
+   * - channel
+     - 4151
+   * - amplifier
+     - 2733
+   * - bias
+     - 2388
+   * - filter (reserved)
+     - 1800
+   * - rlow (reserved)
+     - 1519
+   * - divide
+     - 1041
+   * - divider
+     - 863
+   * - trim
+     - 362
+   * - drive
+     - 253
+   * - ldo
+     - 57722
+
+The MIM cells take half the block. When the cells of R_low and of the filter
+are merged, their places may have to change size, and the area with them.
+
+Sign-off
+--------
+
+``signoff run signoff/ldo.toml --only drc,lvs`` gives the layout to sign-off
+with ``parasitics = "rc"`` on ``ldo``. DRC passes with no error in the kit's
+KLayout deck and in Magic's full rules. LVS fails only on the devices still to
+be placed. The layout has 13 ``nfet_g5v0d10v5`` and two ``res_xhigh_po`` where
+the schematic has 20 and three (parallel devices counted as one), and 26 nets
+where it has 29. The missing nets are s1 to s3 of R_low. With the same layout
+and a copy of the schematic without XR0 to XR3, XS1 to XS3 and XRF, signoff's
+LVS passes with its pins and device sizes.
+
+The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
+order of the tracks (both orders of two net names, lanes just within and just
+past the distance that ties them, and an order that cannot be kept), the
+spacing the router keeps (0.3 um and 0.4 um, and 5 nm less), lanes taken and
+refused, the share of a row between its devices, the bank's parameters and
+refusals, the floorplan's cover of every device of the schematic (one left out,
+one placed twice, one unknown), the strap width just at and past a whole um,
+and the part table.

@@ -11,8 +11,10 @@ the guard ring, the common-centroid pair, the trimmed resistor string with the
 divider, and the MIM array. The regulator exists as a schematic, and
 `signoff run signoff/ldo.toml` judges its DC rows and its phase margin on that
 schematic at the three corners, the DC rows also over mismatch, with the
-testbenches in `benches/` and the loop bench `wadrel.loop`. It has no layout
-yet. `signoff/pending` lists every part, row and study still open.
+testbenches in `benches/` and the loop bench `wadrel.loop`. Its layout, the
+cell `ldo`, is built by `make` without R_low and the lift filter's resistor,
+whose places are kept (see the page "Regulator layout"). `signoff/pending` lists
+every part, row and study still open.
 
 ## On a fresh machine
 
@@ -31,14 +33,14 @@ yet. `signoff/pending` lists every part, row and study still open.
 | ngspice, netgen | run under `signoff` |
 | sky130A in `$PDK_ROOT` | the process kit |
 | Python 3.9 or later, pytest | the generators, sizing code and tests |
-| KLayout's Python module (`klayout`) | cuts a built guard ring in two for the tests of `make rings` |
+| KLayout's Python module (`klayout`) | cuts a built guard ring in two for the tests of `make rings`, and draws the floorplan picture (`make floorplan`) |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `wadrel/sizing` | equation (3) and the full closed-loop form (`python3 -m wadrel.sizing worked-example`), and the regulator's sizing from kit tables (`python3 -m wadrel.sizing design`) |
-| `wadrel/layout` | Magic Tcl writer, the primitive generators and the cell list: `python3 -m wadrel.layout` |
+| `wadrel/layout` | Magic Tcl writer, the primitive generators and the cell list: `python3 -m wadrel.layout`, and the regulator's top cell: `python3 -m wadrel.layout.ldo` |
 | `wadrel/loop.py`, `wadrel/margin.py` | the loop bench, a command bench that `signoff` runs: a Newton operating point, double-injection probes at the pass gates, VSNS and the lift filter, and the phase and gain margins from them |
 | `wadrel/tc.py` | the temperature check of `res_xhigh_po`: `python3 -m wadrel.tc` |
 | `xschem/` | the regulator's schematic, drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic` |
