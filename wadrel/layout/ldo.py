@@ -94,7 +94,7 @@ class Block:
 
 
 class Cell:
-    """A built primitive: its box, labels and metal3, read from its .mag."""
+    """A built primitive or bank: its box, labels and layers, read from its .mag."""
 
     def __init__(self, name, build):
         self.name = name
@@ -209,7 +209,7 @@ def stack_via(script, x, y, direction):
 
 
 def trunk_ports(cell, origin, nets, facing):
-    """Ports on the metal3 trunks of a mirror or pair, and its metal3 as obstacles."""
+    """Ports on the metal3 trunks of a mirror, bank or pair, and its metal3 as obstacles."""
     ox, oy = origin
     ports = []
     obstacles = []
@@ -263,7 +263,6 @@ class Floorplan:
 
     def __init__(self, build, workdir):
         self.build = Path(build)
-        self.workdir = workdir
         subckt = read_subckt(NETLIST, "ldo")
         self.ports_order = subckt.ports
         if self.ports_order != PINS:

@@ -53,9 +53,7 @@ class DeviceShape:
     """Strips, gate pads and extent of one gencell, from a probe of it."""
 
     def __init__(self, layers):
-        pads = set()
-        for cont in layers.get("polycont", []):
-            pads.add(cont)
+        pads = layers.get("polycont", [])
         contacts = layers["viali"]
         metal = layers["metal1"]
 
