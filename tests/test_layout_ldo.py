@@ -9,7 +9,7 @@ from wadrel.layout.params import ParameterError
 from wadrel.schematic import Element, read_subckt
 
 ELEMENTS = {e.name: e for e in read_subckt(ldo.NETLIST, "ldo").elements}
-CELLS = {"mirror_p191", "pair_p320", "divider_11", "mim_10p", "mim_5p"}
+CELLS = {"mirror_p191", "pair_p320", "divider_11", "mim_10p", "mim_5p", "rlow_triode", "rfilter_750"}
 
 
 def up(net, x1, x2=None, y=-1000):
@@ -219,12 +219,11 @@ def test_bank_of_two_sizes_refused():
 
 def test_every_device_placed_once():
     instances, parts = ldo.assign(ELEMENTS, CELLS)
-    assert set(instances) == {"Xea", "Xpass", "Xcf", "Xdiv", "Xff"}
+    assert set(instances) == {"Xea", "Xpass", "Xcf", "Xdiv", "Xff", "Xrlow", "Xrf"}
     banked = {name for members in ldo.BANKS.values() for name in members}
-    reserved = {name for names, _, _ in ldo.RESERVED.values() for name in names}
     devices = {part.device for part in parts.values()}
-    assert devices | banked | reserved | set(instances) == set(ELEMENTS)
-    assert not devices & banked and not devices & reserved and not banked & reserved
+    assert devices | banked | set(instances) == set(ELEMENTS)
+    assert not devices & banked and not set(instances) & (devices | banked)
 
 
 def test_device_left_out_refused():

@@ -19,11 +19,10 @@ NETLIST = Path("xschem/ldo.spice")
 PINS = ["VIN", "GND", "VOUT", "VSNS", "VREF", "REFGND", "IBIAS", "TRIM0", "TRIM1", "TRIM2"]
 EDGE_PINS = ["VREF", "REFGND", "IBIAS", "TRIM0", "TRIM1", "TRIM2"]
 
-# Devices that the cells of R_low and of the lift filter's resistor will hold; their places are reserved
-RESERVED = {
-    "rlow": (["XR0", "XR1", "XR2", "XR3", "XS1", "XS2", "XS3"], 40.0, 30.0),
-    "filter": (["XRF"], 30.0, 60.0),
-}
+# R_low and the lift filter's resistor, side by side in one p-ring at GND; the filter is turned upside down,
+# so that the heads of its string face the channel
+RLOW = ["Xrlow", "Xrf"]
+UPSIDE_DOWN = {"Xrf"}
 
 # Mirrors drawn as banks by the mirror generator, one row of fingers each, the diode first
 BANKS = {
@@ -104,25 +103,23 @@ class Cell:
             raise RuntimeError(f"{self.gds} is not built; run python3 -m wadrel.layout first")
 
 
-def assign(elements, cells, banks=None, stacks=None, reserved=None):
+def assign(elements, cells, banks=None, stacks=None):
     """Instances of the project's cells and the parts of the devices that the stacks draw.
 
     Every element of the schematic must be exactly one of: an instance of a
-    built cell, a member of a bank, a part of a stack's row, or reserved for a
-    cell that is not merged yet. Anything left out or named twice is refused.
+    built cell, a member of a bank, or a part of a stack's row. Anything left
+    out or named twice is refused.
     """
     banks = BANKS if banks is None else banks
     stacks = STACKS if stacks is None else stacks
-    reserved = RESERVED if reserved is None else reserved
-    held = [name for names, _, _ in reserved.values() for name in names]
     banked = [name for members in banks.values() for name in members]
-    twice = sorted({name for name in held + banked if (held + banked).count(name) > 1})
+    twice = sorted({name for name in banked if banked.count(name) > 1})
     if twice:
-        raise ParameterError(f"{', '.join(twice)} reserved or banked twice")
+        raise ParameterError(f"{', '.join(twice)} banked twice")
     instances = {}
     parts = {}
     for name, element in elements.items():
-        if name in held or name in banked:
+        if name in banked:
             continue
         if element.model.lower() in cells:
             instances[name] = element
@@ -133,7 +130,7 @@ def assign(elements, cells, banks=None, stacks=None, reserved=None):
     missing = sorted(set(parts) - set(stacked))
     unknown = sorted(set(stacked) - set(parts))
     doubled = sorted({part for part in stacked if stacked.count(part) > 1})
-    absent = sorted(set(held + banked) - set(elements))
+    absent = sorted(set(banked) - set(elements))
     if missing or unknown or doubled or absent:
         raise ParameterError(f"the floorplan leaves out {missing}, names unknown parts {unknown + absent} "
                              f"and places {doubled} twice")
@@ -204,7 +201,8 @@ def stack_via(script, x, y, direction):
     up = y + 120 * direction
     script.via("via1", x, y)
     script.via("via2", x, up)
-    script.paint("metal2", Rect(x - 28, min(y, up) - 38, x + 28, max(y, up) + 38))
+    low, high = (y - 36, up + 38) if direction > 0 else (up - 38, y + 36)
+    script.paint("metal2", Rect(x - 28, low, x + 28, high))
     return up
 
 
@@ -236,11 +234,123 @@ def trunk_ports(cell, origin, nets, facing):
     return ports, obstacles
 
 
-def place_cell(script, cell, x, y):
-    """Place a built cell with its box's lower left corner at (x, y); returns its origin."""
+def place_cell(script, cell, x, y, upside_down=False):
+    """Place a built cell with its box's lower left corner at (x, y); returns its origin.
+
+    A cell turned upside down takes its point (u, v) to (u + ox, oy - v).
+    """
+    if upside_down:
+        ox, oy = x - cell.box.x1, y + cell.box.y2
+        script.lines += ["box values 0 0 0 0", f"getcell {cell.name} v child 0 0 parent {ox} {oy}", "select clear"]
+        return ox, oy
     ox, oy = x - cell.box.x1, y - cell.box.y1
     script.lines += ["box values 0 0 0 0", f"getcell {cell.name} child 0 0 parent {ox} {oy}", "select clear"]
     return ox, oy
+
+
+def placed(rect, origin, upside_down=False):
+    """A rectangle of a cell where place_cell put the cell."""
+    ox, oy = origin
+    if upside_down:
+        return Rect(rect.x1 + ox, oy - rect.y2, rect.x2 + ox, oy - rect.y1)
+    return rect.moved(ox, oy)
+
+
+def pieces(rects):
+    """The rectangles grouped into pieces that touch."""
+    groups = []
+    for rect in rects:
+        joined = [group for group in groups if any(routing.touching(rect, other) for other in group)]
+        piece = [rect]
+        for group in joined:
+            groups.remove(group)
+            piece += group
+        groups.append(piece)
+    return groups
+
+
+def overlaps(rect, rects):
+    return any(rect.x1 < r.x2 and rect.x2 > r.x1 and rect.y1 < r.y2 and rect.y2 > r.y1 for r in rects)
+
+
+def metal1_ports(script, cell, origin, nets, upside_down=False, skip=("GND",)):
+    """Ports on the metal1 labels of a placed cell, each with a metal3 stub up from it, and its metal3.
+
+    A port whose net the cell already runs on metal3 goes on up from that
+    line. A port on a bar of the cell's own metal1 gets a via1 and via2 stack
+    on the bar, and one on a strip with a metal2 band gets a via2 on the band,
+    each where a stub rises clear of the cell's metal2 and metal3. Any other
+    port gets the stack on its label. Returns the ports and the cell's metal3
+    as obstacles, the lines that ports go on from owned by their nets.
+    """
+    box = placed(cell.box, origin, upside_down)
+    layers = {name: [placed(r, origin, upside_down) for r in rects] for name, rects in cell.layers.items()}
+    metal3 = pieces(layers.get("metal3", []) + layers.get("via2", []))
+    metal2 = [r for piece in pieces(layers.get("metal2", []) + layers.get("via1", []) + layers.get("via2", []))
+              for r in piece]
+    flat3 = [r for piece in metal3 for r in piece]
+    owners = [None] * len(metal3)
+
+    def rises_clear(x, y, net):
+        stub = Rect(x - routing.STUB // 2, y - 40, x + routing.STUB // 2, box.y2 + routing.WIDE_SPACE)
+        apart = all(abs(x - p.x1) >= routing.STUB + routing.SPACE for p in ports if p.net != net)
+        return apart and not overlaps(stub.grown(routing.WIDE_SPACE), flat3)
+
+    def lanes(x1, x2, middle):
+        return [x for x in sorted(range(x1, x2 + 1, routing.LANE_STEP), key=lambda x: abs(x - middle))]
+
+    ports = []
+    wanted = []
+    for port, (layer, label) in sorted(cell.labels.items()):
+        if layer != "metal1" or port in skip:
+            continue
+        net = nets[port]
+        label = placed(label, origin, upside_down)
+        where = f"{cell.name} {port}"
+        line = next((i for i, piece in enumerate(metal3) if any(routing.touching(label, r) for r in piece)), None)
+        if line is not None:
+            owners[line] = net
+            top = max(metal3[line], key=lambda r: r.y2)
+            ports.append(routing.Port(net, top.cx, top.cx, top.y2 - 40, "up", where))
+            continue
+        bars = [r for r in layers.get("metal1", []) if r.x1 <= label.cx <= r.x2 and r.y1 <= label.cy <= r.y2]
+        vias = [r for r in layers.get("via1", []) if r.x1 < label.x2 and r.x2 > label.x1
+                and abs(r.cy - label.cy) < 400]
+        band = []
+        if bars:
+            bar = bars[0]
+            choices = [(x, bar.cy, "stack") for x in lanes(bar.x1 + 40, bar.x2 - 40, label.cx)]
+        elif vias:
+            band = next(piece for piece in pieces(layers["metal2"] + layers["via1"] + layers.get("via2", []))
+                        if any(routing.touching(vias[0], r) for r in piece))
+            extent = band[0]
+            for rect in band[1:]:
+                extent = extent.union(rect)
+            choices = [(x, extent.cy, "via2") for x in lanes(extent.x1 + 40, extent.x2 - 40, label.cx)]
+        else:
+            choices = [(label.cx, label.cy, "stack")]
+        wanted.append((net, where, choices, band))
+
+    # The ports with the fewest places choose first
+    for net, where, choices, band in sorted(wanted, key=lambda item: len(item[2])):
+        others = [r for r in metal2 if not any(r is m for m in band)]
+        for x, y, kind in choices:
+            up = y + 120 if kind == "stack" else y
+            if kind == "stack":
+                metal = Rect(x - 28, y - 36, x + 28, up + 38)
+            else:
+                metal = Rect(x - 28, y - 38, x + 28, y + 38)
+            if rises_clear(x, up, net) and not overlaps(metal.grown(28), others):
+                break
+        else:
+            raise RuntimeError(f"{where}: no place for a via stack with a clear way up")
+        if kind == "stack":
+            up = stack_via(script, x, y, 1)
+        else:
+            script.via("via2", x, y)
+        ports.append(routing.Port(net, x, x, up, "up", where))
+    obstacles = [(r, owners[i]) for i, piece in enumerate(metal3) for r in piece]
+    return ports, obstacles
 
 
 def tie_port(band, facing, where):
@@ -385,18 +495,30 @@ def build(build_dir="build", workdir=None):
             right = max(right, block.box.x2)
         x = right + BLOCK_GAP
 
-    # R_low's place in its p-ring, and the filter's
-    width, height = (round(v / GRID_UM) for v in RESERVED["rlow"][1:])
+    # R_low and the filter's resistor in their p-ring, each cell's own ring tied to it on metal1
     left = x + GROUP_MARGIN + TAP_HALF
-    rlow = Rect(left, top_of_bottom - GROUP_MARGIN - TAP_HALF - height, left + width,
-                top_of_bottom - GROUP_MARGIN - TAP_HALF)
-    outer, tie = group_ring(script, "p", "GND", rlow, "up", "rlow")
-    blocks.append(Block("rlow", outer, [tie], [(rlow, None)]))
-    x = outer.x2 + BLOCK_GAP
-    width, height = (round(v / GRID_UM) for v in RESERVED["filter"][1:])
-    reserve = Rect(x, top_of_bottom - height, x + width, top_of_bottom)
-    blocks.append(Block("filter", reserve, [], [(reserve, None)]))
-    bottom_right = reserve.x2
+    top = top_of_bottom - GROUP_MARGIN - TAP_HALF
+    inner = None
+    ports = []
+    obstacles = []
+    boxes = []
+    for name in RLOW:
+        cell, nets = plan.cell_of(name)
+        flip = name in UPSIDE_DOWN
+        origin = place_cell(script, cell, left, top - cell.box.height, flip)
+        more, blocked = metal1_ports(script, cell, origin, nets, flip)
+        ports += more
+        obstacles += blocked
+        box = placed(cell.box, origin, flip)
+        boxes.append(box)
+        inner = box if inner is None else inner.union(box)
+        left = box.x2 + ROW_GAP
+    outer, tie = group_ring(script, "p", "GND", inner, "up", "rlow")
+    ring_top = inner.y2 + GROUP_MARGIN
+    for box in boxes:
+        script.paint("metal1", Rect(box.cx - 40, box.y2 - TAP_HALF - METAL_HALF, box.cx + 40, ring_top + METAL_HALF))
+    blocks.append(Block("rlow", outer, ports + [tie], obstacles))
+    bottom_right = outer.x2
 
     # Channel
     ports = [p for block in blocks for p in block.ports]
