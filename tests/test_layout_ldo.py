@@ -1,5 +1,7 @@
 """The regulator's floorplan and routing arithmetic, without Magic."""
 
+from types import SimpleNamespace
+
 import pytest
 
 from wadrel.layout import channel, ldo, mirror, rows
@@ -267,3 +269,75 @@ def test_floorplan_csv_from_the_block_corner():
         "a,0.00,0.00,1.00,2.00,2",
         "b,1.00,2.00,6.00,3.00,5",
     ]
+
+
+# Cells with metal1 ports
+
+def fake_cell(labels, layers, box=Rect(0, -2000, 2000, 200)):
+    return SimpleNamespace(name="fake", box=box, labels=labels, layers=layers)
+
+
+def test_upside_down_placement():
+    rect = Rect(10, 20, 30, 60)
+    assert ldo.placed(rect, (100, 200)) == Rect(110, 220, 130, 260)
+    assert ldo.placed(rect, (100, 200), upside_down=True) == Rect(110, 140, 130, 180)
+
+
+def test_pieces_of_touching_rectangles():
+    a, b, c = Rect(0, 0, 10, 10), Rect(10, 0, 20, 10), Rect(40, 0, 50, 10)
+    groups = sorted(ldo.pieces([c, a, b]), key=len)
+    assert groups == [[c], [b, a]] or groups == [[c], [a, b]]
+
+
+def test_use_names_drop_the_x():
+    assert ldo.use_name("Xpass") == "pass"
+    assert ldo.use_name("xrf") == "rf"
+    assert ldo.use_name("X") == "X"
+    assert ldo.use_name("bank") == "bank"
+
+
+def test_track_label_between_via2s():
+    assert ldo.track_label("pm", [300, 0, 96], (0, 80)) == Rect(28, 20, 68, 60)
+    assert ldo.track_label("pm", [96, 0], (0, 80)) == Rect(28, 20, 68, 60)
+    with pytest.raises(RuntimeError, match="pm"):
+        ldo.track_label("pm", [0, 95, 95], (0, 80))
+    with pytest.raises(RuntimeError, match="pm"):
+        ldo.track_label("pm", [40, 40], (0, 80))
+
+
+def test_port_on_a_metal3_line_goes_on_from_it():
+    line = Rect(960, -1500, 1040, -600)
+    cell = fake_cell({"BOT": ("metal1", Rect(980, -620, 1020, -600))}, {"metal3": [line]})
+    script = Script("x")
+    ports, obstacles = ldo.metal1_ports(script, cell, (0, 0), {"BOT": "GND"})
+    assert [(p.net, p.x1, p.x2, p.y) for p in ports] == [("GND", 1000, 1000, -640)]
+    assert obstacles == [(line, "GND")]
+
+
+def test_stack_on_a_bar_clear_of_metal3():
+    bar = Rect(0, -62, 2000, 0)
+    wall = Rect(1000, -1000, 1080, 100)
+    cell = fake_cell({"G": ("metal1", Rect(920, -52, 960, -10))}, {"metal1": [bar], "metal3": [wall]})
+    ports, obstacles = ldo.metal1_ports(Script("x"), cell, (0, 0), {"G": "VOUT"})
+    # A stub 80 units wide keeps 80 units from the wall, so its centre lies 120 units or more from it
+    assert [(p.x1, p.y) for p in ports] == [(880, 89)]
+    assert obstacles == [(wall, None)]
+    moved = fake_cell(cell.labels, {"metal1": [bar], "metal3": [wall.moved(10, 0)]})
+    assert ldo.metal1_ports(Script("x"), moved, (0, 0), {"G": "VOUT"})[0][0].x1 == 890
+
+
+def test_two_stubs_keep_apart_and_the_fixed_port_chooses_first():
+    bar = Rect(0, -62, 2000, 0)
+    labels = {"A": ("metal1", Rect(980, -52, 1020, -10)), "B": ("metal1", Rect(1100, -52, 1140, -10))}
+    cell = fake_cell(labels, {"metal1": [bar, Rect(1040, -900, 1200, -700)]})
+    ports, _ = ldo.metal1_ports(Script("x"), cell, (0, 0), {"A": "a", "B": "b"})
+    lanes = {p.net: p.x1 for p in ports}
+    assert abs(lanes["a"] - lanes["b"]) >= channel.STUB + channel.SPACE
+
+
+def test_port_without_room_refused():
+    bar = Rect(0, -62, 200, 0)
+    cell = fake_cell({"G": ("metal1", Rect(80, -52, 120, -10))},
+                     {"metal1": [bar], "metal3": [Rect(60, 100, 140, 300)]}, box=Rect(0, -100, 200, 400))
+    with pytest.raises(RuntimeError, match="G: no place"):
+        ldo.metal1_ports(Script("x"), cell, (0, 0), {"G": "VOUT"})

@@ -234,18 +234,39 @@ def trunk_ports(cell, origin, nets, facing):
     return ports, obstacles
 
 
-def place_cell(script, cell, x, y, upside_down=False):
-    """Place a built cell with its box's lower left corner at (x, y); returns its origin.
+def use_name(instance):
+    """The name of a cell's use: the schematic's instance name without its X."""
+    return instance[1:] if instance[:1] in ("X", "x") and len(instance) > 1 else instance
+
+
+def place_cell(script, cell, x, y, upside_down=False, use=None):
+    """Place a built cell with its box's lower left corner at (x, y), naming its use if given; returns its origin.
 
     A cell turned upside down takes its point (u, v) to (u + ox, oy - v).
     """
     if upside_down:
         ox, oy = x - cell.box.x1, y + cell.box.y2
-        script.lines += ["box values 0 0 0 0", f"getcell {cell.name} v child 0 0 parent {ox} {oy}", "select clear"]
-        return ox, oy
-    ox, oy = x - cell.box.x1, y - cell.box.y1
-    script.lines += ["box values 0 0 0 0", f"getcell {cell.name} child 0 0 parent {ox} {oy}", "select clear"]
+        flip = "v "
+    else:
+        ox, oy = x - cell.box.x1, y - cell.box.y1
+        flip = ""
+    script.lines += ["box values 0 0 0 0", f"getcell {cell.name} {flip}child 0 0 parent {ox} {oy}"]
+    if use:
+        script.lines.append(f"identify {use}")
+    script.lines.append("select clear")
     return ox, oy
+
+
+def track_label(net, lanes, track):
+    """A label of net on its track, away from the via2s at its lanes."""
+    low, high = track
+    lanes = sorted(set(lanes))
+    for left, right in zip(lanes, lanes[1:]):
+        # Half the label and half a via2 either side
+        if right - left >= 2 * (20 + 28):
+            x = (left + right) // 2
+            return Rect(x - 20, low + 20, x + 20, high - 20)
+    raise RuntimeError(f"the track of {net} has no room for its label between the via2s at {lanes}")
 
 
 def placed(rect, origin, upside_down=False):
@@ -420,7 +441,8 @@ class Floorplan:
                 placed, more = self.draw_stack(script, item, left, top, "up", width)
             else:
                 cell, nets = self.cell_of(item)
-                origin = place_cell(script, cell, start, top - cell.box.height)
+                use = item[len("ldo_"):] if item in BANKS else use_name(item)
+                origin = place_cell(script, cell, start, top - cell.box.height, use=use)
                 more, blocked = trunk_ports(cell, origin, nets, "up")
                 obstacles += blocked
                 if "B" in nets:
@@ -473,7 +495,7 @@ def build(build_dir="build", workdir=None):
     nets = plan.nets_of("Xpass")
     ring_pad = GROUP_MARGIN + TAP_HALF + WELL_ENCLOSURE
     x = EDGE + ring_pad
-    origin = place_cell(script, passcell, x, top_of_bottom - ring_pad - passcell.box.height)
+    origin = place_cell(script, passcell, x, top_of_bottom - ring_pad - passcell.box.height, use=use_name("Xpass"))
     ports, obstacles = trunk_ports(passcell, origin, nets, "up")
     inner = passcell.box.moved(*origin)
     outer, tie = group_ring(script, "n", "VIN", inner, "up", "pass")
@@ -505,7 +527,7 @@ def build(build_dir="build", workdir=None):
     for name in RLOW:
         cell, nets = plan.cell_of(name)
         flip = name in UPSIDE_DOWN
-        origin = place_cell(script, cell, left, top - cell.box.height, flip)
+        origin = place_cell(script, cell, left, top - cell.box.height, flip, use_name(name))
         more, blocked = metal1_ports(script, cell, origin, nets, flip)
         ports += more
         obstacles += blocked
@@ -547,6 +569,14 @@ def build(build_dir="build", workdir=None):
     ordered, stubs = routing.route(ordered, chan, obstacles)
     ends = {pin: [right_edge - 100] for pin in EDGE_PINS}
     routing.draw(script, chan, ordered, stubs, ends)
+
+    # Every internal net named on its own track, so that extraction keeps the schematic's names
+    internal = sorted({net for element in plan.elements.values() for net in element.nets} - set(PINS))
+    for net in internal:
+        lanes = [lane for _, owner, lane in stubs if owner == net]
+        if net not in chan.tracks or not lanes:
+            raise RuntimeError(f"net {net} of the schematic has no track to name")
+        script.label(net, "metal2", track_label(net, lanes, chan.tracks[net]))
 
     # Pins at the right end of the channel
     for pin in EDGE_PINS:
@@ -647,7 +677,7 @@ def top_row(script, plan, bottom):
     def mim(name, x, y):
         cell = plan.cells[plan.instances[name].model.lower()]
         nets = plan.nets_of(name)
-        origin = place_cell(script, cell, x, y)
+        origin = place_cell(script, cell, x, y, use=use_name(name))
         box = cell.box.moved(*origin)
         top = cell.labels["TOP"][1].moved(*origin)
         bot = cell.labels["BOT"][1].moved(*origin)
@@ -666,7 +696,7 @@ def top_row(script, plan, bottom):
     small_x = x + MIM_TOP_OUT
     x = small_x + 600
     divider = plan.cells["divider_11"]
-    origin = place_cell(script, divider, x, base)
+    origin = place_cell(script, divider, x, base, use=use_name("Xdiv"))
     nets = plan.nets_of("Xdiv")
     div_ports = []
     for port in ("TOP", "TAP", "BOT", "GND"):

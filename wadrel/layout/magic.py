@@ -161,8 +161,8 @@ class Script:
         self.paint(above, cut.grown(ax, ay))
         self.paint(kind, cut)
 
-    def place_device(self, gencell, params, x, y):
-        """Place one gencell device with its origin at (x, y)."""
+    def place_device(self, gencell, params, x, y, use=None):
+        """Place one gencell device with its origin at (x, y), naming its use if given."""
         self.devices += 1
         variable = f"device{self.devices}"
         words = " ".join(f"{key} {value}" for key, value in params.items())
@@ -170,7 +170,13 @@ class Script:
         self.lines.append(f"load {self.cell}")
         self.lines.append("box values 0 0 0 0")
         self.lines.append(f"getcell ${variable} child 0 0 parent {x} {y}")
+        if use:
+            self.lines.append(f"identify {use}")
         self.lines.append("select clear")
+
+    def label(self, name, layer, rect):
+        self.lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
+        self.lines.append(f"label {name} c {layer}")
 
     def port(self, name, layer, rect, index):
         self.lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}")

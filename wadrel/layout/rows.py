@@ -192,7 +192,8 @@ def draw_row(script, parts, shapes, x, edge, facing, width=None):
     for part, ox, bands, bar in local:
         shape = shapes[part.key]
         ox += dx
-        script.place_device(part.model.gencell, part.gencell_params(), ox, dy)
+        use = part.name[1:] if part.name[:1] == "X" else part.name
+        script.place_device(part.model.gencell, part.gencell_params(), ox, dy, use.replace(".", "_"))
         strips = [s.moved(ox, dy) for s in shape.strips]
         placed = {net: rect.moved(ox, dy) for net, rect in bands.items()}
         for net in ("S", "D"):
