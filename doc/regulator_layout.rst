@@ -8,16 +8,16 @@ two cannot drift apart. ``make`` builds the primitives first and then
 ``python3 -m wadrel.layout.ldo --out build``, which writes
 ``build/gds/ldo.gds`` and ``build/layout/ldo/floorplan.csv``. The primitives
 that the schematic names (``mirror_p191``, ``pair_p320``, ``divider_11``,
-``mim_10p`` and ``mim_5p``) are read from their GDS and placed as subcells. The
+``mim_10p``, ``mim_5p``, ``rlow_triode`` and ``rfilter_750``) are read from
+their GDS and placed as subcells. The
 mirrors among the other devices are drawn as banks by the mirror generator, and
 every remaining device is drawn by Magic's device generator for the kit, as the
 primitives draw theirs.
 
-R_low with its trim switches (XR0 to XR3, XS1 to XS3) and the lift filter's
-resistor XRF are not placed yet. Their cells come from the trimmed-string
-generator and the series-segment resistor, and until they are merged the
-floorplan keeps a place for each. LVS therefore differs from the schematic by
-these eight devices and by nothing else (see "Sign-off" below).
+R_low is one ``rlow_triode`` (Xrlow) and the lift filter's resistor one
+``rfilter_750`` (Xrf). Both sit side by side in one p-ring at GND, and their
+ports are on metal1, so the generator brings each of them up to metal3 itself
+(see "Routing" below).
 
 Floorplan
 ---------
@@ -32,8 +32,9 @@ outlined and named.
    :alt: Floorplan of ldo
 
 The lower row holds, from the left, the pass array in its n-ring, the amplifier,
-the bias with the divide-down mirrors under it, and the places of R_low and of
-the filter's resistor. The upper row holds ``mim_10p`` (the lift filter's
+the bias with the divide-down mirrors under it, and R_low with the filter's
+resistor in their p-ring. The filter's string is turned upside down, so that the
+heads at its two ends face the channel. The upper row holds ``mim_10p`` (the lift filter's
 capacitor Xcf) and ``mim_5p`` (the feed-forward capacitor Xff). Under ``mim_5p``
 sit ``divider_11``, the trim inverters with the return path, and the devices
 of the gate drive and the drain equaliser. Every part touches the channel, or
@@ -58,11 +59,8 @@ sends its wires to it past the parts in front of it.
      - XND with XNO and XNL, the filtered mirror XPM1 and XPM2
      - the bank ``ldo_divide``, one row
    * - rlow
-     - place of R_low, 40 um × 30 um
-     - reserved, in a p-ring at GND
-   * - filter
-     - place of XRF, 30 um × 60 um
-     - reserved
+     - ``rlow_triode`` (Xrlow) and ``rfilter_750`` (Xrf)
+     - the primitives, in a p-ring at GND
    * - mim_10p, mim_5p, divider
      - Xcf, Xff, Xdiv
      - the primitives
@@ -112,7 +110,26 @@ fixed stub from below and one from above lie in the same place in x, the net
 from below takes the lower track, so the two stubs end before they meet. A port
 whose band leaves a choice takes the free lane nearest its middle. When one
 finds none, it moves ahead of the others and the routing starts again. Today's
-block has 26 tracks and 95 stubs.
+block has 26 tracks and 103 stubs.
+
+The ports of ``rlow_triode`` and ``rfilter_750`` are metal1 labels, and the
+cells hold metal2 and metal3 of their own, so each port is taken up where a stub
+can rise clear of them. A port whose net the cell already runs on metal3 (BOT
+of R_low) goes on up from that line. A port on a bar of the cell's metal1 (G and
+TRIM0 to TRIM2 on the gate bars) gets a via1 and via2 stack at the free place
+nearest its label, and one on a strip under a metal2 band (TOP of R_low) gets a
+via2 on the band. The filter's TOP and BOT get the stack on their heads. The
+ports with the fewest places choose first, and stubs of two nets keep 0.3 um
+apart. The cells' GND is their own ring, which is tied on metal1 to the p-ring
+round them.
+
+Every internal net of the schematic (gate, ea, db, tail, pb, veq, nd, pm, pmf,
+pc, lim, sd, fb, t0n, t1n and t2n) is labelled on its own metal2 track, between
+two of its via2s, so that extraction keeps the schematic's names. The
+generator stops if one of them has no track. The uses of the primitives are
+named by their instances without the X (``pass``, ``ea``, ``div``, ``cf``,
+``ff``, ``rlow`` and ``rf``), the banks by their names without ``ldo_``, and
+each device of a row by its part (``DIO``, ``T_0``).
 
 The router checks the spacing it keeps, 0.3 um between stubs and 0.4 um to metal3
 drawn before routing, which may be wider than 3 um. Stubs of one net either
@@ -147,7 +164,7 @@ of its devices.
      - XBP to XPL and XB0 to XB2 set every current of the block from 1 uA. The ring shields these high-impedance gates.
    * - p+
      - GND
-     - R_low
+     - R_low and the filter's resistor
      - The lift is 1/40 of the sense current across R_low, about 2.6 uA at 20 mA of load, so a little substrate current into its switches' sources would move VOUT.
    * - p+
      - GND
@@ -212,9 +229,9 @@ block's edge.
 Area
 ----
 
-The block is 231.9 um × 248.9 um, 57722 um², under the 60000 um² of
+The block is 210.2 um × 248.9 um, 52311 um², under the 60000 um² of
 ``ldo.area_um2``. The table gives the boxes of the parts from
-``build/layout/ldo/floorplan.csv``, rings included. The rest (about 18400 um²)
+``build/layout/ldo/floorplan.csv``, rings included. The rest (about 12400 um²)
 is the room between the parts, the VOUT pad under the pass array and the strip
 at the right edge that holds the pins.
 
@@ -229,16 +246,14 @@ at the right edge that holds the pins.
      - 6296
    * - pass
      - 5642
+   * - rlow
+     - 4242
    * - channel
-     - 4151
+     - 3762
    * - amplifier
      - 2733
    * - bias
      - 2388
-   * - filter (reserved)
-     - 1800
-   * - rlow (reserved)
-     - 1519
    * - divide
      - 1041
    * - divider
@@ -248,22 +263,33 @@ at the right edge that holds the pins.
    * - drive
      - 253
    * - ldo
-     - 57722
+     - 52311
 
-The MIM cells take half the block. When the cells of R_low and of the filter
-are merged, their places may have to change size, and the area with them.
+The MIM cells take a third of the block. The filter's string is 81 um long, so
+it stands upright beside R_low, and the ring round the two is as deep as the
+bias and the divide-down mirrors together. Below ``rlow_triode`` that ring holds
+about 31 um × 64 um of empty room.
 
 Sign-off
 --------
 
 ``signoff run signoff/ldo.toml --only drc,lvs`` gives the layout to sign-off
-with ``parasitics = "rc"`` on ``ldo``. DRC passes with no error in the kit's
-KLayout deck and in Magic's full rules. LVS fails only on the devices still to
-be placed. The layout has 13 ``nfet_g5v0d10v5`` and two ``res_xhigh_po`` where
-the schematic has 20 and three (parallel devices counted as one), and 26 nets
-where it has 29. The missing nets are s1 to s3 of R_low. With the same layout
-and a copy of the schematic without XR0 to XR3, XS1 to XS3 and XRF, signoff's
-LVS passes with its pins and device sizes.
+with ``parasitics = "rc"`` on ``ldo``. DRC passes with no violation, and LVS
+passes with 67 devices and the 10 ports matched, device sizes included.
+
+``signoff run signoff/ldo.toml --only pex`` writes the extracted netlist to
+``build/signoff/ldo/netlists/ldo.spice``. Sign-off extracts a flattened copy of
+the layout, so the netlist is one ``.subckt ldo`` of devices (X0, X1 and so
+on) with no subcircuit of ``mirror_p191`` or of any other primitive, and the
+names of the uses do not appear in it. The labelled nets keep their names.
+With ``rc`` each net is cut into pieces joined by resistors (Rw), the device
+terminals sitting on pieces named ``NET__label<n>xt<k>`` and the inner points of
+the wiring on ``NET__label<n>xn<k>``. A node with the plain name (``gate``,
+``pm``, ``pmf``) is kept and joined to its pieces by resistors, so a bench can
+probe ``v(xdut.gate)``. The capacitance of the wiring comes as Cw to GND and
+between nets. A net inside a primitive that has no label comes out with a name
+such as ``xrlow_n2__a_30380_n3878``, which holds the schematic's instance and
+net (Xrlow, N2).
 
 The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
 order of the tracks (both orders of two net names, lanes just within and just
@@ -272,4 +298,9 @@ spacing the router keeps (0.3 um and 0.4 um, and 5 nm less), lanes taken and
 refused, the share of a row between its devices, the bank's parameters and
 refusals, the floorplan's cover of every device of the schematic (one left out,
 one placed twice, one unknown), the strap width just at and past a whole um,
-and the part table.
+the part table, a cell turned upside down, the names of the uses and the place
+of a track's label (just room between two via2s, and none). For the metal1
+ports of a cell they cover a port going on from its net's metal3 line, a stack
+on a bar at the nearest lane clear of metal3 (with the metal3 at the limit and
+10 units further), two ports of different nets kept apart, and a port without
+room, which is refused.
