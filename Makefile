@@ -26,9 +26,11 @@ schematic: layout
 	@mkdir -p build/xschem
 	$(PYTHON) -m wadrel.schematic netlist xschem/ldo.sch build/xschem/ldo.spice --against xschem/ldo.spice
 
-# Every configuration runs even when one fails; the target fails if any did
+# Every configuration runs even when one fails; the target fails if any did. The regulator's rows are
+# judged on its schematic, and its layout's DRC, LVS and extraction in a run of their own.
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds --only drc,lvs,pex || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; exit $$status
 
 # Stand-in for signoff's analog LVS, which fails the rings alone: one port, no device

@@ -273,9 +273,19 @@ about 31 um × 64 um of empty room.
 Sign-off
 --------
 
-``signoff run signoff/ldo.toml --only drc,lvs`` gives the layout to sign-off
-with ``parasitics = "rc"`` on ``ldo``. DRC passes with no violation, and LVS
-passes with 67 devices and the 10 ports matched, device sizes included.
+``signoff/ldo.toml`` takes the layout from the variable ``layout``, which is
+empty unless it is given with ``-D``, and has ``parasitics = "rc"`` on
+``ldo``. Without the layout every row is judged on the schematic. With it, every
+row would run on the extracted netlist, and the benches are far slower there
+(section "Benches on the extracted netlist" below), so CI judges the layout's
+DRC, LVS and extraction alone::
+
+    signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds --only drc,lvs,pex
+
+On commit 6c4c5ef this passes DRC with no violation, and LVS with 67 devices
+and the 10 ports matched, device sizes included. It prints ``ldo.area_um2`` as
+52311, but the area row itself, like every other row, is judged only by a full
+run with the layout, which has not been made.
 
 ``signoff run signoff/ldo.toml --only pex`` writes the extracted netlist to
 ``build/signoff/ldo/netlists/ldo.spice``. Sign-off extracts a flattened copy of

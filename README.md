@@ -12,9 +12,12 @@ divider, and the MIM array. The regulator exists as a schematic, and
 `signoff run signoff/ldo.toml` judges its DC rows and its phase margin on that
 schematic at the three corners, the DC rows also over mismatch, with the
 testbenches in `benches/` and the loop bench `wadrel.loop`. Its layout, the
-cell `ldo`, is built by `make` without R_low and the lift filter's resistor,
-whose places are kept (see the page "Regulator layout"). `signoff/pending` lists
-every part, row and study still open.
+cell `ldo`, is built by `make`, and
+`signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds --only drc,lvs,pex`
+judges its DRC, LVS and extraction. The rows are not yet judged on the
+extracted netlist, whose benches do not fit the CI time (see the page
+"Regulator layout"). `signoff/pending` lists every part, row and study still
+open.
 
 ## On a fresh machine
 
