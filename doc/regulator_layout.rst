@@ -301,6 +301,58 @@ between nets. A net inside a primitive that has no label comes out with a name
 such as ``xrlow_n2__a_30380_n3878``, which holds the schematic's instance and
 net (Xrlow, N2).
 
+Benches on the extracted netlist
+--------------------------------
+
+We ran the DC benches once each at tt on the extracted netlist with
+``signoff sim signoff/ldo.toml -D layout=build/gds/ldo.gds BENCH --corner tt
+--samples 0`` on commit c5e18ca, with other runs sharing the machine. The
+table sets them beside the schematic's figures from ``signoff run
+signoff/ldo.toml`` on commit c6252fc, which holds the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Extracted
+     - Schematic
+     - Time on the extracted netlist
+   * - iq
+     - 37.14 and 38.71 uA at 4.5 and 5.5 V
+     - 37.15 and 38.72 uA
+     - 247 s for the two runs
+   * - trim
+     - LSB 1.123 mV, bit weights 2.035 and 4.177
+     - 1.043 mV, 1.995 and 3.959
+     - 674 s
+   * - dropout
+     - 166.2 mV
+     - 158.0 mV
+     - 254 s
+   * - release
+     - peak 3.3312 V, 3.3094 V at 3 ms, 119.0 mA into the short
+     - 3.3274 V, 3.3081 V, 120.9 mA
+     - 725 s
+   * - regulation (5.0 V only)
+     - no figure: not finished after 30 minutes, signoff's limit for a run
+     - load_reg 0.0112 %
+     - over 1800 s
+
+The wiring moves the trim's steps and the dropout. The bit weights rise by 2 and
+5 %, because the metal between R_low's segments and their switches adds to the
+segments, and the dropout rises by 8.2 mV at 20 mA, about 0.4 Ohm in the pass
+path. Every figure is still within its row.
+
+A run on the extracted netlist is 100 to 200 times slower than on the
+schematic, because rc extraction gives 19871 resistors. The regulation bench had
+made its trim search of eight transients and started the first of its two
+sweeps when it stopped, about 3.2 minutes for each 22 ms transient. ``signoff run`` takes that bench 92 times and
+the loop bench 160 times, so the rows cannot run on the extracted netlist within
+CI's hour as the benches stand. That needs a CI form of the benches with fewer
+points within a run. A trial of the iq deck on an earlier extraction ran in 28
+instead of 95 s with ngspice's KLU solver in place of its default, SPARSE, and
+read the same iq within 2 nA; we have not made that change.
+
 The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
 order of the tracks (both orders of two net names, lanes just within and just
 past the distance that ties them, and an order that cannot be kept), the
