@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from wadrel.layout.cells import CELLS
-from wadrel.layout.magic import run_magic
+from wadrel.layout.magic import write_gds
 
 
 def build_cell(name, out):
@@ -21,12 +21,7 @@ def build_cell(name, out):
     (out / "spice").mkdir(parents=True, exist_ok=True)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "spice" / f"{name}.spice").write_text(spice)
-    gds = (out / "gds" / f"{name}.gds").resolve()
-    text = script.text(gds)
-    (folder / f"{name}.tcl").write_text(text)
-    run_magic(text, folder)
-    if not gds.is_file():
-        raise RuntimeError(f"magic wrote no {gds}")
+    write_gds(script, name, folder, (out / "gds" / f"{name}.gds").resolve())
     return name
 
 

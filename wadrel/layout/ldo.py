@@ -11,7 +11,7 @@ from wadrel.layout import channel as routing
 from wadrel.layout import mirror
 from wadrel.layout import rows as devrows
 from wadrel.layout.guard_ring import METAL_HALF, TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
-from wadrel.layout.magic import Rect, Script, probe_gencell, read_cell, run_magic
+from wadrel.layout.magic import Rect, Script, probe_gencell, read_cell, write_gds
 from wadrel.layout.params import GRID_UM, ParameterError
 from wadrel.schematic import read_cells, read_subckt
 
@@ -188,11 +188,7 @@ def build_banks(build_dir, elements):
         (folder / f"{name}.spice").write_text(spice)
         gds = (Path(build_dir) / "gds" / f"{name}.gds").resolve()
         gds.parent.mkdir(parents=True, exist_ok=True)
-        text = script.text(gds)
-        (folder / f"{name}.tcl").write_text(text)
-        run_magic(text, folder)
-        if not gds.is_file():
-            raise RuntimeError(f"magic wrote no {gds}")
+        write_gds(script, name, folder, gds)
     return nets
 
 
@@ -733,12 +729,10 @@ def main(argv=None):
     except (ParameterError, routing.RoutingError, RuntimeError) as error:
         print(f"ldo: {error}", file=sys.stderr)
         sys.exit(1)
-    gds = (out / "gds" / "ldo.gds").resolve()
-    text = script.text(gds)
-    (folder / "ldo.tcl").write_text(text)
-    run_magic(text, folder)
-    if not gds.is_file():
-        print(f"ldo: magic wrote no {gds}", file=sys.stderr)
+    try:
+        write_gds(script, "ldo", folder, (out / "gds" / "ldo.gds").resolve())
+    except RuntimeError as error:
+        print(f"ldo: {error}", file=sys.stderr)
         sys.exit(1)
     (folder / "floorplan.csv").write_text(floorplan_csv(summary))
     box = summary["box"]

@@ -193,6 +193,15 @@ class Script:
         return "\n".join(out) + "\n"
 
 
+def write_gds(script, name, folder, gds):
+    """Save the script as NAME.tcl in folder and run it in Magic, which must write gds."""
+    text = script.text(gds)
+    (Path(folder) / f"{name}.tcl").write_text(text)
+    run_magic(text, folder)
+    if not Path(gds).is_file():
+        raise RuntimeError(f"magic wrote no {gds}")
+
+
 def probe_gencell(gencell, params, workdir=None):
     """Draw one gencell alone and return its rectangles by layer, origin at the device centre."""
     words = " ".join(f"{key} {value}" for key, value in params.items())

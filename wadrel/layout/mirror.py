@@ -332,6 +332,14 @@ def draw_tap_row(script, kind, x1, x2, y):
     script.paint("metal1", Rect(x1 + CONTACT_HALF, y - METAL_HALF, x2 - CONTACT_HALF, y + METAL_HALF))
 
 
+def gate_bar(script, routes, bar, trunk_x):
+    """A metal1 bar over a row's gate pads, with a via1 near its left end and a G track from there to trunk_x."""
+    script.paint("metal1", bar)
+    via_x = bar.x1 + 36
+    script.via("via1", via_x, bar.cy)
+    routes.track(trunk_x, via_x + 26, bar.cy - TRACK // 2, bar.cy + TRACK // 2, "G")
+
+
 def build(parameters, workdir=None):
     """Return (Script, spice text) for one mirror.
 
@@ -394,11 +402,7 @@ def build(parameters, workdir=None):
                 routes.track(sense.x1, trunks["DS"][1], y0 + low, y0 + high, "DS")
 
         # Gate bar over the active pads, out to the G trunk
-        bar = Rect(pads[first].x1, y0 + pad_y1, pads[last - 1].x2, y0 + bar_y2)
-        script.paint("metal1", bar)
-        via_x = bar.x1 + 36
-        script.via("via1", via_x, bar.cy)
-        routes.track(trunks["G"][0], via_x + 26, bar.cy - TRACK // 2, bar.cy + TRACK // 2, "G")
+        gate_bar(script, routes, Rect(pads[first].x1, y0 + pad_y1, pads[last - 1].x2, y0 + bar_y2), trunks["G"][0])
 
     draw_ring(script, kind, ring_box)
     for y in g.taps:
@@ -568,11 +572,7 @@ def build_bank(parameters, workdir=None):
         else:
             routes.track(drains[0].x1, columns[port][1], y0 + band_low, y0 + band_high, port)
 
-        bar = Rect(pads[first].x1, y0 + pad_y1, pads[last - 1].x2, y0 + bar_y2)
-        script.paint("metal1", bar)
-        via_x = bar.x1 + 36
-        script.via("via1", via_x, bar.cy)
-        routes.track(columns["G"][0], via_x + 26, bar.cy - TRACK // 2, bar.cy + TRACK // 2, "G")
+        gate_bar(script, routes, Rect(pads[first].x1, y0 + pad_y1, pads[last - 1].x2, y0 + bar_y2), columns["G"][0])
 
     draw_ring(script, kind, ring_box)
     ports = ["G", "S"] + p["outputs"]
