@@ -1,5 +1,6 @@
 """The loop bench's netlist cut, operating-point checks and choice of the worse code. No kit is needed."""
 
+import dataclasses
 import math
 import subprocess
 import sys
@@ -11,6 +12,7 @@ from wadrel import loop
 from wadrel.margin import Margins
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """* cells
 .subckt mirror_p191 G S DP DS
@@ -46,7 +48,7 @@ def test_cut_moves_only_the_pass_array_and_the_lift_pmos():
 
 @pytest.mark.parametrize("text, words", [
     (NETLIST.replace("Xpass gate", "Xpass gatex"), "not on net gate"),
-    (NETLIST.replace("Xpass ", "Xpass2 "), "0 instances Xpass"),
+    (NETLIST.replace("Xpass ", "Xpass2 "), "no instance Xpass in ldo, and no sky130_fd_pr__pfet_g5v0d10v5"),
     (NETLIST.replace("XD gate", "Xpass gate"), "2 instances Xpass"),
     (NETLIST.replace(".subckt ldo", ".subckt ldo2"), "0 definitions"),
     (NETLIST.replace(".ends ldo\n", ""), "never closed"),
@@ -56,6 +58,63 @@ def test_cut_moves_only_the_pass_array_and_the_lift_pmos():
 def test_cut_of_a_changed_netlist_fails(text, words):
     with pytest.raises(loop.LoopError, match=words):
         loop.cut_netlist(text, [loop.GATE, loop.LIFT])
+
+
+FLAT = (CASES / "loop_flat.sp").read_text()
+FLAT_GATE = dataclasses.replace(loop.GATE, devices=3)
+
+
+def moved_gates(text, net):
+    return sorted(line.split()[0] for line in subckt_lines(text) if line.split()[2:3] == [f"{net}_cut"])
+
+
+# X0 and X1 are pass units with drain and source in both orders, X2 the sense unit on the plain node.
+# The diode units (drain or source on gate), a body on gate, XLIM, XRB, the driver and a PMOS on
+# the net gated stay where they are.
+def test_flat_cut_moves_the_gates_of_the_pass_units_and_the_lift_pmos():
+    text = loop.cut_netlist(FLAT, [FLAT_GATE, loop.LIFT])
+    lines = subckt_lines(text)
+    assert moved_gates(text, "gate") == ["X0", "X1", "X2"]
+    assert moved_gates(text, "pmf") == ["X10"]
+    assert "X1 VIN__label0xt2 gate_cut VOUT__label2xt1 VIN__label0xt1 sky130_fd_pr__pfet_g5v0d10v5 ad=0.725 pd=5.29 " \
+           "as=0.725 ps=5.29 w=5 l=0.5" in lines
+    assert "Vprobe_gate gate_cut gate 0 ac 0" in lines and "Iprobe_gate 0 gate 0 ac 0" in lines
+    assert "Vprobe_lift pmf_cut pmf 0 ac 0" in lines and "Iprobe_lift 0 pmf 0 ac 0" in lines
+    kept = [line for line in subckt_lines(FLAT) if line.split()[0] not in ("X0", "X1", "X2", "X10")]
+    assert [line for line in lines if line in kept] == kept
+
+
+@pytest.mark.parametrize("devices, words", [(4, "3 devices"), (2, "3 devices")], ids=["one-short", "one-over"])
+def test_flat_cut_with_another_count_fails(devices, words):
+    with pytest.raises(loop.LoopError, match=f"gate cut: {words} .* expected {devices}, "):
+        loop.cut_netlist(FLAT, [dataclasses.replace(loop.GATE, devices=devices)])
+
+
+def test_flat_cut_names_the_count_of_the_extracted_pass_array():
+    with pytest.raises(loop.LoopError, match="expected 384, the 191 pass units and the sense unit"):
+        loop.cut_netlist(FLAT, [loop.GATE])
+
+
+NO_PLAIN_NODE = (CASES / "loop_flat_no_plain_node.sp").read_text()
+
+
+@pytest.mark.parametrize("text, cut, words", [
+    (FLAT.replace("pmf__label19xt0 VIN__label0xt14", "pmf__label19xt0 pmf__label19xt0"), loop.LIFT, "no instance XPM2"),
+    (FLAT.replace("pfet_g5v0d10v5", "nfet_g5v0d10v5"), FLAT_GATE, "no instance Xpass"),
+    (NO_PLAIN_NODE, FLAT_GATE, "no node named gate"),
+    (NO_PLAIN_NODE, loop.LIFT, "no node named pmf"),
+    (NO_PLAIN_NODE.replace("sd__label20xt3 gate__label13xt12", "sd__label20xt3 gate"), FLAT_GATE, "no node named gate"),
+], ids=["no-lift-device", "no-pmos", "no-gate-node", "no-pmf-node", "gate-node-only-on-a-unit"])
+def test_flat_cut_of_a_changed_netlist_fails(text, cut, words):
+    with pytest.raises(loop.LoopError, match=words):
+        loop.cut_netlist(text, [cut])
+
+
+def test_net_pieces():
+    assert loop.on_net("gate", "gate") and loop.on_net("gate__label13xt390", "gate")
+    assert loop.on_net("gate__label13xn4", "gate")
+    for node in ("gated__label21xt0", "gate_cut", "gate__label13xt", "xgate__label13xt1", "pmf__label19xt0"):
+        assert not loop.on_net(node, "gate")
 
 
 def gains(*decibels):
@@ -214,3 +273,15 @@ def test_command_without_signoff_fails(tmp_path):
                           str(tmp_path / "none"), "--netlist", str(tmp_path / "none")], cwd=ROOT,
                          capture_output=True, text=True, timeout=60, env=environment)
     assert run.returncode == 1 and "missing header" in run.stderr
+
+
+def test_an_ngspice_time_out_fails(tmp_path, monkeypatch, capsys):
+    def run(folder, deck, timeout, log, *rest):
+        raise subprocess.TimeoutExpired(["ngspice", "-b", deck], timeout)
+
+    monkeypatch.setattr(loop.ngspice, "run", run)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "header.spice").write_text("* header\n")
+    assert loop.main(["--folder", str(tmp_path / "run"), "--header", str(tmp_path / "header.spice"),
+                      "--netlist", str(tmp_path / "cells.spice")]) == 1
+    assert "timed out after 600 seconds" in capsys.readouterr().err

@@ -11,6 +11,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,10 +39,16 @@ class LoopError(Exception):
 
 @dataclass(frozen=True)
 class Cut:
-    """A probe on net NET of CELL; the instances listed move to the forward net NET_cut."""
+    """A probe on net NET of CELL; the instances listed move to the forward net NET_cut.
+
+    In a flat extracted CELL, where none of the instances is found, the gates of the kit's PMOS
+    devices whose gate alone lies on NET move instead, and exactly DEVICES of them must be found.
+    """
     name: str
     net: str
     instances: tuple
+    devices: int
+    about: str
 
     @property
     def forward(self):
@@ -50,15 +57,69 @@ class Cut:
 
 # Pass array with its sense unit on the forward side; the driver, its diode unit and the current
 # limit stay on the return side. The lift filter's output PMOS XPM2 is cut at its gate.
-GATE = Cut("gate", "gate", ("Xpass",))
-LIFT = Cut("lift", "pmf", ("XPM2",))
+# In the extracted netlist mirror_p191 is 382 pass devices and 2 sense devices of w=5 (two to a unit),
+# and XPM2 one device.
+GATE = Cut("gate", "gate", ("Xpass",), 384, "the 191 pass units and the sense unit of mirror_p191, two w=5 devices each")
+LIFT = Cut("lift", "pmf", ("XPM2",), 1, "the lift filter's output PMOS XPM2")
+
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def on_net(node, net):
+    """True for the node NET itself and for the pieces NET__label<n>xt<k> and NET__label<n>xn<k> of it."""
+    return node == net or re.fullmatch(rf"{re.escape(net)}__label\d+x[tn]\d+", node) is not None
+
+
+def device_terminals(line):
+    """Name, terminals and model of a device line X..., or None for any other line."""
+    words = line.split()
+    if not words or words[0][0] not in "Xx":
+        return None
+    plain = next((k for k, word in enumerate(words) if "=" in word or "'" in word), len(words))
+    if plain < 3:
+        return None
+    return words[0], words[1:plain - 1], words[plain - 1]
+
+
+def move_gates(lines, cut, cell):
+    """Move the gates of CUT's devices in the flat cell body LINES to the forward net; returns the names moved.
+
+    A device counts when it is a kit PMOS whose gate lies on the net and whose drain, source and
+    body do not, which leaves the diode unit XDIO, XLIM and XRB (drains on gate) on the return side.
+    Only the gate terminals move, so the pieces of the net keep their Rw and Cw on the return side.
+    """
+    moved = []
+    for k, line in enumerate(lines):
+        device = device_terminals(line)
+        if device is None:
+            continue
+        name, terminals, model = device
+        if model != PFET or len(terminals) != 4:
+            continue
+        drain, gate, source, body = terminals
+        if on_net(gate, cut.net) and not any(on_net(node, cut.net) for node in (drain, source, body)):
+            words = line.split()
+            words[2] = cut.forward
+            lines[k] = " ".join(words)
+            moved.append(name)
+    expected = f"expected {cut.devices}, {cut.about}"
+    if not moved:
+        raise LoopError(f"{cut.name} cut: no instance {' or '.join(cut.instances)} in {cell}, and no {PFET} "
+                        f"with its gate alone on net {cut.net}; {expected}")
+    if len(moved) != cut.devices:
+        raise LoopError(f"{cut.name} cut: {len(moved)} devices {PFET} with their gate alone on net {cut.net} "
+                        f"in {cell}, {expected}")
+    if not any(cut.net in line.split()[1:] for line in lines):
+        raise LoopError(f"{cut.name} cut: {cell} has no node named {cut.net} for the probe, only pieces of the net")
+    return moved
 
 
 def cut_netlist(text, cuts, cell=CELL):
     """TEXT with each cut's instances moved to their own net inside CELL, and both probe sources added.
 
     Fails when the cell, an instance or the net on an instance is missing, so that a renamed
-    schematic cannot leave a loop closed without a word.
+    schematic cannot leave a loop closed without a word. A cut whose instances are all missing is
+    taken as a flat extracted cell and moved device by device (move_gates).
     """
     lines = text.splitlines()
     starts = [k for k, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
@@ -73,17 +134,23 @@ def cut_netlist(text, cuts, cell=CELL):
 
     probes = []
     for cut in cuts:
-        for instance in cut.instances:
-            found = [k for k in range(start + 1, end) if lines[k].split()[:1] == [instance]]
-            if len(found) != 1:
-                raise LoopError(f"{cut.name} cut: {len(found)} instances {instance} in {cell}, expected one")
-            words = lines[found[0]].split()
-            nodes = [k for k, word in enumerate(words[1:], 1) if word == cut.net]
-            if not nodes:
-                raise LoopError(f"{cut.name} cut: instance {instance} is not on net {cut.net}")
-            for k in nodes:
-                words[k] = cut.forward
-            lines[found[0]] = " ".join(words)
+        present = [k for k in range(start + 1, end) if lines[k].split()[:1] and lines[k].split()[0] in cut.instances]
+        if not present:
+            body = lines[start + 1:end]
+            move_gates(body, cut, cell)
+            lines[start + 1:end] = body
+        else:
+            for instance in cut.instances:
+                found = [k for k in range(start + 1, end) if lines[k].split()[:1] == [instance]]
+                if len(found) != 1:
+                    raise LoopError(f"{cut.name} cut: {len(found)} instances {instance} in {cell}, expected one")
+                words = lines[found[0]].split()
+                nodes = [k for k, word in enumerate(words[1:], 1) if word == cut.net]
+                if not nodes:
+                    raise LoopError(f"{cut.name} cut: instance {instance} is not on net {cut.net}")
+                for k in nodes:
+                    words[k] = cut.forward
+                lines[found[0]] = " ".join(words)
         probes += [f"Vprobe_{cut.name} {cut.forward} {cut.net} 0 ac 0", f"Iprobe_{cut.name} 0 {cut.net} 0 ac 0"]
     lines[end:end] = probes
     return "\n".join(lines) + "\n"
@@ -302,7 +369,7 @@ def main(argv=None):
         cut = folder / "cut.spice"
         cut.write_text(cut_netlist(netlist.read_text(), [GATE, LIFT]))
         results = [measure(folder, Path(args.header).resolve(), cut.resolve(), code) for code in CODES]
-    except (LoopError, ValueError, OSError) as error:
+    except (LoopError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(results)))
