@@ -301,6 +301,20 @@ between nets. A net inside a primitive that has no label comes out with a name
 such as ``xrlow_n2__a_30380_n3878``, which holds the schematic's instance and
 net (Xrlow, N2).
 
+The loop bench (page "Regulator schematic", section "Loop stability") finds no
+instance Xpass or XPM2 here, so it moves to the forward net only the gate
+terminals of the ``pfet_g5v0d10v5`` devices whose gate alone lies on ``gate``
+(or on ``pmf``), and the pieces of the net keep their wiring on the driver's
+side. It must find 384 devices on ``gate``, because each of the 191 pass units
+and the sense unit of ``mirror_p191`` is two w=5 devices, and one on ``pmf``.
+Run once at tt, 5.5 V, 20 mA, 1 uF and 5 mOhm, the bench took 6 min 34 s and
+gave no figure, because the loop gain at the pass gates has a notch near
+89 MHz at -77 dB, just above the -80 dB floor, where the phase moves 95.1 deg
+between two points. Below the notch the run's files give 0 dB at 353 kHz with
+76.6 deg of phase margin and 31.0 dB of gain margin at trim code 0. The bench
+on the schematic gives 82.8 deg at code 0 with the same settings, and 82.6 deg,
+399 kHz and 25.4 dB as the worse of both codes.
+
 The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
 order of the tracks (both orders of two net names, lanes just within and just
 past the distance that ties them, and an order that cannot be kept), the
