@@ -301,6 +301,34 @@ between nets. A net inside a primitive that has no label comes out with a name
 such as ``xrlow_n2__a_30380_n3878``, which holds the schematic's instance and
 net (Xrlow, N2).
 
+The loop bench (page "Regulator schematic", section "Loop stability") finds no
+instance Xpass or XPM2 here, so it moves to the forward net only the gate
+terminals of the ``pfet_g5v0d10v5`` devices whose gate alone lies on ``gate``
+(or on ``pmf``), and the pieces of the net keep their wiring on the driver's
+side. It must find 384 devices on ``gate``, because each of the 191 pass units
+and the sense unit of ``mirror_p191`` is two w=5 devices, and one on ``pmf``.
+Run once at tt, 5.5 V, 20 mA, 1 uF and 5 mOhm, the bench took 6 min 34 s and
+gave no figure, because the loop gain at the pass gates has a notch near
+89 MHz at -77 dB, just above the -80 dB floor, where the phase moves 95.1 deg
+between two points. Below the notch the run's files give 0 dB at 353 kHz with
+76.6 deg of phase margin and 31.0 dB of gain margin at trim code 0. The bench
+on the schematic gives 82.8 deg at code 0 with the same settings, and 82.6 deg,
+399 kHz and 25.4 dB as the worse of both codes.
+
+The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
+order of the tracks (both orders of two net names, lanes just within and just
+past the distance that ties them, and an order that cannot be kept), the
+spacing the router keeps (0.3 um and 0.4 um, and 5 nm less), lanes taken and
+refused, the share of a row between its devices, the bank's parameters and
+refusals, the floorplan's cover of every device of the schematic (one left out,
+one placed twice, one unknown), the strap width just at and past a whole um,
+the part table, a cell turned upside down, the names of the uses and the place
+of a track's label (just room between two via2s, and none). For the metal1
+ports of a cell they cover a port going on from its net's metal3 line, a stack
+on a bar at the nearest lane clear of metal3 (with the metal3 at the limit and
+10 units further), two ports of different nets kept apart, and a port without
+room, which is refused.
+
 Benches on the extracted netlist
 --------------------------------
 
@@ -346,23 +374,9 @@ path. Every figure is still within its row.
 A run on the extracted netlist is 100 to 200 times slower than on the
 schematic, because rc extraction gives 19871 resistors. The regulation bench had
 made its trim search of eight transients and started the first of its two
-sweeps when it stopped, about 3.2 minutes for each 22 ms transient. ``signoff run`` takes that bench 92 times and
-the loop bench 160 times, so the rows cannot run on the extracted netlist within
+sweeps when it stopped, about 3.2 minutes for each 22 ms transient.
+``signoff run`` takes that bench 92 times and the loop bench 160 times, so the rows cannot run on the extracted netlist within
 CI's hour as the benches stand. That needs a CI form of the benches with fewer
 points within a run. A trial of the iq deck on an earlier extraction ran in 28
 instead of 95 s with ngspice's KLU solver in place of its default, SPARSE, and
 read the same iq within 2 nA; we have not made that change.
-
-The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
-order of the tracks (both orders of two net names, lanes just within and just
-past the distance that ties them, and an order that cannot be kept), the
-spacing the router keeps (0.3 um and 0.4 um, and 5 nm less), lanes taken and
-refused, the share of a row between its devices, the bank's parameters and
-refusals, the floorplan's cover of every device of the schematic (one left out,
-one placed twice, one unknown), the strap width just at and past a whole um,
-the part table, a cell turned upside down, the names of the uses and the place
-of a track's label (just room between two via2s, and none). For the metal1
-ports of a cell they cover a port going on from its net's metal3 line, a stack
-on a bar at the nearest lane clear of metal3 (with the metal3 at the limit and
-10 units further), two ports of different nets kept apart, and a port without
-room, which is refused.
