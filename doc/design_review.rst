@@ -100,3 +100,29 @@ A review of the schematic at commit 333bd38 probed the loop at the pass gate ove
      - Medium. The loop figures would belong to a state the circuit does not hold.
      - The loop bench finds its point by Newton's method from nodesets of a settled transient and fails on a transient fallback or a VOUT outside its window. The iq bench reads its current after a further 5 ms and only where VOUT has settled to 10 uV. The other DC benches read ramps and steps in a transient and not the operating point.
      - ``tests/test_loop.py`` and ``tests/test_ldo_benches.py`` (a stand-in whose VOUT drifts just under and just over the iq bench's limit).
+
+Cases of the layout work
+------------------------
+
+These came up while R_low and the lift filter became cells and the regulator was laid out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 34 16
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - A transient operating point can settle on a false solution with the lift filter's nodes megavolts outside the supplies, because the kit's ``res_xhigh_po`` body resistance falls below zero at high voltage across the element. With the filter as ten units it happened at 40 of 92 regulation runs on commit c6252fc, and one sample started its sweep with pmf at -4.2 MV while VIN and VOUT looked sane, reading load_reg 0.264 %.
+     - High. A DC row reads a circuit state that does not exist.
+     - Each DC bench checks the first point of every transient (VIN's current, VOUT, and pm and pmf within 1 mV of GND to VIN), reruns a failing one from a transient operating point in 10 us steps, and prints no figure if that is false too. The loop bench settles again in 10 us steps when a node lies outside the supplies.
+     - ``tests/test_ldo_benches.py`` (stand-ins just either side of each bound, for each bench) and ``tests/test_loop.py``. ``signoff run signoff/ldo.toml`` on commit c6252fc: every run gave figures.
+   * - With the output shorted, the current limit lets about 150 mA through at fast_cold. The straps are sized for it, but inside ``mirror_p191`` the S and DP trunks are 8 um of metal3 and each row's tracks 2.8 um of metal2, which hold about 54 and 7.8 mA at the current densities of the kit's technology LEF.
+     - Medium. Electromigration in the pass array during a sustained short.
+     - None yet. A wider trunk is a parameter of the mirror generator, but the row tracks are capped at 2.8 um by the metal2 spacing rule, and a wider array would take the block near its area limit.
+     - None. The page "Regulator layout" (section "Power and sense") gives the figures.
+   * - On the extracted netlist the loop gain at the pass gates has a notch near 89 MHz at -77 dB, just above the loop bench's -80 dB floor, where the phase moves 95 deg between two points, so the bench gives no figure.
+     - Medium. phase_margin cannot be judged after extraction.
+     - None yet. The figures below the notch give 76.6 deg at trim code 0 (tt, 5.5 V, 20 mA, 1 uF).
+     - One run of the loop bench on the extracted netlist (page "Regulator layout", section "Sign-off").
