@@ -23,9 +23,9 @@ Xdut vin 0 vout vout vref refgnd ibias trim0 trim1 trim2 ldo
 
 .control
 * operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
-* where a false point is found again in 10 us steps, and then no figure is printed
+* in 200 us steps; a false point is found again in 50 us and then 10 us steps, and then no figure is printed
 set sane = 0
-foreach step 50u 10u
+foreach step 200u 50u 10u
   if $sane eq 0
     optran 0 0 0 $step 50m 0
     tran 50u 101m 1m 100u

@@ -266,13 +266,14 @@ def test_wrong_port_count_gives_no_figure(tmp_path, deck, names):
     assert voided(output), output
 
 
-# A transient that starts from a false operating point runs once more from a transient operating point
-# in 10 us steps, and where that one is false too the bench prints no figure. The stand-in's supply current
+# A transient that starts from a false operating point runs again from transient operating points in 50 us
+# and then 10 us steps, and where the last is false too the bench prints no figure. The stand-in's supply current
 # at no load is iq with 1 uA of IBIAS and up to 1 uA of the reference, so iq of -2.5 and -0.5 uA put it
 # either side of zero, and 1.0 and 0.997 mA either side of 1 mA. An output that is a source of 5.001 or
 # 4.999 V lies either side of VIN at 5.0 V, and one of -1 or 1 mV either side of GND. The lift filter's nodes
 # may lie up to 1 mV outside the supplies: pm at 5.0015 or 5.0005 V and at -1.5 or -0.5 mV, and pmf 1.0015 or
-# 1.0005 V above pm at 4.0 V or 1.5 or 0.5 mV below it at GND, lie either side of those bounds.
+# 1.0005 V above pm at 4.0 V or 1.5 or 0.5 mV below it at GND, lie either side of those bounds. The pass
+# array's gate must lie at least 100 mV below VIN at no load: 99 and 101 mV lie either side.
 NO_LOAD_CASES = [
     ("ldo_floating_reference.sp", {"iq": "-2.5u"}, False), ("ldo_floating_reference.sp", {"iq": "-0.5u"}, True),
     ("ldo_floating_reference.sp", {"iq": "1.0m"}, False), ("ldo_floating_reference.sp", {"iq": "0.997m"}, True),
@@ -288,6 +289,7 @@ NO_LOAD_CASES = [
     ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pmf_offset": "1.0005"}, True),
     ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "0", "pmf_offset": "-1.5m"}, False),
     ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "0", "pmf_offset": "-0.5m"}, True),
+    ("ldo_floating_reference.sp", {"vsg": "99m"}, False), ("ldo_floating_reference.sp", {"vsg": "101m"}, True),
 ]
 NO_LOAD_BENCHES = [("regulation", REGULATION, 11), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
                    ("iq", ("iq_ua", "vgate_v"), 1)]
@@ -302,10 +304,10 @@ def test_false_operating_point_gives_no_figure(tmp_path, deck, names, points, fi
     printed = set(names) & set(figures)
     assert printed == (set(names) if sane else set()), output
     assert ("false operating point" in output) == (not sane), output
-    # every transient of the regulation bench is tried twice, and its first operating point only reads
+    # every transient of the regulation bench is tried three times, and its first operating point only reads
     # the corner, so it is tried once
     tries = len(re.findall(r"Transient op started", output))
-    assert tries == (points if sane else 2 * points - (1 if deck == "regulation" else 0)), output
+    assert tries == (points if sane else 3 * points - (2 if deck == "regulation" else 0)), output
 
 
 # At 20 mA the supply current is the load, its 20 uA sense copy, 1 uA of IBIAS, 1 uA of the reference and iq

@@ -121,18 +121,18 @@ def gains(*decibels):
     return [10 ** (value / 20) for value in decibels]
 
 
-# The floor is -80 dB: a point at -79.9 dB is kept and one at -80.1 dB is not
+# The floor is -60 dB: a point at -59.9 dB is kept and one at -60.1 dB is not
 def test_floor_keeps_up_to_the_last_point_above_it():
     frequencies = [1, 10, 100, 1000, 10000]
-    kept = loop.above_floor(frequencies, gains(40, 0, -79.9, -80.1, -120))
-    assert kept == (frequencies[:3], gains(40, 0, -79.9))
-    kept = loop.above_floor(frequencies, gains(40, 0, -80.1, -79.9, -120))
+    kept = loop.above_floor(frequencies, gains(40, 0, -59.9, -60.1, -120))
+    assert kept == (frequencies[:3], gains(40, 0, -59.9))
+    kept = loop.above_floor(frequencies, gains(40, 0, -60.1, -59.9, -120))
     assert kept[0] == frequencies[:4]
 
 
 def test_floor_with_nothing_above_it_fails():
-    with pytest.raises(loop.LoopError, match="below -80"):
-        loop.above_floor([1, 10], gains(-81, -90))
+    with pytest.raises(loop.LoopError, match="below -60"):
+        loop.above_floor([1, 10], gains(-61, -90))
 
 
 def test_extra_vectors_follow_each_voltage_run_only():
@@ -177,8 +177,9 @@ def test_outside_rails_in_name_order_and_without_vin():
         loop.outside_rails({"vout": 3.3})
 
 
-SETTLED_FALSE = "vin = 5.5\nvout = 3.3249\nxdut.pmf = -5.95709e+06\nvsupply#branch = -1e-3\n"
-SETTLED_SANE = "vin = 5.5\nvout = 3.3130\nxdut.pmf = 4.12\nvsupply#branch = -1e-3\n"
+SETTLED_FALSE = "vin = 5.5\nvout = 3.3249\nxdut.gate = 4.8\nxdut.pmf = -5.95709e+06\nvsupply#branch = -1e-3\n"
+SETTLED_HELD_OFF = "vin = 5.5\nvout = 3.5879\nxdut.gate = 5.4001\nxdut.pmf = 5.45\nvsupply#branch = -1e-5\n"
+SETTLED_SANE = "vin = 5.5\nvout = 3.3130\nxdut.gate = 5.3999\nxdut.pmf = 4.12\nvsupply#branch = -1e-3\n"
 
 
 def fake_runs(monkeypatch, settles):
@@ -196,20 +197,44 @@ def fake_runs(monkeypatch, settles):
     return steps
 
 
-def test_a_false_settled_point_is_settled_again_with_the_shorter_step(tmp_path, monkeypatch):
-    steps = fake_runs(monkeypatch, [SETTLED_FALSE, SETTLED_SANE])
+@pytest.mark.parametrize("false_ones", [1, 2])
+def test_a_false_settled_point_is_settled_again_with_the_shorter_step(tmp_path, monkeypatch, false_ones):
+    steps = fake_runs(monkeypatch, [SETTLED_FALSE] * false_ones + [SETTLED_SANE])
     (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
     with pytest.raises(loop.LoopError, match="code 0 probe"):
         loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
-    assert steps == ["50u", "10u"]
+    assert steps == ["200u", "50u", "10u"][:false_ones + 1]
+
+
+# The gate at 5.4001 V is 99.9 mV below VIN, and at 5.3999 V 100.1 mV below it
+def test_a_held_off_settled_point_is_settled_again(tmp_path, monkeypatch):
+    steps = fake_runs(monkeypatch, [SETTLED_HELD_OFF, SETTLED_SANE])
+    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
+    with pytest.raises(loop.LoopError, match="code 0 probe"):
+        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    assert steps == ["200u", "50u"]
+
+
+def test_no_settled_point_with_the_loop_regulating_fails(tmp_path, monkeypatch):
+    steps = fake_runs(monkeypatch, [SETTLED_HELD_OFF] * 3)
+    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
+    with pytest.raises(loop.LoopError, match="xdut.gate at 5.4 V"):
+        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    assert steps == ["200u", "50u", "10u"]
+
+
+@pytest.mark.parametrize("nodes", [{"vin": 5.5}, {"xdut.gate": 4.8}], ids=["no-gate", "no-vin"])
+def test_held_off_without_its_nodes_fails(nodes):
+    with pytest.raises(loop.LoopError, match="no voltage"):
+        loop.held_off(nodes)
 
 
 def test_no_settled_point_inside_the_rails_fails(tmp_path, monkeypatch):
-    steps = fake_runs(monkeypatch, [SETTLED_FALSE, SETTLED_FALSE])
+    steps = fake_runs(monkeypatch, [SETTLED_FALSE] * 3)
     (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
     with pytest.raises(loop.LoopError, match="xdut.pmf at -5.957e"):
         loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
-    assert steps == ["50u", "10u"]
+    assert steps == ["200u", "50u", "10u"]
 
 
 def test_figure_must_appear_once():
@@ -262,6 +287,26 @@ def test_lift_gain_is_the_greater_of_the_codes():
     assert "lift_gain_db = -12.5" in lines
     lines = loop.report([result(0, 50, 20, lift=-30.0), result(7, 60, 20, lift=-12.5)])
     assert "lift_gain_db = -12.5" in lines
+
+
+def test_report_of_the_gate_cut_alone_has_no_other_cut():
+    margins = Margins(pm_deg=70.0, ugf_hz=3e5, gm_db=30.0, gm_hz=7e6, gm_lower_bound=False)
+    lines = loop.report([loop.CodeResult(code, margins, None, None, 1e-6, 2e-6) for code in (0, 7)])
+    assert "pm_deg = 70" in lines
+    assert not [line for line in lines if "lift" in line or "vsns" in line or "VSNS" in line]
+
+
+def test_probe_of_the_gate_cut_alone_sweeps_twice():
+    lines = loop.probe_control({"vout": 3.3}, cuts=("gate",)).splitlines()
+    assert [line for line in lines if line.startswith("wrdata")] == ["wrdata gate_v.dat " + " ".join(loop.probe_vectors(loop.GATE)),
+                                                                     "wrdata gate_i.dat " + " ".join(loop.probe_vectors(loop.GATE))]
+    assert len([line for line in lines if line == loop.SWEEP]) == 2
+
+
+@pytest.mark.parametrize("cuts", [("vsns", "lift"), ("gate", "gates"), ()], ids=["no-gate", "unknown", "none"])
+def test_cuts_without_the_gate_or_unknown_fail(tmp_path, cuts):
+    with pytest.raises(loop.LoopError, match="are not the gate cut"):
+        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp", cuts=cuts)
 
 
 def test_command_without_signoff_fails(tmp_path):

@@ -179,11 +179,12 @@ def source(cut, kind):
 CUTS = {"gate": GATE, "vsns": "vsns", "lift": LIFT}
 
 
-# First steps of the transient operating point, tried in turn. With 50 us the transient can end on a
+# First steps of the transient operating point, tried in turn: 200 us, whose 50 ms transient has a quarter
+# of the points of 50 us steps, then 50 us and 10 us. With 50 us the transient can end on a
 # false point that has nodes of the lift filter mega-volts outside the supplies, which the kit's
 # res_xhigh_po allows because its body resistance falls below zero at some hundreds of volts a unit.
 # A point with any node more than RAIL_MARGIN below GND or above VIN is settled again with the next step.
-SETTLE_STEPS = ("50u", "10u")
+SETTLE_STEPS = ("200u", "50u", "10u")
 RAIL_MARGIN = 1.0
 
 
@@ -197,6 +198,20 @@ def outside_rails(nodes, margin=RAIL_MARGIN):
     if "vin" not in nodes:
         raise LoopError("the settled operating point printed no voltage of vin")
     return sorted(name for name, value in nodes.items() if not -margin <= value <= nodes["vin"] + margin)
+
+
+# A start-up in long steps can leave the loop held off, the pass array's gate pulled to VIN and VOUT high,
+# which no load discharges only slowly. A point whose gate lies less than GATE_MARGIN below VIN is
+# settled again with the next step.
+GATE_NODE = "xdut.gate"
+GATE_MARGIN = 0.1
+
+
+def held_off(nodes, margin=GATE_MARGIN):
+    """Whether the pass array's gate lies less than margin below VIN."""
+    if GATE_NODE not in nodes or "vin" not in nodes:
+        raise LoopError(f"the settled operating point printed no voltage of vin or {GATE_NODE}")
+    return nodes[GATE_NODE] > nodes["vin"] - margin
 
 
 def node_voltages(output):
@@ -214,15 +229,16 @@ def node_voltages(output):
     return found
 
 
-def probe_control(nodes, extra=()):
-    """Nodesets from the settled point, a Newton operating point, and two AC runs for each cut.
+def probe_control(nodes, extra=(), cuts=tuple(CUTS)):
+    """Nodesets from the settled point, a Newton operating point, and two AC runs for each cut named in CUTS.
 
     Vectors named in EXTRA are also written from each cut's voltage run, to NAME_extra.dat.
     """
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items())]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "let newton_vout_v = v(vout)", "let newton_ivin_a = -i(vsupply)",
               "print newton_vout_v newton_ivin_a"]
-    for name, cut in CUTS.items():
+    for name in cuts:
+        cut = CUTS[name]
         ret, forward, current = probe_vectors(cut)
         vectors = f"{ret} {forward} {current}"
         lines += [f"alter {source(cut, 'v')} = 1", SWEEP, f"wrdata {name}_v.dat {vectors}"]
@@ -261,10 +277,12 @@ def figure(output, name, run):
         raise LoopError(f"{run}: {name} = {values[0]} is not a number") from None
 
 
-# Far below 0 dB the probe's figures carry little: a feed-through notch near -140 dB turns the phase by
-# 150 deg between two points. Each loop gain is cut after the last point at or above this floor, so
-# every point dropped lies below it, and a gain margin found nowhere before the cut is at least the floor.
-FLOOR_DB = -80.0
+# Far below 0 dB the probe's figures carry little. On the schematic a feed-through notch near -140 dB
+# turns the phase by 150 deg between two points; on the extracted netlist a notch near 89 MHz at -77 dB
+# turns it by 95 deg (tt, 5.5 V, 20 mA, 1 uF). Each loop gain is cut after the last point at or above this
+# floor, so every point dropped lies below it, and a gain margin found nowhere before the cut is at least
+# the floor, which is 50 dB above the gain_margin row's 10 dB.
+FLOOR_DB = -60.0
 
 
 def above_floor(frequencies, ratios, floor_db=FLOOR_DB):
@@ -291,8 +309,14 @@ class CodeResult:
     shift_ivin_a: float
 
 
-def measure(folder, header, netlist, code, deck=DECK, extra=()):
-    """Settle, find the Newton point, probe; returns a CodeResult for one trim code."""
+def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)):
+    """Settle, find the Newton point, probe; returns a CodeResult for one trim code.
+
+    Only the cuts named in CUTS are probed; the gate cut, which gives the rows, is always among them, and
+    a cut left out gives None in its field.
+    """
+    if "gate" not in cuts or set(cuts) - set(CUTS):
+        raise LoopError(f"the cuts {', '.join(cuts)} are not the gate cut and some of {', '.join(CUTS)}")
     folder = Path(folder) / f"code{code}"
     folder.mkdir(parents=True, exist_ok=True)
     bench = bench_text(header, netlist, code, deck)
@@ -302,14 +326,16 @@ def measure(folder, header, netlist, code, deck=DECK, extra=()):
         output = checked(*ngspice.run(folder, "settle.sp", TIMEOUT, "settle.log"), f"code {code} settle")
         nodes = node_voltages(output)
         stray = outside_rails(nodes)
-        if not stray:
+        if not stray and not held_off(nodes):
             break
     else:
-        raise LoopError(f"code {code} settle: every transient operating point has nodes outside the supplies, "
-                        f"{stray[0]} at {nodes[stray[0]]:.4g} V with the {step}s step")
+        where = (f"{stray[0]} at {nodes[stray[0]]:.4g} V" if stray else
+                 f"{GATE_NODE} at {nodes[GATE_NODE]:.4g} V, less than {GATE_MARGIN:g} V below VIN")
+        raise LoopError(f"code {code} settle: no transient operating point is inside the supplies with the loop "
+                        f"regulating, {where} with the {step}s step")
     settled_ivin = -figure(output, "vsupply#branch", f"code {code} settle")
 
-    (folder / "probe.sp").write_text(bench + probe_control(nodes, extra))
+    (folder / "probe.sp").write_text(bench + probe_control(nodes, extra, cuts))
     output = checked(*ngspice.run(folder, "probe.sp", TIMEOUT, "probe.log"), f"code {code} probe")
     newton_checked(output, f"code {code} probe")
     vout = figure(output, "newton_vout_v", f"code {code}")
@@ -320,13 +346,16 @@ def measure(folder, header, netlist, code, deck=DECK, extra=()):
 
     frequencies, gate = return_ratio(folder, "gate")
     gate_margins = margin.margins(*above_floor(frequencies, gate))
-    try:
-        frequencies, vsns = return_ratio(folder, "vsns")
-        vsns_margins = margin.margins(*above_floor(frequencies, vsns))
-    except ValueError as error:
-        vsns_margins = error
-    frequencies, lift = return_ratio(folder, "lift")
-    lift_db = max(20 * math.log10(abs(value)) for value in lift)
+    vsns_margins = lift_db = None
+    if "vsns" in cuts:
+        try:
+            frequencies, vsns = return_ratio(folder, "vsns")
+            vsns_margins = margin.margins(*above_floor(frequencies, vsns))
+        except ValueError as error:
+            vsns_margins = error
+    if "lift" in cuts:
+        frequencies, lift = return_ratio(folder, "lift")
+        lift_db = max(20 * math.log10(abs(value)) for value in lift)
     return CodeResult(code, gate_margins, vsns_margins, lift_db, vout - nodes["vout"], ivin - settled_ivin)
 
 
@@ -336,11 +365,15 @@ def report(results):
     least_gain = min(results, key=lambda result: result.gate.gm_db)
     lines = [f"pm_deg = {worst.gate.pm_deg:.6g}", f"ugf_hz = {worst.gate.ugf_hz:.6g}",
              f"gm_db = {least_gain.gate.gm_db:.6g}", f"gm_lower_bound = {int(least_gain.gate.gm_lower_bound)}",
-             f"pm_code = {worst.code}",
-             f"lift_gain_db = {max(result.lift_db for result in results):.6g}"]
+             f"pm_code = {worst.code}"]
+    lifts = [result.lift_db for result in results if result.lift_db is not None]
+    if lifts:
+        lines.append(f"lift_gain_db = {max(lifts):.6g}")
     for result in results:
         lines.append(f"pm_code{result.code}_deg = {result.gate.pm_deg:.6g}")
-        if isinstance(result.vsns, Exception):
+        if result.vsns is None:
+            pass
+        elif isinstance(result.vsns, Exception):
             lines.append(f"* code {result.code}: the VSNS cut gives no margin: {result.vsns}")
         else:
             lines += [f"pm_vsns_code{result.code}_deg = {result.vsns.pm_deg:.6g}",
@@ -356,6 +389,8 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="kit header (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="netlist of the cells (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--cuts", default=",".join(CUTS),
+                        help=f"cuts to probe, the gate cut among them (default {','.join(CUTS)})")
     args = parser.parse_args(argv)
     try:
         for name in ("folder", "header", "netlist"):
@@ -368,7 +403,8 @@ def main(argv=None):
             raise LoopError(f"missing header {args.header} or netlist {netlist}")
         cut = folder / "cut.spice"
         cut.write_text(cut_netlist(netlist.read_text(), [GATE, LIFT]))
-        results = [measure(folder, Path(args.header).resolve(), cut.resolve(), code) for code in CODES]
+        cuts = tuple(name.strip() for name in args.cuts.split(","))
+        results = [measure(folder, Path(args.header).resolve(), cut.resolve(), code, cuts=cuts) for code in CODES]
     except (LoopError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
