@@ -116,8 +116,12 @@ These came up while R_low and the lift filter became cells and the regulator was
      - Covering test or run
    * - A transient operating point can settle on a false solution with the lift filter's nodes megavolts outside the supplies, because the kit's ``res_xhigh_po`` body resistance falls below zero at high voltage across the element. With the filter as ten units it happened at 40 of 92 regulation runs on commit c6252fc, and one sample started its sweep with pmf at -4.2 MV while VIN and VOUT looked sane, reading load_reg 0.264 %.
      - High. A DC row reads a circuit state that does not exist.
-     - Each DC bench checks the first point of every transient (VIN's current, VOUT, and pm and pmf within 1 mV of GND to VIN), reruns a failing one from a transient operating point in 10 us steps, and prints no figure if that is false too. The loop bench settles again in 10 us steps when a node lies outside the supplies.
+     - Each DC bench checks the first point of every transient (VIN's current, VOUT, and pm and pmf within 1 mV of GND to VIN), reruns a failing one from a transient operating point in 50 us and then 10 us steps, and prints no figure if the last is false too. The loop bench settles again in the shorter steps when a node lies outside the supplies.
      - ``tests/test_ldo_benches.py`` (stand-ins just either side of each bound, for each bench) and ``tests/test_loop.py``. ``signoff run signoff/ldo.toml`` on commit c6252fc: every run gave figures.
+   * - A transient operating point in long steps can end with the loop held off: with 1 ms steps at fast_cold and 5.5 V the pass array's gate sat at VIN and VOUT at 3.588 V, which no load discharges only slowly, and the regulation bench then read load_reg 7.9 %.
+     - High. A DC row reads a start-up that has not ended; a bench that only checks the supplies passes it.
+     - The no-load benches (regulation, trim, iq) and the loop bench's settle also ask for the gate at least 100 mV below VIN, and a point that fails is tried again in shorter steps. The first step is 200 us, where every run at the four corners began regulating on the schematic.
+     - ``tests/test_ldo_benches.py`` (a stand-in's gate 99 and 101 mV below VIN) and ``tests/test_loop.py`` (99.9 and 100.1 mV). ``signoff run signoff/ldo.toml`` on commit 62fbaa5.
    * - With the output shorted, the current limit lets about 150 mA through at fast_cold. The straps are sized for it, but inside ``mirror_p191`` the S and DP trunks are 8 um of metal3 and each row's tracks 2.8 um of metal2, which hold about 54 and 7.8 mA at the current densities of the kit's technology LEF.
      - Medium. Electromigration in the pass array during a sustained short.
      - None yet. A wider trunk is a parameter of the mirror generator, but the row tracks are capped at 2.8 um by the metal2 spacing rule, and a wider array would take the block near its area limit.

@@ -113,8 +113,9 @@ Testbenches
 
 The benches are plain ngspice decks in ``benches/``, fed from ``{vdd}``, and
 the loop bench is a command that writes its own decks. Each ngspice run uses
-one thread, as ``signoff`` runs it. Every operating point of the DC benches is found by
-``optran``, a 50 ms transient in 50 us steps, and not by Newton's method from
+one thread, as ``signoff`` runs it, with ngspice's KLU solver (``[spice]
+options`` in ``signoff/ldo.toml``). Every operating point of the DC benches is found by
+``optran``, a 50 ms transient in 200 us steps, and not by Newton's method from
 the start, because at some mismatch samples the gmin and source steps take the
 divider to voltages where the kit resistor's expression overflows and ngspice
 stops with an error. Where Newton's method does run, it starts from nodesets of
@@ -139,10 +140,28 @@ one mismatch sample at tt and 5.5 V started its sweep with pmf at -4.2 MV and
 pm at 6.9 V, while VIN sourced 114 uA and VOUT sat at 3.3137 V, so the checks
 at the pins passed it, and that sweep read load_reg at 0.264 %.
 
-A transient whose first point fails runs once more from a transient operating
-point in 10 us steps, and where that point fails too the bench prints no
-figure, so the row fails. The 10 us steps are not used throughout because
-they make each operating point about five times slower. The behavioural
+At no load (the regulation, trim and iq benches) the pass array's gate must
+also lie at least 100 mV below VIN. In a trial with 1 ms steps the start-up
+at fast_cold and 5.5 V left the loop held off, the gate at VIN and VOUT at
+3.588 V, and at no load only the divider discharges the 1 uF, so VOUT was
+still there when the sweep began and load_reg read 7.9 %. With 200 us steps
+every run at the four corners began regulating, but the check stays, because
+nothing else would catch it.
+
+A transient whose first point fails runs again from a transient operating
+point in 50 us and then 10 us steps, and where the last fails too the bench
+prints no figure, so the row fails. The shorter steps are not used
+throughout because each makes an operating point four to five times slower;
+on the extracted netlist a 50 ms operating point in 50 us steps takes about
+45 s.
+
+We set the first step and the solver by running both on the schematic.
+``signoff run signoff/ldo.toml`` on commit 62fbaa5 (200 us first, KLU) gives
+the same worst figure for every row as on commit c6252fc (50 us, SPARSE):
+load_reg 0.1345 % at slow_hot and 4.5 V, 0.1317 % over the sf_hot mismatch
+samples, phase margin 71.07 deg, iq 43.24 uA. Its spec check took 269 s on the
+eight cores. On the extracted netlist KLU ran the iq deck in 44 s where SPARSE
+took over 200 s. The behavioural
 stand-ins of ``tests/test_ldo_benches.py`` put the supply current, VOUT and
 the filter's nodes just either side of each bound.
 
@@ -176,7 +195,7 @@ study-droop`` on commit b6de862).
      - 1.2 s
    * - ``loop``
      - ``python3 -m wadrel.loop``, described in the section "Loop stability"
-     - pm_deg, gm_db, ugf_hz, lift_gain_db and the VSNS cut's figures
+     - pm_deg, gm_db, ugf_hz, and with ``--cuts gate,vsns,lift`` lift_gain_db and the VSNS cut's figures
      - about 3 s
    * - ``dropout``
      - VIN ramped down from ``{vdd}`` to 3.0 V in 100 ms at 20 mA
@@ -365,12 +384,19 @@ and the margin is given in (-180, 180] degrees at the worst of all 0 dB
 crossings. A run without a crossing, with a phase lead above 90 deg below
 the crossing (a sign of a right-half-plane pole) or with a phase step above
 90 deg between two points fails rather than giving a figure. Far below 0 dB
-the probe's figures carry little, and a feed-through notch near -140 dB turns
-the phase by 150 deg between two points, so each loop gain is cut after the
-last point at or above -80 dB. A gain margin found nowhere before that is
-given as at least the gain at the cut (``gm_lower_bound = 1``). The bench
+the probe's figures carry little. On the schematic a feed-through notch near
+-140 dB turns the phase by 150 deg between two points, and on the extracted
+netlist a notch near 89 MHz at -77 dB turns it by 95 deg (tt, 5.5 V, 20 mA,
+1 uF), so each loop gain is cut after the last point at or above -60 dB, 50 dB
+above the gain_margin row. A gain margin found nowhere before the cut is
+given as at least the gain at the cut (``gm_lower_bound = 1``). The floor was
+-80 dB until the extracted netlist was run. In ``signoff run`` on commit
+62fbaa5 the gain margins on the schematic run from 21.23 to 59.78 dB. The bench
 runs trim codes 0 and 7, the least and the largest lift, and prints the worse
-margin. The measurement is tested in ``tests/test_margin.py`` on loops whose
+margin. ``signoff/ldo.toml`` runs it with ``--cuts gate``, which probes only
+the cut that gives the rows: each cut is two sweeps, and on the extracted
+netlist a sweep takes about 15 s. ``--cuts gate,vsns,lift``, the default,
+adds the VSNS cut and the lift filter's loop. The measurement is tested in ``tests/test_margin.py`` on loops whose
 margins are known in closed form and on an ngspice fixture of known loaded
 return ratio, and the cut and the choices of the bench in
 ``tests/test_loop.py``.
