@@ -128,5 +128,5 @@ These came up while R_low and the lift filter became cells and the regulator was
      - None. The page "Regulator layout" (section "Power and sense") gives the figures.
    * - On the extracted netlist the loop gain at the pass gates has a notch near 89 MHz at -77 dB, just above the loop bench's -80 dB floor, where the phase moves 95 deg between two points, so the bench gives no figure.
      - Medium. phase_margin cannot be judged after extraction.
-     - None yet. The figures below the notch give 76.6 deg at trim code 0 (tt, 5.5 V, 20 mA, 1 uF).
-     - One run of the loop bench on the extracted netlist (page "Regulator layout", section "Sign-off").
+     - The floor is now -50 dB. The first full run on the extracted netlist found notches between 32 and 79 MHz at -74 to -84 dB, and above them a plateau of feed-through at up to -56.7 dB, so a floor of -60 dB still left 6 of 160 runs without a figure. Every one of its 314 sweeps of the gate cut gives margins with -50 dB.
+     - ``tests/test_loop.py`` (points at -49.9 and -50.1 dB). The full runs on the extracted netlist (page "Regulator layout", section "Benches on the extracted netlist").

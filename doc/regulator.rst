@@ -385,13 +385,18 @@ crossings. A run without a crossing, with a phase lead above 90 deg below
 the crossing (a sign of a right-half-plane pole) or with a phase step above
 90 deg between two points fails rather than giving a figure. Far below 0 dB
 the probe's figures carry little. On the schematic a feed-through notch near
--140 dB turns the phase by 150 deg between two points, and on the extracted
-netlist a notch near 89 MHz at -77 dB turns it by 95 deg (tt, 5.5 V, 20 mA,
-1 uF), so each loop gain is cut after the last point at or above -60 dB, 50 dB
-above the gain_margin row. A gain margin found nowhere before the cut is
-given as at least the gain at the cut (``gm_lower_bound = 1``). The floor was
--80 dB until the extracted netlist was run. In ``signoff run`` on commit
-62fbaa5 the gain margins on the schematic run from 21.23 to 59.78 dB. The bench
+-140 dB turns the phase by 150 deg between two points. On the extracted
+netlist there are notches between 32 and 79 MHz at -74 to -84 dB, with phase
+steps of up to 162 deg, and above them the gain comes back to a plateau of
+feed-through at up to -56.7 dB with the phase near 0 deg (the 314 sweeps of
+the gate cut that the first full run on the extracted netlist wrote, page
+"Regulator layout"). With the earlier floor of -60 dB, 6 of its 160 runs gave
+no figure; with -50 dB every one of those sweeps gives margins. Each loop gain is
+therefore cut after the last point at or above -50 dB, 40 dB above the
+gain_margin row. A gain margin found nowhere before the cut is given as at
+least the gain at the cut (``gm_lower_bound = 1``). The floor was -80 dB until
+the extracted netlist was run. In ``signoff run`` on commit 62fbaa5 the gain
+margins on the schematic run from 21.23 to 59.78 dB. The bench
 runs trim codes 0 and 7, the least and the largest lift, and prints the worse
 margin. ``signoff/ldo.toml`` runs it with ``--cuts gate``, which probes only
 the cut that gives the rows: each cut is two sweeps, and on the extracted

@@ -121,18 +121,18 @@ def gains(*decibels):
     return [10 ** (value / 20) for value in decibels]
 
 
-# The floor is -60 dB: a point at -59.9 dB is kept and one at -60.1 dB is not
+# The floor is -50 dB: a point at -49.9 dB is kept and one at -50.1 dB is not
 def test_floor_keeps_up_to_the_last_point_above_it():
     frequencies = [1, 10, 100, 1000, 10000]
-    kept = loop.above_floor(frequencies, gains(40, 0, -59.9, -60.1, -120))
-    assert kept == (frequencies[:3], gains(40, 0, -59.9))
-    kept = loop.above_floor(frequencies, gains(40, 0, -60.1, -59.9, -120))
+    kept = loop.above_floor(frequencies, gains(40, 0, -49.9, -50.1, -120))
+    assert kept == (frequencies[:3], gains(40, 0, -49.9))
+    kept = loop.above_floor(frequencies, gains(40, 0, -50.1, -49.9, -120))
     assert kept[0] == frequencies[:4]
 
 
 def test_floor_with_nothing_above_it_fails():
-    with pytest.raises(loop.LoopError, match="below -60"):
-        loop.above_floor([1, 10], gains(-61, -90))
+    with pytest.raises(loop.LoopError, match="below -50"):
+        loop.above_floor([1, 10], gains(-51, -90))
 
 
 def test_extra_vectors_follow_each_voltage_run_only():

@@ -278,11 +278,12 @@ def figure(output, name, run):
 
 
 # Far below 0 dB the probe's figures carry little. On the schematic a feed-through notch near -140 dB
-# turns the phase by 150 deg between two points; on the extracted netlist a notch near 89 MHz at -77 dB
-# turns it by 95 deg (tt, 5.5 V, 20 mA, 1 uF). Each loop gain is cut after the last point at or above this
-# floor, so every point dropped lies below it, and a gain margin found nowhere before the cut is at least
-# the floor, which is 50 dB above the gain_margin row's 10 dB.
-FLOOR_DB = -60.0
+# turns the phase by 150 deg between two points. On the extracted netlist notches between 32 and 79 MHz,
+# at -74 to -84 dB, turn it by up to 162 deg, and above them the gain comes back to a plateau of
+# feed-through at up to -56.7 dB, with the phase near 0 deg (page "Regulator schematic", "Loop stability"). Each loop gain is cut after the last point
+# at or above this floor, so every point dropped lies below it, and a gain margin found nowhere before
+# the cut is at least the floor, which is 40 dB above the gain_margin row's 10 dB.
+FLOOR_DB = -50.0
 
 
 def above_floor(frequencies, ratios, floor_db=FLOOR_DB):
