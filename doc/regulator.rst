@@ -146,7 +146,9 @@ at fast_cold and 5.5 V left the loop held off, the gate at VIN and VOUT at
 3.588 V, and at no load only the divider discharges the 1 uF, so VOUT was
 still there when the sweep began and load_reg read 7.9 %. With 200 us steps
 every run at the four corners began regulating, but the check stays, because
-nothing else would catch it.
+nothing else would catch it. In the full run on the extracted netlist (page
+"Regulator layout") one of the 92 regulation runs (tt, 5.5 V, mismatch sample
+17) tried one transient a second time, and every DC run gave figures.
 
 A transient whose first point fails runs again from a transient operating
 point in 50 us and then 10 us steps, and where the last fails too the bench
@@ -181,36 +183,48 @@ study-droop`` on commit b6de862).
      - Method
      - Prints
      - One run at tt
+     - Mean run, extracted
    * - ``regulation``
      - Reads the corner temperature from a ``temper`` source. At 27 C and 5.0 V it ramps the load 0 to 20 mA for each of the 8 codes and keeps the code with the least end-point droop. It then ramps the load at the corner, without and with the reference's 1 uA, and reports the worse of the two.
      - vout_min_v, vout_max_v, load_reg_pct, bow_pct, trim_code, ignd_fl_ua
-     - 10.8 s
+     - 25.6 s
+     - 289 s
    * - ``trim``
      - the 20 mA end-point droop at codes 0, 1, 2 and 4
      - lsb_mv, bit1_weight, bit2_weight
-     - 4.2 s
+     - 14.3 s
+     - 113 s
    * - ``iq``
      - current into VIN at no load, IBIAS and the reference's 1 uA included, read after a further 5 ms at no load and given only where VOUT moved by under 10 uV in the last millisecond
      - iq_ua, vgate_v, drift_uv
-     - 1.2 s
+     - 2.0 s
+     - 30 s
    * - ``loop``
      - ``python3 -m wadrel.loop``, described in the section "Loop stability"
      - pm_deg, gm_db, ugf_hz, and with ``--cuts gate,vsns,lift`` lift_gain_db and the VSNS cut's figures
-     - about 3 s
+     - 2.5 s
+     - 82 s
    * - ``dropout``
      - VIN ramped down from ``{vdd}`` to 3.0 V in 100 ms at 20 mA
      - dropout_mv, vgate_floor_v
-     - 1.4 s
+     - 1.8 s
+     - 41 s
    * - ``release``
      - VOUT held at ground by a 0.1 Ohm switch until 1 ms, then released at no load with 1 uF and code 7. An operating point with the short and without IBIAS follows.
      - release_peak_v, vout_end_v, short_ma, refgnd_short_mv, refgnd_unbiased_mv
-     - 3.8 s
+     - 4.4 s
+     - 234 s
 
-The run times are those of ``ngspice -b`` on the decks that ``signoff sim``
-wrote at tt, five at once on this machine. ``signoff run signoff/ldo.toml``
-runs every bench at the three corners and the mismatch rows over 20 samples at
-tt, 4.5 V and 5.5 V, and the loop bench's 240 runs, in 4 min 18 s on 8 cores that
-other runs shared (commit 72beba9).
+A run at tt is the time of ``signoff sim signoff/ldo.toml BENCH --corner tt
+--schematic --samples 0`` at 5.0 V (the loop bench at 5.5 V, 20 mA, 1 uF and
+5 mOhm), one at a time on an otherwise idle machine, on commit 0a58cb5. The
+mean run on the extracted netlist is over every run of the bench in the full
+run with the layout on commit 62fbaa5, eight at once, from the first to the
+last file that each run wrote (page "Regulator layout", section "Benches on
+the extracted netlist"). ``signoff run signoff/ldo.toml`` runs every bench at
+the three corners and the project corner sf_hot, the mismatch rows over 20
+samples at tt and sf_hot, 4.5 V and 5.5 V, and the loop bench's 160 runs; on
+the schematic its spec check took 269 s on eight cores (commit 62fbaa5).
 
 The ``release`` bench and its rows belong to the project's own
 configuration. ``release_peak`` (at most 3.63 V) takes the specification's

@@ -275,17 +275,17 @@ Sign-off
 
 ``signoff/ldo.toml`` takes the layout from the variable ``layout``, which is
 empty unless it is given with ``-D``, and has ``parasitics = "rc"`` on
-``ldo``. Without the layout every row is judged on the schematic. With it, every
-row would run on the extracted netlist, and the benches are far slower there
-(section "Benches on the extracted netlist" below), so CI judges the layout's
-DRC, LVS and extraction alone::
+``ldo``. Without the layout every row is judged on the schematic. With it,
+every row runs on the extracted netlist, which takes far longer than CI's hour
+on two cores (section "Benches on the extracted netlist" below), so CI judges
+the layout's DRC, LVS and extraction alone::
 
     signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds --only drc,lvs,pex
 
 On commit 6c4c5ef this passes DRC with no violation, and LVS with 67 devices
-and the 10 ports matched, device sizes included. It prints ``ldo.area_um2`` as
-52311, but the area row itself, like every other row, is judged only by a full
-run with the layout, which has not been made.
+and the 10 ports matched, device sizes included. The full run with the layout
+(below) judges the area row: ``ldo.area_um2`` is 52311, under the 60000 um²
+of the row.
 
 ``signoff run signoff/ldo.toml --only pex`` writes the extracted netlist to
 ``build/signoff/ldo/netlists/ldo.spice``. Sign-off extracts a flattened copy of
@@ -307,13 +307,13 @@ terminals of the ``pfet_g5v0d10v5`` devices whose gate alone lies on ``gate``
 (or on ``pmf``), and the pieces of the net keep their wiring on the driver's
 side. It must find 384 devices on ``gate``, because each of the 191 pass units
 and the sense unit of ``mirror_p191`` is two w=5 devices, and one on ``pmf``.
-Run once at tt, 5.5 V, 20 mA, 1 uF and 5 mOhm, the bench took 6 min 34 s and
-gave no figure, because the loop gain at the pass gates has a notch near
-89 MHz at -77 dB, just above the -80 dB floor, where the phase moves 95.1 deg
-between two points. Below the notch the run's files give 0 dB at 353 kHz with
-76.6 deg of phase margin and 31.0 dB of gain margin at trim code 0. The bench
-on the schematic gives 82.8 deg at code 0 with the same settings, and 82.6 deg,
-399 kHz and 25.4 dB as the worse of both codes.
+Its first run here (tt, 5.5 V, 20 mA, 1 uF and 5 mOhm, on commit c5e18ca) gave
+no figure, because the loop gain at the pass gates has a notch near 89 MHz at
+-77 dB, then above the bench's -80 dB floor, where the phase moves 95.1 deg
+between two points. The floor is now -50 dB, for the reasons in the section
+"Loop stability" of the page "Regulator schematic", and the same run gives
+76.56 deg at 353 kHz and 30.99 dB of gain margin, where the schematic gives
+82.6 deg.
 
 The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
 order of the tracks (both orders of two net names, lanes just within and just
@@ -332,51 +332,150 @@ room, which is refused.
 Benches on the extracted netlist
 --------------------------------
 
-We ran the DC benches once each at tt on the extracted netlist with
-``signoff sim signoff/ldo.toml -D layout=build/gds/ldo.gds BENCH --corner tt
---samples 0`` on commit c5e18ca, with other runs sharing the machine. The
-table sets them beside the schematic's figures from ``signoff run
-signoff/ldo.toml`` on commit c6252fc, which holds the same circuit.
+Every row was run once on the extracted netlist by the full sign-off with the
+layout, on eight cores::
+
+    signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds
+
+It ran on commit 62fbaa5, whose benches are those of this commit but for the
+loop bench's floor, which was then -60 dB. It took 89 min 15 s; its spec check
+took 5353 s. DRC, LVS and extraction passed, and every row was met but
+phase_margin, which 6 of the loop bench's 160 runs left without a figure (the
+notches of the page "Regulator schematic", section "Loop stability"), and the
+two start-up rows, whose bench is not written. The loop bench was then run again
+with the -50 dB floor on commit 0a58cb5 (``signoff sim signoff/ldo.toml loop -D
+layout=build/gds/ldo.gds``, 25 min 16 s on eight cores). Every one of its 160
+runs gave a figure, and it gives phase_margin and gain_margin below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Extracted
-     - Schematic
-     - Time on the extracted netlist
-   * - iq
-     - 37.14 and 38.71 uA at 4.5 and 5.5 V
-     - 37.15 and 38.72 uA
-     - 247 s for the two runs
-   * - trim
-     - LSB 1.123 mV, bit weights 2.035 and 4.177
-     - 1.043 mV, 1.995 and 3.959
-     - 674 s
+   * - Row
+     - Limit
+     - Extracted, worst
+     - Where
+     - Schematic, worst (commit 62fbaa5)
+   * - vout_low
+     - at least 3.234 V
+     - 3.2986 V
+     - slow_hot, 4.5 V
+     - 3.2973 V
+   * - vout_high
+     - at most 3.366 V
+     - 3.3135 V
+     - slow_hot, 5.5 V
+     - 3.3132 V
+   * - vout_low_mismatch
+     - at least 3.234 V
+     - 3.2779 V
+     - tt, 4.5 V, sample 1
+     - 3.2788 V
+   * - vout_high_mismatch
+     - at most 3.366 V
+     - 3.3336 V
+     - tt, 5.5 V, sample 11
+     - 3.3318 V
+   * - load_reg
+     - at most 0.2 %
+     - 0.1102 %
+     - sf_hot, 4.5 V
+     - 0.1345 %
+   * - load_reg_mismatch
+     - at most 0.2 %
+     - 0.0582 %
+     - tt, 5.5 V, sample 18
+     - 0.0579 %
+   * - load_reg_sf_hot
+     - at most 0.2 %
+     - 0.1102 %
+     - sf_hot, 4.5 V
+     - 0.0996 %
+   * - load_reg_sf_hot_mismatch
+     - at most 0.2 %
+     - 0.1449 %
+     - sf_hot, 4.5 V, sample 19
+     - 0.1317 %
+   * - trim_lsb
+     - 0.66 to 6.6 mV
+     - 0.868 mV
+     - fast_cold
+     - 0.780 mV
+   * - trim_bit1_weight
+     - 1.6 to 2.4
+     - 2.049
+     - fast_cold
+     - 1.995
+   * - trim_bit2_weight
+     - 3.2 to 4.8
+     - 4.253
+     - fast_cold
+     - 3.957
    * - dropout
-     - 166.2 mV
-     - 158.0 mV
-     - 254 s
-   * - release
-     - peak 3.3312 V, 3.3094 V at 3 ms, 119.0 mA into the short
-     - 3.3274 V, 3.3081 V, 120.9 mA
-     - 725 s
-   * - regulation (5.0 V only)
-     - no figure: not finished after 30 minutes, signoff's limit for a run
-     - load_reg 0.0112 %
-     - over 1800 s
+     - at most 300 mV
+     - 255.1 mV
+     - slow_hot
+     - 249.1 mV
+   * - iq
+     - at most 100 uA
+     - 43.23 uA
+     - fast_cold, 5.5 V
+     - 43.235 uA
+   * - release_peak
+     - at most 3.63 V
+     - 3.3442 V
+     - slow_hot
+     - 3.3404 V
+   * - release_vout_end
+     - at least 3.234 V
+     - 3.3061 V
+     - fast_cold
+     - 3.3048 V
+   * - phase_margin
+     - at least 45 deg
+     - 71.84 deg
+     - fast_cold, 5.5 V, 1 mA, 1 uF, 5 mOhm
+     - 71.07 deg
+   * - area
+     - at most 60000 um²
+     - 52311 um²
+     - bounding box
+     - (no layout)
+   * - load_bow (stretch)
+     - at most 0.2 %
+     - 0.1108 %
+     - sf_hot, 4.5 V
+     - 0.1350 %
+   * - gain_margin (stretch)
+     - at least 10 dB
+     - 26.29 dB
+     - fast_cold, 5.5 V, 20 mA, 1 uF, 0.5 Ohm
+     - 21.23 dB
 
-The wiring moves the trim's steps and the dropout. The bit weights rise by 2 and
-5 %, because the metal between R_low's segments and their switches adds to the
-segments, and the dropout rises by 8.2 mV at 20 mA, about 0.4 Ohm in the pass
-path. Every figure is still within its row.
+The wiring moves the trim and the dropout most. The bit weights rise by 2.7
+and 7.5 % at fast_cold, because the metal between R_low's segments and their
+switches adds to the segments, and the dropout rises by 6.0 mV at slow_hot,
+about 0.3 Ohm in the pass path at 20 mA. The worst load_reg falls from 0.1345
+to 0.1102 %, and the trim search chose code 3 at tt and fast_cold, where on
+the schematic it chose 4. Over the sf_hot mismatch samples the
+worst load_reg rises from 0.1317 to 0.1449 %.
 
-A run on the extracted netlist is 100 to 200 times slower than on the
-schematic, because rc extraction gives 19871 resistors. The regulation bench had
-made its trim search of eight transients and started the first of its two
-sweeps when it stopped, about 3.2 minutes for each 22 ms transient.
-``signoff run`` takes that bench 92 times and the loop bench 160 times, so the rows cannot run on the extracted netlist within
-CI's hour as the benches stand. That needs a CI form of the benches with fewer
-points within a run. A trial of the iq deck on an earlier extraction ran in 28
-instead of 95 s with ngspice's KLU solver in place of its default, SPARSE, and
-read the same iq within 2 nA; we have not made that change.
+The cost is the reason the rows are not judged in CI. The extracted netlist
+has 889 devices (601 ``pfet_g5v0d10v5``, 384 of them the pass and sense units
+and 64 the array's dummies, and 130 pieces of MIM capacitor) and 19871
+resistors. We timed one iq deck on it (tt, 5.5 V, ngspice 45, KLU, with other
+runs on the machine): reading the netlist and
+expanding the kit's subcircuits takes 12 s, and a 50 ms transient operating
+point in 50 us steps about 45 s, so the benches now take it in 200 us steps
+and use KLU (page "Regulator schematic", section "Testbenches"). Even so the
+runs of the full sign-off above add up to about 693 minutes, from the first
+to the last file each run wrote: regulation 92 runs of 289 s on average, loop
+160 of 82 s, release 4 of 234 s, trim 4 of 113 s, dropout 4 of 41 s and iq 8 of
+30 s. On the two cores of CI that is over five hours against CI's hour, and
+the regulation bench alone, with its eleven operating points in each run, is
+over three. A CI form with fewer points within a run would have to cut that by
+about seven times with the same rows and corners. The shorter forms we tried
+on the schematic failed: a 5 ms operating point in 50 us steps with a 2 ms load
+ramp left VOUT some 60 mV high at tt and read load_reg of 1.5 to 2.1 %, and
+1 ms steps left the loop held off at fast_cold (section "Testbenches" of the
+page "Regulator schematic"). The 200 us steps are the one change of this kind
+that kept every figure.

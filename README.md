@@ -14,9 +14,11 @@ schematic at the three corners, the DC rows also over mismatch, with the
 testbenches in `benches/` and the loop bench `wadrel.loop`. Its layout, the
 cell `ldo`, is built by `make`, and
 `signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds --only drc,lvs,pex`
-judges its DRC, LVS and extraction. The rows are not yet judged on the
-extracted netlist, whose benches do not fit the CI time (see the page
-"Regulator layout"). `signoff/pending` lists every part, row and study still
+judges its DRC, LVS and extraction; CI runs these two. With the layout given,
+`signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds` runs every row on
+the extracted netlist as well. That takes about 90 minutes on eight cores,
+far past CI's hour on two, so it is run by hand and its figures are in the page
+"Regulator layout". `signoff/pending` lists every part, row and study still
 open.
 
 ## On a fresh machine
