@@ -305,7 +305,7 @@ def test_probe_of_the_gate_cut_alone_sweeps_twice():
 
 @pytest.mark.parametrize("cuts", [("vsns", "lift"), ("gate", "gates"), ()], ids=["no-gate", "unknown", "none"])
 def test_cuts_without_the_gate_or_unknown_fail(tmp_path, cuts):
-    with pytest.raises(loop.LoopError, match="are not the gate cut"):
+    with pytest.raises(loop.LoopError, match="must hold the gate cut"):
         loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp", cuts=cuts)
 
 

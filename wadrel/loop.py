@@ -280,9 +280,10 @@ def figure(output, name, run):
 # Far below 0 dB the probe's figures carry little. On the schematic a feed-through notch near -140 dB
 # turns the phase by 150 deg between two points. On the extracted netlist notches between 32 and 79 MHz,
 # at -74 to -84 dB, turn it by up to 162 deg, and above them the gain comes back to a plateau of
-# feed-through at up to -56.7 dB, with the phase near 0 deg (page "Regulator schematic", "Loop stability"). Each loop gain is cut after the last point
-# at or above this floor, so every point dropped lies below it, and a gain margin found nowhere before
-# the cut is at least the floor, which is 40 dB above the gain_margin row's 10 dB.
+# feed-through at up to -56.7 dB, with the phase near 0 deg (page "Regulator schematic", section "Loop
+# stability"). Each loop gain is cut after the last point at or above this floor, so every point dropped
+# lies below it, and a gain margin found nowhere before the cut is at least the floor, which is 40 dB
+# above the gain_margin row's 10 dB.
 FLOOR_DB = -50.0
 
 
@@ -317,7 +318,7 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
     a cut left out gives None in its field.
     """
     if "gate" not in cuts or set(cuts) - set(CUTS):
-        raise LoopError(f"the cuts {', '.join(cuts)} are not the gate cut and some of {', '.join(CUTS)}")
+        raise LoopError(f"the cuts {list(cuts)} must hold the gate cut and no cut but {', '.join(CUTS)}")
     folder = Path(folder) / f"code{code}"
     folder.mkdir(parents=True, exist_ok=True)
     bench = bench_text(header, netlist, code, deck)
