@@ -409,8 +409,9 @@ no figure; with -50 dB every one of those sweeps gives margins. Each loop gain i
 therefore cut after the last point at or above -50 dB, 40 dB above the
 gain_margin row. A gain margin found nowhere before the cut is given as at
 least the gain at the cut (``gm_lower_bound = 1``). The floor was -80 dB until
-the extracted netlist was run. In ``signoff run`` on commit 62fbaa5 the gain
-margins on the schematic run from 21.23 to 59.78 dB. The bench
+the extracted netlist was run. In ``signoff run`` on commit 62fbaa5, whose floor
+was -60 dB, the gain margins on the schematic run from 21.23 to 59.78 dB; with
+-50 dB those above 50 dB are given as lower bounds. The bench
 runs trim codes 0 and 7, the least and the largest lift, and prints the worse
 margin. ``signoff/ldo.toml`` runs it with ``--cuts gate``, which probes only
 the cut that gives the rows: each cut is two sweeps, and on the extracted
