@@ -197,29 +197,29 @@ def fake_runs(monkeypatch, settles):
     return steps
 
 
+def settled_steps(tmp_path, monkeypatch, settles, match):
+    """The settle steps that measure tried on the given logs before failing with MATCH."""
+    steps = fake_runs(monkeypatch, settles)
+    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
+    with pytest.raises(loop.LoopError, match=match):
+        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    return steps
+
+
 @pytest.mark.parametrize("false_ones", [1, 2])
 def test_a_false_settled_point_is_settled_again_with_the_shorter_step(tmp_path, monkeypatch, false_ones):
-    steps = fake_runs(monkeypatch, [SETTLED_FALSE] * false_ones + [SETTLED_SANE])
-    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
-    with pytest.raises(loop.LoopError, match="code 0 probe"):
-        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    steps = settled_steps(tmp_path, monkeypatch, [SETTLED_FALSE] * false_ones + [SETTLED_SANE], "code 0 probe")
     assert steps == ["200u", "50u", "10u"][:false_ones + 1]
 
 
 # The gate at 5.4001 V is 99.9 mV below VIN, and at 5.3999 V 100.1 mV below it
 def test_a_held_off_settled_point_is_settled_again(tmp_path, monkeypatch):
-    steps = fake_runs(monkeypatch, [SETTLED_HELD_OFF, SETTLED_SANE])
-    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
-    with pytest.raises(loop.LoopError, match="code 0 probe"):
-        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    steps = settled_steps(tmp_path, monkeypatch, [SETTLED_HELD_OFF, SETTLED_SANE], "code 0 probe")
     assert steps == ["200u", "50u"]
 
 
 def test_no_settled_point_with_the_loop_regulating_fails(tmp_path, monkeypatch):
-    steps = fake_runs(monkeypatch, [SETTLED_HELD_OFF] * 3)
-    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
-    with pytest.raises(loop.LoopError, match="xdut.gate at 5.4 V"):
-        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    steps = settled_steps(tmp_path, monkeypatch, [SETTLED_HELD_OFF] * 3, "xdut.gate at 5.4 V")
     assert steps == ["200u", "50u", "10u"]
 
 
@@ -230,10 +230,7 @@ def test_held_off_without_its_nodes_fails(nodes):
 
 
 def test_no_settled_point_inside_the_rails_fails(tmp_path, monkeypatch):
-    steps = fake_runs(monkeypatch, [SETTLED_FALSE] * 3)
-    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
-    with pytest.raises(loop.LoopError, match="xdut.pmf at -5.957e"):
-        loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+    steps = settled_steps(tmp_path, monkeypatch, [SETTLED_FALSE] * 3, "xdut.pmf at -5.957e")
     assert steps == ["200u", "50u", "10u"]
 
 

@@ -373,11 +373,9 @@ def report(results):
         lines.append(f"lift_gain_db = {max(lifts):.6g}")
     for result in results:
         lines.append(f"pm_code{result.code}_deg = {result.gate.pm_deg:.6g}")
-        if result.vsns is None:
-            pass
-        elif isinstance(result.vsns, Exception):
+        if isinstance(result.vsns, Exception):
             lines.append(f"* code {result.code}: the VSNS cut gives no margin: {result.vsns}")
-        else:
+        elif result.vsns is not None:
             lines += [f"pm_vsns_code{result.code}_deg = {result.vsns.pm_deg:.6g}",
                       f"ugf_vsns_code{result.code}_hz = {result.vsns.ugf_hz:.6g}"]
         lines += [f"settle_vout_shift_code{result.code}_uv = {1e6 * result.shift_vout_v:.6g}",
