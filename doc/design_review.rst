@@ -19,7 +19,7 @@ The design review of the plan looked for failures in ordinary operation, at limi
    * - The lift is a positive loop of gain P = g_m·dV_SG/I_max, about 2.3 at 20 mA and 1.8 at 10 mA at every corner. Cancelled at the end points, the regulator has right-half-plane poles at 10 and 20 mA and limit-cycles, while every DC bench shows perfect cancellation.
      - High. The regulator oscillates and the DC benches do not show it.
      - The lift is low-pass filtered at 1 to 3 kHz, a factor of four below the main loop's UGF/(P - 1). The sizing code reports P(I) and the filter corner.
-     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both against closed-form calculations. The loop bench (page "Regulator schematic", section "Loop stability") runs trim codes 0 and 7 at the five loads of the phase-margin row and prints the lift loop's own gain, whose peak is -11.4 dB at its worst (``signoff run signoff/ldo.toml`` on commit 7482383). The load-step ring-down at 1 uF is in the same section.
+     - ``python3 -m wadrel.sizing design`` reports P(I) at each corner (2.5 at 20 mA) and the highest filter corner, 3.67 kHz at slow and hot, and ``tests/test_sizing_design.py`` checks both against closed-form calculations. The loop bench (page "Regulator schematic", section "Loop stability") runs trim codes 0 and 7 at the five loads of the phase-margin row, and with ``--cuts gate,lift`` it prints the lift loop's own gain, whose peak was -11.4 dB at its worst (``signoff run signoff/ldo.toml`` on commit 7482383). Since commit 62fbaa5 CI runs the phase-margin row with the gate cut alone, and the lift loop's gain is held below 0 dB by the row ``lift_loop_gain`` at 5.5 V, 10 uF and 5 mOhm with 1 and 10 mA of load at every corner (-11.57 dB at its highest, ``signoff sim signoff/ldo.toml lift --schematic`` with that row on commit d348543). The load-step ring-down at 1 uF is in the same section.
    * - A Tian probe at VSNS leaves the lift loop closed. With P above 1 it reads 280 deg of margin for a loop that oscillates, and 62 deg for a filtered loop whose true margin is 75 deg.
      - High. Sign-off would pass an unstable regulator.
      - The probe is cut into the net from the gate driver to the pass and sense gates, so it breaks both loops. The phase is unwrapped from DC and the margin is reported in (-180, 180] deg. The VSNS probe is printed beside it.

@@ -413,10 +413,13 @@ the extracted netlist was run. In ``signoff run`` on commit 62fbaa5, whose floor
 was -60 dB, the gain margins on the schematic run from 21.23 to 59.78 dB; with
 -50 dB those above 50 dB are given as lower bounds. The bench
 runs trim codes 0 and 7, the least and the largest lift, and prints the worse
-margin. ``signoff/ldo.toml`` runs it with ``--cuts gate``, which probes only
-the cut that gives the rows: each cut is two sweeps, and on the extracted
-netlist a sweep takes about 15 s. ``--cuts gate,vsns,lift``, the default,
-adds the VSNS cut and the lift filter's loop. The measurement is tested in ``tests/test_margin.py`` on loops whose
+margin. ``signoff/ldo.toml`` runs it as the bench ``loop`` with ``--cuts gate``,
+which probes only the cut that gives the phase and gain margin rows: each cut
+is two sweeps, and on the extracted netlist a sweep takes about 15 s. The same
+command with ``--cuts gate,lift`` is the bench ``lift``, which adds the lift
+filter's loop and gives the project's own row ``lift_loop_gain`` at 5.5 V,
+10 uF and 5 mOhm at 1 and 10 mA. ``--cuts gate,vsns,lift``, the default, adds
+the VSNS cut as well, and only the loop study runs it. The measurement is tested in ``tests/test_margin.py`` on loops whose
 margins are known in closed form and on an ngspice fixture of known loaded
 return ratio, and the cut and the choices of the bench in
 ``tests/test_loop.py``.
@@ -485,8 +488,12 @@ the driver's gain and the gate pole have both moved most.
 The lift loop on its own, cut at XPM2's gate with the main loop closed, peaks
 at -11.6 dB at its worst (slow_hot, 5.5 V, 1 mA, 10 uF) and never reaches
 0 dB, so the filter keeps the positive loop well inside its limit. The bench
-prints it as ``lift_gain_db`` so that a change of the filter cannot make it
-cross unseen. The cut at VSNS leaves the lift loop closed. It agrees with the
+``lift`` prints it as ``lift_gain_db``, and the row ``lift_loop_gain`` of
+``signoff/ldo.toml`` holds it below 0 dB at every corner, at 5.5 V and 10 uF
+with 1 and 10 mA of load, where the table above has its highest values, so
+that a change of the filter cannot make it cross unseen. In
+``signoff sim signoff/ldo.toml lift --schematic`` on commit d348543 with that
+row added, its highest value is -11.57 dB (slow_hot, 1 mA). The cut at VSNS leaves the lift loop closed. It agrees with the
 gate cut within 1.5 deg near the crossover at 20 mA, and at light loads
 it often gives no margin at all, because the closed lift loop leaves a
 right-half-plane pole in what it sees.
