@@ -576,12 +576,15 @@ Loop cross-checks
 The loop bench (``python3 -m wadrel.loop``) reads the phase margin from a
 probe cut at the pass array's gates. Three checks at one point compare it with
 other readings of the same loop. The point is tt with VIN at 5.0 V, 20 mA,
-1 uF with 5 mOhm of ESR, and trim code 3, the code that the regulation bench
-picks at tt. ``make study-loop`` (``python3 -m wadrel.study.loopcheck``) runs
-them on the schematic as drawn and on a copy without Xff, which is the circuit
-as it was before the feed-forward capacitor. It uses the loop bench's deck, cut
-and Newton operating point, runs outside CI and ``make test``, and writes the
-tables of this section.
+1 uF with 5 mOhm of ESR, and trim code 3. The regulation bench picked code 3
+at tt until R_low and the lift filter became cells, and it now picks 4
+(``signoff run signoff/ldo.toml`` on commit c6252fc), so the study runs one
+code below it. ``make study-loop`` (``python3 -m wadrel.study.loopcheck``) runs
+the checks on the schematic as drawn, with XRB and with R_low and the filter as
+the cells ``rlow_triode`` (Xrlow) and ``rfilter_750`` (Xrf), and on a copy
+without Xff, which shows the loop that the feed-forward capacitor mends. It
+uses the loop bench's deck, cut and Newton operating point, runs outside CI
+and ``make test``, and writes the tables of this section.
 
 The load step goes from 19 to 20 mA in 10 ns, 10 us into a transient that
 starts from the Newton operating point at 19 mA (reltol 1e-5, steps of 2 ns).
@@ -602,22 +605,32 @@ reads as no ring. That is a damping ratio above 0.43, or a phase margin above
 about 46 deg in a second-order loop, so the ring-down cannot check a margin
 higher than that.
 
-The figures below come from ``make study-loop`` on commit 3edcd45.
+The figures below come from ``make study-loop`` on commit d348543. The
+study's first run, on commit 3edcd45, came before XRB and before R_low and the
+filter became cells, and where a figure has moved since, the text says so.
 
 The cut at VSNS breaks the loop at the divider's input and leaves the lift loop
 closed, while the gate cut breaks both. Near crossover the two agree. With Xff
-their crossovers are 375.4 and 375.8 kHz and their margins 82.9 and 83.3 deg,
-and at 100 kHz and 1 MHz their gains differ by 0.03 and 0.09 dB and their
-phases by 0.4 and 1.0 deg. Without Xff the crossovers are 228.6 and 228.7 kHz
-and the margins 28.8 and 29.0 deg. At low frequency they part. At 10 Hz the
-gate cut reads 59.29 dB and the VSNS cut 43.32 dB, 15.97 dB less, and the gap
-is 8.43 dB at 1 kHz and 0.49 dB the other way at 10 kHz. Turning the lift off
+their crossovers are 380.9 and 381.5 kHz and their margins 83.0 and 83.3 deg,
+and at 100 kHz and 1 MHz their gains differ by 0.02 and 0.04 dB and their
+phases by 0.3 and 0.4 deg. Without Xff the crossovers are 230.7 and 230.8 kHz
+and the margins 28.8 and 28.9 deg. At low frequency they part. At 10 Hz the
+gate cut reads 59.40 dB and the VSNS cut 46.19 dB, 13.20 dB less, and the gap
+is 5.97 dB at 1 kHz and 0.31 dB the other way at 10 kHz. Turning the lift off
 as the droop study does (the clamp's gate tied to VIN) raises the VSNS cut to
-49.43 dB at 10 Hz and leaves the gate cut at 59.30 dB. The closed lift loop
-therefore accounts for 6.1 dB of the gap, and 9.9 dB remain that the study
-does not trace to a path. Far above crossover the cuts part again, by 0.99 dB
-and 3.4 deg at 3 MHz, and their gain margins, read where the phase reaches
--180 deg, differ by 16.4 dB.
+51.72 dB at 10 Hz and leaves the gate cut at 59.40 dB. The closed lift loop
+therefore accounts for 5.5 dB of the gap, and 7.7 dB remain that the study
+does not trace to a path. Far above crossover the cuts part again, by 0.81 dB
+and 1.1 deg at 3 MHz, and their gain margins, read where the phase reaches
+-180 deg, differ by 16.1 dB.
+
+Against the run on commit 3edcd45 the crossover with Xff rose from 375.4 to
+380.9 kHz and the gate cut's margin from 82.9 to 83.0 deg. The VSNS cut at
+10 Hz rose from 43.32 to 46.19 dB and the gate cut only from 59.29 to
+59.40 dB, so the gap there fell from 15.97 to 13.20 dB, the lift loop's share
+of it from 6.1 to 5.5 dB and the untraced rest from 9.9 to 7.7 dB. The circuit
+and the loop bench's settle both changed between the two runs, and the study
+does not separate their effects.
 
 .. begin generated loopcheck_gain
 
@@ -729,16 +742,18 @@ and 3.4 deg at 3 MHz, and their gain margins, read where the phase reaches
 
 .. end generated loopcheck_margins
 
-Without Xff the step rings at 237.1 kHz, and each height is 0.188 of the one
+Without Xff the step rings at 239.1 kHz, and each height is 0.188 of the one
 a period before. A second-order loop with that decrement has a damping ratio of
-0.257, a phase margin of 28.8 deg and crossover at 229.7 kHz. The probe gives
-28.8 deg at 228.6 kHz, so the margins agree within 0.1 deg and the crossovers
-within 0.5 %. With Xff the output dips by 385.0 uV, about half the 740.6 uV
+0.257, a phase margin of 28.8 deg and crossover at 231.6 kHz. The probe gives
+28.8 deg at 230.7 kHz, so the margins agree within 0.1 deg and the crossovers
+within 0.4 %. With Xff the output dips by 380.5 uV, about half the 734.4 uV
 without it, and then rises to the end of the run without a turn. There is no
-overshoot past the end value and no height to read, so a margin as high as the probe's 82.9 deg
-leaves no ring to check it against. The overshoot without Xff (4.9 %) is read
-against VOUT at the end of the run, which is still rising slowly 50 us after
-the step, so it says little where the output rings.
+overshoot past the end value and no height to read, so a margin as high as the
+probe's 83.0 deg leaves no ring to check it against. The overshoot without Xff
+(16.0 %) is read against VOUT at the end of the run, which is still rising
+slowly 50 us after the step, so it says little where the output rings. It was
+4.9 % on commit 3edcd45, while the ratio over a period was the same 0.188 and
+the ring frequency 237.1 kHz.
 
 .. begin generated loopcheck_ring
 
@@ -791,12 +806,12 @@ the step, so it says little where the output rings.
 
 By hand, the sizing puts the tap pole at 142.5 kHz at tt (page "Sizing of
 R_low", section "Divider tap pole and feed-forward capacitor"). In the gate
-cut's voltage run without Xff, v(fb)/v(vout) reaches -45 deg at 146.1 kHz,
-2.5 % above the hand figure, and falls 3 dB at 127.9 kHz, 10.2 % below it. A
+cut's voltage run without Xff, v(fb)/v(vout) reaches -45 deg at 147.5 kHz,
+3.5 % above the hand figure, and falls 3 dB at 128.9 kHz, 9.5 % below it. A
 single pole would give both at one frequency, so the tap in the simulation is
 not a single pole. At low frequency the ratio is within 0.01 dB of 4/11. With
-Xff the hand figure lags by 2.9 deg at the crossover of 375.4 kHz, and the
-simulation leads by 4.0 deg, 6.9 deg apart. The hand figure takes the
+Xff the hand figure lags by 2.9 deg at the crossover of 380.9 kHz, and the
+simulation leads by 4.1 deg, 7.0 deg apart. The hand figure takes the
 divider's nominal resistance, which the same section puts 3.5 % below an
 ngspice operating point of ``divider_11``, and C_in at the first stage's
 low-frequency gain.
