@@ -27,15 +27,15 @@ The design review of the plan looked for failures in ordinary operation, at limi
    * - The sense device copies the start-up inrush of 0.3 to 0.54 A into R_low. The target rises to 3.66 to 3.89 V and startup_peak fails even with an ideal amplifier.
      - High. A binding row fails at every start-up with 10 uF.
      - The current into R_low is clamped at 1.5 times its 20 mA value, and an output current limit of about 100 mA is taken from the sense path.
-     - The clamp and a current limit from the sense path are in the schematic. The release bench (``signoff run signoff/ldo.toml``) holds the output shorted and reads 101 to 153 mA over the three corners. The start-up bench, which the row startup_peak needs, is not built yet.
+     - The clamp and a current limit from the sense path are in the schematic. The release bench holds the output shorted and reads 99.5 to 152 mA over the four corners (``signoff run signoff/ldo.toml`` on commit c6252fc). The start-up bench, which the row startup_peak needs, is not built yet.
    * - A PMOS-pair amplifier with a follower cannot reach the gate voltages needed. At no load the gate must reach 4.70 V at fast and cold, but the follower stops at 3.1 to 4.5 V, so VOUT rises toward VIN. Dropout at slow and hot needs the gate at 1.8 V or less.
      - High. vout_high, iq and dropout fail.
      - The driver is a second gain stage referenced to VIN, spanning 1.8 V or less to VIN - 0.5 V or more. The pass device is sized from the driver's real floor at slow and hot with 30 % margin.
-     - On the schematic, in ``signoff run signoff/ldo.toml``: the iq bench reads the gate at no load at 4.70 V with VIN at 5.5 V at fast_cold, and the dropout bench reads the gate floor at 1.83 V at slow_hot, where dropout is 245 mV. vout_high, iq and dropout are met at all three corners.
+     - On the schematic, before XRB, ``signoff run signoff/ldo.toml`` on commit 10dd29d read the gate at no load at 4.70 V with VIN at 5.5 V at fast_cold (iq bench) and the gate floor at 1.83 V at slow_hot (dropout bench). On commit c6252fc the same command reads dropout of 249 mV at slow_hot, and vout_high, iq and dropout are met at all four corners.
    * - The gate pole was placed from the no-load UGF, which is about 400 times lower than at 20 mA. A 3.6 kHz pole leaves 6 deg of margin at 20 mA and 1 uF.
      - High. The regulator rings or oscillates at full load.
      - Every non-dominant pole is placed at five times the UGF at 20 mA, 1 uF, fast and cold (about 360 kHz), which puts the gate pole above 1.9 MHz.
-     - ``python3 -m wadrel.sizing design`` takes the target at 20 mA, 1 uF, fast and cold (at least 2.10 MHz), and ``tests/test_sizing_design.py`` checks that the largest UGF sets it. The loop bench reads 79.7 deg of phase margin at fast_cold, 5.5 V, 20 mA, 1 uF and 5 mOhm, with a crossover of 441 kHz.
+     - ``python3 -m wadrel.sizing design`` takes the target at 20 mA, 1 uF, fast and cold (at least 2.10 MHz), and ``tests/test_sizing_design.py`` checks that the largest UGF sets it. The loop bench reads 79.9 deg of phase margin at fast_cold, 5.5 V, 20 mA, 1 uF and 5 mOhm, with a crossover of 454 kHz (``signoff run signoff/ldo.toml`` on commit 7482383).
    * - ngspice ignores tc1 and tc2 of ``res_xhigh_po`` because the PDK writes its body with a voltage-dependent value, so it reads 14.80 kOhm from -40 to 125 C. A lift made only of ``res_xhigh_po`` would pass sign-off and leave 10 mV in silicon at 125 C.
      - High. Sign-off cannot see a load_reg failure.
      - The lift's temperature behaviour is carried by triode NMOS, which ngspice does simulate, and R_low holds no ``res_xhigh_po``. A second simulation writes the coefficients onto plain resistors, and the gap is stated in the datasheet.
@@ -43,7 +43,7 @@ The design review of the plan looked for failures in ordinary operation, at limi
    * - The droop rises by about 1.5 times from 27 to 125 C, not 1.2, because the amplifier's gain at a fixed bias also falls. A lift sized for 1.2 leaves 6.7 mV at slow and hot before any other error term.
      - Medium. load_reg fails at slow and hot, and the regulation bench shows it.
      - The droop's temperature ratio is taken from a schematic run of the whole loop, and most of R_low is triode NMOS gated from VOUT.
-     - The droop tracking study measures the droop of the whole loop at tt rising 1.67 times from 27 C to 125 C against 1.41 times for the lift. The regulation bench in ``signoff run signoff/ldo.toml`` reads load_reg of 0.145 % at slow_hot and 4.5 V, met, and 0.183 % at the worst of 20 mismatch samples there (``signoff sim signoff/ldo.toml regulation --corner slow_hot --schematic``).
+     - The droop tracking study measures the droop of the whole loop at tt rising 1.67 times from 27 C to 125 C against 1.41 times for the lift. The regulation bench reads load_reg of 0.1345 % at slow_hot and 4.5 V, met (``signoff run signoff/ldo.toml`` on commit c6252fc), and 0.1487 % at the worst of 20 mismatch samples there (``signoff sim signoff/ldo.toml regulation --corner slow_hot --schematic`` on commit 7482383).
    * - Trim switches are large beside R_low. At C = 300 the LSB is 10.9 Ohm against 362 to 498 Ohm for one switch, so the bit weights become 3.1 and 8.4. Each ``res_xhigh_po`` element also adds 53 Ohm of head.
      - Medium. Both weight rows fail, and the trim bench shows it.
      - The sense current is divided to C of 1000 or more, so R_low is in the kilo-ohm range. Switches are scaled with their segments or the string is tapped, and the sizing code uses an LSB of dR/(1 + r).
@@ -65,11 +65,11 @@ A second pass over the plan found three further cases, which reach the regulator
    * - R_low is open when VOUT is near 0 V, because its triode NMOS are gated from VOUT. REFGND can then run up toward VIN, and a lift filter on the reference side charges there. When the output is released the regulator starts toward a raised target.
      - High. VOUT can overshoot 3.63 V when a shorted output is released.
      - A long NMOS gated from VIN, about 20 times R_low, returns REFGND to GND when VOUT is low and needs no IBIAS, and it bounds REFGND by the clamp's current. A current limit of about 100 mA bounds the short-circuit current.
-     - The bench ``benches/release.sp`` and the project's row release_peak (at most 3.63 V). On the first cut of the schematic at tt it read REFGND at 5.05 V while shorted and 5.5 V without IBIAS, and 322 mA into the short, though the release itself peaked at only 3.372 V. Now it reads REFGND at 162 to 419 mV while shorted, 45 to 126 mV without IBIAS, and a peak of 3.375 V at most over the three corners.
+     - The bench ``benches/release.sp`` and the project's row release_peak (at most 3.63 V). On the first cut of the schematic at tt it read REFGND at 5.05 V while shorted and 5.5 V without IBIAS, and 322 mA into the short, though the release itself peaked at only 3.372 V. In ``signoff run signoff/ldo.toml`` on commit c6252fc it reads REFGND at 162 to 418 mV while shorted, 45 to 126 mV without IBIAS, and a peak of 3.340 V at most over the four corners.
    * - The reference's own ground current flows into REFGND and through R_low, so it lifts VOUT. With R_low at 2 kOhm and 20 uA of ground current, VOUT moves by 2 kOhm × 20 uA × 2.75 = 110 mV, where 2.75 is the gain 1/beta from the reference to VOUT. No bench draws this current.
      - High. The shift is larger than the 66 mV half-width of the VOUT window, and every bench of this release would miss it.
      - The reference may return at most 1 uA into REFGND, about 9 mV at VOUT at tt. A reference that returns more must take the rest to GND.
-     - Every regulator bench draws 1 uA from VIN into REFGND, and the regulation bench sweeps the load with it and without it and reports the worse. vout_high_mismatch reads 3.339 V at worst (slow_hot, 5.5 V).
+     - Every regulator bench draws 1 uA from VIN into REFGND, and the regulation bench sweeps the load with it and without it and reports the worse. Over the mismatch samples at slow_hot and 5.5 V, vout_high reads 3.3315 V at worst (``signoff sim signoff/ldo.toml regulation --corner slow_hot --schematic`` on commit 7482383).
    * - The study with the kit's temperature coefficients restored replaces only the ``res_xhigh_po`` of R_low and the divider. The other ``res_xhigh_po`` in the regulator, the loads of the gate driver and the error amplifier among them, stay flat with temperature and set the droop's temperature rise.
      - Medium. The study would understate the temperature error, but it is a listed figure and not a sign-off row.
      - The study replaces every ``res_xhigh_po`` that the netlist holds and fails on a netlist with none. The driver's load is a diode-connected PMOS and the amplifier's an NMOS mirror, so the only ``res_xhigh_po`` in the regulator are those of the divider and the lift filter's resistor. R_low is triode NMOS alone.
