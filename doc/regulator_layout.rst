@@ -307,13 +307,19 @@ terminals of the ``pfet_g5v0d10v5`` devices whose gate alone lies on ``gate``
 (or on ``pmf``), and the pieces of the net keep their wiring on the driver's
 side. It must find 384 devices on ``gate``, because each of the 191 pass units
 and the sense unit of ``mirror_p191`` is two w=5 devices, and one on ``pmf``.
-Its first run here (tt, 5.5 V, 20 mA, 1 uF and 5 mOhm, on commit c5e18ca) gave
-no figure, because the loop gain at the pass gates has a notch near 89 MHz at
--77 dB, then above the bench's -80 dB floor, where the phase moves 95.1 deg
-between two points. The floor is now -50 dB, for the reasons in the section
-"Loop stability" of the page "Regulator schematic", and the same run gives
-76.56 deg at 353 kHz and 30.99 dB of gain margin, where the schematic gives
-82.6 deg.
+Its first run here was ``signoff sim signoff/ldo.toml -D
+layout=build/gds/ldo.gds loop --corner tt --samples 0`` at 5.5 V, 20 mA, 1 uF
+and 5 mOhm, made with the code of commit d2f9a91 before its last two edits,
+which do not change the cut. It gave no figure, because the loop gain at the
+pass gates has a notch near 89 MHz at -77 dB, then above the bench's -80 dB
+floor, where the phase moves 95.1 deg between two points, and it stopped at
+trim code 0. Read from code 0's files on the points below the notch, which is
+not a bench figure, the gate cut gives 76.6 deg at 353 kHz and 31.0 dB of gain
+margin. The bench on the schematic gives 82.8 deg at code 0 with the same
+settings, and 82.6 deg as the worse of both codes. The floor is now -50 dB,
+for the reasons in the section "Loop stability" of the page "Regulator
+schematic", and the loop bench's run with it on the extracted netlist is in the
+section "Benches on the extracted netlist" below.
 
 The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
 order of the tracks (both orders of two net names, lanes just within and just
@@ -339,13 +345,18 @@ layout, on eight cores::
 
 It ran on commit 62fbaa5, whose benches are those of this commit but for the
 loop bench's floor, which was then -60 dB. It took 89 min 15 s; its spec check
-took 5353 s. DRC, LVS and extraction passed, and every row was met but
-phase_margin, which 6 of the loop bench's 160 runs left without a figure (the
-notches of the page "Regulator schematic", section "Loop stability"), and the
-two start-up rows, whose bench is not written. The loop bench was then run again
-with the -50 dB floor on commit 0a58cb5 (``signoff sim signoff/ldo.toml loop -D
-layout=build/gds/ldo.gds``, 25 min 16 s on eight cores). Every one of its 160
-runs gave a figure, and it gives phase_margin and gain_margin below.
+took 5353 s. DRC, LVS and extraction passed, and every row was met but the
+two start-up rows, whose bench is not written, and phase_margin. That run
+failed phase_margin because 6 of the loop bench's 160 runs gave no figure (the
+notches of the page "Regulator schematic", section "Loop stability").
+
+The loop bench was then run again with the -50 dB floor on commit 0a58cb5
+(``signoff sim signoff/ldo.toml loop -D layout=build/gds/ldo.gds``, 25 min 16 s
+on eight cores). Every one of its 160 runs gave a figure, and the table's
+phase_margin and gain_margin on the extracted netlist were read from its
+output. ``signoff sim`` prints what a bench prints and is not the sign-off, so
+those two figures are readings. No ``signoff run`` on the extracted netlist has
+judged phase_margin as met.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +443,7 @@ runs gave a figure, and it gives phase_margin and gain_margin below.
      - 3.3048 V
    * - phase_margin
      - at least 45 deg
-     - 71.84 deg
+     - 71.84 deg, read from ``signoff sim`` on commit 0a58cb5 (not judged)
      - fast_cold, 5.5 V, 1 mA, 1 uF, 5 mOhm
      - 71.07 deg
    * - area
@@ -447,7 +458,7 @@ runs gave a figure, and it gives phase_margin and gain_margin below.
      - 0.1350 %
    * - gain_margin (stretch)
      - at least 10 dB
-     - 26.29 dB
+     - 26.29 dB, read from ``signoff sim`` on commit 0a58cb5
      - fast_cold, 5.5 V, 20 mA, 1 uF, 0.5 Ohm
      - 21.23 dB
 
