@@ -852,7 +852,8 @@ Cases of the second review
 --------------------------
 
 * R_low was open at VOUT = 0 V. The first cut of the schematic, run in the
-  ``release`` bench at tt, held REFGND at 5.05 V during the short and 5.5 V
+  ``release`` bench at tt before commit 75a8852 (which added the bench with
+  the mend, so the run's own commit is not recorded), held REFGND at 5.05 V during the short and 5.5 V
   without IBIAS. The output did not overshoot on release (3.372 V), because the
   lift filter sits on the VIN side of the divide-down mirror and R_low turns
   on as VOUT rises. The return path gated from VIN now bounds REFGND, and the
