@@ -9,8 +9,17 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def inline(text):
+    """TEXT with each line .include $ROOT/PATH replaced by that file, as signoff writes a run's deck."""
+    def body(match):
+        path = ROOT / match.group(1)
+        assert path.is_file(), f"included file {path} is missing"
+        return path.read_text().rstrip("\n")
+    return re.sub(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$", body, text)
+
+
 def run_deck(tmp_path, deck_name, fixture, vdd=5.0, temp=None, **params):
-    deck = (ROOT / "benches" / deck_name).read_text().replace("{vdd}", str(vdd))
+    deck = inline((ROOT / "benches" / deck_name).read_text()).replace("{vdd}", str(vdd))
     netlist = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", deck)
     own = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", netlist))
     unknown = set(re.findall(r"\{(\w+)\}", netlist)) - own

@@ -618,7 +618,7 @@ def bench_body(bench, folder=BENCHES):
     path = Path(folder, f"{bench}.sp")
     if not path.is_file():
         raise StudyError(f"{path} is missing")
-    lines = path.read_text().splitlines()
+    lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if len(ends) != 1:
         raise StudyError(f"{path} has no single .end line")
