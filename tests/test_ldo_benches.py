@@ -274,6 +274,12 @@ def test_wrong_port_count_gives_no_figure(tmp_path, deck, names):
 # may lie up to 1 mV outside the supplies: pm at 5.0015 or 5.0005 V and at -1.5 or -0.5 mV, and pmf 1.0015 or
 # 1.0005 V above pm at 4.0 V or 1.5 or 0.5 mV below it at GND, lie either side of those bounds. The pass
 # array's gate must lie at least 100 mV below VIN at no load: 99 and 101 mV lie either side.
+FILTER_CASES = [
+    ({"pm_level": "5.0015"}, False), ({"pm_level": "5.0005"}, True),
+    ({"pm_level": "-1.5m"}, False), ({"pm_level": "-0.5m"}, True),
+    ({"pmf_offset": "1.0015"}, False), ({"pmf_offset": "1.0005"}, True),
+    ({"pm_level": "0", "pmf_offset": "-1.5m"}, False), ({"pm_level": "0", "pmf_offset": "-0.5m"}, True),
+]
 NO_LOAD_CASES = [
     ("ldo_floating_reference.sp", {"iq": "-2.5u"}, False), ("ldo_floating_reference.sp", {"iq": "-0.5u"}, True),
     ("ldo_floating_reference.sp", {"iq": "1.0m"}, False), ("ldo_floating_reference.sp", {"iq": "0.997m"}, True),
@@ -281,14 +287,7 @@ NO_LOAD_CASES = [
     ("ldo_output_source.sp", {"iq": "40u", "level": "4.999"}, True),
     ("ldo_output_source.sp", {"iq": "40u", "level": "-1m"}, False),
     ("ldo_output_source.sp", {"iq": "40u", "level": "1m"}, True),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "5.0015"}, False),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "5.0005"}, True),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "-1.5m"}, False),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "-0.5m"}, True),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pmf_offset": "1.0015"}, False),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pmf_offset": "1.0005"}, True),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "0", "pmf_offset": "-1.5m"}, False),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "0", "pmf_offset": "-0.5m"}, True),
+    *[("ldo_output_source.sp", {"iq": "40u", "level": "3.3"} | changes, sane) for changes, sane in FILTER_CASES],
     ("ldo_floating_reference.sp", {"vsg": "99m"}, False), ("ldo_floating_reference.sp", {"vsg": "101m"}, True),
 ]
 NO_LOAD_BENCHES = [("regulation", REGULATION, 11), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
@@ -319,6 +318,35 @@ def test_dropout_false_operating_point(tmp_path, own, sane):
     assert ("false operating point" in output) == (not sane), output
 
 
+# The dropout bench starts at 20 mA. Near VIN the stand-in's target sets VOUT (gain * 1.2 V less 10 Ohm times
+# 20 mA, without the lift), and its pass device would put VOUT 2 mV above VIN. A pass device of 50 mOhm would
+# place VOUT as well, but it leaves 1 uF ringing through the operating point's 200 us steps, and that fails the
+# supply current. Near GND the pass device sets VOUT, at VIN less ron times 20 mA, so VOUT falls with VIN and the
+# sane case gives its figures. VOUT at 5.001 or 4.999 V and at -1 or 1 mV lies either side of its bounds, and the
+# filter's nodes are placed as at no load.
+def dropout_target(vout):
+    return {"gain": repr((vout + 0.2) / 1.2), "droop": "10", "refgnd_gain": "0", "ron": "-0.1"}
+
+
+def dropout_pass(vout):
+    return {"ron": repr((5.0 - vout) / 0.02)}
+
+
+DROPOUT_CASES = [(dropout_target(5.001), False), (dropout_target(4.999), True),
+                 (dropout_pass(-1e-3), False), (dropout_pass(1e-3), True),
+                 *[({"ron": "1"} | changes, sane) for changes, sane in FILTER_CASES]]
+
+
+@pytest.mark.parametrize("changes, sane", DROPOUT_CASES)
+def test_dropout_false_output_or_filter(tmp_path, changes, sane):
+    code, figures, output = run(tmp_path, "dropout", **({"droop": repr(LIFT * 560)} | changes))
+    assert code == 0, output
+    assert ("dropout_mv" in figures) == sane, output
+    assert ("vgate_floor_v" in figures) == sane, output
+    assert ("false operating point" in output) == (not sane), output
+    assert len(re.findall(r"Transient op started", output)) == (1 if sane else 3), output
+
+
 # The release bench holds VOUT at ground at its first operating point, where the stand-in gives 495 mA into
 # the short, its sense copy 0.5 mA, and IBIAS and the reference 1 uA each, so iq of -496 and -495 mA put the
 # supply current either side of zero
@@ -329,3 +357,4 @@ def test_release_false_operating_point(tmp_path, own, sane):
     assert ("release_peak_v" in figures) == sane, output
     assert ("refgnd_unbiased_mv" in figures) == sane, output
     assert ("false operating point" in output) == (not sane), output
+

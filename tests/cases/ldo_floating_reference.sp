@@ -23,7 +23,8 @@ Rcopy copy copyf 20k
 Ccopy copyf GND 1n
 Bsense VIN REFGND I = min(V(copyf, GND), {clamp}) / 1000
 Blow REFGND GND I = V(REFGND, GND) / ({rlow} + {step} * ({weight0} * V(TRIM0, GND) + {weight1} * V(TRIM1, GND) + {weight2} * V(TRIM2, GND)) / V(VIN, GND))
-* the lift filter's two nodes, at VIN
-Rpm VIN pm 1k
-Rpmf pm pmf 1k
+* the lift filter's two nodes, pm at pm_level and pmf pmf_offset above it
+* B sources place the nodes, because with V sources the optran of a stand-in with droop_sqrt hangs in ngspice.
+Bpm pm GND V = {pm_level}
+Bpmf pmf pm V = {pmf_offset}
 .ends ldo
