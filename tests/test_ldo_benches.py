@@ -11,7 +11,7 @@ from deckrun import ROOT, run_deck
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
 STANDIN = dict(iq="40u", drift=0, gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
                refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
-               pm_level=4.0, pmf_offset=0)
+               pm_level=4.0, pmf_offset=0, unbiased_level=3.3, unbiased_pm_level=4.0, unbiased_pmf_offset=0)
 LIFT = 2.75e-3
 # The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
 # gain * 1 uA * R_low.
@@ -358,3 +358,41 @@ def test_release_false_operating_point(tmp_path, own, sane):
     assert ("refgnd_unbiased_mv" in figures) == sane, output
     assert ("false operating point" in output) == (not sane), output
 
+
+RELEASE_TRANSIENT = ("release_peak_v", "vout_end_v", "short_ma", "refgnd_short_mv")
+
+# The 0.1 Ohm short against the source's 8 Ohm at code 7 puts VOUT at level / 81. VOUT may lie from 1 mV below
+# GND to VIN at both of the release bench's points, so -1.5 and -0.5 mV and 5.001 and 4.999 V lie either side.
+# With IBIAS off the stand-in takes the unbiased_ values, so each case is placed at one point and the other
+# stays sane.
+RELEASE_CASES = [({"level": repr(vout * 81)}, sane) for vout, sane in [(-1.5e-3, False), (-0.5e-3, True),
+                                                                     (5.001, False), (4.999, True)]] + FILTER_CASES
+
+
+@pytest.mark.parametrize("unbiased", [False, True])
+@pytest.mark.parametrize("changes, sane", RELEASE_CASES)
+def test_release_false_output_or_filter(tmp_path, changes, sane, unbiased):
+    if unbiased:
+        changes = {f"unbiased_{name}": value for name, value in changes.items()}
+    settings = {"iq": "40u", "level": "3.3"} | changes
+    code, figures, output = run(tmp_path, "release", fixture="ldo_output_source.sp", **settings)
+    assert code == 0, output
+    assert not voided(output), output
+    first_sane = sane or unbiased
+    unbiased_sane = sane or not unbiased
+    assert set(RELEASE_TRANSIENT) & set(figures) == (set(RELEASE_TRANSIENT) if first_sane else set()), output
+    assert ("refgnd_unbiased_mv" in figures) == unbiased_sane, output
+    assert ("false operating point" in output) == (not first_sane), output
+    assert ("without IBIAS is false" in output) == (not unbiased_sane), output
+
+
+# The stand-in's VIN carries iq, 1 uA of IBIAS and 1 uA of the reference, and with IBIAS off only the last, so iq of
+# -2.5, -1.5 and -0.5 uA puts the supply current either side of zero at the first point and at the point without IBIAS
+@pytest.mark.parametrize("own, transient, unbiased", [("-2.5u", False, False), ("-1.5u", True, False),
+                                                      ("-0.5u", True, True)])
+def test_release_supply_without_ibias(tmp_path, own, transient, unbiased):
+    code, figures, output = run(tmp_path, "release", fixture="ldo_output_source.sp", iq=own, level="3.3")
+    assert code == 0, output
+    assert not voided(output), output
+    assert set(RELEASE_TRANSIENT) & set(figures) == (set(RELEASE_TRANSIENT) if transient else set()), output
+    assert ("refgnd_unbiased_mv" in figures) == unbiased, output
