@@ -155,7 +155,9 @@ point in 50 us and then 10 us steps, and where the last fails too the bench
 prints no figure, so the row fails. The shorter steps are not used
 throughout because each makes an operating point four to five times slower;
 on the extracted netlist a 50 ms operating point in 50 us steps takes about
-45 s.
+45 s. The release bench checks and retries its operating point without IBIAS
+in the same way, against the same bounds. Where that point is false, it gives
+no refgnd_unbiased_mv but keeps the figures of its transient.
 
 We set the first step and the solver by running both on the schematic.
 ``signoff run signoff/ldo.toml`` on commit 62fbaa5 (200 us first, KLU) gives
@@ -163,9 +165,14 @@ the same worst figure for every row as on commit c6252fc (50 us, SPARSE):
 load_reg 0.1345 % at slow_hot and 4.5 V, 0.1317 % over the sf_hot mismatch
 samples, phase margin 71.07 deg, iq 43.24 uA. Its spec check took 269 s on the
 eight cores. On the extracted netlist KLU ran the iq deck in 44 s where SPARSE
-took over 200 s. The behavioural
-stand-ins of ``tests/test_ldo_benches.py`` put the supply current, VOUT and
-the filter's nodes just either side of each bound.
+took over 200 s.
+
+The DC bench tests of false operating points run each of the five benches on
+behavioural stand-ins that put the supply current, VOUT, the filter's nodes
+and, at no load, the gate just either side of each bound. In the release bench
+this is done at the first point and at the point without IBIAS, and a stand-in
+that is false at only one of the two must lose that point's figures and keep
+the other's.
 
 A dc sweep of the regulator fails to converge in ngspice's HSPICE
 compatibility mode, which ``signoff`` sets, so every sweep is a slow ramp in a
