@@ -11,7 +11,7 @@ from deckrun import ROOT, run_deck
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
 STANDIN = dict(iq="40u", drift=0, gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
                refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
-               pm_level=4.0, pmf_offset=0)
+               pm_level=4.0, pmf_offset=0, unbiased_level=3.3, unbiased_pm_level=4.0, unbiased_pmf_offset=0)
 LIFT = 2.75e-3
 # The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
 # gain * 1 uA * R_low.
@@ -274,6 +274,12 @@ def test_wrong_port_count_gives_no_figure(tmp_path, deck, names):
 # may lie up to 1 mV outside the supplies: pm at 5.0015 or 5.0005 V and at -1.5 or -0.5 mV, and pmf 1.0015 or
 # 1.0005 V above pm at 4.0 V or 1.5 or 0.5 mV below it at GND, lie either side of those bounds. The pass
 # array's gate must lie at least 100 mV below VIN at no load: 99 and 101 mV lie either side.
+FILTER_CASES = [
+    ({"pm_level": "5.0015"}, False), ({"pm_level": "5.0005"}, True),
+    ({"pm_level": "-1.5m"}, False), ({"pm_level": "-0.5m"}, True),
+    ({"pmf_offset": "1.0015"}, False), ({"pmf_offset": "1.0005"}, True),
+    ({"pm_level": "0", "pmf_offset": "-1.5m"}, False), ({"pm_level": "0", "pmf_offset": "-0.5m"}, True),
+]
 NO_LOAD_CASES = [
     ("ldo_floating_reference.sp", {"iq": "-2.5u"}, False), ("ldo_floating_reference.sp", {"iq": "-0.5u"}, True),
     ("ldo_floating_reference.sp", {"iq": "1.0m"}, False), ("ldo_floating_reference.sp", {"iq": "0.997m"}, True),
@@ -281,14 +287,7 @@ NO_LOAD_CASES = [
     ("ldo_output_source.sp", {"iq": "40u", "level": "4.999"}, True),
     ("ldo_output_source.sp", {"iq": "40u", "level": "-1m"}, False),
     ("ldo_output_source.sp", {"iq": "40u", "level": "1m"}, True),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "5.0015"}, False),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "5.0005"}, True),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "-1.5m"}, False),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "-0.5m"}, True),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pmf_offset": "1.0015"}, False),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pmf_offset": "1.0005"}, True),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "0", "pmf_offset": "-1.5m"}, False),
-    ("ldo_output_source.sp", {"iq": "40u", "level": "3.3", "pm_level": "0", "pmf_offset": "-0.5m"}, True),
+    *[("ldo_output_source.sp", {"iq": "40u", "level": "3.3"} | changes, sane) for changes, sane in FILTER_CASES],
     ("ldo_floating_reference.sp", {"vsg": "99m"}, False), ("ldo_floating_reference.sp", {"vsg": "101m"}, True),
 ]
 NO_LOAD_BENCHES = [("regulation", REGULATION, 11), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
@@ -319,6 +318,35 @@ def test_dropout_false_operating_point(tmp_path, own, sane):
     assert ("false operating point" in output) == (not sane), output
 
 
+# The dropout bench starts at 20 mA. Near VIN the stand-in's target sets VOUT (gain * 1.2 V less 10 Ohm times
+# 20 mA, without the lift), and its pass device would put VOUT 2 mV above VIN. A pass device of 50 mOhm would
+# place VOUT as well, but it leaves 1 uF ringing through the operating point's 200 us steps, and that fails the
+# supply current. Near GND the pass device sets VOUT, at VIN less ron times 20 mA, so VOUT falls with VIN and the
+# sane case gives its figures. VOUT at 5.001 or 4.999 V and at -1 or 1 mV lies either side of its bounds, and the
+# filter's nodes are placed as at no load.
+def dropout_target(vout):
+    return {"gain": repr((vout + 0.2) / 1.2), "droop": "10", "refgnd_gain": "0", "ron": "-0.1"}
+
+
+def dropout_pass(vout):
+    return {"ron": repr((5.0 - vout) / 0.02)}
+
+
+DROPOUT_CASES = [(dropout_target(5.001), False), (dropout_target(4.999), True),
+                 (dropout_pass(-1e-3), False), (dropout_pass(1e-3), True),
+                 *[({"ron": "1"} | changes, sane) for changes, sane in FILTER_CASES]]
+
+
+@pytest.mark.parametrize("changes, sane", DROPOUT_CASES)
+def test_dropout_false_output_or_filter(tmp_path, changes, sane):
+    code, figures, output = run(tmp_path, "dropout", **({"droop": repr(LIFT * 560)} | changes))
+    assert code == 0, output
+    assert ("dropout_mv" in figures) == sane, output
+    assert ("vgate_floor_v" in figures) == sane, output
+    assert ("false operating point" in output) == (not sane), output
+    assert len(re.findall(r"Transient op started", output)) == (1 if sane else 3), output
+
+
 # The release bench holds VOUT at ground at its first operating point, where the stand-in gives 495 mA into
 # the short, its sense copy 0.5 mA, and IBIAS and the reference 1 uA each, so iq of -496 and -495 mA put the
 # supply current either side of zero
@@ -329,3 +357,42 @@ def test_release_false_operating_point(tmp_path, own, sane):
     assert ("release_peak_v" in figures) == sane, output
     assert ("refgnd_unbiased_mv" in figures) == sane, output
     assert ("false operating point" in output) == (not sane), output
+
+
+RELEASE_TRANSIENT = ("release_peak_v", "vout_end_v", "short_ma", "refgnd_short_mv")
+
+# The 0.1 Ohm short against the source's 8 Ohm at code 7 puts VOUT at level / 81. VOUT may lie from 1 mV below
+# GND to VIN at both of the release bench's points, so -1.5 and -0.5 mV and 5.001 and 4.999 V lie either side.
+# With IBIAS off the stand-in takes the unbiased_ values, so each case is placed at one point and the other
+# stays sane.
+RELEASE_CASES = [({"level": repr(vout * 81)}, sane) for vout, sane in [(-1.5e-3, False), (-0.5e-3, True),
+                                                                     (5.001, False), (4.999, True)]] + FILTER_CASES
+
+
+@pytest.mark.parametrize("unbiased", [False, True])
+@pytest.mark.parametrize("changes, sane", RELEASE_CASES)
+def test_release_false_output_or_filter(tmp_path, changes, sane, unbiased):
+    if unbiased:
+        changes = {f"unbiased_{name}": value for name, value in changes.items()}
+    settings = {"iq": "40u", "level": "3.3"} | changes
+    code, figures, output = run(tmp_path, "release", fixture="ldo_output_source.sp", **settings)
+    assert code == 0, output
+    assert not voided(output), output
+    first_sane = sane or unbiased
+    unbiased_sane = sane or not unbiased
+    assert set(RELEASE_TRANSIENT) & set(figures) == (set(RELEASE_TRANSIENT) if first_sane else set()), output
+    assert ("refgnd_unbiased_mv" in figures) == unbiased_sane, output
+    assert ("false operating point" in output) == (not first_sane), output
+    assert ("without IBIAS is false" in output) == (not unbiased_sane), output
+
+
+# The stand-in's VIN carries iq, 1 uA of IBIAS and 1 uA of the reference, and with IBIAS off only the last, so iq of
+# -2.5, -1.5 and -0.5 uA puts the supply current either side of zero at the first point and at the point without IBIAS
+@pytest.mark.parametrize("own, transient, unbiased", [("-2.5u", False, False), ("-1.5u", True, False),
+                                                      ("-0.5u", True, True)])
+def test_release_supply_without_ibias(tmp_path, own, transient, unbiased):
+    code, figures, output = run(tmp_path, "release", fixture="ldo_output_source.sp", iq=own, level="3.3")
+    assert code == 0, output
+    assert not voided(output), output
+    assert set(RELEASE_TRANSIENT) & set(figures) == (set(RELEASE_TRANSIENT) if transient else set()), output
+    assert ("refgnd_unbiased_mv" in figures) == unbiased, output
