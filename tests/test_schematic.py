@@ -63,6 +63,12 @@ def test_schematic_says_how_it_was_made(drawn):
     assert '"@name @pinlist mirror_n8"' in (schematic.parent / "mirror_n8.sym").read_text()
 
 
+def test_drawn_cell_is_a_black_box_in_a_testbench(drawn):
+    schematic, _ = drawn
+    assert "\nspice_primitive=true\n" in (schematic.parent / "ota_five.sym").read_text()
+    assert "spice_primitive" not in (schematic.parent / "mirror_n8.sym").read_text()
+
+
 def test_equal_forms_match(tmp_path, drawn):
     old = "XCS MID GND sky130_fd_pr__cap_mim_m3_1 W=10 L=10"
     new = "xCS MID GND sky130_fd_pr__CAP_MIM_M3_1 W=10.0 L=10e-0"

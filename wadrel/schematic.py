@@ -154,10 +154,12 @@ def escape(text):
     return re.sub(r"([{}\\])", r"\\\1", text)
 
 
-def box_symbol(ports, kind, format, note):
+def box_symbol(ports, kind, format, note, black_box=False):
     pins = box_pins(ports)
     half = max((abs(y) for _, _, y in pins), default=0) + 20
-    lines = [header(note), f'K {{type={kind}\nformat="{format}"\ntemplate="name=X1"\n}}', "V {}", "S {}", "E {}",
+    primitive = "spice_primitive=true\n" if black_box else ""
+    lines = [header(note), f'K {{type={kind}\n{primitive}format="{format}"\ntemplate="name=X1"\n}}',
+             "V {}", "S {}", "E {}",
              f"P 4 5 -60 {-half} 60 {-half} 60 {half} -60 {half} -60 {-half} {{}}"]
     for pin, x, y in pins:
         inner = 60 if x > 0 else -60
@@ -237,7 +239,10 @@ def write_schematic(spice, cell, out_dir, cell_files=()):
     schematic = out_dir / f"{subckt.name}.sch"
     schematic.write_text("\n".join(lines) + "\n")
 
-    (out_dir / f"{subckt.name}.sym").write_text(box_symbol(subckt.ports, "subcircuit", "@name @pinlist @symname", note))
+    # Every run brings the cell's own netlist (signoff's library, the loop bench's cut netlist), so a
+    # testbench netlists the symbol as a black box and never writes a second .subckt of it
+    (out_dir / f"{subckt.name}.sym").write_text(box_symbol(subckt.ports, "subcircuit", "@name @pinlist @symname", note,
+                                                           black_box=True))
     for model in sorted({reference for _, reference, _, _ in drawn if not reference.startswith("sky130_fd_pr/")}):
         name, ports = cells[model[:-4].lower()]
         (out_dir / model).write_text(box_symbol(ports, "primitive", f"@name @pinlist {name}", note))
@@ -246,8 +251,8 @@ def write_schematic(spice, cell, out_dir, cell_files=()):
 
 # Netlisting and comparison
 
-def netlist(schematic, out):
-    """Netlist SCH as a subcircuit into OUT with xschem in batch mode."""
+def netlist(schematic, out, bench=False):
+    """Netlist SCH into OUT with xschem in batch mode, as a subcircuit or, with bench, as a testbench deck."""
     schematic, out = Path(schematic).resolve(), Path(out).resolve()
     if not schematic.is_file():
         raise SchematicError(f"{schematic}: no such schematic")
@@ -255,7 +260,8 @@ def netlist(schematic, out):
     out.unlink(missing_ok=True)
 
     # The PDK rc opens a TCP port for bespice, and xschem finds symbols only on its library path
-    settings = f"set top_is_subckt 1; set bespice_listen_port {{}}; append XSCHEM_LIBRARY_PATH {{:{schematic.parent}}}"
+    settings = (f"set top_is_subckt {int(not bench)}; set bespice_listen_port {{}}; "
+                f"append XSCHEM_LIBRARY_PATH {{:{schematic.parent}}}")
     command = ["xschem", "--netlist", "--spice", "--quit", "--no_x", "--no_readline",
                "--rcfile", str(XSCHEM_PDK / "xschemrc"), "--tcl", settings,
                "--netlist_path", str(out.parent), "--netlist_filename", out.name, str(schematic)]
@@ -264,14 +270,43 @@ def netlist(schematic, out):
     except (OSError, subprocess.TimeoutExpired) as error:
         raise SchematicError(f"xschem did not run: {error}")
 
-    # xschem exits 0 with a missing symbol and leaves only a comment in the netlist
+    # xschem exits 0 with a missing symbol, which leaves only a comment in the netlist, and with a
+    # garbled file, which it skips or cuts short
     text = out.read_text() if out.is_file() else ""
-    problems = [line for line in run.stderr.splitlines() if re.search(r"not found|unable|error", line, re.I)]
+    problems = [line for line in run.stderr.splitlines()
+                if re.search(r"not found|unable|error|malformed|skip record", line, re.I)]
     problems += [line for line in text.splitlines() if "IS MISSING" in line]
-    if run.returncode or not text or problems:
-        raise SchematicError(f"xschem failed on {schematic} (exit {run.returncode}): "
-                             + ("; ".join(dict.fromkeys(problems)) or "no netlist written"))
+    try:
+        if run.returncode or not text or problems:
+            raise SchematicError(f"xschem failed on {schematic} (exit {run.returncode}): "
+                                 + ("; ".join(dict.fromkeys(problems)) or "no netlist written"))
+        if bench:
+            check_deck(out)
+    except SchematicError:
+        # A netlist left behind would be run by whatever reads the build folder next
+        out.unlink(missing_ok=True)
+        raise
     return out
+
+
+def check_deck(path):
+    """Raise SchematicError unless PATH is a testbench deck that ngspice and signoff can take.
+
+    xschem's first line serves as the title. The rest must hold elements, one .end at its end and no
+    .subckt, because the regulator and its cells come with each run and a second definition would clash.
+    """
+    lines = [line.strip() for line in Path(path).read_text().splitlines()[1:]]
+    body = [line for line in lines if line and not line.startswith("*")]
+    if not body or body[-1].lower() != ".end" or [line.lower() for line in body].count(".end") != 1:
+        raise SchematicError(f"{path}: no single .end at the end of the deck")
+    if not [line for line in body if not line.startswith(".")]:
+        raise SchematicError(f"{path}: the deck holds no element")
+    for line in body:
+        if line.lower().startswith(".subckt"):
+            raise SchematicError(f"{path}: the deck defines {' '.join(line.split()[:2])}; "
+                                 "a testbench's cells must be black boxes (spice_primitive=true on the symbol)")
+        if line.count("{") != line.count("}"):
+            raise SchematicError(f"{path}: unbalanced braces in {line}")
 
 
 def value(text):
@@ -328,13 +363,19 @@ def main(argv=None):
     try:
         if argv[:1] == ["netlist"]:
             parser = argparse.ArgumentParser(prog="python3 -m wadrel.schematic netlist",
-                                             description="Netlist an xschem schematic as a subcircuit.")
+                                             description="Netlist an xschem schematic as a subcircuit or a testbench.")
             parser.add_argument("schematic")
             parser.add_argument("out", help="netlist to write")
             parser.add_argument("--against", metavar="SPICE", help="compare with the .subckt of the same name here")
+            parser.add_argument("--bench", action="store_true",
+                                help="netlist a top-level testbench into a deck, its cells left as black boxes")
             args = parser.parse_args(argv[1:])
-            out = netlist(args.schematic, args.out)
-            if args.against:
+            if args.bench and args.against:
+                parser.error("--against compares a subcircuit, and --bench writes none")
+            out = netlist(args.schematic, args.out, bench=args.bench)
+            if args.bench:
+                print(f"{out}: netlisted from {args.schematic}")
+            elif args.against:
                 cell = Path(args.schematic).stem
                 compare(read_subckt(args.against, cell), read_subckt(out, cell))
                 print(f"{out}: matches .subckt {cell} of {args.against}")
