@@ -2,10 +2,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RINGS := ring_n_vin:VIN ring_p_gnd:GND
+BENCHES := regulation trim iq dropout release loop
 
-.PHONY: all layout ldo floorplan schematic signoff rings areas study-droop study-loop study-crossings test deps clean
+.PHONY: all layout ldo floorplan schematic benches signoff rings areas study-droop study-loop study-crossings test deps clean
 
-all: layout ldo schematic
+all: layout ldo schematic benches
 
 layout:
 	$(PYTHON) -m wadrel.layout --out build
@@ -25,6 +26,14 @@ floorplan: ldo
 schematic: layout
 	@mkdir -p build/xschem
 	$(PYTHON) -m wadrel.schematic netlist xschem/ldo.sch build/xschem/ldo.spice --against xschem/ldo.spice
+
+# The regulator's testbenches xschem/tb_NAME.sch, netlisted by xschem into the decks build/benches/NAME.sp
+# that signoff and the loop bench run. Every testbench is netlisted even when one fails.
+benches:
+	@mkdir -p build/benches
+	@status=0; for bench in $(BENCHES); do \
+	  $(PYTHON) -m wadrel.schematic netlist --bench xschem/tb_$$bench.sch build/benches/$$bench.sp || status=1; \
+	done; exit $$status
 
 # Every configuration runs even when one fails; the target fails if any did. The regulator's rows are
 # judged on its schematic, and its layout's DRC, LVS and extraction in a run of their own.
@@ -47,25 +56,25 @@ areas:
 
 # Droop tracking study on the schematic netlist, outside CI and make test. It refreshes
 # doc/droop_tracking.csv and the generated tables of doc/droop_tracking.rst.
-study-droop: schematic
+study-droop: schematic benches
 	$(PYTHON) -m wadrel.study.droop
 
 # Loop cross-checks at tt, 20 mA, 1 uF and 5 mOhm on the schematic netlist, with Xff and without it,
 # outside CI and make test. It refreshes the generated tables of doc/regulator.rst.
-study-loop: schematic
+study-loop: schematic benches
 	$(PYTHON) -m wadrel.study.loopcheck
 
 # Crossing study, outside CI and make test: the shortest benches of the regulator's schematic and of the
 # extracted primitives at the corners that the specification's ranges allow. It refreshes
 # doc/crossings.csv and the generated tables of doc/crossings.rst.
-study-crossings: schematic
+study-crossings: schematic benches
 	$(PYTHON) -m wadrel.study.crossings
 
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q klayout
 
-test: deps
+test: deps benches
 	$(PYTHON) -m pytest -q
 
 clean:
