@@ -7,6 +7,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+NETLISTED = ROOT / "build" / "benches"
+
+
+def deck_path(deck_name):
+    """The hand deck benches/NAME, or the deck that make benches netlisted from the testbench xschem/tb_NAME.sch."""
+    if (ROOT / "xschem" / f"tb_{Path(deck_name).stem}.sch").is_file():
+        path = NETLISTED / deck_name
+        assert path.is_file(), f"{path} is missing: run make benches"
+        return path
+    return ROOT / "benches" / deck_name
 
 
 def inline(text):
@@ -19,8 +29,9 @@ def inline(text):
 
 
 def run_deck(tmp_path, deck_name, fixture, vdd=5.0, temp=None, **params):
-    deck = inline((ROOT / "benches" / deck_name).read_text()).replace("{vdd}", str(vdd))
+    deck = inline(deck_path(deck_name).read_text()).replace("{vdd}", str(vdd))
     netlist = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", deck)
+    assert not re.search(r"(?im)^\.subckt\b", netlist), "bench defines a subcircuit, which clashes with the stand-in"
     own = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", netlist))
     unknown = set(re.findall(r"\{(\w+)\}", netlist)) - own
     assert "{" not in re.sub(r"\{\w+\}", "", netlist) and not unknown, "bench has a placeholder other than {vdd} and its own .param"

@@ -70,11 +70,11 @@ schematic = ["build/xschem/ldo.spice"]
 
 [[bench]]
 name = "regulation"
-deck = "benches/regulation.sp"
+deck = "build/benches/regulation.sp"
 
 [[bench]]
 name = "trim"
-deck = "benches/trim.sp"
+deck = "build/benches/trim.sp"
 
 [[bench]]
 name = "loop"

@@ -19,7 +19,7 @@ from pathlib import Path
 from wadrel import margin, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "loop.sp"
+DECK = ROOT / "build" / "benches" / "loop.sp"
 CELL = "ldo"
 CODES = (0, 7)
 SWEEP = "ac dec 20 10m 100meg"

@@ -18,7 +18,7 @@ from wadrel import ngspice, tc
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "xschem" / "ldo.spice"
 CELLS = ROOT / "build" / "spice"
-BENCHES = ROOT / "benches"
+BENCHES = ROOT / "build" / "benches"
 OUT = ROOT / "build" / "study" / "droop"
 DOC = ROOT / "doc" / "droop_tracking.rst"
 SUMMARY = ROOT / "doc" / "droop_tracking.csv"
