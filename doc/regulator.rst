@@ -111,10 +111,25 @@ effect on it.
 Testbenches
 -----------
 
-The benches are plain ngspice decks in ``benches/``, fed from ``{vdd}``, and
-the loop bench is a command that writes its own decks. Each ngspice run uses
-one thread, as ``signoff`` runs it, with ngspice's KLU solver (``[spice]
-options`` in ``signoff/ldo.toml``). Every operating point of the DC benches is found by
+Each bench is drawn as an xschem testbench, ``xschem/tb_NAME.sch``. It holds
+the regulator's symbol as Xdut, its sources and loads as xschem's standard
+device symbols, and a code block for the lines that have no symbol (the
+parameters, nodesets, the switch model and the ``.include`` of the bench's
+control section ``benches/NAME.ctl``). ``make benches`` netlists every
+testbench with xschem into the deck ``build/benches/NAME.sp``, whose first
+line, written by xschem, serves as its title, and ``make`` and ``make test``
+do this first. The regulator's symbol carries ``spice_primitive=true``, so
+xschem leaves it a black box and no deck holds a ``.subckt ldo`` of its own.
+``signoff`` brings the regulator's netlist from its library, and the loop
+bench brings the cut netlist. A testbench that loses or changes an element
+fails ``tests/test_testbenches.py``, which holds each deck to its list of
+lines in ``tests/cases/``, order aside.
+
+The decks are fed from ``{vdd}``, and the loop bench is a command that fills
+in its deck with the corner's header, the cut netlist and the trim code, and
+writes its own control sections. Each ngspice run uses one thread, as
+``signoff`` runs it, with ngspice's KLU solver (``[spice] options`` in
+``signoff/ldo.toml``). Every operating point of the DC benches is found by
 ``optran``, a 50 ms transient in 200 us steps, and not by Newton's method from
 the start, because at some mismatch samples the gmin and source steps take the
 divider to voltages where the kit resistor's expression overflows and ngspice

@@ -27,6 +27,9 @@ open.
     make test       # runs the unit tests (installs pytest and klayout when they are missing)
 
 `.ci/run` does both, in the order CI runs them, and prints `signoff/pending`.
+Both first run `make benches`, which netlists the regulator's xschem
+testbenches into the decks `build/benches/NAME.sp` that `signoff` and the
+loop bench run. A testbench that is missing or cannot be netlisted fails it.
 
 ## Tools
 
@@ -48,9 +51,9 @@ open.
 | `wadrel/layout` | Magic Tcl writer, the primitive generators and the cell list: `python3 -m wadrel.layout`, and the regulator's top cell: `python3 -m wadrel.layout.ldo` |
 | `wadrel/loop.py`, `wadrel/margin.py` | the loop bench, a command bench that `signoff` runs: a Newton operating point, double-injection probes at the pass gates, VSNS and the lift filter, and the phase and gain margins from them |
 | `wadrel/tc.py` | the temperature check of `res_xhigh_po`: `python3 -m wadrel.tc` |
-| `xschem/` | the regulator's schematic, drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic` |
+| `xschem/` | the regulator's schematic, drawn from `xschem/ldo.spice` by `python3 -m wadrel.schematic`, and its testbenches `tb_NAME.sch` (regulation, trim, iq, dropout, release, loop), which `make benches` netlists with `python3 -m wadrel.schematic netlist --bench` into `build/benches/NAME.sp` |
 | `wadrel/study` | the studies outside CI: droop tracking (`make study-droop`), the loop cross-checks (`make study-loop`) and the crossings (`make study-crossings`) |
-| `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the regulator's benches (regulation, trim, iq, dropout, release, and the deck of the loop bench) |
+| `benches/` | ngspice testbenches: the primitives' benches that `signoff` runs on the extracted cells, and the control sections `NAME.ctl` that the regulator's DC testbenches include |
 | `signoff/` | configurations, the copied specification limits (`*.limits.toml`) and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files taken from elsewhere |
 | `doc/` | sizing, primitives, the regulator, the droop tracking and crossing studies, the resistor temperature check and the design review table |
