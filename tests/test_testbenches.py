@@ -125,9 +125,10 @@ def test_regulator_drawn_open_fails(tmp_path):
         netlist(path, tmp_path / "iq.sp", bench=True)
 
 
-def test_command_fails_on_a_missing_testbench(tmp_path):
+def test_command_fails_on_a_missing_testbench_and_drops_its_old_deck(tmp_path):
+    (tmp_path / "none.sp").write_text("deck of an earlier run\n.end\n")
     command = [sys.executable, "-m", "wadrel.schematic", "netlist", "--bench", str(tmp_path / "tb_none.sch"),
                str(tmp_path / "none.sp")]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 1 and "no such schematic" in run.stderr
+    assert run.returncode == 1 and "tb_none.sch: no such schematic" in run.stderr
     assert not (tmp_path / "none.sp").exists()

@@ -254,10 +254,10 @@ def write_schematic(spice, cell, out_dir, cell_files=()):
 def netlist(schematic, out, bench=False):
     """Netlist SCH into OUT with xschem in batch mode, as a subcircuit or, with bench, as a testbench deck."""
     schematic, out = Path(schematic).resolve(), Path(out).resolve()
+    out.unlink(missing_ok=True)
     if not schematic.is_file():
         raise SchematicError(f"{schematic}: no such schematic")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.unlink(missing_ok=True)
 
     # The PDK rc opens a TCP port for bespice, and xschem finds symbols only on its library path
     settings = (f"set top_is_subckt {int(not bench)}; set bespice_listen_port {{}}; "
