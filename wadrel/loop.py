@@ -235,7 +235,7 @@ def probe_control(nodes, extra=(), cuts=tuple(CUTS)):
     Vectors named in EXTRA are also written from each cut's voltage run, to NAME_extra.dat.
     """
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items())]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "let newton_vout_v = v(vout)", "let newton_ivin_a = -i(vsupply)",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "print all", "let newton_vout_v = v(vout)", "let newton_ivin_a = -i(vsupply)",
               "print newton_vout_v newton_ivin_a"]
     for name in cuts:
         cut = CUTS[name]
