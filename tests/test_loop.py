@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -182,8 +183,8 @@ SETTLED_HELD_OFF = "vin = 5.5\nvout = 3.5879\nxdut.gate = 5.4001\nxdut.pmf = 5.4
 SETTLED_SANE = "vin = 5.5\nvout = 3.3130\nxdut.gate = 5.3999\nxdut.pmf = 4.12\nvsupply#branch = -1e-3\n"
 
 
-def fake_runs(monkeypatch, settles):
-    """ngspice stand-in: the settle runs print the given logs in turn, and the probe run exits with 1."""
+def fake_runs(monkeypatch, settles, probe=("", 1)):
+    """ngspice stand-in: the settle runs print the given logs in turn, and the probe run gives PROBE's log and exit code."""
     steps = []
 
     def run(folder, deck, timeout, log, *rest):
@@ -191,7 +192,7 @@ def fake_runs(monkeypatch, settles):
         if deck == "settle.sp":
             steps.append(text.split("optran 0 0 0 ")[1].split()[0])
             return settles[len(steps) - 1], 0
-        return "", 1
+        return probe
 
     monkeypatch.setattr(loop.ngspice, "run", run)
     return steps
@@ -232,6 +233,104 @@ def test_held_off_without_its_nodes_fails(nodes):
 def test_no_settled_point_inside_the_rails_fails(tmp_path, monkeypatch):
     steps = settled_steps(tmp_path, monkeypatch, [SETTLED_FALSE] * 3, "xdut.pmf at -5.957e")
     assert steps == ["200u", "50u", "10u"]
+
+
+class Probed(Exception):
+    pass
+
+
+def newton_log(*changes, settled=SETTLED_SANE):
+    """A probe log whose Newton point is the settled one with each (node, value) of CHANGES; None leaves a node out."""
+    text = settled
+    for name, value in changes:
+        line = "" if value is None else f"{name} = {value}\n"
+        text, count = re.subn(rf"^{re.escape(name)} = .*\n", line, text, flags=re.M)
+        assert count == 1
+    vout = re.search(r"^vout = (\S+)$", text, re.M).group(1)
+    return f"{text}newton_vout_v = {vout}\nnewton_ivin_a = 1e-3\n"
+
+
+def newton_point(tmp_path, monkeypatch, newton, settled=SETTLED_SANE):
+    """Run measure on one settle log and one probe log; a Newton point that is taken raises Probed at the first cut."""
+    fake_runs(monkeypatch, [settled], (newton, 0))
+
+    def probed(folder, name):
+        raise Probed(name)
+
+    monkeypatch.setattr(loop, "return_ratio", probed)
+    (tmp_path / "deck.sp").write_text("title\nVsupply vin 0 5.5\n.end\n")
+    loop.measure(tmp_path, "header.spice", "cut.spice", 0, deck=tmp_path / "deck.sp")
+
+
+def test_the_newton_point_of_the_settled_one_is_probed(tmp_path, monkeypatch):
+    with pytest.raises(Probed):
+        newton_point(tmp_path, monkeypatch, newton_log())
+
+
+def test_probe_prints_every_node_after_its_operating_point():
+    lines = loop.probe_control({"vout": 3.3}).splitlines()
+    assert lines[lines.index("op") + 1] == "print all"
+
+
+def test_node_voltages_leave_out_the_newton_figures():
+    assert loop.node_voltages(newton_log()) == loop.node_voltages(SETTLED_SANE)
+
+
+# The false point seen on this design, pmf at -4.2 MV with VOUT at 3.3137 V, and the gate 99.9 mV below VIN
+@pytest.mark.parametrize("changes, words", [
+    ((("xdut.pmf", "-4.2e+06"), ("vout", "3.3137")), "xdut.pmf at -4.2e\\+06 V"),
+    ((("xdut.gate", "5.4001"),), "xdut.gate at 5.4 V, less than 0.1 V below VIN"),
+], ids=["outside-the-supplies", "held-off"])
+def test_a_false_newton_point_fails(tmp_path, monkeypatch, changes, words):
+    with pytest.raises(loop.LoopError, match=f"code 0 probe: the DC solution has {words}"):
+        newton_point(tmp_path, monkeypatch, newton_log(*changes))
+
+
+@pytest.mark.parametrize("vout, taken", [(3.2339, False), (3.2341, True), (3.3659, True), (3.3661, False)])
+def test_newton_vout_either_side_of_the_window(tmp_path, monkeypatch, vout, taken):
+    settled = SETTLED_SANE.replace("vout = 3.3130", f"vout = {vout}")
+    if taken:
+        with pytest.raises(Probed):
+            newton_point(tmp_path, monkeypatch, newton_log(settled=settled), settled)
+    else:
+        with pytest.raises(loop.LoopError, match=f"VOUT at {vout} V, outside 3.234 to 3.366 V"):
+            newton_point(tmp_path, monkeypatch, newton_log(settled=settled), settled)
+
+
+# pmf settles at 4.12 V, and the Newton point puts it 0.1 mV either side of the bound, up and down
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+def test_a_node_moved_just_past_the_bound_fails(tmp_path, monkeypatch, sign):
+    moved = f"{4.12 + sign * (loop.NEWTON_MOVE + 1e-4):.6g}"
+    with pytest.raises(loop.LoopError, match=rf"xdut.pmf moved from 4.12 V at the settled point to {moved} V at "
+                                             rf"the DC solution, more than {loop.NEWTON_MOVE:g} V"):
+        newton_point(tmp_path, monkeypatch, newton_log(("xdut.pmf", moved)))
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+def test_a_node_moved_just_inside_the_bound_is_probed(tmp_path, monkeypatch, sign):
+    moved = f"{4.12 + sign * (loop.NEWTON_MOVE - 1e-4):.6g}"
+    with pytest.raises(Probed):
+        newton_point(tmp_path, monkeypatch, newton_log(("xdut.pmf", moved)))
+
+
+@pytest.mark.parametrize("newton, words", [
+    (newton_log(("xdut.pmf", None)), "no voltage of xdut.pmf"),
+    (newton_log() + "xdut.pm = 4.1\n", "xdut.pm, a node the settled point lacks"),
+    (newton_log(("xdut.pmf", "nan(ind)x")), "xdut.pmf = nan\\(ind\\)x, which is not a number"),
+    (newton_log(("vin", None)), "no voltage of vin"),
+], ids=["missing", "extra", "garbled", "no-vin"])
+def test_a_newton_log_with_a_node_missing_or_garbled_fails(tmp_path, monkeypatch, newton, words):
+    with pytest.raises(loop.LoopError, match=words):
+        newton_point(tmp_path, monkeypatch, newton)
+
+
+# The node that moved most is taken whichever comes first, by name or in the dict, up or down
+@pytest.mark.parametrize("newton, worst", [
+    ({"a": 1.1, "b": 0.8}, ("b", 1.0, 0.8)), ({"a": 0.8, "b": 1.1}, ("a", 1.0, 0.8)),
+    ({"b": 1.2, "a": 0.9}, ("b", 1.0, 1.2)), ({"b": 0.9, "a": 1.2}, ("a", 1.0, 1.2)),
+])
+def test_largest_move_in_either_order(newton, worst):
+    assert loop.largest_move({"a": 1.0, "b": 1.0}, newton, "run") == worst
 
 
 def test_figure_must_appear_once():

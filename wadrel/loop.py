@@ -196,7 +196,7 @@ def settle_control(step=SETTLE_STEPS[0]):
 def outside_rails(nodes, margin=RAIL_MARGIN):
     """Names of the nodes more than margin below GND or above VIN, in name order."""
     if "vin" not in nodes:
-        raise LoopError("the settled operating point printed no voltage of vin")
+        raise LoopError("the operating point printed no voltage of vin")
     return sorted(name for name, value in nodes.items() if not -margin <= value <= nodes["vin"] + margin)
 
 
@@ -210,23 +210,49 @@ GATE_MARGIN = 0.1
 def held_off(nodes, margin=GATE_MARGIN):
     """Whether the pass array's gate lies less than margin below VIN."""
     if GATE_NODE not in nodes or "vin" not in nodes:
-        raise LoopError(f"the settled operating point printed no voltage of vin or {GATE_NODE}")
+        raise LoopError(f"the operating point printed no voltage of vin or {GATE_NODE}")
     return nodes[GATE_NODE] > nodes["vin"] - margin
 
 
-def node_voltages(output):
-    """Node voltages that a 'print all' of an operating point printed; branch currents are left out."""
+def fault(nodes):
+    """Where an operating point is not the regulating one (a node outside the supplies, the gate held off), or None."""
+    stray = outside_rails(nodes)
+    if stray:
+        return f"{stray[0]} at {nodes[stray[0]]:.4g} V"
+    if held_off(nodes):
+        return f"{GATE_NODE} at {nodes[GATE_NODE]:.4g} V, less than {GATE_MARGIN:g} V below VIN"
+    return None
+
+
+def node_voltages(output, point="the settled operating point"):
+    """Node voltages that a 'print all' of an operating point printed; branch currents and newton_ figures are left out."""
     found = {}
     for name, value in re.findall(r"^\s*([^\s=#]+)\s*=\s*(\S+)\s*$", output, re.M):
-        if name.startswith(("@", "temper")) or name.endswith("#branch"):
+        if name.startswith(("@", "temper", "newton_")) or name.endswith("#branch"):
             continue
         try:
             found[name] = float(value)
         except ValueError:
-            raise LoopError(f"the settled operating point prints {name} = {value}, which is not a number") from None
+            raise LoopError(f"{point} prints {name} = {value}, which is not a number") from None
     if "vout" not in found or not any(name.startswith("xdut.") for name in found):
-        raise LoopError("the settled operating point printed no voltage of vout and the regulator's nodes")
+        raise LoopError(f"{point} printed no voltage of vout and the regulator's nodes")
     return found
+
+
+# Good runs move no node more than 0.14 V (the lift filter's pm at no load on the schematic), half this bound
+NEWTON_MOVE = 0.3
+
+
+def largest_move(settled, newton, run):
+    """Name, settled value and Newton value of the node that moved most; both points must hold the same nodes."""
+    missing = sorted(set(settled) - set(newton))
+    if missing:
+        raise LoopError(f"{run}: the Newton operating point printed no voltage of {missing[0]}")
+    extra = sorted(set(newton) - set(settled))
+    if extra:
+        raise LoopError(f"{run}: the Newton operating point printed {extra[0]}, a node the settled point lacks")
+    name = max(sorted(settled), key=lambda name: abs(newton[name] - settled[name]))
+    return name, settled[name], newton[name]
 
 
 def probe_control(nodes, extra=(), cuts=tuple(CUTS)):
@@ -327,12 +353,10 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
         (folder / "settle.sp").write_text(bench + settle_control(step))
         output = checked(*ngspice.run(folder, "settle.sp", TIMEOUT, "settle.log"), f"code {code} settle")
         nodes = node_voltages(output)
-        stray = outside_rails(nodes)
-        if not stray and not held_off(nodes):
+        where = fault(nodes)
+        if where is None:
             break
     else:
-        where = (f"{stray[0]} at {nodes[stray[0]]:.4g} V" if stray else
-                 f"{GATE_NODE} at {nodes[GATE_NODE]:.4g} V, less than {GATE_MARGIN:g} V below VIN")
         raise LoopError(f"code {code} settle: no transient operating point is inside the supplies with the loop "
                         f"regulating, {where} with the {step}s step")
     settled_ivin = -figure(output, "vsupply#branch", f"code {code} settle")
@@ -340,10 +364,18 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
     (folder / "probe.sp").write_text(bench + probe_control(nodes, extra, cuts))
     output = checked(*ngspice.run(folder, "probe.sp", TIMEOUT, "probe.log"), f"code {code} probe")
     newton_checked(output, f"code {code} probe")
+    newton = node_voltages(output, f"code {code} probe: the Newton operating point")
+    where = fault(newton)
+    if where is not None:
+        raise LoopError(f"code {code} probe: the DC solution has {where}, so it is not the regulating one")
     vout = figure(output, "newton_vout_v", f"code {code}")
     if not VOUT_WINDOW[0] <= vout <= VOUT_WINDOW[1]:
         raise LoopError(f"code {code}: the DC solution has VOUT at {vout:.4f} V, outside {VOUT_WINDOW[0]} to "
                         f"{VOUT_WINDOW[1]} V, so it is not the regulating one")
+    name, before, after = largest_move(nodes, newton, f"code {code} probe")
+    if abs(after - before) > NEWTON_MOVE:
+        raise LoopError(f"code {code} probe: {name} moved from {before:.6g} V at the settled point to {after:.6g} V "
+                        f"at the DC solution, more than {NEWTON_MOVE:g} V")
     ivin = figure(output, "newton_ivin_a", f"code {code}")
 
     frequencies, gate = return_ratio(folder, "gate")
