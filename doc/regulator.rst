@@ -384,12 +384,21 @@ The operating point is a true DC solution. A first ngspice run settles the
 circuit with the DC benches' transient operating point and writes every node
 voltage. A second run takes those as nodesets and finds the point by Newton's
 method, and it fails if ngspice falls back to a transient or if VOUT lies
-outside 3.234 to 3.366 V. The difference matters. At tt, 20 mA and 1 uF the
-transient's point draws up to 1.0 mA more or less from VIN than the Newton
-point, and VOUT differs by up to 0.79 mV over the row's combinations (run on
-commit 7482383). An AC analysis on the transient's point would measure
-another circuit. The DC benches read transients, which settle from their
-starting point, and their own check on that point is described in the section
+outside 3.234 to 3.366 V. It also fails where the Newton point does not pass
+the checks of the settled point, which ask for every node within 1 V of GND to
+VIN and for the pass array's gate at least 100 mV below VIN. The difference
+matters. At tt, 20 mA and 1 uF the transient's point draws up to 1.0 mA more
+or less from VIN than the Newton point, and VOUT differs by up to 0.79 mV over
+the row's combinations (run on commit 7482383). An AC analysis on the
+transient's point would measure another circuit. A Newton point far from the
+settled one is a different solution, and the bench fails when any node moved
+more than 0.3 V. In good runs no node moved more than 137 mV on the schematic
+(the lift filter's pm at no load, over the row's 160 runs at the four corners,
+``signoff sim signoff/ldo.toml loop --schematic -j 2``) and 20 mV on the
+extracted netlist at tt and no load (``signoff sim signoff/ldo.toml loop -D
+layout=build/gds/ldo.gds --corner tt --at iload=0.0 -j 2``), both on commit
+17842f2. The DC benches read transients, which settle from their starting
+point, and their own check on that point is described in the section
 "Testbenches".
 
 The sweep runs from 10 mHz to 100 MHz at 20 points a decade. The phase is
