@@ -98,7 +98,7 @@ A review of the schematic at commit 333bd38 probed the loop at the pass gate ove
      - ``signoff run signoff/ldo.toml`` on commit 7482383 at sf_hot reads 0.1336 % at 4.5 V, 0.0750 % at 5.0 V and 0.0189 % at 5.5 V, and 0.1353 % at worst over the 40 mismatch samples (4.5 V, sample 15), against 0.2217 % and 14 of 40 samples over on commit 6b1d80d. ``make study-crossings`` on commit b6de862 misses no row at any crossing (page "Crossings").
    * - ``optran 0 0 0 50u 50m 0`` returns the end of a transient and not a DC solution. At tt and 20 mA it gave 19.889 mA into VIN where Newton's method gave 20.247 mA, so an AC analysis there measures another circuit.
      - Medium. The loop figures would belong to a state the circuit does not hold.
-     - The loop bench finds its point by Newton's method from nodesets of a settled transient and fails on a transient fallback or a VOUT outside its window. The iq bench reads its current after a further 5 ms and only where VOUT has settled to 10 uV. The other DC benches read ramps and steps in a transient and not the operating point.
+     - The loop bench finds its point by Newton's method from nodesets of a settled transient and fails on a transient fallback, a VOUT outside its window, any node outside the supplies or a held-off gate at the Newton point, or a node that moved more than 0.3 V from the settled point (137 mV was the largest move of a good run, in ``signoff sim signoff/ldo.toml loop --schematic`` on commit 17842f2). The iq bench reads its current after a further 5 ms and only where VOUT has settled to 10 uV. The other DC benches read ramps and steps in a transient and not the operating point.
      - ``tests/test_loop.py`` and ``tests/test_ldo_benches.py`` (a stand-in whose VOUT drifts just under and just over the iq bench's limit).
 
 Cases of the layout work
