@@ -232,6 +232,33 @@ for the mirror. Here the strips must hold three metal2 tracks between the poly
 contacts above and below them. ``pair_n8_least`` and ``pair_p8_least`` are
 8-finger pairs at these widths.
 
+Where the ring alone would leave diffusion 15 um or more from a tap (LU.2 for
+an NMOS pair, LU.3 for a PMOS one), the pair draws tap rows as the mirror does,
+with the mirror's own code: one in every gap between rows, joined to both
+sides of the ring and so to B. They clear the rows by the kit's spacings given
+for the mirror, counting the via1s of the gate tracks, whose metal1 stands
+0.015 um out of the poly contacts' metal1 above and below. A pair's rows are
+as wide as their fingers and dummies make them, 84 um for 22 fingers at
+l = 1.88 um, so there their height decides. Four such rows of 64 fingers a
+side, ABBA, with three dummies at each end, need tap rows from w = 6.125 um
+(drawn 6.13 um) for an NMOS pair and from w = 6.055 um for a PMOS one, where
+the second and third rows come 15 um from the ring's bottom and top.
+``pair_n64_w6p12`` and ``pair_n64_w6p125`` lie either side of the NMOS limit.
+The tap rows fit in the gap that the rows keep anyway, so a tapped pair is no
+larger. The generator refuses rows too tall for the tap rows above and below
+to reach, with a message that names LU.2, LU.3 and the 15 um; for the NMOS
+pair above that means w over 28.01 um. The review's case, the same NMOS pair
+at w = 7.795 um, was drawn without tap rows and failed LU.2 with diffusion
+18.2 um from a tap.
+
+In a run of ``signoff run signoff/primitives.toml -j 2 --only drc,lvs,pex``
+(signoff 1.6c) with this generator, both cells passed DRC, LVS and extraction.
+The generator as it stood before drew ``pair_n64_w6p12`` clean and failed
+LU.2 on ``pair_n64_w6p125`` (a scratch run of the same checks on cells built
+by it). In scratch runs with this generator, the review's case and its PMOS
+twin passed DRC, LVS and extraction, and the NMOS pair at w = 28.01 um passed
+DRC and LVS.
+
 .. list-table::
    :header-rows: 1
 
@@ -265,6 +292,18 @@ contacts above and below them. ``pair_n8_least`` and ``pair_p8_least`` are
      - 8
      - 2, interdigitated
      - 5.9 um²
+   * - ``pair_n64_w6p12``
+     - ``nfet_g5v0d10v5``
+     - 6.12 um / 1.88 um
+     - 64
+     - 4, ABBA
+     - 736.4 um²
+   * - ``pair_n64_w6p125``
+     - ``nfet_g5v0d10v5``
+     - 6.125 um / 1.88 um
+     - 64
+     - 4, ABBA, tap rows
+     - 737 um²
 
 Ports are GA, GB, DA, DB, S and B. ``pair_p320`` is the size the error
 amplifier is expected to need. Its input offset is measured on the extracted

@@ -85,3 +85,67 @@ def test_interdigitated_single_row_is_off_centre():
     a = sum(i for i, side in enumerate(roles) if side == "A")
     b = sum(i for i, side in enumerate(roles) if side == "B")
     assert a != b
+
+
+# Tap rows, with Magic's probe. The ring and tap-row rules are the mirror's (mirror.stack_rows).
+
+from wadrel.layout.mirror import LATCHUP_REACH, beyond_reach, tap_clearance
+from paramcase import refused
+
+UNDER = CELLS["pair_n64_w6p12"][1]
+OVER = CELLS["pair_n64_w6p125"][1]
+REVIEW = changed(OVER, name="pair_review", w=7.795)
+
+
+def check_taps(g, kind):
+    """Taps in every gap, clear of the rows and of the via1s over their gate pads, with every diffusion in reach."""
+    assert len(g.taps) == len(g.plan) - 1
+    shape = g.shape
+    extents = dict(shape.extents)
+    extents["metal1"] = (shape.bottom_pads[0].cy - 26, shape.pads[0].cy + 26)
+    above, below = tap_clearance(extents, kind, extents["metal1"][1])
+    for r, y in enumerate(g.taps):
+        assert y - g.origins[r] >= above and g.origins[r + 1] - y >= below
+    low, high = shape.extents["diffusion"]
+    spans = [(y + low, y + high) for y in g.origins]
+    assert beyond_reach(spans, [g.ring_box.y1, g.ring_box.y2] + g.taps) == []
+
+
+def test_taps_from_rows_30_um_tall():
+    # Four rows of 22 fingers at l = 1.88 um are 84 um wide; from w = 6.125 um (drawn 6.13 um) the
+    # second and third rows reach 15 um from the ring's bottom and top. The old generator drew
+    # pair_n64_w6p12 clean and pair_n64_w6p125 with LU.2 errors.
+    g = pair.layout(pair.parse(UNDER))
+    assert g.ring_box.width >= 2 * LATCHUP_REACH and g.taps == []
+    low, high = g.shape.extents["diffusion"]
+    assert beyond_reach([(y + low, y + high) for y in g.origins], [g.ring_box.y1, g.ring_box.y2]) == []
+    check_taps(pair.layout(pair.parse(OVER)), "p")
+
+
+@pytest.mark.parametrize("under, over", [(6.05, 6.055)])
+def test_taps_pmos_threshold(under, over):
+    pmos = changed(OVER, device="pfet_g5v0d10v5")
+    assert pair.layout(pair.parse(changed(pmos, w=under))).taps == []
+    check_taps(pair.layout(pair.parse(changed(pmos, w=over))), "n")
+
+
+def test_review_case_tapped_in_its_pitch():
+    # The review's case left diffusion 18.2 um from the ring; its tap rows fit in the rows' own gap
+    g = pair.layout(pair.parse(REVIEW))
+    check_taps(g, "p")
+    assert g.pitch == g.high - g.low + pair.ROW_GAP
+
+
+@pytest.mark.parametrize("w, message", [(28.01, None), (28.015, "15 um")])
+def test_rows_too_tall_for_taps_refused(w, message):
+    parameters = changed(OVER, w=w)
+    if message is None:
+        check_taps(pair.layout(pair.parse(parameters)), "p")
+    else:
+        text = refused(lambda p: pair.layout(pair.parse(p)), parameters, "w")
+        assert message in text and "LU.2" in text and "84.25 um wide" in text
+
+
+@pytest.mark.parametrize("name", ["pair_p320", "pair_n8", "pair_n8_least", "pair_p8_least"])
+def test_earlier_pairs_untapped(name):
+    assert pair.layout(pair.parse(CELLS[name][1])).taps == []

@@ -104,5 +104,14 @@ CELLS = {
         "name": "mirror_p95_l1p65", "device": "pfet_g5v0d10v5", "w": 5.75, "l": 1.65, "ratio": 95,
         "dummies": 2, "columns": 12, "sense_row": 4, "sense_column": 6, "diode": False, "trunk": 2.0,
     }),
+    # Each side of the width from which four NMOS pair rows of 22 fingers leave diffusion 15 um from the ring
+    "pair_n64_w6p12": (pair.build, {
+        "name": "pair_n64_w6p12", "device": "nfet_g5v0d10v5", "w": 6.12, "l": 1.88, "fingers": 64, "rows": 4,
+        "pattern": "abba", "dummies": 3, "ring": True,
+    }),
+    "pair_n64_w6p125": (pair.build, {
+        "name": "pair_n64_w6p125", "device": "nfet_g5v0d10v5", "w": 6.125, "l": 1.88, "fingers": 64, "rows": 4,
+        "pattern": "abba", "dummies": 3, "ring": True,
+    }),
     # end of cells
 }

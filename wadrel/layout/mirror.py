@@ -243,6 +243,39 @@ def needs_taps(span, rows, ring_low, ring_high):
     return bool(beyond_reach(rows, [ring_low, ring_high]))
 
 
+def stack_rows(count, pitch, extents, kind, metal1_top, ring_round, w, advice):
+    """(pitch, origins, ring box, tap rows) of count rows stacked from y = 0, at least pitch apart.
+
+    extents are a row's layers about its origin (RowShape.extents), metal1_top the
+    highest metal1 that the generator adds to a row, and ring_round(origins) the
+    centre line of the ring round rows at origins. When the ring alone would leave
+    diffusion LATCHUP_REACH or more from a tap, a tap row goes into every gap
+    between rows, so that every row has the same surroundings, and the pitch
+    grows only where the tap rows do not fit in it. Rows of width w that are too
+    tall for the taps above and below to reach their middle are refused, naming
+    w, and the message ends with advice.
+    """
+    diffusion = extents["diffusion"]
+    origins = [r * pitch for r in range(count)]
+    ring_box = ring_round(origins)
+    rows = [(y + diffusion[0], y + diffusion[1]) for y in origins]
+    taps = []
+    if needs_taps(ring_box.width, rows, ring_box.y1, ring_box.y2):
+        above, below = tap_clearance(extents, kind, metal1_top)
+        pitch = max(pitch, above + below)
+        tap_at = above + (pitch - above - below) // 2
+        origins = [r * pitch for r in range(count)]
+        ring_box = ring_round(origins)
+        taps = [y + tap_at for y in origins[:-1]]
+        rows = [(y + diffusion[0], y + diffusion[1]) for y in origins]
+        if beyond_reach(rows, [ring_box.y1, ring_box.y2] + taps):
+            raise checks.ParameterError(
+                f"w: rows of {checks.um(w)} um are too tall for the tap rows above and below them to come "
+                f"within {checks.um(LATCHUP_REACH)} um of all their diffusion, which the kit's latch-up rules "
+                f"(LU.2, LU.3) ask of an array {checks.um(ring_box.width)} um wide; {advice}")
+    return pitch, origins, ring_box, taps
+
+
 @dataclass
 class Layout:
     """Where everything of one mirror goes, before it is drawn."""
@@ -286,7 +319,6 @@ def layout(p, workdir=None):
     track_top = min(strip_y2, bar_cy - TRACK // 2 - TRACK_GAP)
     bands = track_bands(strip_y1, track_top)
     kind = "n" if device.polarity == "p" else "p"
-    diffusion = shape.extents["diffusion"]
 
     def ring_round(origins):
         # The ring hugs the rows, so that no diffusion is far from a tap, and the trunks lie outside it
@@ -294,23 +326,8 @@ def layout(p, workdir=None):
         rows_box = rows_box.union(Rect(rows_box.x1, rows_box.y1, rows_box.x2, origins[-1] + bar_y2))
         return rows_box.grown(RING_MARGIN)
 
-    origins = [r * pitch for r in range(len(plan))]
-    ring_box = ring_round(origins)
-    rows = [(y + diffusion[0], y + diffusion[1]) for y in origins]
-    taps = []
-    if needs_taps(ring_box.width, rows, ring_box.y1, ring_box.y2):
-        above, below = tap_clearance(shape.extents, kind, bar_y2)
-        pitch = max(pitch, above + below)
-        tap_at = above + (pitch - above - below) // 2
-        origins = [r * pitch for r in range(len(plan))]
-        ring_box = ring_round(origins)
-        taps = [y + tap_at for y in origins[:-1]]
-        rows = [(y + diffusion[0], y + diffusion[1]) for y in origins]
-        if beyond_reach(rows, [ring_box.y1, ring_box.y2] + taps):
-            raise checks.ParameterError(
-                f"w: rows of {checks.um(p['w'])} um are too tall for the tap rows above and below them to come "
-                f"within {checks.um(LATCHUP_REACH)} um of all their diffusion, which the kit's latch-up rules "
-                f"(LU.2, LU.3) ask of an array {checks.um(ring_box.width)} um wide; make w or the columns smaller")
+    pitch, origins, ring_box, taps = stack_rows(len(plan), pitch, shape.extents, kind, bar_y2, ring_round,
+                                                p["w"], "make w or the columns smaller")
     return Layout(gencell_params, fingers, plan, shape, pad_y1, bar_y2, track_top - strip_y1, bands, pitch,
                   origins, ring_box, taps)
 

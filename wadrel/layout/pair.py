@@ -1,11 +1,14 @@
 """Common-centroid differential pair with dummies at the row ends, in its guard ring."""
 
+from dataclasses import dataclass
+
 from wadrel.layout import params as checks
 from wadrel.layout.devices import unit_transistor
 from wadrel.layout.guard_ring import TAP_HALF, WELL_ENCLOSURE, draw_ring, ring_metal
-from wadrel.layout.magic import Rect, Script, probe_gencell
+from wadrel.layout.magic import VIAS, Rect, Script, probe_gencell
 from wadrel.layout.routing import Trunks
-from wadrel.layout.mirror import ROW_GAP, RING_MARGIN, TRACK, TRACK_GAP, TRUNK, TRUNK_GAP, STRIP_CLEAR, RowShape, dummy_comb
+from wadrel.layout.mirror import (ROW_GAP, RING_MARGIN, TRACK, TRACK_GAP, TRUNK, TRUNK_GAP, STRIP_CLEAR, RowShape,
+                                  draw_tap_row, dummy_comb, stack_rows)
 
 KNOWN = ["name", "device", "w", "l", "fingers", "rows", "pattern", "dummies", "ring"]
 PATTERNS = {"abba", "interdigitated"}
@@ -74,19 +77,32 @@ def equal_bands(low, high):
     return bands
 
 
-def build(parameters, workdir=None):
-    """Return (Script, spice text) for one pair.
+@dataclass
+class Layout:
+    """Where everything of one pair goes, before it is drawn."""
+    gencell_params: dict
+    fingers: int
+    plan: list
+    shape: RowShape
+    bands: dict
+    low: int            # lowest and highest y of a row about its origin, its gate tracks included
+    high: int
+    pitch: int
+    origins: list
+    ring_box: Rect
+    taps: list          # centre lines of the inner tap rows, one in every gap between rows, or none
 
-    Each unit is two fingers sharing a drain strip, as in the mirror. The A
-    gates are joined on metal2 over their upper poly contacts and the B gates
-    over their lower ones, so the two gate nets never cross on metal1.
+
+def layout(p, workdir=None):
+    """The layout of one pair from parsed parameters: a probe of the device, then rows, tracks, taps and ring.
+
+    Tap rows go in as in the mirror (mirror.stack_rows): in every gap between
+    rows when the ring alone would leave diffusion 15 um or more from a tap.
     """
-    p = parse(parameters)
     device = p["device"]
     per_row = p["fingers"] // 2 // p["rows"]
-    sides = 2 * per_row
     plan = plan_rows(p["pattern"], p["rows"], per_row)
-    fingers = 2 * p["dummies"] + 2 * sides
+    fingers = 2 * p["dummies"] + 4 * per_row
     gencell_params = {
         "w": checks.um(p["w"]), "l": checks.um(p["l"]), "nf": fingers, "m": 1,
         "guard": 0, "topc": 1, "botc": 1,
@@ -100,9 +116,37 @@ def build(parameters, workdir=None):
     high = max(shape.box.y2, top_cy + TRACK // 2)
     pitch = high - low + ROW_GAP
 
-    rows_box = Rect(shape.box.x1, low, shape.box.x2, (p["rows"] - 1) * pitch + high)
+    # The via1s of the gate tracks stand out of the pads' metal1, above and below
+    via_half = VIAS["via1"][0] // 2
+    extents = dict(shape.extents)
+    metal1 = extents["metal1"]
+    extents["metal1"] = (min(metal1[0], bottom_cy - via_half), max(metal1[1], top_cy + via_half))
     kind = "n" if device.polarity == "p" else "p"
-    ring_box = rows_box.grown(RING_MARGIN)
+
+    def ring_round(origins):
+        return Rect(shape.box.x1, low, shape.box.x2, origins[-1] + high).grown(RING_MARGIN)
+
+    pitch, origins, ring_box, taps = stack_rows(
+        p["rows"], pitch, extents, kind, extents["metal1"][1], ring_round, p["w"],
+        "make w smaller, or the rows narrower (more rows, a shorter l or fewer dummies)")
+    return Layout(gencell_params, fingers, plan, shape, bands, low, high, pitch, origins, ring_box, taps)
+
+
+def build(parameters, workdir=None):
+    """Return (Script, spice text) for one pair.
+
+    Each unit is two fingers sharing a drain strip, as in the mirror. The A
+    gates are joined on metal2 over their upper poly contacts and the B gates
+    over their lower ones, so the two gate nets never cross on metal1. Tap
+    rows, where the pair needs them, are joined to the ring and so to B.
+    """
+    p = parse(parameters)
+    device = p["device"]
+    g = layout(p, workdir)
+    plan, fingers, shape, bands, ring_box = g.plan, g.fingers, g.shape, g.bands, g.ring_box
+    gencell_params = g.gencell_params
+
+    kind = "n" if device.polarity == "p" else "p"
     outer = ring_box.grown(TAP_HALF + (WELL_ENCLOSURE if kind == "n" else 0))
     ga = (outer.x1 - STRIP_CLEAR - TRUNK, outer.x1 - STRIP_CLEAR)
     gb = (ga[0] - TRUNK_GAP - TRUNK, ga[0] - TRUNK_GAP)
@@ -115,7 +159,7 @@ def build(parameters, workdir=None):
     routes = Trunks(script, trunks)
 
     for r, roles in enumerate(plan):
-        y0 = r * pitch
+        y0 = g.origins[r]
         script.place_device(device.gencell, gencell_params, 0, y0)
         strips = [x.moved(0, y0) for x in shape.strips]
         pads = [x.moved(0, y0) for x in shape.pads]
@@ -154,6 +198,8 @@ def build(parameters, workdir=None):
 
     ports = ["GA", "GB", "DA", "DB", "S"]
     draw_ring(script, kind, ring_box)
+    for y in g.taps:
+        draw_tap_row(script, kind, ring_box.x1, ring_box.x2, y)
     left_side = ring_metal(ring_box)[2]
     script.port("B", "metal1", Rect(left_side.x1, left_side.cy - 40, left_side.x2, left_side.cy + 40), len(ports) + 1)
 
