@@ -365,6 +365,14 @@ of 5 V.
      - 0.101
      - 3.00 kOhm (2.9 %)
      - BOT TOP TRIM0 TRIM1 TRIM2 GND
+   * - ``rlow_0p35_sw1p01``
+     - 0.35 um × 0.515 um
+     - base 7, bits 2, 4, 8
+     - 3.53
+     - 74.1
+     - 0.019
+     - 6.93 kOhm (9.3 %)
+     - BOT TOP TRIM0 TRIM1 TRIM2 GND
    * - ``divider_11``
      - 1.41 um × 26.27 um
      - 11, tap at 4
@@ -394,6 +402,24 @@ divider carries 8.0 uA from 3.3 V. Note that the shortest unit the kit allows
 both be had with units of 3.3 kOhm or more. These cells keep the LSB small and
 so have bases of about 100 kOhm. A regulator that needs a base of a few kilo-ohm
 takes ``base`` of 1 or 2 and an LSB near 10 %.
+
+The switches' W must be 1 um or more, so that two metal2 bands fit over their
+strips under the gate bar, and the generator also measures the bands on its
+probe of the switch device. That probe was read wrongly whenever every
+coordinate of the device lay on the 10 nm grid: Magic then saves the cell in
+lambda (10 nm) and leaves out its ``magscale 1 2`` line, and the generator took
+those numbers as 5 nm, which halved the device. So ``switch_w`` of 1.005 and
+1.01 um (both drawn 1.01 um) were refused as too short for the bands, while
+1 and 1.015 um built. The reader of Magic's files now takes the unit from the
+``magscale`` line, and no W from 1 um up is refused for its bands, which grow by 0.01 um
+with every 0.02 um of W. ``rlow_0p35_sw1p01`` is the review's case, a switch of
+1.01 um. The bands alone would fit from W = 0.945 um (drawn 0.95 um), and the
+generator keeps 1 um as its least. Every other cell of ``cells.py``, and the
+regulator's ``ldo``, came out of the corrected reader geometrically unchanged,
+layer by layer. In a run of ``signoff run signoff/primitives.toml -j 2 --only
+drc,lvs,pex`` (signoff 1.6c), ``rlow_0p35_sw1p01`` passed DRC, LVS and
+extraction, and in a scratch run of the same checks so did the review's case at
+``switch_w`` 1, 1.005 and 1.015 um.
 
 ``rfilter_750`` is the regulator's lift filter resistor, 750 um of
 ``res_xhigh_po_0p35`` drawn as ten units of 75 um with a dummy at each end.
@@ -428,7 +454,13 @@ Magic's device generator would draw it 5 nm larger than the netlist, and W
 under 1 um, where two metal2 bands no longer fit over the strips. It also
 refuses a device tall enough to leave diffusion 15 um or more from the ring's
 top and bottom (LU.2). For ``rlow_triode`` that happens past W = 18.26 um for
-the base and the segments and past 14.37 um for the switches. The report
+the base and the segments and past 13.52 um for the switches. The check counts
+the ring's top and bottom only, so it may refuse a device that the ring's sides
+would reach: with the check turned off, switches of 13.53 um passed Magic's
+LU.2 in a scratch run. The switches' limit was given as 14.37 um before the
+reader of Magic's files took the unit from the ``magscale`` line (see above):
+at 14.37 um the probe was read at half its size, and the cell drawn from it
+failed DRC on 45 rules and LVS in a scratch run. The report
 command gives no figures for a triode string, because its resistance depends
 on the voltage on G. The page "Sizing of R_low" gives R_low as drawn from the
 kit tables.

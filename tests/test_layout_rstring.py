@@ -14,6 +14,8 @@ from wadrel.layout.rstring import (
     series_nominal, series_plan, spice, switch_ohms, triode_rows, triode_plan, triode_spice, trim_nominal, trim_plan,
     unit_ohms, worst_weight,
 )
+from wadrel.layout.magic import probe_gencell
+from wadrel.layout.rstring import SWITCH, SwitchShape
 from paramcase import changed, refused
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -335,6 +337,32 @@ def test_build_ports_on_metal(tmp_path):
         assert sorted((int(index), port) for _, port, index in labels) == list(enumerate(header[2:], start=1))
 
 
+# Switch widths past the least (runs Magic)
+
+SWITCH_GAP_CASE = CELLS["rlow_0p35_sw1p01"][1]
+
+
+def switch_bands(tmp_path, width, fingers):
+    device = {"w": f"{width:g}", "l": "0.5", "nf": fingers, "m": 1, "guard": 0, "topc": 1, "botc": 0}
+    shape = SwitchShape(probe_gencell(SWITCH.gencell, device, tmp_path))
+    return [high - low for low, high in shape.bands]
+
+
+@pytest.mark.parametrize("width", [1.0, 1.005, 1.01, 1.015])
+def test_switch_widths_from_the_least_build(tmp_path, width):
+    # Magic saves a device whose every coordinate is on the 10 nm grid in 10 nm units (1.005 um is drawn
+    # 1.01 um); the probe once read those as 5 nm and refused 1.005 and 1.01 for bands too short
+    script, text = build_trim(changed(SWITCH_GAP_CASE, switch_w=width), tmp_path)
+    assert f" w={width:g} l=0.5 mult=12 m=12" in text
+
+
+def test_switch_bands_grow_with_the_width(tmp_path):
+    # Bit 2 has 3 fingers and bit 0 12; the bands grow by 2 units with every 10 nm drawn
+    for fingers in (3, 12):
+        bands = [switch_bands(tmp_path, width, fingers)[0] for width in (1.0, 1.01, 1.02, 1.03)]
+        assert bands == [84, 86, 86, 88]
+
+
 # Triode segments
 
 def test_good_triode_parameters():
@@ -479,8 +507,9 @@ def test_series_spice_rfilter_750():
 
 # Latch-up reach of the triode string's rows, found by building on the 10 nm grid (runs Magic)
 
+# The switches' 14.37 um once built only because Magic saved that probe in 10 nm units, read as 5 nm
 @pytest.mark.parametrize("key,drawn,refused_at", [("w", 18.26, 18.27), ("base_w", 18.26, 18.27),
-                                                  ("switch_w", 14.37, 14.38)])
+                                                  ("switch_w", 13.52, 13.53), ("switch_w", 13.52, 14.37)])
 def test_triode_latchup_reach(tmp_path, key, drawn, refused_at):
     build_trim(changed(TRIODE, **{key: drawn}), tmp_path)
     assert "LU.2" in refused(lambda p: build_trim(p, tmp_path), changed(TRIODE, **{key: refused_at}), key)

@@ -113,5 +113,10 @@ CELLS = {
         "name": "pair_n64_w6p125", "device": "nfet_g5v0d10v5", "w": 6.125, "l": 1.88, "fingers": 64, "rows": 4,
         "pattern": "abba", "dummies": 3, "ring": True,
     }),
+    # A switch whose device Magic saves in 10 nm units; refused while the probe read them as 5 nm
+    "rlow_0p35_sw1p01": (rstring.build_trim, {
+        "name": "rlow_0p35_sw1p01", "segment": "res_xhigh_po", "w": 0.35, "l": 0.515, "base": 7, "bit0": 2,
+        "dummies": 2, "switch_w": 1.01, "switch_l": 0.5, "bit2_fingers": 3,
+    }),
     # end of cells
 }

@@ -78,17 +78,35 @@ def centred(cx, cy, width, height):
     return Rect(cx - width // 2, cy - height // 2, cx - width // 2 + width, cy - height // 2 + height)
 
 
+# sky130A's lambda is 10 nm, and the start-up file's "scalegrid 1 2" makes Magic's internal unit 5 nm. A .mag
+# file gives its own unit as "magscale N D" of lambda, and Magic leaves that line out, writing in lambda, when
+# every coordinate of the cell lies on the 10 nm grid: a device of 1.01 um by 0.5 um is saved so.
+INTERNAL_PER_LAMBDA = 2
+
+
+def mag_scale(text):
+    """Internal units (5 nm) in one unit of the coordinates of a .mag file's text."""
+    match = re.search(r"^magscale (\d+) (\d+)\s*$", text, re.M)
+    n, d = (int(match.group(1)), int(match.group(2))) if match else (1, 1)
+    factor, rest = divmod(INTERNAL_PER_LAMBDA * n, d)
+    if rest or not factor:
+        raise RuntimeError(f"magscale {n} {d} is no whole number of internal units")
+    return factor
+
+
 def read_mag(path):
     """Rectangles of a .mag file by layer, in internal units."""
+    text = Path(path).read_text()
+    k = mag_scale(text)
     layers = {}
     layer = None
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         heading = re.match(r"<< (\S+) >>", line)
         if heading:
             layer = heading.group(1)
             continue
         if line.startswith("rect ") and layer is not None:
-            x1, y1, x2, y2 = (int(v) for v in line.split()[1:5])
+            x1, y1, x2, y2 = (k * int(v) for v in line.split()[1:5])
             layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
     return layers
 
@@ -99,11 +117,13 @@ def read_cell(path):
     The box takes in the boxes of the subcells as their transforms place them.
     Labels are {name: (layer, Rect)}.
     """
+    text = Path(path).read_text()
+    k = mag_scale(text)
     layers = read_mag(path)
     boxes = [r for name, rects in layers.items() if name != "checkpaint" for r in rects]
     labels = {}
     transform = None
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words:
             continue
@@ -112,12 +132,12 @@ def read_cell(path):
         elif words[0] == "box" and transform is not None:
             a, b, c, d, e, f = transform
             x1, y1, x2, y2 = (int(v) for v in words[1:5])
-            xs = [a * x + b * y + c for x in (x1, x2) for y in (y1, y2)]
-            ys = [d * x + e * y + f for x in (x1, x2) for y in (y1, y2)]
+            xs = [k * (a * x + b * y + c) for x in (x1, x2) for y in (y1, y2)]
+            ys = [k * (d * x + e * y + f) for x in (x1, x2) for y in (y1, y2)]
             boxes.append(Rect(min(xs), min(ys), max(xs), max(ys)))
             transform = None
         elif words[0] == "rlabel":
-            x1, y1, x2, y2 = (int(v) for v in words[2:6])
+            x1, y1, x2, y2 = (k * int(v) for v in words[2:6])
             labels[words[-1]] = (words[1], Rect(x1, y1, max(x2, x1 + 1), max(y2, y1 + 1)))
     if not boxes:
         raise RuntimeError(f"{path} holds no geometry")
