@@ -446,8 +446,25 @@ The base and the segments sit in the top row, where one metal1 bar joins their
 gates. The switches share both rows, the widest first, each into the narrower
 row. Every net that joins two devices gets a metal2 track in the channel
 between the rows, and each device reaches the track through one metal3 line
-from one of that net's strips. The p+ ring round both rows is tied to GND, the
+from one of that net's strips. Lines keep 0.3 um apart (m3.2) unless their
+spans keep it in y, and two lines of one net either share their x or keep the
+same distance, because their via2s on the track would otherwise stand closer
+than the 0.2 um of via2.2. The p+ ring round both rows is tied to GND, the
 body of every device.
+
+``rlow_triode_w5p29`` is the review's case, which ended in a RuntimeError
+("XR2: no strip of net N2 has a free metal3 line to its track"). Its segments
+of 5.29 um × 0.56 um and one finger are a device that Magic saves in 10 nm
+units, and the generator read their probe at half its size (see the trimmed
+string above), so their strips were misplaced. With the reader corrected the
+cell builds, and it passed DRC, LVS and extraction in a run of ``signoff run
+signoff/primitives.toml -j 2 --only drc,lvs,pex`` (signoff 1.6c). In scratch
+runs on 180 random legal triode strings (W and base W of 1 to 12 um, L of 0.5 to
+2 um, 1 to 6 fingers a segment and 1 to 30 a switch, on the 10 nm grid), the
+generator before the correction ended 11 of the first 120 in that RuntimeError
+and refused 8 more for bands too short. After it, one of those 11 still drew
+two via2s of one net 0.09 um apart, which the rule on lines of one net above
+now prevents. Then all 180 built and passed DRC and LVS.
 
 The generator refuses a W or L that is an odd number of 5 nm steps, because
 Magic's device generator would draw it 5 nm larger than the netlist, and W
@@ -477,6 +494,11 @@ kit tables.
      - 2.64 um × 0.85 um
      - 5 um × 1.35 um, 4, 2 and 1 fingers
      - 5 um × 0.5 um, 27, 14 and 7 fingers
+     - BOT TOP TRIM0 TRIM1 TRIM2 GND G
+   * - ``rlow_triode_w5p29``
+     - 7.36 um × 1.25 um
+     - 5.29 um × 0.56 um, 2, 1 and 1 fingers
+     - 1 um × 1.2 um, 2, 8 and 13 fingers
      - BOT TOP TRIM0 TRIM1 TRIM2 GND G
 
 MIM array

@@ -464,6 +464,40 @@ def test_report_of_a_triode_string_fails():
     assert result.returncode != 0 and "segment" in result.stderr
 
 
+# Triode strings that once failed to route (runs Magic's probes)
+
+def via2_gaps(script):
+    """Every gap between two via2 areas of a script that neither overlap nor touch, in internal units."""
+    areas = []
+    for box, paint in zip(script.lines, script.lines[1:]):
+        if paint == "paint via2":
+            areas.append([int(v) for v in box.split()[2:6]])
+    gaps = []
+    for k, (ax1, ay1, ax2, ay2) in enumerate(areas):
+        for bx1, by1, bx2, by2 in areas[k + 1:]:
+            dx, dy = max(bx1 - ax2, ax1 - bx2), max(by1 - ay2, ay1 - by2)
+            if dx > 0 or dy > 0:
+                gaps.append(max(dx, dy))
+    return gaps
+
+
+def test_triode_review_case_builds(tmp_path):
+    # Its segments of 5.29 um / 0.56 um and one finger are saved by Magic in 10 nm units; read as 5 nm,
+    # their strips were misplaced and XR2 found no free metal3 line to its track
+    script, text = build_trim(dict(CELLS["rlow_triode_w5p29"][1]), tmp_path)
+    assert "XR2 N2 G N3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5.29 l=0.56 mult=1 m=1" in text
+    assert min(via2_gaps(script)) >= 40
+
+
+def test_triode_lines_of_one_net_share_their_via2_or_keep_apart(tmp_path):
+    # A random legal draw: XR2's line to N2 stood 0.37 um from XS1's, and their via2s on the track
+    # 0.09 um apart, under the 0.2 um of via2.2
+    parameters = changed(TRIODE, base_w=9.04, base_l=1.28, w=10.37, l=0.52, fingers=[3, 1, 6], switch_w=4.59,
+                         switch_l=1.06, switch_fingers=[6, 1, 5])
+    script, _ = build_trim(parameters, tmp_path)
+    assert min(via2_gaps(script)) >= 40
+
+
 # Series string
 
 def test_good_series_parameters():

@@ -118,5 +118,10 @@ CELLS = {
         "name": "rlow_0p35_sw1p01", "segment": "res_xhigh_po", "w": 0.35, "l": 0.515, "base": 7, "bit0": 2,
         "dummies": 2, "switch_w": 1.01, "switch_l": 0.5, "bit2_fingers": 3,
     }),
+    # The review's triode string whose segments of one finger Magic saves in 10 nm units
+    "rlow_triode_w5p29": (rstring.build_trim, {
+        "name": "rlow_triode_w5p29", "segment": "triode", "base_w": 7.36, "base_l": 1.25, "w": 5.29, "l": 0.56,
+        "fingers": [2, 1, 1], "switch_w": 1.0, "switch_l": 1.2, "switch_fingers": [2, 8, 13],
+    }),
     # end of cells
 }

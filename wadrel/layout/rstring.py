@@ -609,9 +609,11 @@ def draw_triode(p, devices, workdir):
                 continue
             y1, y2 = tracks[net]
             span = (y1, band.y2) if item.top_row else (band.y1, y2)
+            # A line of the same net shares its x or keeps apart too: the via2s of two lines on one
+            # track would otherwise stand closer than the 0.2 um of via2.2
             for strip in strips[index::2]:
                 x = strip.cx
-                if all(other == net or abs(x - ox) >= VERTICAL + M3_SPACE
+                if all((other == net and x == ox) or abs(x - ox) >= VERTICAL + M3_SPACE
                        or span[0] >= oy2 + M3_SPACE or oy1 >= span[1] + M3_SPACE
                        for ox, oy1, oy2, other in lines):
                     break
