@@ -2,7 +2,9 @@ import pytest
 
 from wadrel.layout import pair
 from wadrel.layout.cells import CELLS
+from wadrel.layout.mirror import LATCHUP_REACH, beyond_reach, tap_clearance
 from wadrel.layout.params import GRID_UM, ParameterError
+from paramcase import refused
 
 GOOD = CELLS["pair_p320"][1]
 SMALL = CELLS["pair_n8"][1]
@@ -88,9 +90,6 @@ def test_interdigitated_single_row_is_off_centre():
 
 
 # Tap rows, with Magic's probe. The ring and tap-row rules are the mirror's (mirror.stack_rows).
-
-from wadrel.layout.mirror import LATCHUP_REACH, beyond_reach, tap_clearance
-from paramcase import refused
 
 UNDER = CELLS["pair_n64_w6p12"][1]
 OVER = CELLS["pair_n64_w6p125"][1]
