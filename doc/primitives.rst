@@ -232,6 +232,33 @@ for the mirror. Here the strips must hold three metal2 tracks between the poly
 contacts above and below them. ``pair_n8_least`` and ``pair_p8_least`` are
 8-finger pairs at these widths.
 
+Where the ring alone would leave diffusion 15 um or more from a tap (LU.2 for
+an NMOS pair, LU.3 for a PMOS one), the pair draws tap rows as the mirror does,
+with the mirror's own code: one in every gap between rows, joined to both
+sides of the ring and so to B. They clear the rows by the kit's spacings given
+for the mirror, counting the via1s of the gate tracks, whose metal1 stands
+0.015 um out of the poly contacts' metal1 above and below. A pair's rows are
+as wide as their fingers and dummies make them, 84 um for 22 fingers at
+l = 1.88 um, so there their height decides. Four such rows of 64 fingers a
+side, ABBA, with three dummies at each end, need tap rows from w = 6.125 um
+(drawn 6.13 um) for an NMOS pair and from w = 6.055 um for a PMOS one, where
+the second and third rows come 15 um from the ring's bottom and top.
+``pair_n64_w6p12`` and ``pair_n64_w6p125`` lie either side of the NMOS limit.
+The tap rows fit in the gap that the rows keep anyway, so a tapped pair is no
+larger. The generator refuses rows too tall for the tap rows above and below
+to reach, with a message that names LU.2, LU.3 and the 15 um; for the NMOS
+pair above that means w over 28.01 um. The review's case, the same NMOS pair
+at w = 7.795 um, was drawn without tap rows and failed LU.2 with diffusion
+18.2 um from a tap.
+
+In the whole run of ``signoff run signoff/primitives.toml -j 2`` (signoff
+1.6c) on commit e71381e, both cells passed DRC, LVS and extraction.
+The generator as it stood before drew ``pair_n64_w6p12`` clean and failed
+LU.2 on ``pair_n64_w6p125`` (a scratch run of the same checks on cells built
+by it). In scratch runs with this generator, the review's case and its PMOS
+twin passed DRC, LVS and extraction, and the NMOS pair at w = 28.01 um passed
+DRC and LVS.
+
 .. list-table::
    :header-rows: 1
 
@@ -265,6 +292,18 @@ contacts above and below them. ``pair_n8_least`` and ``pair_p8_least`` are
      - 8
      - 2, interdigitated
      - 5.9 um²
+   * - ``pair_n64_w6p12``
+     - ``nfet_g5v0d10v5``
+     - 6.12 um / 1.88 um
+     - 64
+     - 4, ABBA
+     - 736.4 um²
+   * - ``pair_n64_w6p125``
+     - ``nfet_g5v0d10v5``
+     - 6.125 um / 1.88 um
+     - 64
+     - 4, ABBA, tap rows
+     - 737 um²
 
 Ports are GA, GB, DA, DB, S and B. ``pair_p320`` is the size the error
 amplifier is expected to need. Its input offset is measured on the extracted
@@ -326,6 +365,14 @@ of 5 V.
      - 0.101
      - 3.00 kOhm (2.9 %)
      - BOT TOP TRIM0 TRIM1 TRIM2 GND
+   * - ``rlow_0p35_sw1p01``
+     - 0.35 um × 0.515 um
+     - base 7, bits 2, 4, 8
+     - 3.53
+     - 74.1
+     - 0.019
+     - 6.93 kOhm (9.3 %)
+     - BOT TOP TRIM0 TRIM1 TRIM2 GND
    * - ``divider_11``
      - 1.41 um × 26.27 um
      - 11, tap at 4
@@ -356,6 +403,24 @@ both be had with units of 3.3 kOhm or more. These cells keep the LSB small and
 so have bases of about 100 kOhm. A regulator that needs a base of a few kilo-ohm
 takes ``base`` of 1 or 2 and an LSB near 10 %.
 
+The switches' W must be 1 um or more, so that two metal2 bands fit over their
+strips under the gate bar, and the generator also measures the bands on its
+probe of the switch device. That probe was read wrongly whenever every
+coordinate of the device lay on the 10 nm grid: Magic then saves the cell in
+lambda (10 nm) and leaves out its ``magscale 1 2`` line, and the generator took
+those numbers as 5 nm, which halved the device. So ``switch_w`` of 1.005 and
+1.01 um (both drawn 1.01 um) were refused as too short for the bands, while
+1 and 1.015 um built. The reader of Magic's files now takes the unit from the
+``magscale`` line, and no W from 1 um up is refused for its bands, which grow by 0.01 um
+with every 0.02 um of W. ``rlow_0p35_sw1p01`` is the review's case, a switch of
+1.01 um. The bands alone would fit from W = 0.945 um (drawn 0.95 um), and the
+generator keeps 1 um as its least. Every other cell of ``cells.py``, and the
+regulator's ``ldo``, came out of the corrected reader geometrically unchanged,
+layer by layer. In the whole run of ``signoff run signoff/primitives.toml -j
+2`` (signoff 1.6c) on commit e71381e, ``rlow_0p35_sw1p01`` passed DRC, LVS and
+extraction, and in a scratch run of the same checks so did the review's case at
+``switch_w`` 1, 1.005 and 1.015 um.
+
 ``rfilter_750`` is the regulator's lift filter resistor, 750 um of
 ``res_xhigh_po_0p35`` drawn as ten units of 75 um with a dummy at each end.
 Split into units, the resistor gains a head for each extra unit. By the kit's
@@ -381,15 +446,39 @@ The base and the segments sit in the top row, where one metal1 bar joins their
 gates. The switches share both rows, the widest first, each into the narrower
 row. Every net that joins two devices gets a metal2 track in the channel
 between the rows, and each device reaches the track through one metal3 line
-from one of that net's strips. The p+ ring round both rows is tied to GND, the
+from one of that net's strips. Lines keep 0.3 um apart (m3.2) unless their
+spans keep it in y, and two lines of one net either share their x or keep the
+same distance, because their via2s on the track would otherwise stand closer
+than the 0.2 um of via2.2. The p+ ring round both rows is tied to GND, the
 body of every device.
+
+``rlow_triode_w5p29`` is the review's case, which ended in a RuntimeError
+("XR2: no strip of net N2 has a free metal3 line to its track"). Its segments
+of 5.29 um × 0.56 um and one finger are a device that Magic saves in 10 nm
+units, and the generator read their probe at half its size (see the trimmed
+string above), so their strips were misplaced. With the reader corrected the
+cell builds, and it passed DRC, LVS and extraction in the whole run of
+``signoff run signoff/primitives.toml -j 2`` (signoff 1.6c) on commit e71381e.
+In scratch
+runs on 180 random legal triode strings (W and base W of 1 to 12 um, L of 0.5 to
+2 um, 1 to 6 fingers a segment and 1 to 30 a switch, on the 10 nm grid), the
+generator before the correction ended 11 of the first 120 in that RuntimeError
+and refused 8 more for bands too short. After it, one of those 11 still drew
+two via2s of one net 0.09 um apart, which the rule on lines of one net above
+now prevents. Then all 180 built and passed DRC and LVS.
 
 The generator refuses a W or L that is an odd number of 5 nm steps, because
 Magic's device generator would draw it 5 nm larger than the netlist, and W
 under 1 um, where two metal2 bands no longer fit over the strips. It also
 refuses a device tall enough to leave diffusion 15 um or more from the ring's
 top and bottom (LU.2). For ``rlow_triode`` that happens past W = 18.26 um for
-the base and the segments and past 14.37 um for the switches. The report
+the base and the segments and past 13.52 um for the switches. The check counts
+the ring's top and bottom only, so it may refuse a device that the ring's sides
+would reach: with the check turned off, switches of 13.53 um passed Magic's
+LU.2 in a scratch run. The switches' limit was given as 14.37 um before the
+reader of Magic's files took the unit from the ``magscale`` line (see above):
+at 14.37 um the probe was read at half its size, and the cell drawn from it
+failed DRC on 45 rules and LVS in a scratch run. The report
 command gives no figures for a triode string, because its resistance depends
 on the voltage on G. The page "Sizing of R_low" gives R_low as drawn from the
 kit tables.
@@ -406,6 +495,11 @@ kit tables.
      - 2.64 um × 0.85 um
      - 5 um × 1.35 um, 4, 2 and 1 fingers
      - 5 um × 0.5 um, 27, 14 and 7 fingers
+     - BOT TOP TRIM0 TRIM1 TRIM2 GND G
+   * - ``rlow_triode_w5p29``
+     - 7.36 um × 1.25 um
+     - 5.29 um × 0.56 um, 2, 1 and 1 fingers
+     - 1 um × 1.2 um, 2, 8 and 13 fingers
      - BOT TOP TRIM0 TRIM1 TRIM2 GND G
 
 MIM array
@@ -482,6 +576,10 @@ coefficient of res_xhigh_po" gives the figures of both model libraries.
 Area
 ----
 
+The areas below are those of the whole run of ``signoff run
+signoff/primitives.toml -j 2`` (signoff 1.6c) on commit e71381e, which ended
+SIGNOFF OPEN on the two ring LVS rows of ``signoff/pending`` alone.
+
 .. area table start
 
 The table below is generated by ``python3 -m wadrel.layout.areas`` from ``build/signoff/primitives/report.json``.
@@ -523,6 +621,10 @@ The table below is generated by ``python3 -m wadrel.layout.areas`` from ``build/
      - 516.7
    * - ``mirror_p95_l1p65``
      - 3963.1
+   * - ``pair_n64_w6p12``
+     - 2936.0
+   * - ``pair_n64_w6p125``
+     - 2939.7
    * - ``pair_n8``
      - 187.1
    * - ``pair_n8_least``
@@ -539,9 +641,13 @@ The table below is generated by ``python3 -m wadrel.layout.areas`` from ``build/
      - 120.2
    * - ``rlow_0p35``
      - 477.5
+   * - ``rlow_0p35_sw1p01``
+     - 495.8
    * - ``rlow_0p69``
      - 577.3
    * - ``rlow_triode``
      - 558.8
+   * - ``rlow_triode_w5p29``
+     - 424.0
 
 .. area table end

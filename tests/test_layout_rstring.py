@@ -14,6 +14,8 @@ from wadrel.layout.rstring import (
     series_nominal, series_plan, spice, switch_ohms, triode_rows, triode_plan, triode_spice, trim_nominal, trim_plan,
     unit_ohms, worst_weight,
 )
+from wadrel.layout.magic import probe_gencell
+from wadrel.layout.rstring import SWITCH, SwitchShape
 from paramcase import changed, refused
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -335,6 +337,32 @@ def test_build_ports_on_metal(tmp_path):
         assert sorted((int(index), port) for _, port, index in labels) == list(enumerate(header[2:], start=1))
 
 
+# Switch widths past the least (runs Magic)
+
+SWITCH_GAP_CASE = CELLS["rlow_0p35_sw1p01"][1]
+
+
+def switch_bands(tmp_path, width, fingers):
+    device = {"w": f"{width:g}", "l": "0.5", "nf": fingers, "m": 1, "guard": 0, "topc": 1, "botc": 0}
+    shape = SwitchShape(probe_gencell(SWITCH.gencell, device, tmp_path))
+    return [high - low for low, high in shape.bands]
+
+
+@pytest.mark.parametrize("width", [1.0, 1.005, 1.01, 1.015])
+def test_switch_widths_from_the_least_build(tmp_path, width):
+    # Magic saves a device whose every coordinate is on the 10 nm grid in 10 nm units (1.005 um is drawn
+    # 1.01 um); the probe once read those as 5 nm and refused 1.005 and 1.01 for bands too short
+    script, text = build_trim(changed(SWITCH_GAP_CASE, switch_w=width), tmp_path)
+    assert f" w={width:g} l=0.5 mult=12 m=12" in text
+
+
+def test_switch_bands_grow_with_the_width(tmp_path):
+    # Bit 2 has 3 fingers and bit 0 12; the bands grow by 2 units with every 10 nm drawn
+    for fingers in (3, 12):
+        bands = [switch_bands(tmp_path, width, fingers)[0] for width in (1.0, 1.01, 1.02, 1.03)]
+        assert bands == [84, 86, 86, 88]
+
+
 # Triode segments
 
 def test_good_triode_parameters():
@@ -436,6 +464,40 @@ def test_report_of_a_triode_string_fails():
     assert result.returncode != 0 and "segment" in result.stderr
 
 
+# Triode strings that once failed to route (runs Magic's probes)
+
+def via2_gaps(script):
+    """Every gap between two via2 areas of a script that neither overlap nor touch, in internal units."""
+    areas = []
+    for box, paint in zip(script.lines, script.lines[1:]):
+        if paint == "paint via2":
+            areas.append([int(v) for v in box.split()[2:6]])
+    gaps = []
+    for k, (ax1, ay1, ax2, ay2) in enumerate(areas):
+        for bx1, by1, bx2, by2 in areas[k + 1:]:
+            dx, dy = max(bx1 - ax2, ax1 - bx2), max(by1 - ay2, ay1 - by2)
+            if dx > 0 or dy > 0:
+                gaps.append(max(dx, dy))
+    return gaps
+
+
+def test_triode_review_case_builds(tmp_path):
+    # Its segments of 5.29 um / 0.56 um and one finger are saved by Magic in 10 nm units; read as 5 nm,
+    # their strips were misplaced and XR2 found no free metal3 line to its track
+    script, text = build_trim(dict(CELLS["rlow_triode_w5p29"][1]), tmp_path)
+    assert "XR2 N2 G N3 GND sky130_fd_pr__nfet_g5v0d10v5 w=5.29 l=0.56 mult=1 m=1" in text
+    assert min(via2_gaps(script)) >= 40
+
+
+def test_triode_lines_of_one_net_share_their_via2_or_keep_apart(tmp_path):
+    # A random legal draw: XR2's line to N2 stood 0.37 um from XS1's, and their via2s on the track
+    # 0.09 um apart, under the 0.2 um of via2.2
+    parameters = changed(TRIODE, base_w=9.04, base_l=1.28, w=10.37, l=0.52, fingers=[3, 1, 6], switch_w=4.59,
+                         switch_l=1.06, switch_fingers=[6, 1, 5])
+    script, _ = build_trim(parameters, tmp_path)
+    assert min(via2_gaps(script)) >= 40
+
+
 # Series string
 
 def test_good_series_parameters():
@@ -479,8 +541,9 @@ def test_series_spice_rfilter_750():
 
 # Latch-up reach of the triode string's rows, found by building on the 10 nm grid (runs Magic)
 
+# The switches' 14.37 um once built only because Magic saved that probe in 10 nm units, read as 5 nm
 @pytest.mark.parametrize("key,drawn,refused_at", [("w", 18.26, 18.27), ("base_w", 18.26, 18.27),
-                                                  ("switch_w", 14.37, 14.38)])
+                                                  ("switch_w", 13.52, 13.53), ("switch_w", 13.52, 14.37)])
 def test_triode_latchup_reach(tmp_path, key, drawn, refused_at):
     build_trim(changed(TRIODE, **{key: drawn}), tmp_path)
     assert "LU.2" in refused(lambda p: build_trim(p, tmp_path), changed(TRIODE, **{key: refused_at}), key)

@@ -104,5 +104,24 @@ CELLS = {
         "name": "mirror_p95_l1p65", "device": "pfet_g5v0d10v5", "w": 5.75, "l": 1.65, "ratio": 95,
         "dummies": 2, "columns": 12, "sense_row": 4, "sense_column": 6, "diode": False, "trunk": 2.0,
     }),
+    # Each side of the width from which four NMOS pair rows of 22 fingers leave diffusion 15 um from the ring
+    "pair_n64_w6p12": (pair.build, {
+        "name": "pair_n64_w6p12", "device": "nfet_g5v0d10v5", "w": 6.12, "l": 1.88, "fingers": 64, "rows": 4,
+        "pattern": "abba", "dummies": 3, "ring": True,
+    }),
+    "pair_n64_w6p125": (pair.build, {
+        "name": "pair_n64_w6p125", "device": "nfet_g5v0d10v5", "w": 6.125, "l": 1.88, "fingers": 64, "rows": 4,
+        "pattern": "abba", "dummies": 3, "ring": True,
+    }),
+    # A switch whose device Magic saves in 10 nm units; refused while the probe read them as 5 nm
+    "rlow_0p35_sw1p01": (rstring.build_trim, {
+        "name": "rlow_0p35_sw1p01", "segment": "res_xhigh_po", "w": 0.35, "l": 0.515, "base": 7, "bit0": 2,
+        "dummies": 2, "switch_w": 1.01, "switch_l": 0.5, "bit2_fingers": 3,
+    }),
+    # The review's triode string whose segments of one finger Magic saves in 10 nm units
+    "rlow_triode_w5p29": (rstring.build_trim, {
+        "name": "rlow_triode_w5p29", "segment": "triode", "base_w": 7.36, "base_l": 1.25, "w": 5.29, "l": 0.56,
+        "fingers": [2, 1, 1], "switch_w": 1.0, "switch_l": 1.2, "switch_fingers": [2, 8, 13],
+    }),
     # end of cells
 }
