@@ -111,10 +111,25 @@ effect on it.
 Testbenches
 -----------
 
-The benches are plain ngspice decks in ``benches/``, fed from ``{vdd}``, and
-the loop bench is a command that writes its own decks. Each ngspice run uses
-one thread, as ``signoff`` runs it, with ngspice's KLU solver (``[spice]
-options`` in ``signoff/ldo.toml``). Every operating point of the DC benches is found by
+Each bench is drawn as an xschem testbench, ``xschem/tb_NAME.sch``. It holds
+the regulator's symbol as Xdut, its sources and loads as xschem's standard
+device symbols, and a code block for the lines that have no symbol (the
+parameters, nodesets, the switch model and the ``.include`` of the bench's
+control section ``benches/NAME.ctl``). ``make benches`` netlists every
+testbench with xschem into the deck ``build/benches/NAME.sp``, whose first
+line, written by xschem, serves as its title, and ``make`` and ``make test``
+do this first. The regulator's symbol carries ``spice_primitive=true``, so
+xschem leaves it a black box and no deck holds a ``.subckt ldo`` of its own.
+``signoff`` brings the regulator's netlist from its library, and the loop
+bench brings the cut netlist. A testbench that loses or changes an element
+fails ``tests/test_testbenches.py``, which holds each deck to its list of
+lines in ``tests/cases/``, order aside.
+
+The decks are fed from ``{vdd}``, and the loop bench is a command that fills
+in its deck with the corner's header, the cut netlist and the trim code, and
+writes its own control sections. Each ngspice run uses one thread, as
+``signoff`` runs it, with ngspice's KLU solver (``[spice] options`` in
+``signoff/ldo.toml``). Every operating point of the DC benches is found by
 ``optran``, a 50 ms transient in 200 us steps, and not by Newton's method from
 the start, because at some mismatch samples the gmin and source steps take the
 divider to voltages where the kit resistor's expression overflows and ngspice
@@ -155,7 +170,9 @@ point in 50 us and then 10 us steps, and where the last fails too the bench
 prints no figure, so the row fails. The shorter steps are not used
 throughout because each makes an operating point four to five times slower;
 on the extracted netlist a 50 ms operating point in 50 us steps takes about
-45 s.
+45 s. The release bench checks and retries its operating point without IBIAS
+in the same way, against the same bounds. Where that point is false, it gives
+no refgnd_unbiased_mv but keeps the figures of its transient.
 
 We set the first step and the solver by running both on the schematic.
 ``signoff run signoff/ldo.toml`` on commit 62fbaa5 (200 us first, KLU) gives
@@ -163,9 +180,14 @@ the same worst figure for every row as on commit c6252fc (50 us, SPARSE):
 load_reg 0.1345 % at slow_hot and 4.5 V, 0.1317 % over the sf_hot mismatch
 samples, phase margin 71.07 deg, iq 43.24 uA. Its spec check took 269 s on the
 eight cores. On the extracted netlist KLU ran the iq deck in 44 s where SPARSE
-took over 200 s. The behavioural
-stand-ins of ``tests/test_ldo_benches.py`` put the supply current, VOUT and
-the filter's nodes just either side of each bound.
+took over 200 s.
+
+The DC bench tests of false operating points run each of the five benches on
+behavioural stand-ins that put the supply current, VOUT, the filter's nodes
+and, at no load, the gate just either side of each bound. In the release bench
+this is done at the first point and at the point without IBIAS, and a stand-in
+that is false at only one of the two must lose that point's figures and keep
+the other's.
 
 A dc sweep of the regulator fails to converge in ngspice's HSPICE
 compatibility mode, which ``signoff`` sets, so every sweep is a slow ramp in a
@@ -413,10 +435,13 @@ the extracted netlist was run. In ``signoff run`` on commit 62fbaa5, whose floor
 was -60 dB, the gain margins on the schematic run from 21.23 to 59.78 dB; with
 -50 dB those above 50 dB are given as lower bounds. The bench
 runs trim codes 0 and 7, the least and the largest lift, and prints the worse
-margin. ``signoff/ldo.toml`` runs it with ``--cuts gate``, which probes only
-the cut that gives the rows: each cut is two sweeps, and on the extracted
-netlist a sweep takes about 15 s. ``--cuts gate,vsns,lift``, the default,
-adds the VSNS cut and the lift filter's loop. The measurement is tested in ``tests/test_margin.py`` on loops whose
+margin. ``signoff/ldo.toml`` runs it as the bench ``loop`` with ``--cuts gate``,
+which probes only the cut that gives the phase and gain margin rows: each cut
+is two sweeps, and on the extracted netlist a sweep takes about 15 s. The same
+command with ``--cuts gate,lift`` is the bench ``lift``, which adds the lift
+filter's loop and gives the project's own row ``lift_loop_gain`` at 5.5 V,
+10 uF and 5 mOhm at 1 and 10 mA. ``--cuts gate,vsns,lift``, the default, adds
+the VSNS cut as well, and only the loop study runs it. The measurement is tested in ``tests/test_margin.py`` on loops whose
 margins are known in closed form and on an ngspice fixture of known loaded
 return ratio, and the cut and the choices of the bench in
 ``tests/test_loop.py``.
@@ -485,8 +510,12 @@ the driver's gain and the gate pole have both moved most.
 The lift loop on its own, cut at XPM2's gate with the main loop closed, peaks
 at -11.6 dB at its worst (slow_hot, 5.5 V, 1 mA, 10 uF) and never reaches
 0 dB, so the filter keeps the positive loop well inside its limit. The bench
-prints it as ``lift_gain_db`` so that a change of the filter cannot make it
-cross unseen. The cut at VSNS leaves the lift loop closed. It agrees with the
+``lift`` prints it as ``lift_gain_db``, and the row ``lift_loop_gain`` of
+``signoff/ldo.toml`` holds it below 0 dB at every corner, at 5.5 V and 10 uF
+with 1 and 10 mA of load, where the table above has its highest values, so
+that a change of the filter cannot make it cross unseen. In
+``signoff sim signoff/ldo.toml lift --schematic`` on commit d348543 with that
+row added, its highest value is -11.57 dB (slow_hot, 1 mA). The cut at VSNS leaves the lift loop closed. It agrees with the
 gate cut within 1.5 deg near the crossover at 20 mA, and at light loads
 it often gives no margin at all, because the closed lift loop leaves a
 right-half-plane pole in what it sees.
@@ -576,12 +605,15 @@ Loop cross-checks
 The loop bench (``python3 -m wadrel.loop``) reads the phase margin from a
 probe cut at the pass array's gates. Three checks at one point compare it with
 other readings of the same loop. The point is tt with VIN at 5.0 V, 20 mA,
-1 uF with 5 mOhm of ESR, and trim code 3, the code that the regulation bench
-picks at tt. ``make study-loop`` (``python3 -m wadrel.study.loopcheck``) runs
-them on the schematic as drawn and on a copy without Xff, which is the circuit
-as it was before the feed-forward capacitor. It uses the loop bench's deck, cut
-and Newton operating point, runs outside CI and ``make test``, and writes the
-tables of this section.
+1 uF with 5 mOhm of ESR, and trim code 3. The regulation bench picked code 3
+at tt until R_low and the lift filter became cells, and it now picks 4
+(``signoff run signoff/ldo.toml`` on commit c6252fc), so the study runs one
+code below it. ``make study-loop`` (``python3 -m wadrel.study.loopcheck``) runs
+the checks on the schematic as drawn, with XRB and with R_low and the filter as
+the cells ``rlow_triode`` (Xrlow) and ``rfilter_750`` (Xrf), and on a copy
+without Xff, which shows the loop that the feed-forward capacitor mends. It
+uses the loop bench's deck, cut and Newton operating point, runs outside CI
+and ``make test``, and writes the tables of this section.
 
 The load step goes from 19 to 20 mA in 10 ns, 10 us into a transient that
 starts from the Newton operating point at 19 mA (reltol 1e-5, steps of 2 ns).
@@ -602,28 +634,38 @@ reads as no ring. That is a damping ratio above 0.43, or a phase margin above
 about 46 deg in a second-order loop, so the ring-down cannot check a margin
 higher than that.
 
-The figures below come from ``make study-loop`` on commit 3edcd45.
+The figures below come from ``make study-loop`` on commit d348543. The
+study's first run, on commit 3edcd45, came before XRB and before R_low and the
+filter became cells, and where a figure has moved since, the text says so.
 
 The cut at VSNS breaks the loop at the divider's input and leaves the lift loop
 closed, while the gate cut breaks both. Near crossover the two agree. With Xff
-their crossovers are 375.4 and 375.8 kHz and their margins 82.9 and 83.3 deg,
-and at 100 kHz and 1 MHz their gains differ by 0.03 and 0.09 dB and their
-phases by 0.4 and 1.0 deg. Without Xff the crossovers are 228.6 and 228.7 kHz
-and the margins 28.8 and 29.0 deg. At low frequency they part. At 10 Hz the
-gate cut reads 59.29 dB and the VSNS cut 43.32 dB, 15.97 dB less, and the gap
-is 8.43 dB at 1 kHz and 0.49 dB the other way at 10 kHz. Turning the lift off
+their crossovers are 380.9 and 381.5 kHz and their margins 83.0 and 83.3 deg,
+and at 100 kHz and 1 MHz their gains differ by 0.02 and 0.04 dB and their
+phases by 0.3 and 0.4 deg. Without Xff the crossovers are 230.7 and 230.8 kHz
+and the margins 28.8 and 28.9 deg. At low frequency they part. At 10 Hz the
+gate cut reads 59.40 dB and the VSNS cut 46.19 dB, 13.20 dB less, and the gap
+is 5.97 dB at 1 kHz and 0.31 dB the other way at 10 kHz. Turning the lift off
 as the droop study does (the clamp's gate tied to VIN) raises the VSNS cut to
-49.43 dB at 10 Hz and leaves the gate cut at 59.30 dB. The closed lift loop
-therefore accounts for 6.1 dB of the gap, and 9.9 dB remain that the study
-does not trace to a path. Far above crossover the cuts part again, by 0.99 dB
-and 3.4 deg at 3 MHz, and their gain margins, read where the phase reaches
--180 deg, differ by 16.4 dB.
+51.72 dB at 10 Hz and leaves the gate cut at 59.40 dB. The closed lift loop
+therefore accounts for 5.5 dB of the gap, and 7.7 dB remain that the study
+does not trace to a path. Far above crossover the cuts part again, by 0.81 dB
+and 1.1 deg at 3 MHz, and their gain margins, read where the phase reaches
+-180 deg, differ by 16.1 dB.
+
+Against the run on commit 3edcd45 the crossover with Xff rose from 375.4 to
+380.9 kHz and the gate cut's margin from 82.9 to 83.0 deg. The VSNS cut at
+10 Hz rose from 43.32 to 46.19 dB and the gate cut only from 59.29 to
+59.40 dB, so the gap there fell from 15.97 to 13.20 dB, the lift loop's share
+of it from 6.1 to 5.5 dB and the untraced rest from 9.9 to 7.7 dB. The circuit
+and the loop bench's settle both changed between the two runs, and the study
+does not separate their effects.
 
 .. begin generated loopcheck_gain
 
-.. Generated by python3 -m wadrel.study.loopcheck (make study-loop) on commit 3edcd45; rerun it to refresh.
+.. Generated by python3 -m wadrel.study.loopcheck (make study-loop) on commit d348543; rerun it to refresh.
 
-.. list-table:: Loop gain of the two cuts with Xff at code 3, from ``make study-loop`` on commit 3edcd45
+.. list-table:: Loop gain of the two cuts with Xff at code 3, from ``make study-loop`` on commit d348543
    :header-rows: 1
 
    * - Frequency
@@ -633,55 +675,55 @@ and 3.4 deg at 3 MHz, and their gain margins, read where the phase reaches
      - VSNS cut phase (deg)
      - Gate cut over VSNS cut (dB)
    * - 10 Hz
-     - 59.29
+     - 59.40
      - -1.1
-     - 43.32
-     - 0.0
-     - 15.97
+     - 46.19
+     - -0.1
+     - 13.20
    * - 100 Hz
-     - 59.12
+     - 59.23
      - -11.2
-     - 43.32
-     - -0.4
-     - 15.80
+     - 46.20
+     - -1.3
+     - 13.03
    * - 1 kHz
-     - 52.40
+     - 52.49
      - -63.3
-     - 43.97
-     - -6.0
-     - 8.43
+     - 46.52
+     - -14.6
+     - 5.97
    * - 10 kHz
-     - 33.34
+     - 33.44
      - -88.5
-     - 33.83
-     - -84.5
-     - -0.49
+     - 33.75
+     - -85.4
+     - -0.31
    * - 100 kHz
-     - 12.39
-     - -97.4
-     - 12.42
-     - -97.0
-     - -0.03
+     - 12.52
+     - -97.2
+     - 12.54
+     - -96.9
+     - -0.02
    * - 1 MHz
-     - -8.60
-     - -101.3
-     - -8.69
-     - -100.3
-     - 0.09
+     - -8.53
+     - -100.8
+     - -8.57
+     - -100.4
+     - 0.04
    * - 3 MHz
-     - -17.84
-     - -119.9
-     - -18.83
-     - -116.5
-     - 0.99
+     - -17.94
+     - -117.3
+     - -18.75
+     - -116.3
+     - 0.81
 
 .. end generated loopcheck_gain
 
 .. begin generated loopcheck_margins
 
-.. Generated by python3 -m wadrel.study.loopcheck (make study-loop) on commit 3edcd45; rerun it to refresh.
+.. Generated by python3 -m wadrel.study.loopcheck (make study-loop) on commit d348543; rerun it to refresh.
 
-.. list-table:: Crossover and margins of the two cuts at code 3, from ``make study-loop`` on commit 3edcd45
+.. list-table:: Crossover and margins of the two cuts at code 3, from ``make study-loop`` on commit d348543
    :header-rows: 1
 
    * - Circuit
@@ -692,78 +734,80 @@ and 3.4 deg at 3 MHz, and their gain margins, read where the phase reaches
      - Gain margin (dB)
    * - With Xff (as drawn)
      - gate
-     - 59.29
-     - 375.4
-     - 82.9
-     - 26.2
+     - 59.40
+     - 380.9
+     - 83.0
+     - 27.3
    * - With Xff (as drawn)
      - VSNS
-     - 43.32
-     - 375.8
+     - 46.19
+     - 381.5
      - 83.3
-     - 42.5
+     - 43.4
    * - Without Xff
      - gate
-     - 59.29
-     - 228.6
+     - 59.40
+     - 230.7
      - 28.8
-     - 22.4
+     - 22.7
    * - Without Xff
      - VSNS
-     - 43.32
-     - 228.7
-     - 29.0
-     - 36.3
+     - 46.20
+     - 230.8
+     - 28.9
+     - 36.4
    * - With Xff, lift off
      - gate
-     - 59.30
-     - 374.0
-     - 83.1
-     - 26.3
+     - 59.40
+     - 380.0
+     - 83.2
+     - 27.3
    * - With Xff, lift off
      - VSNS
-     - 49.43
-     - 374.6
-     - 83.1
-     - 42.5
+     - 51.72
+     - 380.7
+     - 83.2
+     - 43.4
 
 .. end generated loopcheck_margins
 
-Without Xff the step rings at 237.1 kHz, and each height is 0.188 of the one
+Without Xff the step rings at 239.1 kHz, and each height is 0.188 of the one
 a period before. A second-order loop with that decrement has a damping ratio of
-0.257, a phase margin of 28.8 deg and crossover at 229.7 kHz. The probe gives
-28.8 deg at 228.6 kHz, so the margins agree within 0.1 deg and the crossovers
-within 0.5 %. With Xff the output dips by 385.0 uV, about half the 740.6 uV
+0.257, a phase margin of 28.8 deg and crossover at 231.6 kHz. The probe gives
+28.8 deg at 230.7 kHz, so the margins agree within 0.1 deg and the crossovers
+within 0.4 %. With Xff the output dips by 380.5 uV, about half the 734.4 uV
 without it, and then rises to the end of the run without a turn. There is no
-overshoot past the end value and no height to read, so a margin as high as the probe's 82.9 deg
-leaves no ring to check it against. The overshoot without Xff (4.9 %) is read
-against VOUT at the end of the run, which is still rising slowly 50 us after
-the step, so it says little where the output rings.
+overshoot past the end value and no height to read, so a margin as high as the
+probe's 83.0 deg leaves no ring to check it against. The overshoot without Xff
+(16.0 %) is read against VOUT at the end of the run, which is still rising
+slowly 50 us after the step, so it says little where the output rings. It was
+4.9 % on commit 3edcd45, while the ratio over a period was the same 0.188 and
+the ring frequency 237.1 kHz.
 
 .. begin generated loopcheck_ring
 
-.. Generated by python3 -m wadrel.study.loopcheck (make study-loop) on commit 3edcd45; rerun it to refresh.
+.. Generated by python3 -m wadrel.study.loopcheck (make study-loop) on commit d348543; rerun it to refresh.
 
-.. list-table:: Load step from 19 to 20 mA in 10 ns at code 3, from ``make study-loop`` on commit 3edcd45
+.. list-table:: Load step from 19 to 20 mA in 10 ns at code 3, from ``make study-loop`` on commit d348543
    :header-rows: 1
 
    * - Figure
      - Without Xff
      - With Xff (as drawn)
    * - Dip (uV)
-     - 740.6
-     - 385.0
+     - 734.4
+     - 380.5
    * - Dip after the step (us)
-     - 1.24
+     - 1.23
      - 1.35
    * - Turns after the dip
      - 6
      - 0
    * - Overshoot past the end value (%)
-     - 4.9
+     - 16.0
      - 0.0
    * - Ring frequency (kHz)
-     - 237.1
+     - 239.1
      - no ring
    * - Heights read
      - 4
@@ -778,34 +822,34 @@ the step, so it says little where the output rings.
      - 28.8
      - no ring
    * - Crossover of that loop (kHz)
-     - 229.7
+     - 231.6
      - no ring
    * - Probe's phase margin, gate cut (deg)
      - 28.8
-     - 82.9
+     - 83.0
    * - Probe's crossover, gate cut (kHz)
-     - 228.6
-     - 375.4
+     - 230.7
+     - 380.9
 
 .. end generated loopcheck_ring
 
 By hand, the sizing puts the tap pole at 142.5 kHz at tt (page "Sizing of
 R_low", section "Divider tap pole and feed-forward capacitor"). In the gate
-cut's voltage run without Xff, v(fb)/v(vout) reaches -45 deg at 146.1 kHz,
-2.5 % above the hand figure, and falls 3 dB at 127.9 kHz, 10.2 % below it. A
+cut's voltage run without Xff, v(fb)/v(vout) reaches -45 deg at 147.5 kHz,
+3.5 % above the hand figure, and falls 3 dB at 128.9 kHz, 9.5 % below it. A
 single pole would give both at one frequency, so the tap in the simulation is
 not a single pole. At low frequency the ratio is within 0.01 dB of 4/11. With
-Xff the hand figure lags by 2.9 deg at the crossover of 375.4 kHz, and the
-simulation leads by 4.0 deg, 6.9 deg apart. The hand figure takes the
+Xff the hand figure lags by 2.9 deg at the crossover of 380.9 kHz, and the
+simulation leads by 4.1 deg, 7.0 deg apart. The hand figure takes the
 divider's nominal resistance, which the same section puts 3.5 % below an
 ngspice operating point of ``divider_11``, and C_in at the first stage's
 low-frequency gain.
 
 .. begin generated loopcheck_tap
 
-.. Generated by python3 -m wadrel.study.loopcheck (make study-loop) on commit 3edcd45; rerun it to refresh.
+.. Generated by python3 -m wadrel.study.loopcheck (make study-loop) on commit d348543; rerun it to refresh.
 
-.. list-table:: The divider tap by hand and in the gate cut's voltage run, from ``make study-loop`` on commit 3edcd45
+.. list-table:: The divider tap by hand and in the gate cut's voltage run, from ``make study-loop`` on commit d348543
    :header-rows: 1
 
    * - Figure
@@ -813,16 +857,16 @@ low-frequency gain.
      - Simulated
    * - Tap pole without Xff (kHz)
      - 142.5
-     - 146.1 at -45 deg, 127.9 at -3 dB
+     - 147.5 at -45 deg, 128.9 at -3 dB
    * - v(fb)/v(vout) at low frequency (dB)
      - -8.787
      - -8.777
-   * - Phase with Xff at the crossover, 375.4 kHz (deg)
+   * - Phase with Xff at the crossover, 380.9 kHz (deg)
      - -2.9
-     - 4.0
+     - 4.1
    * - Magnitude with Xff at the crossover over its low-frequency value (dB)
      - -1.53
-     - -1.90
+     - -1.82
 
 .. end generated loopcheck_tap
 
@@ -830,7 +874,8 @@ Cases of the second review
 --------------------------
 
 * R_low was open at VOUT = 0 V. The first cut of the schematic, run in the
-  ``release`` bench at tt, held REFGND at 5.05 V during the short and 5.5 V
+  ``release`` bench at tt before commit 75a8852 (which added the bench with
+  the mend, so the run's own commit is not recorded), held REFGND at 5.05 V during the short and 5.5 V
   without IBIAS. The output did not overshoot on release (3.372 V), because the
   lift filter sits on the VIN side of the divide-down mirror and R_low turns
   on as VOUT rises. The return path gated from VIN now bounds REFGND, and the

@@ -18,7 +18,7 @@ from wadrel import ngspice, tc
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "xschem" / "ldo.spice"
 CELLS = ROOT / "build" / "spice"
-BENCHES = ROOT / "benches"
+BENCHES = ROOT / "build" / "benches"
 OUT = ROOT / "build" / "study" / "droop"
 DOC = ROOT / "doc" / "droop_tracking.rst"
 SUMMARY = ROOT / "doc" / "droop_tracking.csv"
@@ -618,7 +618,7 @@ def bench_body(bench, folder=BENCHES):
     path = Path(folder, f"{bench}.sp")
     if not path.is_file():
         raise StudyError(f"{path} is missing")
-    lines = path.read_text().splitlines()
+    lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if len(ends) != 1:
         raise StudyError(f"{path} has no single .end line")
