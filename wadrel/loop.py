@@ -363,6 +363,16 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
 
     (folder / "probe.sp").write_text(bench + probe_control(nodes, extra, cuts))
     output = checked(*ngspice.run(folder, "probe.sp", TIMEOUT, "probe.log"), f"code {code} probe")
+    return probed(folder, code, output, nodes, settled_ivin, cuts, NEWTON_MOVE)
+
+
+def probed(folder, code, output, settled, settled_ivin, cuts, bound, every_node=True):
+    """Checks of the Newton point that OUTPUT printed against the settled point SETTLED, then the margins of
+    the AC runs written into FOLDER.
+
+    No node of SETTLED may have moved more than BOUND volts. With EVERY_NODE both points must hold the
+    same nodes; without it SETTLED may hold only some of the Newton point's nodes.
+    """
     newton_checked(output, f"code {code} probe")
     newton = node_voltages(output, f"code {code} probe: the Newton operating point")
     where = fault(newton)
@@ -372,10 +382,11 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
     if not VOUT_WINDOW[0] <= vout <= VOUT_WINDOW[1]:
         raise LoopError(f"code {code}: the DC solution has VOUT at {vout:.4f} V, outside {VOUT_WINDOW[0]} to "
                         f"{VOUT_WINDOW[1]} V, so it is not the regulating one")
-    name, before, after = largest_move(nodes, newton, f"code {code} probe")
-    if abs(after - before) > NEWTON_MOVE:
+    compared = newton if every_node else {name: newton[name] for name in settled if name in newton}
+    name, before, after = largest_move(settled, compared, f"code {code} probe")
+    if abs(after - before) > bound:
         raise LoopError(f"code {code} probe: {name} moved from {before:.6g} V at the settled point to {after:.6g} V "
-                        f"at the DC solution, more than {NEWTON_MOVE:g} V")
+                        f"at the DC solution, more than {bound:g} V")
     ivin = figure(output, "newton_ivin_a", f"code {code}")
 
     frequencies, gate = return_ratio(folder, "gate")
@@ -390,7 +401,158 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
     if "lift" in cuts:
         frequencies, lift = return_ratio(folder, "lift")
         lift_db = max(20 * math.log10(abs(value)) for value in lift)
-    return CodeResult(code, gate_margins, vsns_margins, lift_db, vout - nodes["vout"], ivin - settled_ivin)
+    return CodeResult(code, gate_margins, vsns_margins, lift_db, vout - settled["vout"], ivin - settled_ivin)
+
+
+# Fast form. One ngspice run settles both codes in one transient: the no-load Newton point, a load step,
+# FAST_SETTLE for the first code, a change to the second code, FAST_SETTLE more. Each code's Newton point
+# then starts from nodesets of its settled nets, which the run sets by alterparam and reset.
+FAST_SETTLE = 5e-3
+FAST_STEP = "100u"
+LOAD_RISE = "10u"
+FAST_SWEEP = "ac dec 10 10m 100meg"
+# A settled transient leaves every labelled net within microvolts of the Newton point
+FAST_MOVE = 5e-3
+
+
+def replaced(text, old, new):
+    """TEXT with the one line OLD replaced by NEW; fails unless OLD is there exactly once."""
+    lines = text.split("\n")
+    found = [k for k, line in enumerate(lines) if line.strip() == old]
+    if len(found) != 1:
+        raise LoopError(f"the bench deck holds the line {old!r} {len(found)} times, expected once")
+    lines[found[0]] = new
+    return "\n".join(lines)
+
+
+def held_nets(text, cell=CELL):
+    """Names of the nets on CELL's own level in a netlist, lower case, without its ports.
+
+    Pieces of an extracted net (NAME__...) and unnamed extracted nets (net_...) are left out, so the
+    schematic and the extracted netlist give the same labelled nets.
+    """
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise LoopError(f"the netlist holds {len(starts)} definitions of subcircuit {cell}, expected one")
+    ports = {word.lower() for word in lines[starts[0]].split()[2:] if "=" not in word}
+    nets = set()
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"\s*\.ends\b", line, re.I):
+            break
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        device = device_terminals(line)
+        nodes = device[1] if device else words[1:3] if words[0][0] in "RrCc" else []
+        nets.update(node.lower() for node in nodes)
+    named = sorted(net for net in nets - ports
+                   if re.fullmatch(r"[a-z][a-z0-9_]*", net) and "__" not in net and not net.startswith("net_"))
+    if GATE_NODE.split(".", 1)[1] not in named:
+        raise LoopError(f"subcircuit {cell} has no net {GATE_NODE.split('.', 1)[1]} among its labelled nets")
+    return named
+
+
+def fast_nodes(nets):
+    """The nodes whose settled values become nodesets: VOUT, REFGND and the regulator's labelled nets."""
+    return ["vout", "refgnd"] + [f"xdut.{net}" for net in nets]
+
+
+def fast_text(header, netlist, codes, nets, deck=DECK):
+    """The bench deck of the fast form: the trim pins switch from the first code to the second at FAST_SETTLE,
+    the load steps up after LOAD_RISE, and every nodeset is a parameter."""
+    first, second = codes
+    bench = bench_text(header, netlist, first, deck)
+    title, rest = bench.split("\n", 1)
+    nodes = fast_nodes(nets)
+    params = [f".param late{k}={(second >> k) & 1}" for k in range(3)]
+    params += [f".param ns{index}={3.3 if node == 'vout' else 0}" for index, node in enumerate(nodes)]
+    rest = replaced(rest, ".nodeset v(vout)=3.3 v(refgnd)=0",
+                    "\n".join(f".nodeset v({node})={{ns{index}}}" for index, node in enumerate(nodes)))
+    rest = replaced(rest, "Iload vout 0 {iload}", f"Iload vout 0 dc {{iload}} pwl(0 0 {LOAD_RISE} {{iload}})")
+    for k in range(3):
+        ramp = f"min(max((time - {FAST_SETTLE:g}) / {LOAD_RISE}, 0), 1)"
+        rest = replaced(rest, f"Etrim{k} trim{k} 0 vin 0 {{bit{k}}}",
+                        f"Btrim{k} trim{k} 0 V = v(vin) * ({{bit{k}}} + ({{late{k}}} - {{bit{k}}}) * {ramp})")
+    return "\n".join([title, *params, rest])
+
+
+def fast_control(nets, codes, extra=(), cuts=tuple(CUTS)):
+    """Settle both codes in one transient, then for each code a Newton point from its settled nets and the AC runs."""
+    nodes = fast_nodes(nets)
+    lines = [".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 10u {2 * FAST_SETTLE:g} 0 {FAST_STEP}", "set settle = $curplot", "let last = length(time) - 1"]
+    for index, node in enumerate(nodes):
+        lines += [f"meas tran settled0_{index} find v({node}) at={FAST_SETTLE - 1e-6:g}",
+                  f"let settled1_{index} = v({node})[last]", f"print settled1_{index}"]
+    lines += [f"meas tran settled0_ivin find i(vsupply) at={FAST_SETTLE - 1e-6:g}",
+              "let settled1_ivin = i(vsupply)[last]", "print settled1_ivin"]
+    for order, code in enumerate(codes):
+        lines += [f"alterparam {kind}{k} = {(code >> k) & 1}" for kind in ("bit", "late") for k in range(3)]
+        for index in range(len(nodes)):
+            lines += [f"let value = {{$settle}}.settled{order}_{index}", f"alterparam ns{index} = $&value"]
+        lines += ["reset", "op", f"echo newton point of code {code}", "print all",
+                  "let newton_vout_v = v(vout)", "let newton_ivin_a = -i(vsupply)", "print newton_vout_v newton_ivin_a"]
+        for name in cuts:
+            cut = CUTS[name]
+            ret, forward, current = probe_vectors(cut)
+            vectors = f"{ret} {forward} {current}"
+            lines += [f"alter {source(cut, 'v')} = 1", FAST_SWEEP, f"wrdata code{code}/{name}_v.dat {vectors}"]
+            if extra:
+                lines.append(f"wrdata code{code}/{name}_extra.dat {' '.join(extra)}")
+            lines += [f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", FAST_SWEEP,
+                      f"wrdata code{code}/{name}_i.dat {vectors}", f"alter {source(cut, 'i')} = 0"]
+        lines.append(f"echo end of code {code}")
+    return "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def settled_points(output, nets, codes):
+    """The settled node voltages and VIN current of each code, as the fast run printed them."""
+    nodes = fast_nodes(nets)
+    points = []
+    for order, code in enumerate(codes):
+        values = {}
+        for index, node in enumerate(nodes):
+            values[node] = figure(output, f"settled{order}_{index}", f"code {code} settle")
+        points.append((values, -figure(output, f"settled{order}_ivin", f"code {code} settle")))
+    return points
+
+
+def newton_part(output, code):
+    """What the fast run printed from the Newton point of CODE to the end of its AC runs."""
+    start = f"newton point of code {code}"
+    end = f"end of code {code}"
+    found = re.search(rf"^{re.escape(start)}\s*$(.*?)^{re.escape(end)}\s*$", output, re.M | re.S)
+    if found is None:
+        raise LoopError(f"code {code}: the fast run's log has no part from {start!r} to {end!r}")
+    return found.group(1)
+
+
+def measure_fast(folder, header, netlist, codes=CODES, deck=DECK, extra=(), cuts=tuple(CUTS)):
+    """The fast form for both codes; a code whose fast point fails a check is measured again by measure().
+
+    Returns the CodeResults and the codes that needed the slow form, with the reason for each.
+    """
+    if "gate" not in cuts or set(cuts) - set(CUTS):
+        raise LoopError(f"the cuts {list(cuts)} must hold the gate cut and no cut but {', '.join(CUTS)}")
+    folder = Path(folder) / "fast"
+    for code in codes:
+        (folder / f"code{code}").mkdir(parents=True, exist_ok=True)
+    nets = held_nets(Path(netlist).read_text())
+    (folder / "fast.sp").write_text(fast_text(header, netlist, codes, nets, deck) + fast_control(nets, codes, extra, cuts))
+    output = checked(*ngspice.run(folder, "fast.sp", TIMEOUT, "fast.log"), "fast run")
+    points = settled_points(output, nets, codes)
+
+    results, slow = [], []
+    for code, (settled, settled_ivin) in zip(codes, points):
+        try:
+            part = newton_part(output, code)
+            results.append(probed(folder / f"code{code}", code, part, settled, settled_ivin, cuts, FAST_MOVE,
+                                  every_node=False))
+        except (LoopError, ValueError) as error:
+            slow.append((code, str(error)))
+            results.append(measure(folder.parent, header, netlist, code, deck, extra, cuts))
+    return results, slow
 
 
 def report(results):
