@@ -404,12 +404,13 @@ def probed(folder, code, output, settled, settled_ivin, cuts, bound, every_node=
     return CodeResult(code, gate_margins, vsns_margins, lift_db, vout - settled["vout"], ivin - settled_ivin)
 
 
-# Fast form. One ngspice run settles both codes in one transient: the no-load Newton point, a load step,
-# FAST_SETTLE for the first code, a change to the second code, FAST_SETTLE more. Each code's Newton point
-# then starts from nodesets of its settled nets, which the run sets by alterparam and reset.
+# Fast form. A settle run finds each code's no-load Newton point, steps the load and lets it settle for
+# FAST_SETTLE. A probe run then finds each code's Newton point from nodesets of its settled nets, set by
+# alterparam and reset for the second code, and makes the AC runs. Neither run needs a transient
+# operating point from power-up.
 FAST_SETTLE = 5e-3
 FAST_STEP = "100u"
-LOAD_RISE = "10u"
+LOAD_RISE = 10e-6
 FAST_SWEEP = "ac dec 10 10m 100meg"
 # A settled transient leaves every labelled net within microvolts of the Newton point
 FAST_MOVE = 5e-3
@@ -448,51 +449,61 @@ def held_nets(text, cell=CELL):
         nets.update(node.lower() for node in nodes)
     named = sorted(net for net in nets - ports
                    if re.fullmatch(r"[a-z][a-z0-9_]*", net) and "__" not in net and not net.startswith("net_"))
-    if GATE_NODE.split(".", 1)[1] not in named:
-        raise LoopError(f"subcircuit {cell} has no net {GATE_NODE.split('.', 1)[1]} among its labelled nets")
+    gate = GATE_NODE.split(".", 1)[1]
+    if gate not in named:
+        raise LoopError(f"subcircuit {cell} has no net {gate} among its labelled nets")
     return named
 
 
 def fast_nodes(nets):
-    """The nodes whose settled values become nodesets: VOUT, REFGND and the regulator's labelled nets."""
-    return ["vout", "refgnd"] + [f"xdut.{net}" for net in nets]
+    """The nodes of a settled point: the supply, VOUT, REFGND and the regulator's labelled nets."""
+    return ["vin", "vout", "refgnd"] + [f"xdut.{net}" for net in nets]
 
 
-def fast_text(header, netlist, codes, nets, deck=DECK):
-    """The bench deck of the fast form: the trim pins switch from the first code to the second at FAST_SETTLE,
-    the load steps up after LOAD_RISE, and every nodeset is a parameter."""
-    first, second = codes
-    bench = bench_text(header, netlist, first, deck)
-    title, rest = bench.split("\n", 1)
-    nodes = fast_nodes(nets)
-    params = [f".param late{k}={(second >> k) & 1}" for k in range(3)]
-    params += [f".param ns{index}={3.3 if node == 'vout' else 0}" for index, node in enumerate(nodes)]
-    rest = replaced(rest, ".nodeset v(vout)=3.3 v(refgnd)=0",
-                    "\n".join(f".nodeset v({node})={{ns{index}}}" for index, node in enumerate(nodes)))
-    rest = replaced(rest, "Iload vout 0 {iload}", f"Iload vout 0 dc {{iload}} pwl(0 0 {LOAD_RISE} {{iload}})")
-    for k in range(3):
-        ramp = f"min(max((time - {FAST_SETTLE:g}) / {LOAD_RISE}, 0), 1)"
-        rest = replaced(rest, f"Etrim{k} trim{k} 0 vin 0 {{bit{k}}}",
-                        f"Btrim{k} trim{k} 0 V = v(vin) * ({{bit{k}}} + ({{late{k}}} - {{bit{k}}}) * {ramp})")
-    return "\n".join([title, *params, rest])
+def bits(code):
+    return [f"alterparam bit{k} = {(code >> k) & 1}" for k in range(3)]
 
 
-def fast_control(nets, codes, extra=(), cuts=tuple(CUTS)):
-    """Settle both codes in one transient, then for each code a Newton point from its settled nets and the AC runs."""
-    nodes = fast_nodes(nets)
-    lines = [".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 10u {2 * FAST_SETTLE:g} 0 {FAST_STEP}", "set settle = $curplot", "let last = length(time) - 1"]
-    for index, node in enumerate(nodes):
-        lines += [f"meas tran settled0_{index} find v({node}) at={FAST_SETTLE - 1e-6:g}",
-                  f"let settled1_{index} = v({node})[last]", f"print settled1_{index}"]
-    lines += [f"meas tran settled0_ivin find i(vsupply) at={FAST_SETTLE - 1e-6:g}",
-              "let settled1_ivin = i(vsupply)[last]", "print settled1_ivin"]
+def settle_text(header, netlist, codes, nets, deck=DECK):
+    """The fast settle run: for each code a no-load Newton point, a load step and FAST_SETTLE of transient."""
+    bench = bench_text(header, netlist, codes[0], deck)
+    bench = replaced(bench, "Iload vout 0 {iload}", f"Iload vout 0 dc {{iload}} pwl(0 0 {LOAD_RISE:g} {{iload}})")
+    lines = [".control"]
     for order, code in enumerate(codes):
-        lines += [f"alterparam {kind}{k} = {(code >> k) & 1}" for kind in ("bit", "late") for k in range(3)]
-        for index in range(len(nodes)):
-            lines += [f"let value = {{$settle}}.settled{order}_{index}", f"alterparam ns{index} = $&value"]
-        lines += ["reset", "op", f"echo newton point of code {code}", "print all",
-                  "let newton_vout_v = v(vout)", "let newton_ivin_a = -i(vsupply)", "print newton_vout_v newton_ivin_a"]
+        if order:
+            lines += bits(code) + ["reset"]
+        lines += [f"tran 10u {FAST_SETTLE:g} 0 {FAST_STEP}", "let last = length(time) - 1"]
+        for index, node in enumerate(fast_nodes(nets)):
+            lines += [f"let settled{order}_{index} = v({node})[last]", f"print settled{order}_{index}"]
+        lines += [f"let settled{order}_ivin = -i(vsupply)[last]", f"print settled{order}_ivin"]
+    return bench + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def settled_points(output, nets, codes):
+    """The settled node voltages and VIN current of each code, as the settle run printed them."""
+    points = []
+    for order, code in enumerate(codes):
+        values = {node: figure(output, f"settled{order}_{index}", f"code {code} settle")
+                  for index, node in enumerate(fast_nodes(nets))}
+        points.append((values, figure(output, f"settled{order}_ivin", f"code {code} settle")))
+    return points
+
+
+def fast_probe_text(header, netlist, codes, points, deck=DECK, extra=(), cuts=tuple(CUTS)):
+    """The fast probe run: each code's Newton point from nodesets of its settled point, then its AC runs."""
+    bench = bench_text(header, netlist, codes[0], deck)
+    nodes = list(points[0][0])
+    params = "\n".join(f".param ns{index}={points[0][0][node]:.9g}" for index, node in enumerate(nodes))
+    nodesets = "\n".join(f".nodeset v({node})={{ns{index}}}" for index, node in enumerate(nodes))
+    bench = replaced(bench, ".nodeset v(vout)=3.3 v(refgnd)=0", f"{params}\n{nodesets}")
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for order, code in enumerate(codes):
+        if order:
+            lines += bits(code)
+            lines += [f"alterparam ns{index} = {points[order][0][node]:.9g}" for index, node in enumerate(nodes)]
+            lines.append("reset")
+        lines += ["op", f"echo newton point of code {code}", "print all", "let newton_vout_v = v(vout)",
+                  "let newton_ivin_a = -i(vsupply)", "print newton_vout_v newton_ivin_a"]
         for name in cuts:
             cut = CUTS[name]
             ret, forward, current = probe_vectors(cut)
@@ -503,55 +514,54 @@ def fast_control(nets, codes, extra=(), cuts=tuple(CUTS)):
             lines += [f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", FAST_SWEEP,
                       f"wrdata code{code}/{name}_i.dat {vectors}", f"alter {source(cut, 'i')} = 0"]
         lines.append(f"echo end of code {code}")
-    return "\n".join(lines) + "\n.endc\n.end\n"
-
-
-def settled_points(output, nets, codes):
-    """The settled node voltages and VIN current of each code, as the fast run printed them."""
-    nodes = fast_nodes(nets)
-    points = []
-    for order, code in enumerate(codes):
-        values = {}
-        for index, node in enumerate(nodes):
-            values[node] = figure(output, f"settled{order}_{index}", f"code {code} settle")
-        points.append((values, -figure(output, f"settled{order}_ivin", f"code {code} settle")))
-    return points
+    return bench + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 def newton_part(output, code):
-    """What the fast run printed from the Newton point of CODE to the end of its AC runs."""
+    """What the probe run printed from the Newton point of CODE to the end of its AC runs."""
     start = f"newton point of code {code}"
     end = f"end of code {code}"
     found = re.search(rf"^{re.escape(start)}\s*$(.*?)^{re.escape(end)}\s*$", output, re.M | re.S)
     if found is None:
-        raise LoopError(f"code {code}: the fast run's log has no part from {start!r} to {end!r}")
+        raise LoopError(f"code {code}: the probe run's log has no part from {start!r} to {end!r}")
     return found.group(1)
 
 
 def measure_fast(folder, header, netlist, codes=CODES, deck=DECK, extra=(), cuts=tuple(CUTS)):
     """The fast form for both codes; a code whose fast point fails a check is measured again by measure().
 
-    Returns the CodeResults and the codes that needed the slow form, with the reason for each.
+    Returns the CodeResults and, for each code that needed the slow form, the code and the reason.
     """
     if "gate" not in cuts or set(cuts) - set(CUTS):
         raise LoopError(f"the cuts {list(cuts)} must hold the gate cut and no cut but {', '.join(CUTS)}")
-    folder = Path(folder) / "fast"
+    folder = Path(folder)
+    fast = folder / "fast"
     for code in codes:
-        (folder / f"code{code}").mkdir(parents=True, exist_ok=True)
+        (fast / f"code{code}").mkdir(parents=True, exist_ok=True)
     nets = held_nets(Path(netlist).read_text())
-    (folder / "fast.sp").write_text(fast_text(header, netlist, codes, nets, deck) + fast_control(nets, codes, extra, cuts))
-    output = checked(*ngspice.run(folder, "fast.sp", TIMEOUT, "fast.log"), "fast run")
+
+    (fast / "settle.sp").write_text(settle_text(header, netlist, codes, nets, deck))
+    output = checked(*ngspice.run(fast, "settle.sp", TIMEOUT, "settle.log"), "fast settle")
     points = settled_points(output, nets, codes)
+    faults = {code: fault(settled) for code, (settled, _) in zip(codes, points)}
+
+    sane = [code for code in codes if faults[code] is None]
+    if sane:
+        kept = [point for code, point in zip(codes, points) if code in sane]
+        (fast / "probe.sp").write_text(fast_probe_text(header, netlist, sane, kept, deck, extra, cuts))
+        output = checked(*ngspice.run(fast, "probe.sp", TIMEOUT, "probe.log"), "fast probe")
 
     results, slow = [], []
     for code, (settled, settled_ivin) in zip(codes, points):
         try:
+            if faults[code] is not None:
+                raise LoopError(f"code {code} settle: the settled point has {faults[code]}")
             part = newton_part(output, code)
-            results.append(probed(folder / f"code{code}", code, part, settled, settled_ivin, cuts, FAST_MOVE,
+            results.append(probed(fast / f"code{code}", code, part, settled, settled_ivin, cuts, FAST_MOVE,
                                   every_node=False))
         except (LoopError, ValueError) as error:
             slow.append((code, str(error)))
-            results.append(measure(folder.parent, header, netlist, code, deck, extra, cuts))
+            results.append(measure(folder, header, netlist, code, deck, extra, cuts))
     return results, slow
 
 
@@ -598,11 +608,14 @@ def main(argv=None):
         cut = folder / "cut.spice"
         cut.write_text(cut_netlist(netlist.read_text(), [GATE, LIFT]))
         cuts = tuple(name.strip() for name in args.cuts.split(","))
-        results = [measure(folder, Path(args.header).resolve(), cut.resolve(), code, cuts=cuts) for code in CODES]
+        results, slow = measure_fast(folder, Path(args.header).resolve(), cut.resolve(), cuts=cuts)
     except (LoopError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(results)))
+    print(f"slow_codes = {len(slow)}")
+    for code, reason in slow:
+        print(f"* code {code} was measured in the slow form, because the fast one gave: {reason}")
     return 0
 
 
