@@ -125,7 +125,10 @@ def fast_run(tmp_path, monkeypatch, settle=None, probe=None):
 
     def run(folder, name, timeout, log, *rest):
         decks[name] = (Path(folder) / name).read_text()
-        return (settle or settle_log(), 0) if name == "settle.sp" else (probe or probe_log(), 0)
+        given = settle if name == "settle.sp" else probe
+        if isinstance(given, tuple):
+            return given
+        return (given or (settle_log() if name == "settle.sp" else probe_log())), 0
 
     slow_calls = []
 
@@ -202,3 +205,25 @@ def test_a_probe_log_without_a_code_goes_to_the_slow_form(tmp_path, monkeypatch)
 def test_a_settle_log_missing_a_node_or_garbled_fails(tmp_path, monkeypatch, settle):
     with pytest.raises(loop.LoopError, match="settle"):
         fast_run(tmp_path, monkeypatch, settle=settle)
+
+
+# ngspice's own op warns of a singular matrix and steps gmin on the way to a point that the checks then judge
+GMIN_NOTES = ("Warning: singular matrix:  check node xdut.net_130_455\nNote: Starting dynamic gmin stepping\n"
+              "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+
+
+def test_gmin_stepping_in_the_fast_runs_is_judged_by_the_points(tmp_path, monkeypatch):
+    slow_calls, reasons, _, _ = fast_run(tmp_path, monkeypatch, settle=GMIN_NOTES + settle_log(),
+                                         probe=GMIN_NOTES + probe_log())
+    assert slow_calls == [] and reasons == []
+
+
+@pytest.mark.parametrize("settle, probe, words", [
+    (("Error: 3.59e+184, 2 out of range for ^\n" + settle_log(), 0), None, "fast settle: ngspice says 'Error"),
+    ((settle_log(), 1), None, "fast settle: ngspice exited with 1"),
+    (None, (probe_log(), 1), "fast probe: ngspice exited with 1"),
+    (None, ("no such vector as v(xdut.gate)\n" + probe_log(), 0), "fast probe: ngspice says 'no such vector"),
+], ids=["settle-error", "settle-exit", "probe-exit", "probe-vector"])
+def test_a_fast_run_that_fails_sends_both_codes_to_the_slow_form(tmp_path, monkeypatch, settle, probe, words):
+    slow_calls, reasons, _, _ = fast_run(tmp_path, monkeypatch, settle=settle, probe=probe)
+    assert slow_calls == [0, 7] and all(words in reason for reason in reasons)

@@ -31,6 +31,10 @@ FALLBACKS = re.compile(r"transient op", re.I)
 # Vout window of the specification: a DC solution outside it is not the regulating one
 VOUT_WINDOW = (3.234, 3.366)
 VOIDING = re.compile(r"^\s*(error|fatal)\b|failed\s*$|no such vector|singular matrix|could not find", re.I | re.M)
+# The fast runs find their no-load points by ngspice's own op, which may warn of a singular matrix and step
+# gmin on the way; the checks of the points they reach judge them instead
+FAST_VOIDING = re.compile(r"^\s*(error|fatal)\b|^(?!.*gmin stepping failed).*failed\s*$|no such vector|could not find",
+                          re.I | re.M)
 
 
 class LoopError(Exception):
@@ -275,11 +279,11 @@ def probe_control(nodes, extra=(), cuts=tuple(CUTS)):
     return "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def checked(output, code, run):
+def checked(output, code, run, voiding=VOIDING):
     """Fail on a non-zero exit or an ngspice error; newton_checked looks for the transient fallback."""
     if code != 0:
         raise LoopError(f"{run}: ngspice exited with {code}")
-    bad = VOIDING.search(output)
+    bad = voiding.search(output)
     if bad:
         raise LoopError(f"{run}: ngspice says {bad.group(0).strip()!r}")
     return output
@@ -541,21 +545,31 @@ def measure_fast(folder, header, netlist, codes=CODES, deck=DECK, extra=(), cuts
     nets = held_nets(Path(netlist).read_text())
 
     (fast / "settle.sp").write_text(settle_text(header, netlist, codes, nets, deck))
-    output = checked(*ngspice.run(fast, "settle.sp", TIMEOUT, "settle.log"), "fast settle")
+    try:
+        output = checked(*ngspice.run(fast, "settle.sp", TIMEOUT, "settle.log"), "fast settle", FAST_VOIDING)
+    except LoopError as error:
+        return [measure(folder, header, netlist, code, deck, extra, cuts) for code in codes], \
+            [(code, str(error)) for code in codes]
     points = settled_points(output, nets, codes)
     faults = {code: fault(settled) for code, (settled, _) in zip(codes, points)}
 
     sane = [code for code in codes if faults[code] is None]
+    failed = None
     if sane:
         kept = [point for code, point in zip(codes, points) if code in sane]
         (fast / "probe.sp").write_text(fast_probe_text(header, netlist, sane, kept, deck, extra, cuts))
-        output = checked(*ngspice.run(fast, "probe.sp", TIMEOUT, "probe.log"), "fast probe")
+        try:
+            output = checked(*ngspice.run(fast, "probe.sp", TIMEOUT, "probe.log"), "fast probe", FAST_VOIDING)
+        except LoopError as error:
+            failed = str(error)
 
     results, slow = [], []
     for code, (settled, settled_ivin) in zip(codes, points):
         try:
             if faults[code] is not None:
                 raise LoopError(f"code {code} settle: the settled point has {faults[code]}")
+            if failed:
+                raise LoopError(failed)
             part = newton_part(output, code)
             results.append(probed(fast / f"code{code}", code, part, settled, settled_ivin, cuts, FAST_MOVE,
                                   every_node=False))
