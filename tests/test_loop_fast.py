@@ -227,3 +227,22 @@ def test_gmin_stepping_in_the_fast_runs_is_judged_by_the_points(tmp_path, monkey
 def test_a_fast_run_that_fails_sends_both_codes_to_the_slow_form(tmp_path, monkeypatch, settle, probe, words):
     slow_calls, reasons, _, _ = fast_run(tmp_path, monkeypatch, settle=settle, probe=probe)
     assert slow_calls == [0, 7] and all(words in reason for reason in reasons)
+
+
+# The gate cut of the extracted regulator at tt, 5.5 V, 20 mA, 1 uF and 5 mOhm, code 0, swept at 20 points a decade by
+# the slow form (signoff sim signoff/ldo.toml loop -D layout=build/gds/ldo.gds on commit 0457e09). Every other point
+# is the grid of the fast form's 10 points a decade.
+DENSE = Path(__file__).resolve().parent / "cases" / "loop_dense"
+FAST_SWEEP_POINTS = int(loop.FAST_SWEEP.split()[2])
+
+
+def test_margins_at_ten_points_a_decade_agree_with_the_dense_sweep():
+    frequencies, ratios = loop.margin.loop_gain(DENSE / "gate_v.dat", DENSE / "gate_i.dat", *loop.probe_vectors(loop.GATE))
+    dense = loop.margin.margins(*loop.above_floor(frequencies, ratios))
+    sparse = loop.margin.margins(*loop.above_floor(frequencies[::2], ratios[::2]))
+    assert FAST_SWEEP_POINTS == 10
+    assert abs(sparse.pm_deg - dense.pm_deg) < 0.1
+    assert abs(sparse.gm_db - dense.gm_db) < 0.1
+    assert sparse.ugf_hz == pytest.approx(dense.ugf_hz, rel=0.01)
+    assert not dense.gm_lower_bound and not sparse.gm_lower_bound
+
