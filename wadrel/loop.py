@@ -31,6 +31,10 @@ FALLBACKS = re.compile(r"transient op", re.I)
 # Vout window of the specification: a DC solution outside it is not the regulating one
 VOUT_WINDOW = (3.234, 3.366)
 VOIDING = re.compile(r"^\s*(error|fatal)\b|failed\s*$|no such vector|singular matrix|could not find", re.I | re.M)
+# The fast runs find their no-load points by ngspice's own op, which may warn of a singular matrix and step
+# gmin on the way; the checks of the points they reach judge them instead
+FAST_VOIDING = re.compile(r"^\s*(error|fatal)\b|^(?!.*gmin stepping failed).*failed\s*$|no such vector|could not find",
+                          re.I | re.M)
 
 
 class LoopError(Exception):
@@ -275,11 +279,11 @@ def probe_control(nodes, extra=(), cuts=tuple(CUTS)):
     return "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def checked(output, code, run):
+def checked(output, code, run, voiding=VOIDING):
     """Fail on a non-zero exit or an ngspice error; newton_checked looks for the transient fallback."""
     if code != 0:
         raise LoopError(f"{run}: ngspice exited with {code}")
-    bad = VOIDING.search(output)
+    bad = voiding.search(output)
     if bad:
         raise LoopError(f"{run}: ngspice says {bad.group(0).strip()!r}")
     return output
@@ -363,6 +367,16 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
 
     (folder / "probe.sp").write_text(bench + probe_control(nodes, extra, cuts))
     output = checked(*ngspice.run(folder, "probe.sp", TIMEOUT, "probe.log"), f"code {code} probe")
+    return probed(folder, code, output, nodes, settled_ivin, cuts, NEWTON_MOVE)
+
+
+def probed(folder, code, output, settled, settled_ivin, cuts, bound, every_node=True):
+    """Checks of the Newton point that OUTPUT printed against the settled point SETTLED, then the margins of
+    the AC runs written into FOLDER.
+
+    No node of SETTLED may have moved more than BOUND volts. With EVERY_NODE both points must hold the
+    same nodes; without it SETTLED may hold only some of the Newton point's nodes.
+    """
     newton_checked(output, f"code {code} probe")
     newton = node_voltages(output, f"code {code} probe: the Newton operating point")
     where = fault(newton)
@@ -372,10 +386,11 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
     if not VOUT_WINDOW[0] <= vout <= VOUT_WINDOW[1]:
         raise LoopError(f"code {code}: the DC solution has VOUT at {vout:.4f} V, outside {VOUT_WINDOW[0]} to "
                         f"{VOUT_WINDOW[1]} V, so it is not the regulating one")
-    name, before, after = largest_move(nodes, newton, f"code {code} probe")
-    if abs(after - before) > NEWTON_MOVE:
+    compared = newton if every_node else {name: newton[name] for name in settled if name in newton}
+    name, before, after = largest_move(settled, compared, f"code {code} probe")
+    if abs(after - before) > bound:
         raise LoopError(f"code {code} probe: {name} moved from {before:.6g} V at the settled point to {after:.6g} V "
-                        f"at the DC solution, more than {NEWTON_MOVE:g} V")
+                        f"at the DC solution, more than {bound:g} V")
     ivin = figure(output, "newton_ivin_a", f"code {code}")
 
     frequencies, gate = return_ratio(folder, "gate")
@@ -390,7 +405,178 @@ def measure(folder, header, netlist, code, deck=DECK, extra=(), cuts=tuple(CUTS)
     if "lift" in cuts:
         frequencies, lift = return_ratio(folder, "lift")
         lift_db = max(20 * math.log10(abs(value)) for value in lift)
-    return CodeResult(code, gate_margins, vsns_margins, lift_db, vout - nodes["vout"], ivin - settled_ivin)
+    return CodeResult(code, gate_margins, vsns_margins, lift_db, vout - settled["vout"], ivin - settled_ivin)
+
+
+# Fast form. A settle run finds each code's no-load Newton point, steps the load and lets it settle for
+# FAST_SETTLE. A probe run then finds each code's Newton point from nodesets of its settled nets, set by
+# alterparam and reset for the second code, and makes the AC runs. Neither run needs a transient
+# operating point from power-up.
+FAST_SETTLE = 5e-3
+FAST_STEP = "100u"
+LOAD_RISE = 10e-6
+FAST_SWEEP = "ac dec 10 10m 100meg"
+# A settled transient leaves every labelled net within microvolts of the Newton point
+FAST_MOVE = 5e-3
+
+
+def replaced(text, old, new):
+    """TEXT with the one line OLD replaced by NEW; fails unless OLD is there exactly once."""
+    lines = text.split("\n")
+    found = [k for k, line in enumerate(lines) if line.strip() == old]
+    if len(found) != 1:
+        raise LoopError(f"the bench deck holds the line {old!r} {len(found)} times, expected once")
+    lines[found[0]] = new
+    return "\n".join(lines)
+
+
+def held_nets(text, cell=CELL):
+    """Names of the nets on CELL's own level in a netlist, lower case, without its ports.
+
+    Pieces of an extracted net (NAME__...) and unnamed extracted nets (net_...) are left out, so the
+    schematic and the extracted netlist give the same labelled nets.
+    """
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise LoopError(f"the netlist holds {len(starts)} definitions of subcircuit {cell}, expected one")
+    ports = {word.lower() for word in lines[starts[0]].split()[2:] if "=" not in word}
+    nets = set()
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"\s*\.ends\b", line, re.I):
+            break
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        device = device_terminals(line)
+        nodes = device[1] if device else words[1:3] if words[0][0] in "RrCc" else []
+        nets.update(node.lower() for node in nodes)
+    named = sorted(net for net in nets - ports
+                   if re.fullmatch(r"[a-z][a-z0-9_]*", net) and "__" not in net and not net.startswith("net_"))
+    gate = GATE_NODE.split(".", 1)[1]
+    if gate not in named:
+        raise LoopError(f"subcircuit {cell} has no net {gate} among its labelled nets")
+    return named
+
+
+def fast_nodes(nets):
+    """The nodes of a settled point: the supply, VOUT, REFGND and the regulator's labelled nets."""
+    return ["vin", "vout", "refgnd"] + [f"xdut.{net}" for net in nets]
+
+
+def bits(code):
+    return [f"alterparam bit{k} = {(code >> k) & 1}" for k in range(3)]
+
+
+def settle_text(header, netlist, codes, nets, deck=DECK):
+    """The fast settle run: for each code a no-load Newton point, a load step and FAST_SETTLE of transient."""
+    bench = bench_text(header, netlist, codes[0], deck)
+    bench = replaced(bench, "Iload vout 0 {iload}", f"Iload vout 0 dc {{iload}} pwl(0 0 {LOAD_RISE:g} {{iload}})")
+    lines = [".control"]
+    for order, code in enumerate(codes):
+        if order:
+            lines += bits(code) + ["reset"]
+        lines += [f"tran 10u {FAST_SETTLE:g} 0 {FAST_STEP}", "let last = length(time) - 1"]
+        for index, node in enumerate(fast_nodes(nets)):
+            lines += [f"let settled{order}_{index} = v({node})[last]", f"print settled{order}_{index}"]
+        lines += [f"let settled{order}_ivin = -i(vsupply)[last]", f"print settled{order}_ivin"]
+    return bench + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def settled_points(output, nets, codes):
+    """The settled node voltages and VIN current of each code, as the settle run printed them."""
+    points = []
+    for order, code in enumerate(codes):
+        values = {node: figure(output, f"settled{order}_{index}", f"code {code} settle")
+                  for index, node in enumerate(fast_nodes(nets))}
+        points.append((values, figure(output, f"settled{order}_ivin", f"code {code} settle")))
+    return points
+
+
+def fast_probe_text(header, netlist, codes, points, deck=DECK, extra=(), cuts=tuple(CUTS)):
+    """The fast probe run: each code's Newton point from nodesets of its settled point, then its AC runs."""
+    bench = bench_text(header, netlist, codes[0], deck)
+    nodes = list(points[0][0])
+    params = "\n".join(f".param ns{index}={points[0][0][node]:.9g}" for index, node in enumerate(nodes))
+    nodesets = "\n".join(f".nodeset v({node})={{ns{index}}}" for index, node in enumerate(nodes))
+    bench = replaced(bench, ".nodeset v(vout)=3.3 v(refgnd)=0", f"{params}\n{nodesets}")
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for order, code in enumerate(codes):
+        if order:
+            lines += bits(code)
+            lines += [f"alterparam ns{index} = {points[order][0][node]:.9g}" for index, node in enumerate(nodes)]
+            lines.append("reset")
+        lines += ["op", f"echo newton point of code {code}", "print all", "let newton_vout_v = v(vout)",
+                  "let newton_ivin_a = -i(vsupply)", "print newton_vout_v newton_ivin_a"]
+        for name in cuts:
+            cut = CUTS[name]
+            ret, forward, current = probe_vectors(cut)
+            vectors = f"{ret} {forward} {current}"
+            lines += [f"alter {source(cut, 'v')} = 1", FAST_SWEEP, f"wrdata code{code}/{name}_v.dat {vectors}"]
+            if extra:
+                lines.append(f"wrdata code{code}/{name}_extra.dat {' '.join(extra)}")
+            lines += [f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", FAST_SWEEP,
+                      f"wrdata code{code}/{name}_i.dat {vectors}", f"alter {source(cut, 'i')} = 0"]
+        lines.append(f"echo end of code {code}")
+    return bench + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def newton_part(output, code):
+    """What the probe run printed from the Newton point of CODE to the end of its AC runs."""
+    start = f"newton point of code {code}"
+    end = f"end of code {code}"
+    found = re.search(rf"^{re.escape(start)}\s*$(.*?)^{re.escape(end)}\s*$", output, re.M | re.S)
+    if found is None:
+        raise LoopError(f"code {code}: the probe run's log has no part from {start!r} to {end!r}")
+    return found.group(1)
+
+
+def measure_fast(folder, header, netlist, codes=CODES, deck=DECK, extra=(), cuts=tuple(CUTS)):
+    """The fast form for both codes; a code whose fast point fails a check is measured again by measure().
+
+    Returns the CodeResults and, for each code that needed the slow form, the code and the reason.
+    """
+    if "gate" not in cuts or set(cuts) - set(CUTS):
+        raise LoopError(f"the cuts {list(cuts)} must hold the gate cut and no cut but {', '.join(CUTS)}")
+    folder = Path(folder)
+    fast = folder / "fast"
+    for code in codes:
+        (fast / f"code{code}").mkdir(parents=True, exist_ok=True)
+    nets = held_nets(Path(netlist).read_text())
+
+    (fast / "settle.sp").write_text(settle_text(header, netlist, codes, nets, deck))
+    try:
+        output = checked(*ngspice.run(fast, "settle.sp", TIMEOUT, "settle.log"), "fast settle", FAST_VOIDING)
+    except LoopError as error:
+        return [measure(folder, header, netlist, code, deck, extra, cuts) for code in codes], \
+            [(code, str(error)) for code in codes]
+    points = settled_points(output, nets, codes)
+    faults = {code: fault(settled) for code, (settled, _) in zip(codes, points)}
+
+    sane = [code for code in codes if faults[code] is None]
+    failed = None
+    if sane:
+        kept = [point for code, point in zip(codes, points) if code in sane]
+        (fast / "probe.sp").write_text(fast_probe_text(header, netlist, sane, kept, deck, extra, cuts))
+        try:
+            output = checked(*ngspice.run(fast, "probe.sp", TIMEOUT, "probe.log"), "fast probe", FAST_VOIDING)
+        except LoopError as error:
+            failed = str(error)
+
+    results, slow = [], []
+    for code, (settled, settled_ivin) in zip(codes, points):
+        try:
+            if faults[code] is not None:
+                raise LoopError(f"code {code} settle: the settled point has {faults[code]}")
+            if failed:
+                raise LoopError(failed)
+            part = newton_part(output, code)
+            results.append(probed(fast / f"code{code}", code, part, settled, settled_ivin, cuts, FAST_MOVE,
+                                  every_node=False))
+        except (LoopError, ValueError) as error:
+            slow.append((code, str(error)))
+            results.append(measure(folder, header, netlist, code, deck, extra, cuts))
+    return results, slow
 
 
 def report(results):
@@ -436,11 +622,14 @@ def main(argv=None):
         cut = folder / "cut.spice"
         cut.write_text(cut_netlist(netlist.read_text(), [GATE, LIFT]))
         cuts = tuple(name.strip() for name in args.cuts.split(","))
-        results = [measure(folder, Path(args.header).resolve(), cut.resolve(), code, cuts=cuts) for code in CODES]
+        results, slow = measure_fast(folder, Path(args.header).resolve(), cut.resolve(), cuts=cuts)
     except (LoopError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(results)))
+    print(f"slow_codes = {len(slow)}")
+    for code, reason in slow:
+        print(f"* code {code} was measured in the slow form, because the fast one gave: {reason}")
     return 0
 
 
