@@ -402,7 +402,27 @@ XPM2. Each probe is a series voltage source and a shunt current source, and
 the return ratio is formed from the two AC runs by Middlebrook's
 combination, T = (Tv·Ti - 1)/(Tv + Ti + 2).
 
-The operating point is a true DC solution. A first ngspice run settles the
+The operating point is a true DC solution, and the bench finds it in one of
+two forms. The fast form, which the bench tries first, needs two ngspice runs
+for both trim codes. The first run finds each code's point at no load by
+ngspice's ordinary operating point, where Newton's method converges on this
+circuit, then steps the load up in 10 us and lets the regulator settle for
+5 ms. At 20 mA a plain operating point lands on a false solution instead (VOUT
+near 4.8 V), and so does a DC sweep of the load at several of its steps, so the
+load is reached by the transient. The second run takes the settled voltages of
+VOUT, REFGND and the regulator's labelled nets (``gate``, ``pm``, ``pmf``,
+``ea`` and the rest of its own level) as nodesets, finds each code's point by
+Newton's method, changing the code and the nodesets by ``alterparam`` and
+``reset`` between the two, and makes the AC runs there at 10 points a decade.
+The Newton point must pass every check below, and no labelled net may move
+more than 5 mV from its settled value. A code that fails any of this, or a run
+that ngspice ends with an error, is measured again in the slow form, and the
+bench prints ``slow_codes`` with the reason. A change of the trim code inside
+one transient was tried and dropped, because a code step of 10 us threw the
+lift filter's node to 560 kV and a ramp of 500 us cost more than a second
+transient.
+
+The slow form settles each code from power-up. A first ngspice run settles the
 circuit with the DC benches' transient operating point and writes every node
 voltage. A second run takes those as nodesets and finds the point by Newton's
 method, and it fails if ngspice falls back to a transient or if VOUT lies
@@ -423,7 +443,13 @@ layout=build/gds/ldo.gds --corner tt --at iload=0.0 -j 2``), both on commit
 point, and their own check on that point is described in the section
 "Testbenches".
 
-The sweep runs from 10 mHz to 100 MHz at 20 points a decade. The phase is
+The slow form sweeps from 10 mHz to 100 MHz at 20 points a decade and the
+fast form at 10. Over 30 combinations at tt, slow_hot and fast_cold (5.5 V,
+5 mOhm, every load and both capacitors) on the extracted netlist, the two forms
+give phase margins within 0.07 deg and gain margins within 0.25 dB, and in the
+runs at no load, where the gain margin is only a lower bound read at the last
+point above the floor, within 2.4 dB (page "Regulator layout", section "Fast
+forms of the benches"). The phase is
 unwrapped from the lowest frequency, where T must have a positive real part,
 and the margin is given in (-180, 180] degrees at the worst of all 0 dB
 crossings. A run without a crossing, with a phase lead above 90 deg below
