@@ -490,3 +490,68 @@ ramp left VOUT some 60 mV high at tt and read load_reg of 1.5 to 2.1 %, and
 1 ms steps left the loop held off at fast_cold (section "Testbenches" of the
 page "Regulator schematic"). The 200 us steps are the one change of this kind
 that kept every figure.
+
+Fast form of the loop bench
+---------------------------
+
+The loop bench's slow form settles each trim code from power-up with a 50 ms
+transient operating point, in a run of its own, and needs a second run for
+each code's Newton point and AC sweeps, so four ngspice runs of the extracted
+netlist for every combination. The fast form (page "Regulator schematic",
+section "Loop stability") needs two: one settles both codes from their
+no-load Newton points with a load step and 5 ms of transient, and one finds
+both Newton points from nodesets of the settled nets and sweeps at 10 points a
+decade. On one otherwise idle core, at tt, 20 mA, 10 uF and 5 mOhm, the two
+runs took 7.3 and 7.5 s against about 80 s for the slow form. Reading the
+netlist and expanding the kit's subcircuits takes about 2.5 s a run, each
+5 ms transient 1.4 to 1.8 s, each Newton point from nodesets 0.1 to 0.3 s in
+7 or 8 iterations, and each sweep with its own operating point about 0.7 s.
+At fast_cold a run takes about 33 s, because Newton's method from ngspice's
+own start does not converge there at no load, and dynamic and then true gmin
+stepping need some 1700 iterations (16 s) for the first code and 700 for the
+second. Neither a larger iteration limit, a shunt to ground at every node,
+another gmin stepping scheme, source stepping nor a short transient operating
+point was faster, in trials on one such run.
+
+The two forms were run on the same extracted netlist at tt, slow_hot and
+fast_cold, 5.5 V and 5 mOhm, at every load of the row with 1 and 10 uF, 30
+combinations each (``signoff sim signoff/ldo.toml loop -D
+layout=build/gds/ldo.gds --corner tt,slow_hot,fast_cold --at
+iload=0,1e-4,1e-3,1e-2,2e-2 --at cload=1e-6,1e-5 --at esr=0.005 --at
+vdd=5.5``, the slow form on commit 1d9b68a and the fast one on commit 2ce3732,
+its fast_cold runs again on c8629e5, which lets gmin stepping on the way to a
+point be judged by the point's checks). No run needed the slow form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest difference, fast less slow
+     - Where
+   * - phase margin
+     - -0.066 deg (76.556 against 76.490 deg)
+     - tt, 20 mA, 1 uF
+   * - gain margin, where one is found
+     - 0.20 dB (40.55 against 40.75 dB)
+     - tt, 0.1 mA, 10 uF
+   * - gain margin given as a lower bound
+     - -2.34 dB (49.13 against 46.80 dB)
+     - tt, no load, 10 uF
+
+The phase margins agree within 0.07 deg and the gain margins within 0.25 dB.
+At no load the gain never crosses 0 dB below the floor, so the bench gives the
+gain at the last point above -50 dB as a lower bound (``gm_lower_bound = 1``),
+and that point lies up to a tenth of a decade apart in the two sweeps. Both
+forms read over 45 dB there, against the 10 dB of the stretch row, so neither
+is wrong. The test of the fast form in ``tests/test_loop_fast.py`` keeps the
+dense sweep of the worst of these points and checks that every other point of
+it gives the same margins within 0.1 deg and 0.1 dB.
+
+With the fast form, ``signoff sim signoff/ldo.toml loop lift -D
+layout=build/gds/ldo.gds -j 2`` on two cores (``taskset -c 0,1``, commit
+e2ae39f) ran all 160 runs of the phase-margin row
+and the 8 of the lift row in 25 min 15 s, extraction included, and no run
+needed the slow form. The least phase margin is 71.81 deg (fast_cold, 5.5 V,
+1 mA, 1 uF, 5 mOhm), the least gain margin 26.32 dB (fast_cold, 5.5 V, 20 mA,
+1 uF, 0.5 Ohm) and the highest gain of the lift loop -11.32 dB (slow_hot,
+5.5 V, 1 mA, 10 uF). The fast_cold runs take about 40 % of that time.
