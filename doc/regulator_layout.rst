@@ -501,8 +501,8 @@ netlist for every combination. The fast form (page "Regulator schematic",
 section "Loop stability") needs two: one settles both codes from their
 no-load Newton points with a load step and 5 ms of transient, and one finds
 both Newton points from nodesets of the settled nets and sweeps at 10 points a
-decade. On one otherwise idle core, at tt, 20 mA, 10 uF and 5 mOhm, the two
-runs took 7.3 and 7.5 s against about 80 s for the slow form. Reading the
+decade. At tt, 20 mA, 1 uF and 5 mOhm, the two runs took 7.2 and 8.5 s, where
+a run of the slow form took 82 s on average in the full run on commit 62fbaa5. Reading the
 netlist and expanding the kit's subcircuits takes about 2.5 s a run, each
 5 ms transient 1.4 to 1.8 s, each Newton point from nodesets 0.1 to 0.3 s in
 7 or 8 iterations, and each sweep with its own operating point about 0.7 s.
