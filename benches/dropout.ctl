@@ -1,22 +1,14 @@
 .control
-* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
-* in 200 us steps; a false point is found again in 50 us and then 10 us steps, and then no figure is printed
-set sane = 0
-foreach step 200u 50u 10u
-  if $sane eq 0
-    optran 0 0 0 $step 50m 0
-    tran 50u 101m 1m 100u
-    let ivin0 = -i(Vsupply)[0]
-    let vout0 = v(vout)[0]
-    let pm0 = v(xdut.pm)[0]
-    let pmf0 = v(xdut.pmf)[0]
-    let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
-    let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
-    if ivin0 > 20m & ivin0 < 21m & vout0 > 0 & vout0 < v(vin)[0] & filter_low > -1m & filter_high < v(vin)[0] + 1m
-      set sane = 1
-    end
-  end
-end
+* operating point as in the regulation bench (page "Regulator schematic", Testbenches), here checked
+* at 1 ms, the first point saved, where the load is 20 mA
+set supply_low = 20m
+set supply_high = 21m
+set vout_low = 0
+* Gear integration, because trapezoidal integration rings after the load step, by some microamperes in the
+* supply current at 1 ms.
+option method=gear
+set tran_args = ( 50u 101m 1m 100u )
+.include $ROOT/benches/first_point.ctl
 
 * the point where VOUT first falls 1 % below its value at the corner's VIN, read after VIN has
 * been held there for 1 ms

@@ -1,11 +1,17 @@
 .control
-* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
-* in 200 us steps; a false point is found again in 50 us and then 10 us steps, and then no figure is printed
-* At no load the pass array's gate must lie at least 100 mV below VIN: a start-up in long steps can leave
-* the loop held off with VOUT high, which a point at no load then discharges only slowly
-optran 0 0 0 200u 50m 0
+* Every transient starts from ngspice's operating point at no load, and a false one is found again by
+* transient operating points (page "Regulator schematic", Testbenches)
 set false_points = 0
+set supply_low = 0
+set supply_high = 1m
+set vout_low = 0
+set gate_headroom = 100m
+* The load's ramp is read before the first analysis, so that it lies in the constants plot that every
+* later plot sees.
+let ramp = @iload[pwl]
+
 * corner temperature and supply, restored after the search
+optran 1 1 1 200u 50m 0
 op
 let reading = v(temperature)
 set corner_temp = "$&reading"
@@ -13,9 +19,15 @@ let reading = @vsupply[dc]
 set corner_supply = "$&reading"
 
 * trim search, codes 0 to 7
+* Each code's droop is read 1.5 ms after a load step from no load to 20 mA, when VOUT has settled within a
+* few microvolts. Gear integration, because trapezoidal integration rings after the step for milliseconds
+* at 100 us steps. The circuit's ramp is put back for the sweeps.
 * Each droop is compared as the 6 digits that a variable holds, so that equal droops tie and the lowest code wins.
 option temp=27
 alter Vsupply dc=5.0
+alter @iload[pwl] = [ 0 0 10u 0 20u 20m ]
+option method=gear
+set tran_args = ( 10u 1.5m 0 100u )
 set best_droop = 1e9
 foreach bit2 0 1
   alter Etrim2 gain=$bit2
@@ -23,22 +35,7 @@ foreach bit2 0 1
     alter Etrim1 gain=$bit1
     foreach bit0 0 1
       alter Etrim0 gain=$bit0
-      set sane = 0
-      foreach step 200u 50u 10u
-        if $sane eq 0
-          optran 0 0 0 $step 50m 0
-          tran 20u 22.3m 2m 50u
-          let ivin0 = -i(Vsupply)[0]
-          let vout0 = v(vout)[0]
-          let pm0 = v(xdut.pm)[0]
-          let pmf0 = v(xdut.pmf)[0]
-          let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
-          let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
-          if ivin0 > 0 & ivin0 < 1m & vout0 > 0 & vout0 < v(vin)[0] & filter_low > -1m & filter_high < v(vin)[0] + 1m & v(xdut.gate)[0] < v(vin)[0] - 100m
-            set sane = 1
-          end
-        end
-      end
+      .include $ROOT/benches/first_point.ctl
       if $sane eq 0
         let false_points = $false_points + 1
         set false_points = "$&false_points"
@@ -55,6 +52,8 @@ foreach bit2 0 1
     end
   end
 end
+option method=trap
+alter @iload[pwl] = ramp
 
 * load sweep at the corner with the chosen code, without and with the reference's ground current
 alter Etrim2 gain=$best2
@@ -62,24 +61,10 @@ alter Etrim1 gain=$best1
 alter Etrim0 gain=$best0
 option temp=$corner_temp
 alter Vsupply dc=$corner_supply
+set tran_args = ( 20u 22.3m 2m 50u )
 foreach reference 0 $&iref_max
   alter Iref dc=$reference
-  set sane = 0
-  foreach step 200u 50u 10u
-    if $sane eq 0
-      optran 0 0 0 $step 50m 0
-      tran 20u 22.3m 2m 50u
-      let ivin0 = -i(Vsupply)[0]
-      let vout0 = v(vout)[0]
-      let pm0 = v(xdut.pm)[0]
-      let pmf0 = v(xdut.pmf)[0]
-      let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
-      let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
-      if ivin0 > 0 & ivin0 < 1m & vout0 > 0 & vout0 < v(vin)[0] & filter_low > -1m & filter_high < v(vin)[0] + 1m & v(xdut.gate)[0] < v(vin)[0] - 100m
-        set sane = 1
-      end
-    end
-  end
+  .include $ROOT/benches/first_point.ctl
   if $sane eq 0
     let false_points = $false_points + 1
     set false_points = "$&false_points"

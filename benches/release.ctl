@@ -1,22 +1,10 @@
 .control
-* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
-* in 200 us steps; a false point is found again in 50 us and then 10 us steps, and then no figure is printed
-set sane = 0
-foreach step 200u 50u 10u
-  if $sane eq 0
-    optran 0 0 0 $step 50m 0
-    tran 0.5u 4m 0 1u
-    let ivin0 = -i(Vsupply)[0]
-    let vout0 = v(vout)[0]
-    let pm0 = v(xdut.pm)[0]
-    let pmf0 = v(xdut.pmf)[0]
-    let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
-    let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
-    if ivin0 > 0 & vout0 > -1m & vout0 < v(vin)[0] & filter_low > -1m & filter_high < v(vin)[0] + 1m
-      set sane = 1
-    end
-  end
-end
+* operating point as in the regulation bench (page "Regulator schematic", Testbenches), with the output
+* shorted, so VOUT may lie 1 mV below GND and the gate is not bounded
+set supply_low = 0
+set vout_low = -1m
+set tran_args = ( 0.5u 4m 0 1u )
+.include $ROOT/benches/first_point.ctl
 
 * held, then released
 meas tran held_a find i(Vshort) at=0.99m
@@ -37,25 +25,12 @@ else
 end
 
 * REFGND with the output shorted and no IBIAS, when only the path gated from VIN holds it
+* Its operating point is the first point of a transient of 2 us, checked as the first one.
 alter Ibias dc=0
-set held = 0
-foreach step 200u 50u 10u
-  if $held eq 0
-    optran 0 0 0 $step 50m 0
-    op
-    let ivin0 = -i(Vsupply)
-    let vout0 = v(vout)
-    let pm0 = v(xdut.pm)
-    let pmf0 = v(xdut.pmf)
-    let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
-    let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
-    if ivin0 > 0 & vout0 > -1m & vout0 < v(vin) & filter_low > -1m & filter_high < v(vin) + 1m
-      set held = 1
-    end
-  end
-end
-let refgnd_unbiased_mv = v(refgnd) * 1000
-if $held eq 1
+set tran_args = ( 1u 2u )
+.include $ROOT/benches/first_point.ctl
+let refgnd_unbiased_mv = v(refgnd)[0] * 1000
+if $sane eq 1
   print refgnd_unbiased_mv
 else
   echo "release: the operating point without IBIAS is false, so no REFGND is given"

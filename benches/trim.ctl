@@ -1,10 +1,14 @@
 .control
-* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
-* in 200 us steps; a false point is found again in 50 us and then 10 us steps, and then no figure is printed
-* At no load the pass array's gate must lie at least 100 mV below VIN: a start-up in long steps can leave
-* the loop held off with VOUT high, which a point at no load then discharges only slowly
+* operating point as in the regulation bench (page "Regulator schematic", Testbenches)
+* Gear integration, because trapezoidal integration rings after the step for milliseconds at 100 us steps.
 * Every tran makes a new plot, whose name is kept to read its droop at the end
 set false_points = 0
+set supply_low = 0
+set supply_high = 1m
+set vout_low = 0
+set gate_headroom = 100m
+option method=gear
+set tran_args = ( 10u 1.5m 0 100u )
 foreach code 0 1 2 4
   alter Etrim0 gain=0
   alter Etrim1 gain=0
@@ -18,22 +22,7 @@ foreach code 0 1 2 4
   if $code eq 4
     alter Etrim2 gain=1
   end
-  set sane = 0
-  foreach step 200u 50u 10u
-    if $sane eq 0
-      optran 0 0 0 $step 50m 0
-      tran 20u 22.3m 2m 50u
-      let ivin0 = -i(Vsupply)[0]
-      let vout0 = v(vout)[0]
-      let pm0 = v(xdut.pm)[0]
-      let pmf0 = v(xdut.pmf)[0]
-      let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
-      let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
-      if ivin0 > 0 & ivin0 < 1m & vout0 > 0 & vout0 < v(vin)[0] & filter_low > -1m & filter_high < v(vin)[0] + 1m & v(xdut.gate)[0] < v(vin)[0] - 100m
-        set sane = 1
-      end
-    end
-  end
+  .include $ROOT/benches/first_point.ctl
   if $sane eq 0
     let false_points = $false_points + 1
     set false_points = "$&false_points"

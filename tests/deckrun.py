@@ -9,13 +9,16 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def inline(text):
-    """TEXT with each line .include $ROOT/PATH replaced by that file, as signoff writes a run's deck."""
+def inline(text, depth=0):
+    """TEXT with each line .include $ROOT/PATH replaced by that file, and its own such lines in turn, as signoff
+    writes a run's deck."""
+    assert depth < 8, "included files include each other"
+
     def body(match):
         path = ROOT / match.group(1)
         assert path.is_file(), f"included file {path} is missing"
-        return path.read_text().rstrip("\n")
-    return re.sub(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$", body, text)
+        return inline(path.read_text().rstrip("\n"), depth + 1)
+    return re.sub(r"(?im)^[ \t]*\.include\s+\$ROOT/(\S+)\s*$", body, text)
 
 
 def run_deck(tmp_path, deck_name, fixture, vdd=5.0, temp=None, **params):

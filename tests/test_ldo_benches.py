@@ -10,7 +10,7 @@ from deckrun import ROOT, run_deck
 # VOUT = gain * (1.2 V + I / 1000 * R_low) - droop * I, so R_low adds 2.75e-3 Ohm of lift per Ohm.
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
 STANDIN = dict(iq="40u", drift=0, gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
-               refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
+               refgnd_gain=1, ron=10, ron_square=0, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
                pm_level=4.0, pmf_offset=0, unbiased_level=3.3, unbiased_pm_level=4.0, unbiased_pmf_offset=0)
 LIFT = 2.75e-3
 # The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
@@ -290,7 +290,7 @@ NO_LOAD_CASES = [
     *[("ldo_output_source.sp", {"iq": "40u", "level": "3.3"} | changes, sane) for changes, sane in FILTER_CASES],
     ("ldo_floating_reference.sp", {"vsg": "99m"}, False), ("ldo_floating_reference.sp", {"vsg": "101m"}, True),
 ]
-NO_LOAD_BENCHES = [("regulation", REGULATION, 11), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
+NO_LOAD_BENCHES = [("regulation", REGULATION, 10), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
                    ("iq", ("iq_ua", "vgate_v"), 1)]
 
 
@@ -303,10 +303,10 @@ def test_false_operating_point_gives_no_figure(tmp_path, deck, names, points, fi
     printed = set(names) & set(figures)
     assert printed == (set(names) if sane else set()), output
     assert ("false operating point" in output) == (not sane), output
-    # every transient of the regulation bench is tried three times, and its first operating point only reads
-    # the corner, so it is tried once
+    # a transient that starts from a sane operating point of ngspice's own needs no transient operating point,
+    # and one that starts from a false one is tried again from three
     tries = len(re.findall(r"Transient op started", output))
-    assert tries == (points if sane else 3 * points - (2 if deck == "regulation" else 0)), output
+    assert tries == (0 if sane else 3 * points), output
 
 
 # At 20 mA the supply current is the load, its 20 uA sense copy, 1 uA of IBIAS, 1 uA of the reference and iq
@@ -318,22 +318,23 @@ def test_dropout_false_operating_point(tmp_path, own, sane):
     assert ("false operating point" in output) == (not sane), output
 
 
-# The dropout bench starts at 20 mA. Near VIN the stand-in's target sets VOUT (gain * 1.2 V less 10 Ohm times
-# 20 mA, without the lift), and its pass device would put VOUT 2 mV above VIN. A pass device of 50 mOhm would
-# place VOUT as well, but it leaves 1 uF ringing through the operating point's 200 us steps, and that fails the
-# supply current. Near GND the pass device sets VOUT, at VIN less ron times 20 mA, so VOUT falls with VIN and the
-# sane case gives its figures. VOUT at 5.001 or 4.999 V and at -1 or 1 mV lies either side of its bounds, and the
-# filter's nodes are placed as at no load.
-def dropout_target(vout):
-    return {"gain": repr((vout + 0.2) / 1.2), "droop": "10", "refgnd_gain": "0", "ron": "-0.1"}
+# The dropout bench starts at no load, steps to 20 mA and checks its first point 1 ms later, so the stand-in's
+# target sets VOUT throughout and settles well within that millisecond. Near VIN it is gain * (1.2 V + REFGND),
+# lifted by 21 uA in R_low of 560 Ohm at code 4 without any droop, and its pass device would put VOUT 1.6 mV above
+# VIN (-0.1 Ohm and 1 Ohm/A, whose square term limits the current when a transient operating point charges 1 uF from
+# 0 V). Near GND it is gain * 1.2 V less 10 Ohm times 20 mA, without the lift, and the droop grows by 10 Ohm per
+# volt that VIN falls, so that VOUT falls with VIN and the sane case gives its figures. VOUT at 5.001 or 4.999 V and
+# at -1 or 1 mV lies either side of its bounds, and the filter's nodes are placed as at no load.
+def near_vin(vout):
+    return {"gain": repr(vout / (1.2 + 21e-6 * 560)), "droop": "0", "ron": "-0.1", "ron_square": "1"}
 
 
-def dropout_pass(vout):
-    return {"ron": repr((5.0 - vout) / 0.02)}
+def near_gnd(vout):
+    return {"gain": repr((vout + 0.2) / 1.2), "droop": "10", "droop_vc": "-1", "refgnd_gain": "0"}
 
 
-DROPOUT_CASES = [(dropout_target(5.001), False), (dropout_target(4.999), True),
-                 (dropout_pass(-1e-3), False), (dropout_pass(1e-3), True),
+DROPOUT_CASES = [(near_vin(5.001), False), (near_vin(4.999), True),
+                 (near_gnd(-1e-3), False), (near_gnd(1e-3), True),
                  *[({"ron": "1"} | changes, sane) for changes, sane in FILTER_CASES]]
 
 
@@ -344,7 +345,7 @@ def test_dropout_false_output_or_filter(tmp_path, changes, sane):
     assert ("dropout_mv" in figures) == sane, output
     assert ("vgate_floor_v" in figures) == sane, output
     assert ("false operating point" in output) == (not sane), output
-    assert len(re.findall(r"Transient op started", output)) == (1 if sane else 3), output
+    assert len(re.findall(r"Transient op started", output)) == (0 if sane else 3), output
 
 
 # The release bench holds VOUT at ground at its first operating point, where the stand-in gives 495 mA into

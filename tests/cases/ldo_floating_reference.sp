@@ -9,10 +9,11 @@
 Rbias IBIAS GND 20k
 Bquiet VIN GND I = {iq}
 
-* pass element, or VIN less ron * I in dropout
+* pass element, or VIN less ron * I and ron_square * I^2 in dropout
+* With a negative ron, ron_square limits the current into 1 uF at 0 V when a transient operating point starts.
 * The square-root droop is rounded off within about 10 uA of no load, so that its slope is smooth and finite there.
 Vpass VIN pass 0
-Bpass pass VOUT V = V(pass, GND) - min({gain} * (V(VREF, REFGND) + {refgnd_gain} * V(REFGND, GND)) + {drift} * time - ({droop} * (1 + {droop_tc} * (temper - 27)) * (1 + {droop_vc} * (V(VIN, GND) - 5)) * I(Vpass) + {droop_ref} * V(REFGND, GND) * I(Vpass) + {droop_sqrt} * (sqrt(sqrt(I(Vpass) * I(Vpass) + 1e-10)) - sqrt(1e-5))), V(pass, GND) - {ron} * I(Vpass))
+Bpass pass VOUT V = V(pass, GND) - min({gain} * (V(VREF, REFGND) + {refgnd_gain} * V(REFGND, GND)) + {drift} * time - ({droop} * (1 + {droop_tc} * (temper - 27)) * (1 + {droop_vc} * (V(VIN, GND) - 5)) * I(Vpass) + {droop_ref} * V(REFGND, GND) * I(Vpass) + {droop_sqrt} * (sqrt(sqrt(I(Vpass) * I(Vpass) + 1e-10)) - sqrt(1e-5))), V(pass, GND) - {ron} * I(Vpass) - {ron_square} * I(Vpass) * I(Vpass))
 Bgate gate GND V = V(VIN, GND) - {vsg}
 
 * sense copy, clamped, into R_low with its trim

@@ -1,0 +1,35 @@
+* transient whose first point is checked, set by the including control section
+* The first try starts from ngspice's own operating point. optran 1 1 1 keeps Newton's method and its
+* gmin and source steps, and runs a transient operating point only where all of them fail to converge.
+set sane = 0
+foreach op_step 0 200u 50u 10u
+  if $sane eq 0
+    if $op_step eq 0
+      optran 1 1 1 200u 50m 0
+    else
+      optran 0 0 0 $op_step 50m 0
+    end
+    tran $tran_args
+
+    * supply current, VOUT, the lift filter's nodes and the gate at the first point
+    let ivin0 = -i(Vsupply)[0]
+    let vin0 = v(vin)[0]
+    let vout0 = v(vout)[0]
+    let pm0 = v(xdut.pm)[0]
+    let pmf0 = v(xdut.pmf)[0]
+    let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
+    let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
+    * In let, < and > would redirect the output, so the comparisons are written lt and gt.
+    let supply_ok = ivin0 gt $supply_low
+    if $?supply_high
+      let supply_ok = supply_ok and ivin0 lt $supply_high
+    end
+    let gate_ok = 1
+    if $?gate_headroom
+      let gate_ok = v(xdut.gate)[0] lt vin0 - $gate_headroom
+    end
+    if supply_ok & gate_ok & vout0 > $vout_low & vout0 < vin0 & filter_low > -1m & filter_high < vin0 + 1m
+      set sane = 1
+    end
+  end
+end
