@@ -19,16 +19,23 @@ foreach op_step 0 200u 50u 10u
     let pmf0 = v(xdut.pmf)[0]
     let filter_low = (pm0 + pmf0 - abs(pm0 - pmf0)) / 2
     let filter_high = (pm0 + pmf0 + abs(pm0 - pmf0)) / 2
-    * In let, < and > would redirect the output, so the comparisons are written lt and gt.
-    let supply_ok = ivin0 gt $supply_low
+    * Each part starts false, so that a bound that cannot be read leaves the point false. In let, < and >
+    * would redirect the output, so the comparisons are written lt and gt.
+    let supply_ok = 0
+    let vout_ok = 0
+    let gate_ok = 0
     if $?supply_high
-      let supply_ok = supply_ok and ivin0 lt $supply_high
+      let supply_ok = ivin0 gt $supply_low and ivin0 lt $supply_high
+    else
+      let supply_ok = ivin0 gt $supply_low
     end
-    let gate_ok = 1
+    let vout_ok = vout0 gt $vout_low and vout0 lt vin0
     if $?gate_headroom
       let gate_ok = v(xdut.gate)[0] lt vin0 - $gate_headroom
+    else
+      let gate_ok = 1
     end
-    if supply_ok & gate_ok & vout0 > $vout_low & vout0 < vin0 & filter_low > -1m & filter_high < vin0 + 1m
+    if supply_ok & vout_ok & gate_ok & filter_low > -1m & filter_high < vin0 + 1m
       set sane = 1
     end
   end

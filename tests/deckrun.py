@@ -21,8 +21,12 @@ def inline(text, depth=0):
     return re.sub(r"(?im)^[ \t]*\.include\s+\$ROOT/(\S+)\s*$", body, text)
 
 
-def run_deck(tmp_path, deck_name, fixture, vdd=5.0, temp=None, **params):
+def run_deck(tmp_path, deck_name, fixture, vdd=5.0, temp=None, edits=(), **params):
     deck = inline((ROOT / "benches" / deck_name).read_text()).replace("{vdd}", str(vdd))
+    # each edit replaces one line of the inlined deck
+    for old, new in edits:
+        deck, count = re.subn(rf"(?m)^[ \t]*{re.escape(old)}[ \t]*$", new, deck)
+        assert count == 1, f"{old!r} is not a single line of {deck_name}"
     netlist = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", deck)
     own = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", netlist))
     unknown = set(re.findall(r"\{(\w+)\}", netlist)) - own

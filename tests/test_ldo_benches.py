@@ -11,7 +11,7 @@ from deckrun import ROOT, run_deck
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
 STANDIN = dict(iq="40u", drift=0, gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
                refgnd_gain=1, ron=10, ron_square=0, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
-               pm_level=4.0, pmf_offset=0, unbiased_level=3.3, unbiased_pm_level=4.0, unbiased_pmf_offset=0)
+               pm_level=4.0, pmf_offset=0, held=0, kick=1, unbiased_level=3.3, unbiased_pm_level=4.0, unbiased_pmf_offset=0)
 LIFT = 2.75e-3
 # The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
 # gain * 1 uA * R_low.
@@ -32,8 +32,8 @@ def lowest(level, net, lift):
     return min(vout(load) for load in [0, 0.02, *inside])
 
 
-def run(tmp_path, deck, fixture="ldo_floating_reference.sp", vdd=5.0, temp=None, **changes):
-    return run_deck(tmp_path, f"{deck}.sp", fixture, vdd=vdd, temp=temp, **(STANDIN | changes))
+def run(tmp_path, deck, fixture="ldo_floating_reference.sp", vdd=5.0, temp=None, edits=(), **changes):
+    return run_deck(tmp_path, f"{deck}.sp", fixture, vdd=vdd, temp=temp, edits=edits, **(STANDIN | changes))
 
 
 def measured(tmp_path, deck, names, **changes):
@@ -397,3 +397,55 @@ def test_release_supply_without_ibias(tmp_path, own, transient, unbiased):
     assert not voided(output), output
     assert set(RELEASE_TRANSIENT) & set(figures) == (set(RELEASE_TRANSIENT) if transient else set()), output
     assert ("refgnd_unbiased_mv" in figures) == unbiased, output
+
+
+TRIM = ("lsb_mv", "bit1_weight", "bit2_weight")
+# bench, its figures, the stand-in's settings and its transients
+FALL_BACK_BENCHES = [("regulation", REGULATION, {}, 10), ("trim", TRIM, {}, 4), ("iq", ("iq_ua", "vgate_v"), {}, 1),
+                     ("dropout", ("dropout_mv", "vgate_floor_v"), {"droop": repr(LIFT * 560), "ron": "1"}, 1),
+                     ("release", RELEASE, {"rlow": "5000"}, 2)]
+
+
+# With held at 1 the stand-in's latch sits at 0 V at ngspice's own operating point, which puts pm 2 V above VIN.
+# A transient operating point sets the latch at 1 V where kick is 1, so every transient runs again from one and
+# gives the figures of the stand-in without the latch. Where kick is 0 every point is false and no figure is given.
+@pytest.mark.parametrize("deck, names, changes, transients", FALL_BACK_BENCHES)
+def test_false_ordinary_point_falls_back(tmp_path, deck, names, changes, transients):
+    runs = {}
+    for held, kick in [(0, 1), (1, 1), (1, 0)]:
+        folder = tmp_path / f"held{held}_kick{kick}"
+        folder.mkdir()
+        code, figures, output = run(folder, deck, held=held, kick=kick, **changes)
+        assert code == 0, output
+        assert not voided(output), output
+        runs[held, kick] = figures, len(re.findall(r"Transient op started", output)), output
+    plain, fallen_back, stuck = runs[0, 1], runs[1, 1], runs[1, 0]
+    assert plain[1] == 0 and set(names) <= set(plain[0]), plain[2]
+    assert fallen_back[1] == transients, fallen_back[2]
+    assert {name: fallen_back[0][name] for name in names} == pytest.approx({name: plain[0][name] for name in names},
+                                                                          rel=1e-6, abs=1e-9), fallen_back[2]
+    assert stuck[1] == 3 * transients, stuck[2]
+    assert not set(names) & set(stuck[0]), stuck[2]
+    assert "false" in stuck[2], stuck[2]
+
+
+# Each bound of the shared check is a variable that the bench sets. One that is not a number stops ngspice with an
+# error, and so does a missing tran_args, supply_low or vout_low, and none of them leaves a figure.
+@pytest.mark.parametrize("line, value", [("set tran_args = ( 10u 5m 0 100u )", "( ten )"), ("set supply_low = 0", "ten"),
+                                         ("set supply_high = 1m", "ten"), ("set vout_low = 0", "ten"),
+                                         ("set gate_headroom = 100m", "ten"), ("set tran_args = ( 10u 5m 0 100u )", None),
+                                         ("set supply_low = 0", None), ("set vout_low = 0", None)])
+def test_check_bound_garbled_or_missing(tmp_path, line, value):
+    name = line.split()[1]
+    replacement = "" if value is None else f"set {name} = {value}"
+    code, figures, output = run(tmp_path, "iq", edits=[(line, replacement)])
+    assert voided(output), output
+    assert not {"iq_ua", "vgate_v"} & set(figures), output
+
+
+# The dropout bench at 20 mA and the release bench with the output shorted set no gate_headroom, so a gate 99 mV
+# below VIN, which fails the check at no load, leaves their figures
+@pytest.mark.parametrize("deck, names, changes", [d[:3] for d in FALL_BACK_BENCHES if d[0] in ("dropout", "release")])
+def test_gate_unbounded_at_load_and_short(tmp_path, deck, names, changes):
+    figures = measured(tmp_path, deck, names, vsg="99m", **changes)
+    assert set(names) <= set(figures)

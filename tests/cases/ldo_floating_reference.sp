@@ -26,6 +26,14 @@ Bsense VIN REFGND I = min(V(copyf, GND), {clamp}) / 1000
 Blow REFGND GND I = V(REFGND, GND) / ({rlow} + {step} * ({weight0} * V(TRIM0, GND) + {weight1} * V(TRIM1, GND) + {weight2} * V(TRIM2, GND)) / V(VIN, GND))
 * the lift filter's two nodes, pm at pm_level and pmf pmf_offset above it
 * B sources place the nodes, because with V sources the optran of a stand-in with droop_sqrt hangs in ngspice.
-Bpm pm GND V = {pm_level}
+* With held at 1, pm lies 2 V higher while the latch sits at 0 V.
+Bpm pm GND V = {pm_level} + 2 * {held} * (1 - V(latch, GND))
+
+* latch, stable at 0 and 1 V
+* Newton's method leaves it at 0 V, where every node starts. A transient operating point starts with all
+* capacitors empty, so with kick at 1 its first step puts most of VIN on the latch, which then settles at 1 V.
+Blatch latch GND I = V(latch, GND) * (V(latch, GND) - 0.5) * (V(latch, GND) - 1) / 1k
+Clatch latch GND 1n
+Ckick VIN latch {10n * kick + 1f}
 Bpmf pmf pm V = {pmf_offset}
 .ends ldo
