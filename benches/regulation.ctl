@@ -61,7 +61,7 @@ alter Etrim1 gain=$best1
 alter Etrim0 gain=$best0
 option temp=$corner_temp
 alter Vsupply dc=$corner_supply
-set tran_args = ( 20u 22.3m 2m 50u )
+set tran_args = ( 20u 22.3m 2m 200u )
 foreach reference 0 $&iref_max
   alter Iref dc=$reference
   .include $ROOT/benches/first_point.ctl

@@ -62,15 +62,17 @@ def test_search_picks_least_droop(tmp_path, rlow, step, best):
     residual = 0.02 * (LIFT * chosen - 1.672)
     assert figures["trim_code"] == best
     assert figures["vout_max_v"] == pytest.approx(3.3 + max(residual, 0) + 2.75 * IREF * chosen, abs=1e-6)
-    assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * chosen), abs=1e-6)
+    # In the sweep's steps of up to 200 us the trapezoidal rule rings about the lift filter's lag of 20 us, so the
+    # least is read to 2 uV
+    assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * chosen), abs=2e-6)
     assert figures["load_reg_pct"] == pytest.approx(abs(residual) / 3.3 * 100, abs=1e-5)
     # The bow is the difference of two readings, each good to 1 uV
     highest = 3.3 + max(residual, 0)
     assert figures["bow_pct"] == pytest.approx((highest - lowest(3.3, residual / 0.02, LIFT * chosen)) / 3.3 * 100,
                                                abs=2e-6 / 3.3 * 100)
-    # 40 uA of its own, 1 uA of IBIAS and 20 uA of sense current; the transient leaves 1 uF still
-    # carrying some 60 nA at the end of the hold
-    assert figures["ignd_fl_ua"] == pytest.approx(61, abs=0.1)
+    # 40 uA of its own, 1 uA of IBIAS and 20 uA of sense current. In the steps of up to 200 us the trapezoidal
+    # rule alternates the current of 1 uF by some 0.1 uA, and the end of the hold reads one of the two.
+    assert figures["ignd_fl_ua"] == pytest.approx(61, abs=0.2)
     assert figures["temp_c"] == 27
 
 
@@ -107,13 +109,13 @@ def test_bow_inside_the_sweep(tmp_path):
     end = 3.3 + 0.016 - 0.1 * root(0.02)
     assert figures["trim_code"] == 0
     assert figures["vout_min_v"] == pytest.approx(least - LAG, abs=5e-6)
-    # Past the clamp VOUT falls by 0.4 Ohm, and the transient's steps of up to 50 us (50 uA of load)
-    # may step over its peak, so the most is read up to 20 uV low.
-    assert figures["vout_max_v"] == pytest.approx(highest - 1e-5 + 2.75 * IREF / LIFT, abs=1e-5)
+    # Past the clamp VOUT falls by 0.4 Ohm, and the transient's steps of up to 200 us (200 uA of load)
+    # may step over its peak, so the most is read up to 40 uV low.
+    assert figures["vout_max_v"] == pytest.approx(highest - 2e-5 + 2.75 * IREF / LIFT, abs=2e-5)
     # With the reference's current the stand-in's lift loop, barely damped at no load, still moves VOUT by
     # some 7 uV when the ramp starts, so that sweep reads up to 2e-4 % more.
     assert figures["load_reg_pct"] == pytest.approx((end - 3.3) / 3.3 * 100, abs=5e-4)
-    assert figures["bow_pct"] == pytest.approx((highest - 1e-5 - least + LAG) / 3.3 * 100, abs=5e-4)
+    assert figures["bow_pct"] == pytest.approx((highest - 2e-5 - least + LAG) / 3.3 * 100, abs=5e-4)
     assert figures["ignd_fl_ua"] == pytest.approx(57, abs=0.1)
 
 
