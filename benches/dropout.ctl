@@ -7,7 +7,7 @@ set vout_low = 0
 * Gear integration, because trapezoidal integration rings after the load step, by some microamperes in the
 * supply current at 1 ms.
 option method=gear
-set tran_args = ( 50u 101m 1m 100u )
+set tran_args = ( 50u 101m 1m 200u )
 .include $ROOT/benches/first_point.ctl
 
 * the point where VOUT first falls 1 % below its value at the corner's VIN, read after VIN has
