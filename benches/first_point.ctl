@@ -1,11 +1,13 @@
 * transient whose first point is checked, set by the including control section
-* The first try starts from ngspice's own operating point. optran 1 1 1 keeps Newton's method and its
-* gmin and source steps, and runs a transient operating point only where all of them fail to converge.
+* The first try takes the operating point by Newton's method alone, and by a transient operating point
+* in 200 us steps where Newton's method fails to converge (optran 1 0 0). ngspice's gmin and source steps
+* are left out, because at some corners and samples they take the kit resistor's expression out of range,
+* and the error that ngspice prints for it voids the run.
 set sane = 0
 foreach op_step 0 200u 50u 10u
   if $sane eq 0
     if $op_step eq 0
-      optran 1 1 1 200u 50m 0
+      optran 1 0 0 200u 50m 0
     else
       optran 0 0 0 $op_step 50m 0
     end

@@ -11,7 +11,7 @@ set gate_headroom = 100m
 let ramp = @iload[pwl]
 
 * corner temperature and supply, restored after the search
-optran 1 1 1 200u 50m 0
+optran 1 0 0 200u 50m 0
 op
 let reading = v(temperature)
 set corner_temp = "$&reading"
