@@ -1,13 +1,10 @@
 .control
-* operating point as in the regulation bench (page "Regulator schematic", Testbenches), here checked
-* at 1 ms, the first point saved, where the load is 20 mA
+* operating point by a transient, for the reasons given in the page "Regulator schematic" (Testbenches),
+* checked at 1 ms, the first point saved, at 20 mA
 set supply_low = 20m
 set supply_high = 21m
 set vout_low = 0
-* Gear integration, because trapezoidal integration rings after the load step, by some microamperes in the
-* supply current at 1 ms.
-option method=gear
-set tran_args = ( 50u 101m 1m 200u )
+set tran_args = ( 50u 101m 1m 100u )
 .include $ROOT/benches/first_point.ctl
 
 * the point where VOUT first falls 1 % below its value at the corner's VIN, read after VIN has

@@ -1,16 +1,11 @@
 * transient whose first point is checked, set by the including control section
-* The first try takes the operating point by Newton's method alone, and by a transient operating point
-* in 200 us steps where Newton's method fails to converge (optran 1 0 0). ngspice's gmin and source steps
-* are left out, because at some corners and samples they take the kit resistor's expression out of range,
-* and the error that ngspice prints for it voids the run.
+* Its operating point comes from a transient in 200 us steps, and where the first point is false, from
+* one in 50 us and then 10 us steps. Newton's method is not tried first: it fails at some corners and
+* mismatch samples, and the errors that ngspice then prints void the run (page "Regulator layout").
 set sane = 0
-foreach op_step 0 200u 50u 10u
+foreach op_step 200u 50u 10u
   if $sane eq 0
-    if $op_step eq 0
-      optran 1 0 0 200u 50m 0
-    else
-      optran 0 0 0 $op_step 50m 0
-    end
+    optran 0 0 0 $op_step 50m 0
     tran $tran_args
 
     * supply current, VOUT, the lift filter's nodes and the gate at the first point

@@ -32,10 +32,10 @@ def run_deck(tmp_path, deck_name, fixture, vdd=5.0, temp=None, edits=(), **param
     unknown = set(re.findall(r"\{(\w+)\}", netlist)) - own
     assert "{" not in re.sub(r"\{\w+\}", "", netlist) and not unknown, "bench has a placeholder other than {vdd} and its own .param"
 
-    # fixture and its parameters go in just before .end, with the corner's temperature if given
+    # fixture and its parameters go in just before .end, with the corner's temperature, 27 C unless given, on a
+    # .temp line as signoff writes it
     lines = [f".param {name}={value}" for name, value in params.items()]
-    if temp is not None:
-        lines.append(f".temp {temp}")
+    lines.append(f".temp {27 if temp is None else temp}")
     lines.append((CASES / fixture).read_text())
     deck, count = re.subn(r"^\.end\s*$", "\n".join(lines) + "\n.end", deck, flags=re.M | re.I)
     assert count == 1, "bench has no single .end line"

@@ -10,7 +10,7 @@ from deckrun import ROOT, run_deck
 # VOUT = gain * (1.2 V + I / 1000 * R_low) - droop * I, so R_low adds 2.75e-3 Ohm of lift per Ohm.
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
 STANDIN = dict(iq="40u", drift=0, gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
-               refgnd_gain=1, ron=10, ron_square=0, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
+               refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
                pm_level=4.0, pmf_offset=0, held=0, kick=1, unbiased_level=3.3, unbiased_pm_level=4.0, unbiased_pmf_offset=0)
 LIFT = 2.75e-3
 # The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
@@ -292,7 +292,7 @@ NO_LOAD_CASES = [
     *[("ldo_output_source.sp", {"iq": "40u", "level": "3.3"} | changes, sane) for changes, sane in FILTER_CASES],
     ("ldo_floating_reference.sp", {"vsg": "99m"}, False), ("ldo_floating_reference.sp", {"vsg": "101m"}, True),
 ]
-NO_LOAD_BENCHES = [("regulation", REGULATION, 10), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
+NO_LOAD_BENCHES = [("regulation", REGULATION, 3), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 1),
                    ("iq", ("iq_ua", "vgate_v"), 1)]
 
 
@@ -305,10 +305,10 @@ def test_false_operating_point_gives_no_figure(tmp_path, deck, names, points, fi
     printed = set(names) & set(figures)
     assert printed == (set(names) if sane else set()), output
     assert ("false operating point" in output) == (not sane), output
-    # a transient that starts from a sane operating point of ngspice's own needs no transient operating point,
-    # and one that starts from a false one is tried again from three
+    # the regulation bench runs its trim search and each of its two sweeps as one transient, and the trim and iq
+    # benches one transient each; a transient that starts from a false operating point is tried three times
     tries = len(re.findall(r"Transient op started", output))
-    assert tries == (0 if sane else 3 * points), output
+    assert tries == (points if sane else 3 * points), output
 
 
 # At 20 mA the supply current is the load, its 20 uA sense copy, 1 uA of IBIAS, 1 uA of the reference and iq
@@ -320,23 +320,22 @@ def test_dropout_false_operating_point(tmp_path, own, sane):
     assert ("false operating point" in output) == (not sane), output
 
 
-# The dropout bench starts at no load, steps to 20 mA and checks its first point 1 ms later, so the stand-in's
-# target sets VOUT throughout and settles well within that millisecond. Near VIN it is gain * (1.2 V + REFGND),
-# lifted by 21 uA in R_low of 560 Ohm at code 4 without any droop, and its pass device would put VOUT 1.6 mV above
-# VIN (-0.1 Ohm and 1 Ohm/A, whose square term limits the current when a transient operating point charges 1 uF from
-# 0 V). Near GND it is gain * 1.2 V less 10 Ohm times 20 mA, without the lift, and the droop grows by 10 Ohm per
-# volt that VIN falls, so that VOUT falls with VIN and the sane case gives its figures. VOUT at 5.001 or 4.999 V and
-# at -1 or 1 mV lies either side of its bounds, and the filter's nodes are placed as at no load.
-def near_vin(vout):
-    return {"gain": repr(vout / (1.2 + 21e-6 * 560)), "droop": "0", "ron": "-0.1", "ron_square": "1"}
+# The dropout bench starts at 20 mA. Near VIN the stand-in's target sets VOUT (gain * 1.2 V less 10 Ohm times
+# 20 mA, without the lift), and its pass device would put VOUT 2 mV above VIN. A pass device of 50 mOhm would
+# place VOUT as well, but it leaves 1 uF ringing through the operating point's 200 us steps, and that fails the
+# supply current. Near GND the pass device sets VOUT, at VIN less ron times 20 mA, so VOUT falls with VIN and the
+# sane case gives its figures. VOUT at 5.001 or 4.999 V and at -1 or 1 mV lies either side of its bounds, and the
+# filter's nodes are placed as at no load.
+def dropout_target(vout):
+    return {"gain": repr((vout + 0.2) / 1.2), "droop": "10", "refgnd_gain": "0", "ron": "-0.1"}
 
 
-def near_gnd(vout):
-    return {"gain": repr((vout + 0.2) / 1.2), "droop": "10", "droop_vc": "-1", "refgnd_gain": "0"}
+def dropout_pass(vout):
+    return {"ron": repr((5.0 - vout) / 0.02)}
 
 
-DROPOUT_CASES = [(near_vin(5.001), False), (near_vin(4.999), True),
-                 (near_gnd(-1e-3), False), (near_gnd(1e-3), True),
+DROPOUT_CASES = [(dropout_target(5.001), False), (dropout_target(4.999), True),
+                 (dropout_pass(-1e-3), False), (dropout_pass(1e-3), True),
                  *[({"ron": "1"} | changes, sane) for changes, sane in FILTER_CASES]]
 
 
@@ -347,7 +346,7 @@ def test_dropout_false_output_or_filter(tmp_path, changes, sane):
     assert ("dropout_mv" in figures) == sane, output
     assert ("vgate_floor_v" in figures) == sane, output
     assert ("false operating point" in output) == (not sane), output
-    assert len(re.findall(r"Transient op started", output)) == (0 if sane else 3), output
+    assert len(re.findall(r"Transient op started", output)) == (1 if sane else 3), output
 
 
 # The release bench holds VOUT at ground at its first operating point, where the stand-in gives 495 mA into
@@ -403,16 +402,17 @@ def test_release_supply_without_ibias(tmp_path, own, transient, unbiased):
 
 TRIM = ("lsb_mv", "bit1_weight", "bit2_weight")
 # bench, its figures, the stand-in's settings and its transients
-FALL_BACK_BENCHES = [("regulation", REGULATION, {}, 10), ("trim", TRIM, {}, 4), ("iq", ("iq_ua", "vgate_v"), {}, 1),
-                     ("dropout", ("dropout_mv", "vgate_floor_v"), {"droop": repr(LIFT * 560), "ron": "1"}, 1),
-                     ("release", RELEASE, {"rlow": "5000"}, 2)]
+LATCH_BENCHES = [("regulation", REGULATION, {}, 3), ("trim", TRIM, {}, 1), ("iq", ("iq_ua", "vgate_v"), {}, 1),
+                 ("dropout", ("dropout_mv", "vgate_floor_v"), {"droop": repr(LIFT * 560), "ron": "1"}, 1),
+                 ("release", RELEASE, {"rlow": "5000"}, 2)]
 
 
-# With held at 1 the stand-in's latch sits at 0 V at ngspice's own operating point, which puts pm 2 V above VIN.
-# A transient operating point sets the latch at 1 V where kick is 1, so every transient runs again from one and
-# gives the figures of the stand-in without the latch. Where kick is 0 every point is false and no figure is given.
-@pytest.mark.parametrize("deck, names, changes, transients", FALL_BACK_BENCHES)
-def test_false_ordinary_point_falls_back(tmp_path, deck, names, changes, transients):
+# With held at 1 the stand-in's latch sits at 0 V where Newton's method starts, which puts pm 2 V above VIN. A
+# transient operating point sets the latch at 1 V where kick is 1, and the bench gives the figures of the stand-in
+# without the latch. Where kick is 0 every point is false, each transient is tried three times and no figure is
+# given.
+@pytest.mark.parametrize("deck, names, changes, transients", LATCH_BENCHES)
+def test_latch_set_by_transient_operating_point(tmp_path, deck, names, changes, transients):
     runs = {}
     for held, kick in [(0, 1), (1, 1), (1, 0)]:
         folder = tmp_path / f"held{held}_kick{kick}"
@@ -421,11 +421,11 @@ def test_false_ordinary_point_falls_back(tmp_path, deck, names, changes, transie
         assert code == 0, output
         assert not voided(output), output
         runs[held, kick] = figures, len(re.findall(r"Transient op started", output)), output
-    plain, fallen_back, stuck = runs[0, 1], runs[1, 1], runs[1, 0]
-    assert plain[1] == 0 and set(names) <= set(plain[0]), plain[2]
-    assert fallen_back[1] == transients, fallen_back[2]
-    assert {name: fallen_back[0][name] for name in names} == pytest.approx({name: plain[0][name] for name in names},
-                                                                          rel=1e-6, abs=1e-9), fallen_back[2]
+    free, latched, stuck = runs[0, 1], runs[1, 1], runs[1, 0]
+    assert free[1] == transients and set(names) <= set(free[0]), free[2]
+    assert latched[1] == transients, latched[2]
+    assert {name: latched[0][name] for name in names} == pytest.approx({name: free[0][name] for name in names},
+                                                                      rel=1e-6, abs=1e-9), latched[2]
     assert stuck[1] == 3 * transients, stuck[2]
     assert not set(names) & set(stuck[0]), stuck[2]
     assert "false" in stuck[2], stuck[2]
@@ -447,7 +447,7 @@ def test_check_bound_garbled_or_missing(tmp_path, line, value):
 
 # The dropout bench at 20 mA and the release bench with the output shorted set no gate_headroom, so a gate 99 mV
 # below VIN, which fails the check at no load, leaves their figures
-@pytest.mark.parametrize("deck, names, changes", [d[:3] for d in FALL_BACK_BENCHES if d[0] in ("dropout", "release")])
+@pytest.mark.parametrize("deck, names, changes", [d[:3] for d in LATCH_BENCHES if d[0] in ("dropout", "release")])
 def test_gate_unbounded_at_load_and_short(tmp_path, deck, names, changes):
     figures = measured(tmp_path, deck, names, vsg="99m", **changes)
     assert set(names) <= set(figures)

@@ -9,11 +9,10 @@
 Rbias IBIAS GND 20k
 Bquiet VIN GND I = {iq}
 
-* pass element, or VIN less ron * I and ron_square * I^2 in dropout
-* With a negative ron, ron_square limits the current into 1 uF at 0 V when a transient operating point starts.
+* pass element, or VIN less ron * I in dropout
 * The square-root droop is rounded off within about 10 uA of no load, so that its slope is smooth and finite there.
 Vpass VIN pass 0
-Bpass pass VOUT V = V(pass, GND) - min({gain} * (V(VREF, REFGND) + {refgnd_gain} * V(REFGND, GND)) + {drift} * time - ({droop} * (1 + {droop_tc} * (temper - 27)) * (1 + {droop_vc} * (V(VIN, GND) - 5)) * I(Vpass) + {droop_ref} * V(REFGND, GND) * I(Vpass) + {droop_sqrt} * (sqrt(sqrt(I(Vpass) * I(Vpass) + 1e-10)) - sqrt(1e-5))), V(pass, GND) - {ron} * I(Vpass) - {ron_square} * I(Vpass) * I(Vpass))
+Bpass pass VOUT V = V(pass, GND) - min({gain} * (V(VREF, REFGND) + {refgnd_gain} * V(REFGND, GND)) + {drift} * time - ({droop} * (1 + {droop_tc} * (temper - 27)) * (1 + {droop_vc} * (V(VIN, GND) - 5)) * I(Vpass) + {droop_ref} * V(REFGND, GND) * I(Vpass) + {droop_sqrt} * (sqrt(sqrt(I(Vpass) * I(Vpass) + 1e-10)) - sqrt(1e-5))), V(pass, GND) - {ron} * I(Vpass))
 Bgate gate GND V = V(VIN, GND) - {vsg}
 
 * sense copy, clamped, into R_low with its trim
@@ -28,6 +27,7 @@ Blow REFGND GND I = V(REFGND, GND) / ({rlow} + {step} * ({weight0} * V(TRIM0, GN
 * B sources place the nodes, because with V sources the optran of a stand-in with droop_sqrt hangs in ngspice.
 * With held at 1, pm lies 2 V higher while the latch sits at 0 V.
 Bpm pm GND V = {pm_level} + 2 * {held} * (1 - V(latch, GND))
+Bpmf pmf pm V = {pmf_offset}
 
 * latch, stable at 0 and 1 V
 * Newton's method leaves it at 0 V, where every node starts. A transient operating point starts with all
@@ -35,5 +35,4 @@ Bpm pm GND V = {pm_level} + 2 * {held} * (1 - V(latch, GND))
 Blatch latch GND I = V(latch, GND) * (V(latch, GND) - 0.5) * (V(latch, GND) - 1) / 1k
 Clatch latch GND 1n
 Ckick VIN latch {10n * kick + 1f}
-Bpmf pmf pm V = {pmf_offset}
 .ends ldo
