@@ -14,60 +14,30 @@ set corner_temp = "$temp"
 let reading = @vsupply[dc]
 set corner_supply = "$&reading"
 
-* trim search, codes 0 to 7, in one transient at 27 C and 5.0 V
-* The transient stops at the end of each code's hold and the next code is set. At no load code 0 is held
-* for 1 ms and each further code for 0.3 ms; then the load steps to 20 mA, code 7 is held for 1.5 ms and
-* each code below it for 1 ms. VOUT is read at the end of every hold. Gear integration, because
-* trapezoidal integration rings after the load step for milliseconds at 100 us steps.
+* trim search, codes 0 to 7
+* Each code's transient holds no load for 1 ms after its operating point, steps the load to 20 mA and
+* ends 1.5 ms after the step, when VOUT has settled within a few microvolts. The droop is read between its
+* two ends. Gear integration, because trapezoidal integration rings after the step for milliseconds at
+* 100 us steps. The circuit's ramp is put back for the sweeps.
+* Each droop is compared as the 6 digits that a variable holds, so that equal droops tie and the lowest code wins.
 option temp=27
 alter Vsupply dc=5.0
-alter @iload[pwl] = [ 0 0 3.1m 0 3.11m 20m ]
+alter @iload[pwl] = [ 0 0 1m 0 1.01m 20m ]
 option method=gear
-foreach hold 1m 1.3m 1.6m 1.9m 2.2m 2.5m 2.8m 3.1m 4.6m 5.6m 6.6m 7.6m 8.6m 9.6m 10.6m
-  stop when time = $hold
-end
-set tran_args = ( 10u 11.6m 0 100u )
-set started = 0
-foreach bit2 0 1
-  alter Etrim2 gain=$bit2
-  foreach bit1 0 1
-    alter Etrim1 gain=$bit1
-    foreach bit0 0 1
-      alter Etrim0 gain=$bit0
-      if $started eq 0
-        .include $ROOT/benches/first_point.ctl
-        set started = 1
-        if $sane eq 0
-          let false_points = $false_points + 1
-          set false_points = "$&false_points"
-        end
-      else
-        resume
-      end
-      let no_load$bit2$bit1$bit0 = v(vout)[length(v(vout)) - 1]
-    end
-  end
-end
-foreach bit2 1 0
-  alter Etrim2 gain=$bit2
-  foreach bit1 1 0
-    alter Etrim1 gain=$bit1
-    foreach bit0 1 0
-      alter Etrim0 gain=$bit0
-      resume
-      let loaded$bit2$bit1$bit0 = v(vout)[length(v(vout)) - 1]
-    end
-  end
-end
-delete all
-
-* least droop
-* Each droop is compared as the 6 digits that a variable holds, so that equal droops tie and the lowest code wins.
+set tran_args = ( 10u 2.5m 1m 100u )
 set best_droop = 1e9
 foreach bit2 0 1
+  alter Etrim2 gain=$bit2
   foreach bit1 0 1
+    alter Etrim1 gain=$bit1
     foreach bit0 0 1
-      let droop = abs(no_load$bit2$bit1$bit0 - loaded$bit2$bit1$bit0)
+      alter Etrim0 gain=$bit0
+      .include $ROOT/benches/first_point.ctl
+      if $sane eq 0
+        let false_points = $false_points + 1
+        set false_points = "$&false_points"
+      end
+      let droop = abs(v(vout)[length(v(vout)) - 1] - v(vout)[0])
       set rounded = "$&droop"
       if $rounded lt $best_droop
         set best_droop = $rounded

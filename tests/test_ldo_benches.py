@@ -292,7 +292,7 @@ NO_LOAD_CASES = [
     *[("ldo_output_source.sp", {"iq": "40u", "level": "3.3"} | changes, sane) for changes, sane in FILTER_CASES],
     ("ldo_floating_reference.sp", {"vsg": "99m"}, False), ("ldo_floating_reference.sp", {"vsg": "101m"}, True),
 ]
-NO_LOAD_BENCHES = [("regulation", REGULATION, 3), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 1),
+NO_LOAD_BENCHES = [("regulation", REGULATION, 10), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
                    ("iq", ("iq_ua", "vgate_v"), 1)]
 
 
@@ -305,8 +305,8 @@ def test_false_operating_point_gives_no_figure(tmp_path, deck, names, points, fi
     printed = set(names) & set(figures)
     assert printed == (set(names) if sane else set()), output
     assert ("false operating point" in output) == (not sane), output
-    # the regulation bench runs its trim search and each of its two sweeps as one transient, and the trim and iq
-    # benches one transient each; a transient that starts from a false operating point is tried three times
+    # every transient starts from a transient operating point, and one that starts from a false point is tried
+    # three times
     tries = len(re.findall(r"Transient op started", output))
     assert tries == (points if sane else 3 * points), output
 
@@ -402,7 +402,7 @@ def test_release_supply_without_ibias(tmp_path, own, transient, unbiased):
 
 TRIM = ("lsb_mv", "bit1_weight", "bit2_weight")
 # bench, its figures, the stand-in's settings and its transients
-LATCH_BENCHES = [("regulation", REGULATION, {}, 3), ("trim", TRIM, {}, 1), ("iq", ("iq_ua", "vgate_v"), {}, 1),
+LATCH_BENCHES = [("regulation", REGULATION, {}, 10), ("trim", TRIM, {}, 4), ("iq", ("iq_ua", "vgate_v"), {}, 1),
                  ("dropout", ("dropout_mv", "vgate_floor_v"), {"droop": repr(LIFT * 560), "ron": "1"}, 1),
                  ("release", RELEASE, {"rlow": "5000"}, 2)]
 
