@@ -120,7 +120,11 @@ the start, because at some mismatch samples the gmin and source steps take the
 divider to voltages where the kit resistor's expression overflows and ngspice
 stops with an error. Where Newton's method does run, it starts from nodesets of
 3.3 V on VOUT and 0 V on REFGND for the same reason. Each deck says this in one
-line and leaves the reason to this page.
+line and leaves the reason to this page. We tried Newton's method alone as the
+first try of every transient, because it is some thirty times faster, and on the
+extracted netlist it failed at fast_cold and at mismatch samples, where ngspice's
+error messages void the run (page "Regulator layout", section "Fast forms of the
+DC benches").
 
 A transient operating point is not always a true one. At some corners and
 samples one Newton step throws the lift filter's node far off, where the kit's
@@ -152,7 +156,13 @@ nothing else would catch it. In the full run on the extracted netlist (page
 
 A transient whose first point fails runs again from a transient operating
 point in 50 us and then 10 us steps, and where the last fails too the bench
-prints no figure, so the row fails. The shorter steps are not used
+prints no figure, so the row fails. The check and its retries are written once,
+in ``benches/first_point.ctl``, which each control section includes after it
+has set the transient and the bounds that differ between benches as variables:
+``tran_args``, ``supply_low`` and ``supply_high`` for the supply current,
+``vout_low`` for VOUT and ``gate_headroom`` for the gate. A bench that sets no
+``supply_high`` or ``gate_headroom`` has no such bound, and one that cannot be
+read leaves the point false. The shorter steps are not used
 throughout because each makes an operating point four to five times slower;
 on the extracted netlist a 50 ms operating point in 50 us steps takes about
 45 s. The release bench checks and retries its operating point without IBIAS
@@ -177,7 +187,12 @@ the other's.
 A dc sweep of the regulator fails to converge in ngspice's HSPICE
 compatibility mode, which ``signoff`` sets, so every sweep is a slow ramp in a
 transient. The load ramp starts after 2 ms at no load, in which VOUT settles
-from the operating point. The droop tracking study fails if VOUT still moves
+from the operating point, and takes steps of up to 200 us. The trim search and
+the trim bench do not ramp: each code's transient holds no load for 1 ms after
+its operating point, steps the load to 20 mA in 10 us and reads the droop 1.5 ms
+later, when VOUT has settled within a few microvolts at every corner. They
+integrate by Gear's method, because the trapezoidal rule rings after the step
+for milliseconds at 100 us steps. The droop tracking study fails if VOUT still moves
 by more than 10 uV over the second half of that hold. It also checks the
 ramp's speed against a load step to 1 mA held for 5 ms, where the loop is
 slowest, and the two agree within 1.7 uV at -40, 27 and 125 C (``make
@@ -192,12 +207,12 @@ study-droop`` on commit b6de862).
      - One run at tt
      - Mean run, extracted
    * - ``regulation``
-     - Reads the corner temperature from a ``temper`` source. At 27 C and 5.0 V it ramps the load 0 to 20 mA for each of the 8 codes and keeps the code with the least end-point droop. It then ramps the load at the corner, without and with the reference's 1 uA, and reports the worse of the two.
+     - Takes the corner temperature from the deck's ``.temp``. At 27 C and 5.0 V it steps the load 0 to 20 mA for each of the 8 codes and keeps the code with the least droop. It then ramps the load at the corner, without and with the reference's 1 uA, and reports the worse of the two.
      - vout_min_v, vout_max_v, load_reg_pct, bow_pct, trim_code, ignd_fl_ua
      - 25.6 s
      - 289 s
    * - ``trim``
-     - the 20 mA end-point droop at codes 0, 1, 2 and 4
+     - the droop of a load step to 20 mA at codes 0, 1, 2 and 4
      - lsb_mv, bit1_weight, bit2_weight
      - 14.3 s
      - 113 s
