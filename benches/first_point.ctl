@@ -1,7 +1,8 @@
 * transient whose first point is checked, set by the including control section
 * Its operating point comes from a transient in 200 us steps, and where the first point is false, from
 * one in 50 us and then 10 us steps. Newton's method is not tried first: it fails at some corners and
-* mismatch samples, and the errors that ngspice then prints void the run (page "Regulator layout").
+* mismatch samples, and the errors that ngspice then prints void the run (page "Regulator layout", section
+* "Fast forms of the DC benches").
 set sane = 0
 foreach op_step 200u 50u 10u
   if $sane eq 0

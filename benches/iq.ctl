@@ -5,8 +5,9 @@ set supply_high = 1m
 set vout_low = 0
 set gate_headroom = 100m
 
-* iq is read after 5 ms at no load, and only where VOUT has moved by under 10 uV in its last millisecond
-* (10 nA into 1 uF), which also holds after a transient operating point
+* The current that the transient operating point reports can be off by a microampere or so, so iq is
+* read at the end of a further 5 ms at no load, and only where VOUT has moved by under 10 uV in its
+* last millisecond (10 nA into 1 uF)
 * A measure keeps about 7 digits, too few for microvolts at 3.3 V, so the waveform is put on a 10 us grid
 * and read by index.
 set tran_args = ( 10u 5m 0 100u )

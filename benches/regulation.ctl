@@ -10,6 +10,7 @@ set gate_headroom = 100m
 let ramp = @iload[pwl]
 
 * corner temperature and supply, restored after the search
+* ngspice keeps the deck's .temp in the variable temp, so no operating point is needed to read it.
 set corner_temp = "$temp"
 let reading = @vsupply[dc]
 set corner_supply = "$&reading"
