@@ -490,3 +490,230 @@ ramp left VOUT some 60 mV high at tt and read load_reg of 1.5 to 2.1 %, and
 1 ms steps left the loop held off at fast_cold (section "Testbenches" of the
 page "Regulator schematic"). The 200 us steps are the one change of this kind
 that kept every figure.
+
+Fast forms of the DC benches
+----------------------------
+
+On the extracted netlist the five DC benches spend most of their time in
+transient operating points, each 50 ms in 200 us steps and 8 to 16 s, and in
+the regulation bench's trim search, whose eight 22.3 ms ramps took nearly
+as long again. The benches of commit be60623 keep every transient operating point and
+its check, and change only what did not move a figure:
+
+- The first-point check and its retries are written once, in
+  ``benches/first_point.ctl`` (page "Regulator schematic", section
+  "Testbenches").
+- The regulation bench reads the corner temperature from the deck's ``.temp``
+  and no longer runs an operating point for it.
+- The trim search and the trim bench give each code a transient that holds no
+  load for 1 ms after its operating point, steps the load to 20 mA and ends
+  1.5 ms after the step, integrated by Gear's method. The droop is read
+  between the two ends.
+- The regulation bench's two load sweeps take steps of up to 200 us in place
+  of 50 us.
+- The iq bench's 5 ms at no load take steps of up to 100 us in place of 10 us.
+
+The dropout and release benches run as before, with the shared check. The
+only circuit change is the trim bench's load, now the step.
+
+Timing
+~~~~~~
+
+We timed decks made as the tt, 5.0 V run decks of the agreement table below
+(the same header, extracted netlist and bench), with ngspice's ``rusage`` after
+each analysis. Each ran
+on one thread with ``ngspice -b``, up to three at once and with other jobs on
+the machine. An operating point is the ``Total analysis time`` of a
+transient less its ``Transient analysis time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Old (aec5194)
+     - New (be60623)
+   * - reading the netlist and expanding the kit's subcircuits
+     - 1.9 to 2.9 s
+     - 2.2 to 3.0 s
+   * - transient operating point, 50 ms in 200 us steps
+     - 6.7 to 16.6 s
+     - 5.8 to 12.7 s
+   * - regulation, operating point for the corner
+     - 12.9 s
+     - none
+   * - regulation, one code of the search
+     - 19 to 27 s (ramp 8.9 to 13.7 s, 461 points)
+     - 10 to 13 s (step 1.2 to 1.6 s, 52 points)
+   * - regulation, one sweep
+     - 22 to 24 s (10.4 to 10.7 s, 461 points)
+     - 15 to 16 s (2.8 to 3.5 s, 128 points)
+   * - regulation, whole run
+     - 248 s
+     - 125 s
+   * - trim, whole run
+     - 85 s
+     - 48 s
+   * - iq, whole run (its transient)
+     - 24 s (11.1 s, 508 points)
+     - 17 s (1.5 s, 61 points)
+   * - dropout, whole run
+     - 32 s
+     - 35 s
+   * - release, whole run
+     - 214 s
+     - 201 s
+
+Each change was also timed on its own in the regulation bench at tt and 5.0 V,
+one run each, on commit aec5194's bench with only that change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form of the regulation bench
+     - Run
+   * - old
+     - 248 s
+   * - sweeps in 200 us steps
+     - 240 s
+   * - search by load steps, each from a transient operating point
+     - 140 s
+   * - every operating point by Newton's method with ngspice's gmin and source steps (not kept, see below)
+     - 124 s
+   * - Newton's method with the sweeps in 200 us steps (not kept)
+     - 102 s
+   * - Newton's method with the search by load steps (not kept)
+     - 38 s
+   * - all three (not kept)
+     - 28 s
+   * - kept: search by load steps and sweeps in 200 us, no corner operating point
+     - 125 s
+
+With these times a run of the five benches over CI's corners, samples and
+supplies (regulation 92, trim 4, iq 8, dropout 4, release 4) adds up to about
+213 CPU minutes, against about 406 for the old forms timed the same way. This
+is an estimate from the table, not a run, and it is still far above the 80 to
+90 minutes that CI's hour on two cores leaves to the regulator. The
+transient operating points now take about 100 s of the regulation bench's
+125 s.
+
+Agreement
+~~~~~~~~~
+
+Both forms ran on the extracted netlist with ``signoff sim CONFIG regulation
+trim iq dropout release -D layout=build/gds/ldo.gds``, at tt and 5.0 V (with
+``--samples 2``, of which sample 1 is compared), at slow_hot and 4.5 V and at
+fast_cold and 5.5 V (``--samples 0``). The old release bench at tt and 5.0 V
+ran on its own, with ``--corner tt --samples 0``, because the first old run's
+configuration did not yet hold the release rows. ``CONFIG`` was a configuration outside
+the project that includes ``signoff/ldo.limits.toml``, names the decks of
+commit aec5194 or of commit be60623, adds the release rows of
+``signoff/ldo.toml`` and a row of two samples for each of trim, iq, dropout and
+release, so that a sample of those benches runs too. The table gives the
+largest difference, new less old, over the four runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Allowed
+     - Largest difference
+     - Where
+   * - vout_min_v
+     - 0.5 mV
+     - +8.8 uV
+     - tt
+   * - vout_max_v
+     - 0.5 mV
+     - +1.0 uV
+     - tt
+   * - load_reg_pct
+     - 0.005 points
+     - -0.000012 points
+     - slow_hot
+   * - trim_code
+     - the same code
+     - the same code (3) in all four
+     -
+   * - lsb_mv
+     - 2 %
+     - +0.003 %
+     - slow_hot
+   * - bit1_weight, bit2_weight
+     - 1 %
+     - +0.002 %
+     - tt, sample 1
+   * - dropout_mv
+     - 1 mV
+     - 0
+     - all four
+   * - iq_ua
+     - 0.1 uA
+     - +0.047 uA
+     - tt, sample 1
+   * - release_peak_v, vout_end_v
+     - 1 mV
+     - +2 uV
+     - fast_cold
+   * - short_ma, refgnd_short_mv
+     - 1 mV
+     - 0
+     - all four
+   * - refgnd_unbiased_mv
+     - 1 mV
+     - -17 uV
+     - fast_cold
+
+The bow moves by up to -0.00024 points (tt), because the sweep's 200 us steps
+sample its least and most values less finely. The same benches of commit
+be60623 on the schematic (``signoff sim signoff/ldo.toml regulation trim iq
+dropout release --schematic --corner tt,slow_hot,fast_cold --samples 0``) meet
+every row, with the worst load_reg at 0.13446 % (slow_hot, 4.5 V).
+
+What was tried and not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Newton's method as the first try of every transient makes an operating point
+in 0.3 to 0.4 s and gives the old figures at tt. It cannot stand in for the
+transient operating point, because a failure of it cannot be caught:
+
+- With ngspice's gmin steps after it (commit b875816), Newton's method failed
+  at fast_cold and 5.5 V (the corner's operating point and both sweeps) and at
+  tt, 5.0 V, sample 1 (most operating points). The gmin steps then printed
+  ``Error: ... out of range for ^`` from the kit's resistor, and sign-off voided
+  the regulation, trim and iq runs there, though their figures were right.
+- Without the gmin and source steps (commit e94494e), ngspice runs its own
+  transient operating point after a failed Newton's method, from the failed
+  iterate. At fast_cold that failed with a time step too small in the first
+  sweep, and in the screen below it ran past 600 s at slow_hot's first
+  operating point.
+- We ran the ten operating points of the regulation bench by Newton's method
+  alone at the 44 corners and samples of CI (tt and sf_hot, 20 samples each,
+  and tt, slow_hot, fast_cold and sf_hot), each at one supply. With the bench's nodesets 163 of
+  the 440 failed. With nodesets on five inner nets (veq, fb, ea, db, nd) 9
+  failed (slow_hot's search and fast_cold's sweeps), and no set of nodesets
+  that we tried removed every failure without adding others.
+
+Setting the eight codes in one transient (commit 0298a5a, the transient
+stopped at the end of each code's hold) made the search at tt one transient
+operating point. At no load, the switch from code 5 to code 6 threw the
+extracted regulator at tt into a state with VOUT at 4.91 V and the gate at
+2.81 V, which it kept after the step to 20 mA (VOUT 4.76 V). That lies close
+to the false point that Newton's method finds at 20 mA (VOUT 4.83 V and the
+gate at 2.81 V at code 4), so that point is a state that a transient can
+reach. We left it to the design.
+
+Coarser steps in the release bench change its peak. In the transient of 4 ms
+the trapezoidal rule read 3.3312 V in steps of 1 us, 3.3311 V in 0.5 us,
+3.3729 V in 4 us and 3.4985 V in 10 us, and Gear's method read 3.3320 to
+3.3329 V in steps of 1 to 10 us. The 1 us steps stay. The dropout bench's ramp
+in 200 us steps would save 13 s a run, and it moved the stand-in cases of its
+limit by up to 17 uV, where their tests allow 2 uV, so its 100 us steps stay
+too.
+
+A shorter transient operating point, 5 ms in 200 us steps, for each code of the
+search read every droop within 0.4 uV of the 50 ms one at tt, slow_hot and
+fast_cold, in a run of about 75 s at tt in place of 125 s (copies of the
+decks of commit be60623, every code from the shorter point). It was not checked at
+the samples or at sf_hot, and an earlier trial on the schematic (section
+"Benches on the extracted netlist" above) found a 5 ms operating point in
+50 us steps far from settled, so it is not used.
