@@ -11,7 +11,7 @@ from deckrun import ROOT, run_deck
 # With R_low = 400 + 40 * code a code adds 0.11 Ohm, 2.2 mV at 20 mA, and a droop of 1.672 Ohm cancels at code 5.2.
 STANDIN = dict(iq="40u", drift=0, gain=2.75, droop=1.672, droop_tc=0, droop_vc=0, droop_sqrt=0, droop_ref=0,
                refgnd_gain=1, ron=10, vsg=1.5, clamp=1, rlow=400, step=40, weight0=1, weight1=2, weight2=4,
-               pm_level=4.0, pmf_offset=0, unbiased_level=3.3, unbiased_pm_level=4.0, unbiased_pmf_offset=0)
+               pm_level=4.0, pmf_offset=0, held=0, kick=1, unbiased_level=3.3, unbiased_pm_level=4.0, unbiased_pmf_offset=0)
 LIFT = 2.75e-3
 # The benches draw up to 1 uA of the reference's ground current into REFGND, which lifts VOUT by
 # gain * 1 uA * R_low.
@@ -32,8 +32,8 @@ def lowest(level, net, lift):
     return min(vout(load) for load in [0, 0.02, *inside])
 
 
-def run(tmp_path, deck, fixture="ldo_floating_reference.sp", vdd=5.0, temp=None, **changes):
-    return run_deck(tmp_path, f"{deck}.sp", fixture, vdd=vdd, temp=temp, **(STANDIN | changes))
+def run(tmp_path, deck, fixture="ldo_floating_reference.sp", vdd=5.0, temp=None, edits=(), **changes):
+    return run_deck(tmp_path, f"{deck}.sp", fixture, vdd=vdd, temp=temp, edits=edits, **(STANDIN | changes))
 
 
 def measured(tmp_path, deck, names, **changes):
@@ -62,15 +62,17 @@ def test_search_picks_least_droop(tmp_path, rlow, step, best):
     residual = 0.02 * (LIFT * chosen - 1.672)
     assert figures["trim_code"] == best
     assert figures["vout_max_v"] == pytest.approx(3.3 + max(residual, 0) + 2.75 * IREF * chosen, abs=1e-6)
-    assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * chosen), abs=1e-6)
+    # In the sweep's steps of up to 200 us the trapezoidal rule rings about the lift filter's lag of 20 us, so the
+    # least is read to 2 uV
+    assert figures["vout_min_v"] == pytest.approx(lowest(3.3, residual / 0.02, LIFT * chosen), abs=2e-6)
     assert figures["load_reg_pct"] == pytest.approx(abs(residual) / 3.3 * 100, abs=1e-5)
     # The bow is the difference of two readings, each good to 1 uV
     highest = 3.3 + max(residual, 0)
     assert figures["bow_pct"] == pytest.approx((highest - lowest(3.3, residual / 0.02, LIFT * chosen)) / 3.3 * 100,
                                                abs=2e-6 / 3.3 * 100)
-    # 40 uA of its own, 1 uA of IBIAS and 20 uA of sense current; the transient leaves 1 uF still
-    # carrying some 60 nA at the end of the hold
-    assert figures["ignd_fl_ua"] == pytest.approx(61, abs=0.1)
+    # 40 uA of its own, 1 uA of IBIAS and 20 uA of sense current. In the steps of up to 200 us the trapezoidal
+    # rule alternates the current of 1 uF by some 0.1 uA, and the end of the hold reads one of the two.
+    assert figures["ignd_fl_ua"] == pytest.approx(61, abs=0.2)
     assert figures["temp_c"] == 27
 
 
@@ -107,13 +109,13 @@ def test_bow_inside_the_sweep(tmp_path):
     end = 3.3 + 0.016 - 0.1 * root(0.02)
     assert figures["trim_code"] == 0
     assert figures["vout_min_v"] == pytest.approx(least - LAG, abs=5e-6)
-    # Past the clamp VOUT falls by 0.4 Ohm, and the transient's steps of up to 50 us (50 uA of load)
-    # may step over its peak, so the most is read up to 20 uV low.
-    assert figures["vout_max_v"] == pytest.approx(highest - 1e-5 + 2.75 * IREF / LIFT, abs=1e-5)
+    # Past the clamp VOUT falls by 0.4 Ohm, and the transient's steps of up to 200 us (200 uA of load)
+    # may step over its peak, so the most is read up to 40 uV low.
+    assert figures["vout_max_v"] == pytest.approx(highest - 2e-5 + 2.75 * IREF / LIFT, abs=2e-5)
     # With the reference's current the stand-in's lift loop, barely damped at no load, still moves VOUT by
     # some 7 uV when the ramp starts, so that sweep reads up to 2e-4 % more.
     assert figures["load_reg_pct"] == pytest.approx((end - 3.3) / 3.3 * 100, abs=5e-4)
-    assert figures["bow_pct"] == pytest.approx((highest - 1e-5 - least + LAG) / 3.3 * 100, abs=5e-4)
+    assert figures["bow_pct"] == pytest.approx((highest - 2e-5 - least + LAG) / 3.3 * 100, abs=5e-4)
     assert figures["ignd_fl_ua"] == pytest.approx(57, abs=0.1)
 
 
@@ -290,7 +292,7 @@ NO_LOAD_CASES = [
     *[("ldo_output_source.sp", {"iq": "40u", "level": "3.3"} | changes, sane) for changes, sane in FILTER_CASES],
     ("ldo_floating_reference.sp", {"vsg": "99m"}, False), ("ldo_floating_reference.sp", {"vsg": "101m"}, True),
 ]
-NO_LOAD_BENCHES = [("regulation", REGULATION, 11), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
+NO_LOAD_BENCHES = [("regulation", REGULATION, 10), ("trim", ("lsb_mv", "bit1_weight", "bit2_weight"), 4),
                    ("iq", ("iq_ua", "vgate_v"), 1)]
 
 
@@ -303,10 +305,10 @@ def test_false_operating_point_gives_no_figure(tmp_path, deck, names, points, fi
     printed = set(names) & set(figures)
     assert printed == (set(names) if sane else set()), output
     assert ("false operating point" in output) == (not sane), output
-    # every transient of the regulation bench is tried three times, and its first operating point only reads
-    # the corner, so it is tried once
+    # every transient starts from a transient operating point, and one that starts from a false point is tried
+    # three times
     tries = len(re.findall(r"Transient op started", output))
-    assert tries == (points if sane else 3 * points - (2 if deck == "regulation" else 0)), output
+    assert tries == (points if sane else 3 * points), output
 
 
 # At 20 mA the supply current is the load, its 20 uA sense copy, 1 uA of IBIAS, 1 uA of the reference and iq
@@ -396,3 +398,56 @@ def test_release_supply_without_ibias(tmp_path, own, transient, unbiased):
     assert not voided(output), output
     assert set(RELEASE_TRANSIENT) & set(figures) == (set(RELEASE_TRANSIENT) if transient else set()), output
     assert ("refgnd_unbiased_mv" in figures) == unbiased, output
+
+
+TRIM = ("lsb_mv", "bit1_weight", "bit2_weight")
+# bench, its figures, the stand-in's settings and its transients
+LATCH_BENCHES = [("regulation", REGULATION, {}, 10), ("trim", TRIM, {}, 4), ("iq", ("iq_ua", "vgate_v"), {}, 1),
+                 ("dropout", ("dropout_mv", "vgate_floor_v"), {"droop": repr(LIFT * 560), "ron": "1"}, 1),
+                 ("release", RELEASE, {"rlow": "5000"}, 2)]
+
+
+# With held at 1 the stand-in's latch sits at 0 V where Newton's method starts, which puts pm 2 V above VIN. A
+# transient operating point sets the latch at 1 V where kick is 1, and the bench gives the figures of the stand-in
+# without the latch. Where kick is 0 every point is false, each transient is tried three times and no figure is
+# given.
+@pytest.mark.parametrize("deck, names, changes, transients", LATCH_BENCHES)
+def test_latch_set_by_transient_operating_point(tmp_path, deck, names, changes, transients):
+    runs = {}
+    for held, kick in [(0, 1), (1, 1), (1, 0)]:
+        folder = tmp_path / f"held{held}_kick{kick}"
+        folder.mkdir()
+        code, figures, output = run(folder, deck, held=held, kick=kick, **changes)
+        assert code == 0, output
+        assert not voided(output), output
+        runs[held, kick] = figures, len(re.findall(r"Transient op started", output)), output
+    free, latched, stuck = runs[0, 1], runs[1, 1], runs[1, 0]
+    assert free[1] == transients and set(names) <= set(free[0]), free[2]
+    assert latched[1] == transients, latched[2]
+    assert {name: latched[0][name] for name in names} == pytest.approx({name: free[0][name] for name in names},
+                                                                      rel=1e-6, abs=1e-9), latched[2]
+    assert stuck[1] == 3 * transients, stuck[2]
+    assert not set(names) & set(stuck[0]), stuck[2]
+    assert "false" in stuck[2], stuck[2]
+
+
+# Each bound of the shared check is a variable that the bench sets. One that is not a number stops ngspice with an
+# error, and so does a missing tran_args, supply_low or vout_low, and none of them leaves a figure.
+@pytest.mark.parametrize("line, value", [("set tran_args = ( 10u 5m 0 100u )", "( ten )"), ("set supply_low = 0", "ten"),
+                                         ("set supply_high = 1m", "ten"), ("set vout_low = 0", "ten"),
+                                         ("set gate_headroom = 100m", "ten"), ("set tran_args = ( 10u 5m 0 100u )", None),
+                                         ("set supply_low = 0", None), ("set vout_low = 0", None)])
+def test_check_bound_garbled_or_missing(tmp_path, line, value):
+    name = line.split()[1]
+    replacement = "" if value is None else f"set {name} = {value}"
+    code, figures, output = run(tmp_path, "iq", edits=[(line, replacement)])
+    assert voided(output), output
+    assert not {"iq_ua", "vgate_v"} & set(figures), output
+
+
+# The dropout bench at 20 mA and the release bench with the output shorted set no gate_headroom, so a gate 99 mV
+# below VIN, which fails the check at no load, leaves their figures
+@pytest.mark.parametrize("deck, names, changes", [d[:3] for d in LATCH_BENCHES if d[0] in ("dropout", "release")])
+def test_gate_unbounded_at_load_and_short(tmp_path, deck, names, changes):
+    figures = measured(tmp_path, deck, names, vsg="99m", **changes)
+    assert set(names) <= set(figures)

@@ -7,8 +7,8 @@ S {}
 E {}
 T {ldo trim steps, the 20 mA droop at codes 0, 1, 2 and 4} -440 -300 0 0 0.5 0.5 {}
 T {Each TRIM pin is an E source of gain 0 or 1 on VIN, so that alter sets the code.
-As in the regulation bench, the load is a ramp of 1 mA per ms in a transient, after 2 ms at no load
-that are not saved, held for 300 us at 20 mA, and each droop is read at the two ends.} -440 -250 0 0 0.3 0.3 {}
+As in the regulation bench's search, the load steps from no load to 20 mA 1 ms after the operating point,
+and each droop is VOUT at 1 ms less VOUT 1.5 ms after the step.} -440 -250 0 0 0.3 0.3 {}
 C {vsource.sym} -400 0 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -400 -30 0 0 {name=l1 lab=vin}
 C {gnd.sym} -400 30 0 0 {name=l2 lab=0}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 240 210 0 0 {name=l22 lab=esr}
 C {res.sym} 240 280 0 0 {name=Resr value=5m m=1}
 C {lab_pin.sym} 240 250 0 0 {name=l23 lab=esr}
 C {gnd.sym} 240 310 0 0 {name=l24 lab=0}
-C {isource.sym} 360 180 0 0 {name=Iload value="pwl(0 0 2m 0 22m 20m 22.3m 20m)"}
+C {isource.sym} 360 180 0 0 {name=Iload value="pwl(0 0 1m 0 1.01m 20m)"}
 C {lab_pin.sym} 360 150 0 0 {name=l25 lab=vout}
 C {gnd.sym} 360 210 0 0 {name=l26 lab=0}
 C {ldo.sym} -160 200 0 0 {name=Xdut}
