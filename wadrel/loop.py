@@ -267,16 +267,23 @@ def probe_control(nodes, extra=(), cuts=tuple(CUTS)):
     lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items())]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "print all", "let newton_vout_v = v(vout)", "let newton_ivin_a = -i(vsupply)",
               "print newton_vout_v newton_ivin_a"]
+    lines += sweeps(cuts, SWEEP, "", extra)
+    return "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def sweeps(cuts, sweep, prefix, extra=()):
+    """The two AC runs of each cut named in CUTS, each written to PREFIX + NAME_v.dat and _i.dat."""
+    lines = []
     for name in cuts:
         cut = CUTS[name]
         ret, forward, current = probe_vectors(cut)
         vectors = f"{ret} {forward} {current}"
-        lines += [f"alter {source(cut, 'v')} = 1", SWEEP, f"wrdata {name}_v.dat {vectors}"]
+        lines += [f"alter {source(cut, 'v')} = 1", sweep, f"wrdata {prefix}{name}_v.dat {vectors}"]
         if extra:
-            lines.append(f"wrdata {name}_extra.dat {' '.join(extra)}")
-        lines += [f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", SWEEP,
-                  f"wrdata {name}_i.dat {vectors}", f"alter {source(cut, 'i')} = 0"]
-    return "\n".join(lines) + "\n.endc\n.end\n"
+            lines.append(f"wrdata {prefix}{name}_extra.dat {' '.join(extra)}")
+        lines += [f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", sweep,
+                  f"wrdata {prefix}{name}_i.dat {vectors}", f"alter {source(cut, 'i')} = 0"]
+    return lines
 
 
 def checked(output, code, run, voiding=VOIDING):
@@ -508,15 +515,7 @@ def fast_probe_text(header, netlist, codes, points, deck=DECK, extra=(), cuts=tu
             lines.append("reset")
         lines += ["op", f"echo newton point of code {code}", "print all", "let newton_vout_v = v(vout)",
                   "let newton_ivin_a = -i(vsupply)", "print newton_vout_v newton_ivin_a"]
-        for name in cuts:
-            cut = CUTS[name]
-            ret, forward, current = probe_vectors(cut)
-            vectors = f"{ret} {forward} {current}"
-            lines += [f"alter {source(cut, 'v')} = 1", FAST_SWEEP, f"wrdata code{code}/{name}_v.dat {vectors}"]
-            if extra:
-                lines.append(f"wrdata code{code}/{name}_extra.dat {' '.join(extra)}")
-            lines += [f"alter {source(cut, 'v')} = 0", f"alter {source(cut, 'i')} = 1", FAST_SWEEP,
-                      f"wrdata code{code}/{name}_i.dat {vectors}", f"alter {source(cut, 'i')} = 0"]
+        lines += sweeps(cuts, FAST_SWEEP, f"code{code}/", extra)
         lines.append(f"echo end of code {code}")
     return bench + "\n".join(lines) + "\n.endc\n.end\n"
 
