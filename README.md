@@ -11,14 +11,16 @@ the guard ring, the common-centroid pair, the trimmed resistor string with the
 divider, and the MIM array. The regulator exists as a schematic, and
 `signoff run signoff/ldo.toml` judges its DC rows and its phase margin on that
 schematic at the three corners, the DC rows also over mismatch, with the
-testbenches in `benches/` and the loop bench `wadrel.loop`. Its layout, the
+xschem testbenches `xschem/tb_NAME.sch` (their control scripts in `benches/`)
+and the loop bench `wadrel.loop`. Its layout, the
 cell `ldo`, is built by `make`, and
 `signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds --only drc,lvs,pex`
 judges its DRC, LVS and extraction; CI runs these two. With the layout given,
 `signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds` runs every row on
-the extracted netlist as well. That takes about 90 minutes on eight cores,
-far past CI's hour on two, so it is run by hand and its figures are in the page
-"Regulator layout". `signoff/pending` lists every part, row and study still
+the extracted netlist as well. Its loop and lift rows now take 25 minutes on
+two cores, and the DC benches still spend most of their time in transient
+operating points, so the whole run is past CI's hour on two cores. It is run by
+hand, and its figures are in the page "Regulator layout". `signoff/pending` lists every part, row and study still
 open.
 
 ## On a fresh machine
@@ -37,7 +39,7 @@ loop bench run. A testbench that is missing or cannot be netlisted fails it.
 |---|---|
 | `signoff` | the sign-off: DRC, LVS, extraction and the specification rows. It is needed, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. |
 | Magic 8.3 | turns the generators' Tcl scripts into GDS, with the sky130A device generators |
-| xschem | netlists the regulator's schematic |
+| xschem | netlists the regulator's schematic and its testbenches |
 | ngspice, netgen | run under `signoff` |
 | sky130A in `$PDK_ROOT` | the process kit |
 | Python 3.9 or later, pytest | the generators, sizing code and tests |
