@@ -65,7 +65,7 @@ A second pass over the plan found three further cases, which reach the regulator
    * - R_low is open when VOUT is near 0 V, because its triode NMOS are gated from VOUT. REFGND can then run up toward VIN, and a lift filter on the reference side charges there. When the output is released the regulator starts toward a raised target.
      - High. VOUT can overshoot 3.63 V when a shorted output is released.
      - A long NMOS gated from VIN, about 20 times R_low, returns REFGND to GND when VOUT is low and needs no IBIAS, and it bounds REFGND by the clamp's current. A current limit of about 100 mA bounds the short-circuit current.
-     - The bench ``benches/release.sp`` and the project's row release_peak (at most 3.63 V). On the first cut of the schematic at tt (a run of the bench on the circuit before commit 75a8852, which added the bench together with the mend, so no commit of that run is recorded) it read REFGND at 5.05 V while shorted and 5.5 V without IBIAS, and 322 mA into the short, though the release itself peaked at only 3.372 V. In ``signoff run signoff/ldo.toml`` on commit c6252fc it reads REFGND at 162 to 418 mV while shorted, 45 to 126 mV without IBIAS, and a peak of 3.340 V at most over the four corners.
+     - The release bench (now the testbench ``xschem/tb_release.sch``) and the project's row release_peak (at most 3.63 V). On the first cut of the schematic at tt (a run of the bench on the circuit before commit 75a8852, which added the bench together with the mend, so no commit of that run is recorded) it read REFGND at 5.05 V while shorted and 5.5 V without IBIAS, and 322 mA into the short, though the release itself peaked at only 3.372 V. In ``signoff run signoff/ldo.toml`` on commit c6252fc it reads REFGND at 162 to 418 mV while shorted, 45 to 126 mV without IBIAS, and a peak of 3.340 V at most over the four corners.
    * - The reference's own ground current flows into REFGND and through R_low, so it lifts VOUT. With R_low at 2 kOhm and 20 uA of ground current, VOUT moves by 2 kOhm × 20 uA × 2.75 = 110 mV, where 2.75 is the gain 1/beta from the reference to VOUT. No bench draws this current.
      - High. The shift is larger than the 66 mV half-width of the VOUT window, and every bench of this release would miss it.
      - The reference may return at most 1 uA into REFGND, about 9 mV at VOUT at tt. A reference that returns more must take the rest to GND.
