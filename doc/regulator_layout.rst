@@ -782,3 +782,76 @@ needed the slow form. The least phase margin is 71.81 deg (fast_cold, 5.5 V,
 1 mA, 1 uF, 5 mOhm), the least gain margin 26.32 dB (fast_cold, 5.5 V, 20 mA,
 1 uF, 0.5 Ohm) and the highest gain of the lift loop -11.32 dB (slow_hot,
 5.5 V, 1 mA, 10 uF). The fast_cold runs take about 40 % of that time.
+
+The whole run with the fast forms
+---------------------------------
+
+With the fast form of the loop bench and the DC benches of the section "Fast
+forms of the DC benches", the whole sign-off with the layout ran once more, on
+six cores (``taskset -c 2-7``)::
+
+    signoff run signoff/ldo.toml -D layout=build/gds/ldo.gds -j 6
+
+It ran on commit becf3c7. Its loop runs started after commit e0a8aa5, which
+writes the loop bench's AC runs through one function and changes no deck. It
+took 40 min 4 s, with the spec check at 2403 s. DRC, LVS and extraction pass.
+Every row of the specification and of the project is met on the extracted
+netlist, except the two start-up rows, whose bench is not written. The worst
+figures are those of the run on commit 62fbaa5 in the table above, to the
+digits given there. Phase_margin is met at 71.81 deg (fast_cold, 5.5 V, 1 mA,
+1 uF, 5 mOhm), so it is the first ``signoff run`` that judges it met after
+extraction. lift_loop_gain is met at -11.32 dB (slow_hot, 5.5 V, 1 mA, 10 uF).
+The run ends in SIGNOFF FAIL only because our pending rows of those rows stand
+for CI, which runs without the layout, and signoff refuses a pending row with
+nothing failing under it.
+
+The runs add up to 233 CPU-minutes, counted from the first to the last file
+each run wrote:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Average run
+   * - regulation
+     - 92
+     - 170.3
+     - 111 s
+   * - loop
+     - 160
+     - 43.6
+     - 16.3 s
+   * - lift
+     - 8
+     - 2.8
+     - 21.2 s
+   * - release
+     - 4
+     - 10.5
+     - 158 s
+   * - trim
+     - 4
+     - 2.5
+     - 38 s
+   * - dropout
+     - 4
+     - 2.0
+     - 29 s
+   * - iq
+     - 8
+     - 1.8
+     - 14 s
+
+That is about 117 minutes on two cores, against about 693 CPU-minutes for the
+run on commit 62fbaa5, and still about twice CI's hour. The regulation bench is
+three quarters of it, and most of each of its runs goes into the ten 50 ms
+transient operating points. A regulation run at tt that found its points by
+Newton's method took 20 s, but Newton's method fails at fast_cold and at some
+mismatch samples, where the errors it prints void the run (section "Fast forms
+of the DC benches"). The loop bench avoids that because it judges its own
+points. The DC benches could do the same with one transient operating point
+per run and Newton points from nodesets of the labelled nets, set by
+``alterparam`` and ``reset`` as the loop bench's fast form sets them; this was
+not tried.
