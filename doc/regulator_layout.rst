@@ -847,8 +847,9 @@ each run wrote:
 That is about 117 minutes on two cores, against about 693 CPU-minutes for the
 run on commit 62fbaa5, and still about twice CI's hour. The regulation bench is
 three quarters of it, and most of each of its runs goes into the ten 50 ms
-transient operating points. A regulation run at tt that found its points by
-Newton's method took 20 s, but Newton's method fails at fast_cold and at some
+transient operating points. In one trial of the benches of commit e94494e,
+which found their points by Newton's method, a regulation run at tt took 20 s,
+but Newton's method fails at fast_cold and at some
 mismatch samples, where the errors it prints void the run (section "Fast forms
 of the DC benches"). The loop bench avoids that because it judges its own
 points. The DC benches could do the same with one transient operating point
