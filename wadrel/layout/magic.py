@@ -96,7 +96,11 @@ def mag_scale(text):
 
 def read_mag(path):
     """Rectangles of a .mag file by layer, in internal units."""
-    text = Path(path).read_text()
+    return layers_of(Path(path).read_text())
+
+
+def layers_of(text):
+    """Rectangles of a .mag file's text by layer, in internal units."""
     k = mag_scale(text)
     layers = {}
     layer = None
@@ -119,7 +123,7 @@ def read_cell(path):
     """
     text = Path(path).read_text()
     k = mag_scale(text)
-    layers = read_mag(path)
+    layers = layers_of(text)
     boxes = [r for name, rects in layers.items() if name != "checkpaint" for r in rects]
     labels = {}
     transform = None
