@@ -130,3 +130,7 @@ These came up while R_low and the lift filter became cells and the regulator was
      - Medium. phase_margin cannot be judged after extraction.
      - The floor is now -50 dB. The first full run on the extracted netlist found notches between 32 and 79 MHz at -74 to -84 dB, and above them a plateau of feed-through at up to -56.7 dB, so a floor of -60 dB still left 6 of 160 runs without a figure. Every one of its 314 sweeps of the gate cut gives margins with -50 dB.
      - ``tests/test_loop.py`` (points at -49.9 and -50.1 dB). The full runs on the extracted netlist (page "Regulator layout", section "Benches on the extracted netlist").
+   * - The loop bench's pass-gate cut leaves the extracted gate wiring, coupled to fb, on the driver's side. A review probe cut before it read lower margins, gain_margin failing at no load.
+     - Low. A stretch row.
+     - Pages say so.
+     - None.

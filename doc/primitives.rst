@@ -127,11 +127,18 @@ kit's tolerance of 1 % on W. ``mirror_n8_least`` and ``mirror_p8_least`` are
 ``mirror_p150`` has the 1.5 mm of total width that the architecture plans
 for the pass array. ``mirror_p191`` has the 1.91 mm that
 ``python3 -m wadrel.sizing design`` asks for, with 30 % margin at a gate floor of
-1.8 V at slow and hot. Its sense ratio is measured on the extracted netlist with wire
-resistance by the testbench ``benches/mirror_ratio.sp``, with both drains held
-at 3.3 V and the gate set for 20 mA in the pass array. The figures below come
-from ``signoff sim signoff/primitives.toml mirror_ratio --corner CORNER`` on the
-layout of this release.
+1.8 V at slow and hot, and it is the pass array of the regulator.
+
+The sense ratio is measured on ``mirror_p150``, the one cell that the
+primitives' configuration extracts with wire resistance, by the testbench
+``benches/mirror_ratio.sp``, with both drains held at 3.3 V and the gate set
+for 20 mA in the pass array. The table below is that cell's, a ratio against
+150, and comes from ``signoff sim signoff/primitives.toml mirror_ratio --corner
+CORNER`` on the layout of this release. The ratio of ``mirror_p191`` (1:191)
+has not been measured on its own with wire resistance, so these figures must
+not be taken for it. In the regulator it sets the sense current, and the
+regulator's benches, given the layout, run it inside the extracted netlist of
+``ldo``.
 
 .. list-table::
    :header-rows: 1

@@ -411,7 +411,10 @@ the cells, moves the pass array Xpass (all 191 pass units and the sense unit)
 to a net of its own, ``gate_cut``, and puts a double-injection probe between
 that net and ``gate``, so that the driver, its diode unit and the current
 limit stay on the other side. The lift reaches the amplifier through the sense
-unit, so this cut opens the main loop and the positive lift loop together.
+unit, so on the schematic this cut opens the main loop and the positive lift
+loop together. On the extracted netlist it leaves one more loop closed, through
+the gate's wiring, which stays on the driver's side and couples to fb (page
+"Regulator layout", section "Sign-off").
 Two more probes sit at VSNS and at the gate of the lift filter's output PMOS
 XPM2. Each probe is a series voltage source and a shunt current source, and
 the return ratio is formed from the two AC runs by Middlebrook's

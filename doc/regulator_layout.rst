@@ -307,6 +307,7 @@ terminals of the ``pfet_g5v0d10v5`` devices whose gate alone lies on ``gate``
 (or on ``pmf``), and the pieces of the net keep their wiring on the driver's
 side. It must find 384 devices on ``gate``, because each of the 191 pass units
 and the sense unit of ``mirror_p191`` is two w=5 devices, and one on ``pmf``.
+
 Its first run here was ``signoff sim signoff/ldo.toml -D
 layout=build/gds/ldo.gds loop --corner tt --samples 0`` at 5.5 V, 20 mA, 1 uF
 and 5 mOhm, made with the code of commit d2f9a91 before its last two edits,
@@ -320,6 +321,20 @@ settings, and 82.6 deg as the worse of both codes. The floor is now -50 dB,
 for the reasons in the section "Loop stability" of the page "Regulator
 schematic", and the loop bench's run with it on the extracted netlist is in the
 section "Benches on the extracted netlist" below.
+
+On the extracted netlist this cut does not open every loop. The gate's wiring
+couples to fb: in the extracted netlist of commit 0cf9344 the wiring
+capacitance between the two nets adds up to 6.8 fF (the sum of the Cw
+elements between their pieces). The wiring, fb, the error amplifier
+and the driver therefore close a loop that never passes the probe, and the cut
+also takes the wiring's resistance out of the path from the driver to the pass
+gates. The phase and gain margins that the loop bench gives on the extracted
+netlist, on this page and in the pending list, are those of the pass-gate cut
+alone and leave that loop out. A probe cut on the driver's side of the wiring,
+which that loop passes, was run at review outside the project's benches. It
+read lower margins, and there the gain_margin stretch row fails at no load
+(page "Design review table", section "Cases of the layout work"). The loop
+bench has no such cut, and the project has not run one.
 
 The tests in ``tests/test_layout_ldo.py`` run without Magic. They cover the
 order of the tracks (both orders of two net names, lanes just within and just
@@ -388,7 +403,7 @@ judged phase_margin as met.
      - 3.3318 V
    * - load_reg
      - at most 0.2 %
-     - 0.1102 %
+     - 0.1102 %, at the codes that the search chose (see below)
      - sf_hot, 4.5 V
      - 0.1345 %
    * - load_reg_mismatch
@@ -443,7 +458,7 @@ judged phase_margin as met.
      - 3.3048 V
    * - phase_margin
      - at least 45 deg
-     - 71.84 deg, read from ``signoff sim`` on commit 0a58cb5 (not judged)
+     - 71.84 deg at the pass-gate cut, read from ``signoff sim`` on commit 0a58cb5 (not judged)
      - fast_cold, 5.5 V, 1 mA, 1 uF, 5 mOhm
      - 71.07 deg
    * - area
@@ -453,12 +468,12 @@ judged phase_margin as met.
      - (no layout)
    * - load_bow (stretch)
      - at most 0.2 %
-     - 0.1108 %
+     - 0.1108 %, at the codes that the search chose (see below)
      - sf_hot, 4.5 V
      - 0.1350 %
    * - gain_margin (stretch)
      - at least 10 dB
-     - 26.29 dB, read from ``signoff sim`` on commit 0a58cb5
+     - 26.29 dB at the pass-gate cut alone, read from ``signoff sim`` on commit 0a58cb5 (a cut on the driver's side of the gate wiring fails the row at no load, section "Sign-off")
      - fast_cold, 5.5 V, 20 mA, 1 uF, 0.5 Ohm
      - 21.23 dB
 
@@ -469,6 +484,18 @@ about 0.3 Ohm in the pass path at 20 mA. The worst load_reg falls from 0.1345
 to 0.1102 %, and the trim search chose code 3 at tt and fast_cold, where on
 the schematic it chose 4. Over the sf_hot mismatch samples the
 worst load_reg rises from 0.1317 to 0.1449 %.
+
+The worst load_reg and load_bow above hold for the codes that the search
+chose, and a production trim need not choose the same. At slow_hot two codes
+nearly tie at the trim point (27 C and 5.0 V): the search reads a droop of
+0.575 mV with code 2 and 0.557 mV with code 3, and takes code 3. The two
+droops are 18 uV apart, so a trim by the specification's rule on a tester can
+give either code, and code 2 gives the larger load_reg. At slow_hot and 4.5 V code 2
+reads load_reg 0.1496 %, load_bow 0.1502 % and the lowest VOUT 3.2970 V, where
+code 3 reads 0.1017 %, 0.1024 % and 3.2986 V. Both are inside the limits.
+These come from copies of the regulation deck of commit 0cf9344 with the code
+after the search set to 2 and to 3, run by ``signoff sim`` on the extracted
+netlist at slow_hot and 4.5 V without mismatch.
 
 The cost is the reason the rows are not judged in CI. The extracted netlist
 has 889 devices (601 ``pfet_g5v0d10v5``, 384 of them the pass and sense units
@@ -781,7 +808,10 @@ and the 8 of the lift row in 25 min 15 s, extraction included, and no run
 needed the slow form. The least phase margin is 71.81 deg (fast_cold, 5.5 V,
 1 mA, 1 uF, 5 mOhm), the least gain margin 26.32 dB (fast_cold, 5.5 V, 20 mA,
 1 uF, 0.5 Ohm) and the highest gain of the lift loop -11.32 dB (slow_hot,
-5.5 V, 1 mA, 10 uF). The fast_cold runs take about 40 % of that time.
+5.5 V, 1 mA, 10 uF). The two margins are the pass-gate cut's, which leaves
+the gate's wiring on the driver's side and with it the loop that the wiring
+closes through fb (section "Sign-off"). The fast_cold runs take about 40 % of
+that time.
 
 The whole run with the fast forms
 ---------------------------------
@@ -800,7 +830,9 @@ netlist, except the two start-up rows, whose bench is not written. The worst
 figures are those of the run on commit 62fbaa5 in the table above, to the
 digits given there. Phase_margin is met at 71.81 deg (fast_cold, 5.5 V, 1 mA,
 1 uF, 5 mOhm), so it is the first ``signoff run`` that judges it met after
-extraction. lift_loop_gain is met at -11.32 dB (slow_hot, 5.5 V, 1 mA, 10 uF).
+extraction. That verdict is the pass-gate cut's, which leaves out the loop
+that the gate's wiring closes through fb (section "Sign-off"). lift_loop_gain
+is met at -11.32 dB (slow_hot, 5.5 V, 1 mA, 10 uF).
 The run ends in SIGNOFF FAIL only because our pending rows of those rows stand
 for CI, which runs without the layout, and signoff refuses a pending row with
 nothing failing under it.
