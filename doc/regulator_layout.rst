@@ -473,7 +473,7 @@ judged phase_margin as met.
      - 0.1350 %
    * - gain_margin (stretch)
      - at least 10 dB
-     - 26.29 dB at the pass-gate cut alone, read from ``signoff sim`` on commit 0a58cb5 (a cut on the driver's side of the gate wiring fails the row at no load, section "Sign-off")
+     - 26.29 dB at the pass-gate cut alone (section "Sign-off"), read from ``signoff sim`` on commit 0a58cb5
      - fast_cold, 5.5 V, 20 mA, 1 uF, 0.5 Ohm
      - 21.23 dB
 
